@@ -1,0 +1,98 @@
+"""ngspice runs for the command benches"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"(?im)^(error\b.*|.*\bfatal\b.*|.*singular matrix.*|.*timestep too small.*|.*could not find a valid modelname.*|.*unknown subckt.*)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff hands the bench, or typical when run by hand."""
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def folder():
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header_lines():
+    """The kit models and the cells under test, as signoff gives them."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run the bench through signoff sim")
+    for path in (header, netlist):
+        if not pathlib.Path(path).is_file():
+            raise SimulationError(f"missing file {path}")
+    return [f'.include "{header}"', f'.include "{netlist}"']
+
+
+def run(name, body, includes=(), minutes=60):
+    """Write deck NAME.sp from BODY, run it in batch mode and return its log text."""
+    work = folder()
+    deck = work / f"{name}.sp"
+    lines = [f"* {name}", *header_lines()]
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    lines += [body, ".end", ""]
+    deck.write_text("\n".join(lines))
+    log = work / f"{name}.log"
+    print(f"running {name} at {corner()['name']}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name} ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = ERRORS.findall(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{name} failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
+    return text
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"garbled waveform file {path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"garbled waveform file {path}: {data.shape} against {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def figure(name, value):
+    """Print a figure as signoff reads it."""
+    if not np.isfinite(value):
+        raise SimulationError(f"figure {name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(body):
+    """Run a bench body and turn a failure into a non-zero exit."""
+    try:
+        body()
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
