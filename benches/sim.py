@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-ERRORS = re.compile(r"(?im)^(error\b.*|.*\bfatal\b.*|.*singular matrix.*|.*timestep too small.*|.*could not find a valid modelname.*|.*unknown subckt.*)$")
+ERRORS = re.compile(r"(?im)^(error\b.*|.*(?<!non-)\bfatal\b.*|.*singular matrix.*|.*timestep too small.*|.*could not find a valid modelname.*|.*unknown subckt.*)$")
 
 
 class SimulationError(RuntimeError):
@@ -73,18 +73,24 @@ def read_wrdata(path):
         raise SimulationError(f"missing waveform file {path}")
     lines = path.read_text().split("\n")
     names = lines[0].split()
+    if not names or any(re.fullmatch(r"[-+.\deE]+", name) for name in names):
+        raise SimulationError(f"waveform file {path} has no names in its first line (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise SimulationError(f"waveform file {path} repeats a column name")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise SimulationError(f"garbled waveform file {path}: {error}") from None
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
         raise SimulationError(f"garbled waveform file {path}: {data.shape} against {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform file {path} holds a sample that is not a finite number")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def figure(name, value):
     """Print a figure as signoff reads it."""
-    if not np.isfinite(value):
+    if not isinstance(value, (int, float, np.floating, np.integer)) or not np.isfinite(value):
         raise SimulationError(f"figure {name} is not a number")
     print(f"{name} = {value:.6g}", flush=True)
 

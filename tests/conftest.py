@@ -1,0 +1,6 @@
+"""Bench modules on the import path"""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
