@@ -29,8 +29,6 @@ STANDBY = 100e-6
 OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
-STAND_IN_KVCO = -90e6
-STAND_IN_KCM = 20e6
 
 
 def has_cell(name):
@@ -53,9 +51,8 @@ def clock(name, offsets, edge, vdd):
     return f"v{name} {name}_src 0 pwl({text})"
 
 
-def circuit(vdd, bias, ref_offsets, fb_offsets, pump_on=True):
+def circuit(vdd, ref_offsets, fb_offsets, pump_on=True):
     """Detector, pump and filter, with clocks through their source impedances."""
-    vcm = vdd / 2
     on = vdd if pump_on else 0
     lines = [
         "* supplies, the detector and pump on their own",
@@ -79,18 +76,10 @@ def circuit(vdd, bias, ref_offsets, fb_offsets, pump_on=True):
         "vlow low 0 0",
         "",
     ]
-    if bias:
-        lines += ["* bias cell, divider currents into bench loads",
-                  "xbias vdd ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd 0 bias",
-                  "rib_cml ib_cml 0 4.7k",
-                  "rib_buf ib_buf 0 4.7k"]
-    else:
-        lines += ["* stand-in for the bias cell",
-                  f"iicp vdd icp_ref 20u",
-                  f"vvcm vcm_src 0 {vcm}",
-                  "rvcm vcm_src vcm 10k",
-                  f"vvcal_p vcal_p 0 {vcm + 0.2 * vdd / 1.8}",
-                  f"vvcal_n vcal_n 0 {vcm - 0.2 * vdd / 1.8}"]
+    lines += ["* bias cell, divider currents into bench loads",
+              "xbias vdd ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd 0 bias",
+              "rib_cml ib_cml 0 4.7k",
+              "rib_buf ib_buf 0 4.7k"]
     lines += [
         "",
         "* detector, pump and filter",
@@ -108,12 +97,12 @@ def preset(vd, vdd):
     return f".ic v(vtp)={high:.4f} v(vtn)={low:.4f} v(xlpf.xp)={high:.4f} v(xlpf.xn)={low:.4f}"
 
 
-def transient(name, vdd, bias, vd, offsets):
+def transient(name, vdd, vd, offsets):
     """Run one transient with fb offset per cycle and return its waveforms."""
     stop = FIRST_EDGE + len(offsets) * PERIOD - 0.5e-9
     zeros = [0.0] * len(offsets)
     body = "\n".join([
-        circuit(vdd, bias, zeros, offsets),
+        circuit(vdd, zeros, offsets),
         preset(vd, vdd),
         ".options method=trap reltol=1e-4",
         ".control",
@@ -147,11 +136,11 @@ def slope(samples, first, last):
     return np.polyfit(cycles, samples[first:last + 1], 1)[0]
 
 
-def equilibrium(vd, vdd, bias):
+def equilibrium(vd, vdd):
     """Offset at which the net differential charge per cycle is zero, from a sweep either side."""
     centre = (REF_EDGE - FB_EDGE) / 2 + REF_SOURCE * REF_PAD
     offsets = [centre - SWEEP] * (SETTLE + CYCLES) + [centre + SWEEP] * (CYCLES + 1)
-    waves = transient(f"pump_sweep_{index_name(vd)}", vdd, bias, vd, offsets)
+    waves = transient(f"pump_sweep_{index_name(vd)}", vdd, vd, offsets)
     ref, skew, samples = cycle_charge(waves, vdd)
     if ref.size < len(offsets):
         raise sim.SimulationError(f"only {ref.size} reference edges at vd = {vd:+.1f} V")
@@ -187,12 +176,12 @@ def ripple(waves, ref, first, last):
     return result
 
 
-def hold_point(vd, vdd, bias, programmed, gain, dead_zone):
+def hold_point(vd, vdd, programmed, gain, dead_zone):
     """Run at the estimated equilibrium, then optionally just either side of it and 1 ns late."""
     offsets = [programmed] * (SETTLE + CYCLES)
     if dead_zone:
         offsets += [programmed + DEAD] * (CYCLES + 1) + [programmed - DEAD] * (CYCLES + 1) + [LATE] * 3
-    waves = transient(f"pump_hold_{index_name(vd)}", vdd, bias, vd, offsets)
+    waves = transient(f"pump_hold_{index_name(vd)}", vdd, vd, offsets)
     ref, skew, samples = cycle_charge(waves, vdd)
     if ref.size < len(offsets):
         raise sim.SimulationError(f"only {ref.size} reference edges at vd = {vd:+.1f} V")
@@ -222,11 +211,11 @@ def hold_point(vd, vdd, bias, programmed, gain, dead_zone):
     return result
 
 
-def standby(vdd, bias, vd):
+def standby(vdd, vd):
     """Differential droop of the held filter over the standby time, pump and detector off, and the
     capacitance a side at this corner from a 1 kHz test current."""
     body = "\n".join([
-        circuit(vdd, bias, [0.0], [0.0], pump_on=False),
+        circuit(vdd, [0.0], [0.0], pump_on=False),
         "itest 0 vtp dc 0 ac 1",
         preset(vd, vdd),
         ".options method=trap",
@@ -273,29 +262,27 @@ def oscillator_gain(vdd):
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
-    bias = has_cell("bias")
-    oscillator = all(has_cell(name) for name in ("osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos", "bias"))
-    print(f"pump bench at {corner['name']}, {'bias cell' if bias else 'stand-in bias sources'}", flush=True)
+    missing = [name for name in ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos",
+                                  "div16_tspc", "clk_buf") if not has_cell(name)]
+    if missing:
+        raise sim.SimulationError(f"cells missing from the netlist: {' '.join(missing)}")
+    print(f"pump bench at {corner['name']}", flush=True)
 
     # Find the equilibrium offset across the tuning range
     print("equilibrium offset", flush=True)
-    points = {vd: equilibrium(vd, vdd, bias) for vd in VD_POINTS}
+    points = {vd: equilibrium(vd, vdd) for vd in VD_POINTS}
 
     # Measure the ripple at each equilibrium, the dead zone and the sign at the centre
     print("ripple, dead zone and sign", flush=True)
-    held = {vd: hold_point(vd, vdd, bias, points[vd][1], points[vd][2], vd == 0.0) for vd in VD_POINTS}
+    held = {vd: hold_point(vd, vdd, points[vd][1], points[vd][2], vd == 0.0) for vd in VD_POINTS}
 
-    # Take the oscillator gains from its netlist, or the stand-in
-    if oscillator:
-        print("oscillator gain from spice/qvco.spice", flush=True)
-        kvco, kcm = oscillator_gain(vdd)
-    else:
-        print("oscillator cells missing: Kvco and Kcm are the stand-in 90 and 20 MHz/V, not from the oscillator", flush=True)
-        kvco, kcm = STAND_IN_KVCO, STAND_IN_KCM
+    # Take the oscillator gains from its netlist
+    print("oscillator gain from spice/qvco.spice", flush=True)
+    kvco, kcm = oscillator_gain(vdd)
 
     # Hold the filter at the edge of the range with the pump off
     print("standby", flush=True)
-    droop, capacitance = standby(vdd, bias, VD_POINTS[-1])
+    droop, capacitance = standby(vdd, VD_POINTS[-1])
 
     # Print the figures
     static = measure.worst([held[vd]["zero"] for vd in VD_POINTS])
@@ -304,7 +291,7 @@ def bench():
     dead_ok = centre["plus"] < 0 < centre["minus"]
     frequency_step = kvco * centre["late_dvd"]
     sign_ok = centre["late_dq"] < 0 and frequency_step > 0
-    print(f"figures from the schematic{'' if oscillator else ', spur with the stand-in oscillator gains'}", flush=True)
+    print("figures from the schematic", flush=True)
     sim.figure("static_phase_ps", abs(static) * 1e12)
     sim.figure("static_phase_m06_ps", held[-0.6]["zero"] * 1e12)
     sim.figure("static_phase_0_ps", held[0.0]["zero"] * 1e12)
@@ -312,7 +299,6 @@ def bench():
     sim.figure("spur_dbc", 20 * np.log10(beta / 2))
     sim.figure("kvco_mhz_v", kvco / 1e6)
     sim.figure("kcm_mhz_v", kcm / 1e6)
-    sim.figure("kvco_from_oscillator", 1 if oscillator else 0)
     sim.figure("icp_incremental_ua", points[0.0][2] / 2 * capacitance / (C1 + C2) * 1e6)
     sim.figure("deadzone_plus_fc", centre["plus"] * 1e15)
     sim.figure("deadzone_minus_fc", centre["minus"] * 1e15)

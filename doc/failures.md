@@ -2,3 +2,41 @@
 
 Each failure met while designing Staquo, with its cause and its fix. Figures are from schematic runs at the typical corner unless a note says otherwise.
 
+## Oscillator and buffers
+
+| symptom | cause | fix |
+|---|---|---|
+| The first core oscillated at 6.6 GHz. | Varactors, bank and devices gave about 0.3 pF of the 0.79 pF that the 2.0 nH coil needs at 4 GHz. | A fixed MIM pair of about 0.48 pF differential was added to the bank. |
+| The oscillator bench stalled with a collapsing time step, at typical and at the fast corner. | A ±0.35 V `.ic` kick drove 160 mA through the 4.4 ohm coil at the operating point. | Kicks of 20 to 50 mV, with the varactor coupling capacitors preset to their running charge. |
+| ngspice stopped at -40 °C with "u0 not positive" on an nfet_01v8 of W 6 µm and nf 2. | A model fault of multi-finger devices at the fast corner. | Single-finger devices repeated with mult. |
+| The buffer output swung only 0.15 V. | The first stage (L 0.3 µm) self-biased at 0.76 V while the second (L 0.15 µm) tripped at 0.87 V. | The second stage is a scaled copy of the first, so its trip point equals the bias point. |
+| A systematic quadrature error of 0.57°, with each tank's edges 180.5° apart. | Even finger counts on the bank switches gave the source twice the drain's junction area, so one plate was loaded less. | Single-finger bank switches. The error fell to 0.1°. |
+| The coupling lag measured 48° against the 20° planned. | The coupling gates loaded the lag resistor about three times more than estimated. | The resistor was cut from 2.2 to 0.7 kohm, giving 19.7°. |
+| The oscillator barely started at code 0 at the slow corner (0.05 V after 9 ns). | Bank switches with a Q of about 12 and a small core. | 8 µm bank switches, a larger core and a 60 µm power switch. |
+| The varactor range was 2.6 to 2.9 band steps. | Varactors too small for the bank step. | Larger varactors. Kvco at `vd = 0` rose to 108 MHz/V. |
+| Quadrature error under mismatch of 2.1 to 4.3° over three seeds at typical, against 2.5°. | Buffer delay mismatch of about 0.9 ps σ against the 0.28 ps budget, spread over four stages. | Open. It needs fewer, larger buffer stages with more first-stage gain. |
+
+## Dividers
+
+| symptom | cause | fix |
+|---|---|---|
+| The ÷2 outputs stayed equal with an 8 GHz ripple. | The hold pair had gm·R below 1, so the latch never regenerated. | Sense and hold pairs of W 6 µm with a 740 ohm load. |
+| The ÷2 tail current was 1.16 mA against 1.4 mA. | With the clock DC-coupled at 0.9 V, the tail node sat at 0.12 to 0.25 V. | AC coupling with the clock gates biased at 1.14 V. |
+| ngspice could not find a valid model name. | A replica inverter of W 0.32 µm, below the kit's 0.42 µm minimum. | The minimum width with the same ratio. |
+| Slip pulses were missed. | A one-period pulse sampled by one flop can straddle its setup and hold windows. | A toggle request, retimed twice. |
+| The counter swallowed an edge after the preset was released. | NOR reset in both latches of the swallow flop left the slave node inverted. | Reset on the swallow flop only, NAND in the master and NOR in the slave. |
+| Slip steps alternated between 496 and 504 ps. | The request flops loaded the clock differently with their stored data. | The request flops run on their own buffered clock. |
+| At the slow corner each slip swallowed two edges. | The swallow signal changed just as the gate latch closed. | Stronger clock buffers and a registered swallow. |
+| The divider bench counted 9 edges from preset to fb. | The ripple through four stages is longer than one input period. | The bench traces the first fb edge back through the stages. |
+
+## Detector, pump and filter
+
+| symptom | cause | fix |
+|---|---|---|
+| The PFD reset overlap was 540 ps. | Long-channel delay inverters in the reset path. | The chain was removed and the gates resized. |
+| UP and DN were runt pulses with a 36 ps width difference, about -110 ps of static phase error. | The NAND4 reset of the internal nodes cut the pulses short. | Reset from the UP and DN outputs. |
+| ref and fb were skewed by 14 to 20 ps inside the PFD. | The window detector loaded the two input squarers unequally. | Separate buffers for the window detector. |
+| Charge tails of 25 to 40 fC a pulse and an incremental gain 1.7 times the DC current. | Large long-channel pMOS sources switched at their sources. | pfet_01v8_lvt sources of W 16 µm, L 1 µm. The ratio is now about 1.3. |
+| After a 0.5 µs preset, `vd` was still 50 mV and calibration fell 4 % short. | Filter switches of W 0.42 µm, L 0.5 µm. | W 2/4 µm, L 0.3 µm transmission gates. |
+| UP peaked at 1.17 V and the gain rose to 4.6 times the DC current. | Wire estimates of 15 fF on UP and DN. | 4 fF estimates and stronger drivers. |
+| Restarting the pump after hold would take about 100 ns. | Hold cut the pump's bias. | Hold gates the switch drives and leaves the bias on. |
