@@ -28,7 +28,8 @@ that covers each case, or says that the part is not built yet, in which case the
        ``vd = 0`` was 0.1 to 0.3 of its value at 0.5 V and bandwidth spread 0.7 to 4.6 MHz.
      - Blocks row 5
      - Varactor gates AC-coupled and biased through res_high_po, so each step is centred at ``vd = 0``.
-     - ``osc`` bench prints Kvco at ``vd`` = -0.4, 0 and +0.4 V.
+     - ``osc`` bench prints Kvco at ``vd`` = -0.4, 0 and +0.4 V at every corner, for the band code closest
+       to 4 GHz. Kvco is not yet printed for every code.
    * - DR3
      - Pump trim keyed to the band code, although Kvco at lock does not follow the band code.
      - Risks row 5
@@ -48,7 +49,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - Divider restart. A ripple counter held in reset restarts anywhere in 8 ns.
      - Blocks row 6
      - Asynchronous preset of all four stages, a ``slip`` input, and a wake that slips from ``lead``.
-     - ``div`` bench: preset latency and slip step.
+     - ``div`` bench at every corner, rows ``div_preset_repeat`` and ``div_slip_step``. The wake that uses
+       them is not built yet.
    * - DR7
      - Relock budget at the slow corner, with junction leakage at 125 °C.
      - Risks row 6
@@ -58,7 +60,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - Static phase error at ss from a reset overlap that grows at 1.71 V and 125 °C.
      - Blocks row 7
      - Reset delay sized at ss, side mismatch at most 8 %.
-     - ``pump`` bench over the tuning range, with a dead-zone case.
+     - ``pump`` bench at ``vd`` = -0.6, 0 and +0.6 V at every corner (row 7), and row ``pump_dead_zone``.
+       Mismatch is not simulated yet.
    * - DR9
      - Quadrature statistics and loads. A passive dummy on the Q tank misses the divider's load by 2 to 3 fF.
      - Risks row 4

@@ -25,29 +25,14 @@ sheet.inv("ck", "ck_b", wn=SIZE["wx"], wp=SIZE["wx"], note="weak cross pair keep
 sheet.inv("ck_b", "ck", wn=SIZE["wx"], wp=SIZE["wx"])
 
 
-def flop(d, q, tag):
-    master, master_b, master_f, slave, slave_f = (f"{tag}_{n}" for n in ("m", "mb", "mf", "s", "sf"))
-    sheet.tgate(master, d, "ck_b", "ck", wn=0.64, wp=0.84)
-    sheet.inv(master, master_b, wn=0.64, wp=1.28)
-    sheet.inv(master_b, master_f, wn=0.42, wp=0.42, l=0.3)
-    sheet.tgate(master, master_f, "ck", "ck_b")
-    sheet.tgate(slave, master_b, "ck", "ck_b", wn=0.64, wp=0.84)
-    sheet.inv(slave, q, wn=0.64, wp=1.28)
-    sheet.inv(q, slave_f, wn=0.42, wp=0.42, l=0.3)
-    sheet.tgate(slave, slave_f, "ck_b", "ck")
-
-
 # Retime the enable twice on the rising edge
-flop("ck_en", "en1", "sync1")
-flop("en1", "en2", "sync2")
+sheet.flop("ck_en", "en1", "sync1", "ck_b", "ck")
+sheet.flop("en1", "en2", "sync2", "ck_b", "ck")
 sheet.note("ck_en is retimed twice on the rising edge and then held by a latch open while ck is low, "
            "so the gate opens and closes only while ck is low.")
 
 # Gate the clock and drive the output
-sheet.tgate("en_l", "en2", "ck_b", "ck", wn=0.64, wp=0.84)
-sheet.inv("en_l", "en_lb", note="latch open while ck is low")
-sheet.inv("en_lb", "en_lf", wn=0.42, wp=0.42, l=0.3)
-sheet.tgate("en_l", "en_lf", "ck", "ck_b")
+sheet.latch("en_l", "en2", "en_lb", "en_lf", "ck_b", "ck", note="latch open while ck is low")
 sheet.nand(["ck", "en_l"], "out_b", wn=1.0, wp=1.0, stack=["gate_mid"])
 sheet.inv("out_b", "out", wn=SIZE["wo"], wp=2 * SIZE["wo"], note="drives the counter clock input")
 

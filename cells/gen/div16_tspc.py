@@ -16,34 +16,16 @@ sheet.note("The request flops run on their own buffered clock. Their gate load c
            "and on ck it shifted the fb phase by 8 ps from one slip to the next.")
 
 
-def flop(d, q, tag, clock, clock_b, reset=False):
-    master, master_b, master_f, slave, slave_f = (f"{tag}_{n}" for n in ("m", "mb", "mf", "s", "sf"))
-    sheet.tgate(master, d, clock, clock_b, wn=0.64, wp=0.84)
-    if reset:
-        sheet.nand([master, "preset_b"], master_b, wn=0.64, wp=0.64, stack=[f"{tag}_mx"])
-    else:
-        sheet.inv(master, master_b, wn=0.64, wp=1.28)
-    sheet.inv(master_b, master_f, wn=0.42, wp=0.42, l=0.3)
-    sheet.tgate(master, master_f, clock_b, clock)
-    sheet.tgate(slave, master_b, clock_b, clock, wn=0.64, wp=0.84)
-    if reset:
-        sheet.nor([slave, "preset"], q, wn=0.64, wp=1.28, stack=[f"{tag}_sx"])
-    else:
-        sheet.inv(slave, q, wn=0.64, wp=1.28)
-    sheet.inv(q, slave_f, wn=0.42, wp=0.42, l=0.3)
-    sheet.tgate(slave, slave_f, clock, clock_b)
-
-
 sheet.inv("preset", "preset_b")
 
 # Toggle the slip request on each slip pulse
 sheet.inv("slip", "slip_b", note="request flop, clocked by slip itself")
-flop("req_b", "req", "reqf", clock="slip_b", clock_b="slip")
+sheet.flop("req_b", "req", "reqf", "slip_b", "slip")
 sheet.inv("req", "req_b")
 
 # Retime the request twice on the buffered clock
-flop("req", "sync1", "synca", clock="sck_b", clock_b="sck")
-flop("sync1", "sync2", "syncb", clock="sck_b", clock_b="sck")
+sheet.flop("req", "sync1", "synca", "sck_b", "sck")
+sheet.flop("sync1", "sync2", "syncb", "sck_b", "sck")
 sheet.inv("sync1", "sync1_b", wn=0.64, wp=1.28)
 sheet.inv("sync2", "sync2_b", wn=0.64, wp=1.28)
 
@@ -56,17 +38,15 @@ sheet.nmos("swallow_d", "sync1", "swallow_x", 0.84)
 sheet.nmos("swallow_x", "sync2", "vss", 0.84)
 sheet.nmos("swallow_d", "sync1_b", "swallow_y", 0.84)
 sheet.nmos("swallow_y", "sync2_b", "vss", 0.84)
-flop("swallow_d", "swallow", "swallowf", clock="sck_b", clock_b="sck", reset=True)
+sheet.flop("swallow_d", "swallow", "swallowf", "sck_b", "sck", reset="preset")
 sheet.note("Each slip pulse toggles a request, whatever its width and phase. The request is retimed twice, "
            "and the XOR of the two stages, registered once more, is high for exactly one period.")
 sheet.note("Only the swallow flop is reset by preset. The request and its two retiming flops agree after "
            "two clock periods of preset, so no slip is pending at release.")
 
 # Gate the clock into the first stage
-sheet.tgate("swallow_l", "swallow", "ck_b", "ck", wn=0.64, wp=0.84)
-sheet.inv("swallow_l", "pass", note="latch open while ck is low, as in a clock-gating cell")
-sheet.inv("pass", "swallow_lf", wn=0.42, wp=0.42, l=0.3)
-sheet.tgate("swallow_l", "swallow_lf", "ck", "ck_b")
+sheet.latch("swallow_l", "swallow", "pass", "swallow_lf", "ck_b", "ck",
+            note="latch open while ck is low, as in a clock-gating cell")
 sheet.nand(["ck", "pass"], "ckg_b", wn=1.5, wp=1.5, stack=["ckg_mid"])
 sheet.inv("ckg_b", "ckg", wn=1.0, wp=2.0, note="drives the first stage clock gates")
 sheet.note("The swallow flop changes in the high half of ck, so the latch takes it when ck falls, "

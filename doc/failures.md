@@ -40,3 +40,17 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | After a 0.5 µs preset, `vd` was still 50 mV and calibration fell 4 % short. | Filter switches of W 0.42 µm, L 0.5 µm. | W 2/4 µm, L 0.3 µm transmission gates. |
 | UP peaked at 1.17 V and the gain rose to 4.6 times the DC current. | Wire estimates of 15 fF on UP and DN. | 4 fF estimates and stronger drivers. |
 | Restarting the pump after hold would take about 100 ns. | Hold cut the pump's bias. | Hold gates the switch drives and leaves the bias on. |
+
+## Bias and closed loop
+
+| symptom | cause | fix |
+|---|---|---|
+| The bias drew 52 µA in standby. | The OTA output, pulled to vdd, made its input pair conduct backwards into the mirror diode. | An nMOS foot switch on the OTA. |
+| `icp_ref` was 1.3 % low. | An 8 mV OTA offset from unequal mirror drain voltages. | L 2 µm devices and a wider mirror. The offset fell to 2.3 mV. |
+| The behavioural ÷2 divided by ten. | XSPICE flip-flop delays default to 1 ns. | Every XSPICE delay is set in ps. |
+| "Timestep too small" at t = 0 in the behavioural loop. | The VCO phase was integrated on 1 F driven by 4e9 A. | The phase capacitor was scaled to 1 nF. |
+| The transistor deck ran at 2 ps steps. | An XSPICE stand-in forces trtol to 1. | No XSPICE in transistor decks. Steps of 5 ps (50 a cycle) were restored. |
+| ngspice's `bypass` option ran 2.3 times faster but moved the oscillator by 340 to 780 ppm. | Device evaluations skipped at the tank's fast swings. | Not used. |
+| The loop started with a 1463 ps skew instead of 1000 ps. | The fb latency was predicted from an oscillator run alone, and the start-up kick moved the phase so that the divider caught another 2 GHz edge after its preset. | A short run of the whole deck with ref held low gives the first fb edge. The initial skew is now 997.5 ps. |
+| The loop bench's band search went the wrong way. | The bank's polarity changed while the cells were designed. | The bench measures codes 0 and 15 first and interpolates between them. |
+| One closed-loop run at a corner takes about 50 minutes. | About 690 devices at 5 ps steps, 70 % of them in the PFD, the counter and the two converters. | Open. It stands in the pending list. |
