@@ -39,7 +39,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - Coupling order. The wiring favoured Q leading I, so every start settled in the wrong order.
      - Blocks row 4
      - I+ is driven from Q+, Q+ from I-, both through the lag.
-     - ``quad`` bench: kicks on I+, I-, Q+ and Q-, figure ``i_leads_q``.
+     - ``quad`` bench: kicks on I+, I-, Q+ and Q- at every corner and seed, figure ``i_leads_q``. Every kick
+       settles with I leading Q at tt and ff.
    * - DR5
      - The wake preset discharged the lock voltage with the common mode and cost 2300 ppm.
      - Blocks row 6
@@ -98,4 +99,5 @@ that covers each case, or says that the part is not built yet, in which case the
      - Kicks on single nodes excite both phase orders, so a stable Q-leads-I state would never show.
      - Risks row 4
      - A start from an established Q-leads-I oscillation, which must turn into I leading Q.
-     - ``quad`` bench start from Q leading I.
+     - ``quad`` bench start from an established Q-leads-I oscillation at every corner and seed (row 4). The
+       case holds at ff, where the wrong order persists in every seed, so the coupling lag must still grow.

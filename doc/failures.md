@@ -54,3 +54,13 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | The loop started with a 1463 ps skew instead of 1000 ps. | The fb latency was predicted from an oscillator run alone, and the start-up kick moved the phase so that the divider caught another 2 GHz edge after its preset. | A short run of the whole deck with ref held low gives the first fb edge. The initial skew is now 997.5 ps. |
 | The loop bench's band search went the wrong way. | The bank's polarity changed while the cells were designed. | The bench measures codes 0 and 15 first and interpolates between them. |
 | One closed-loop run at a corner takes about 50 minutes. | About 690 devices at 5 ps steps, 70 % of them in the PFD, the counter and the two converters. | Open. It stands in the pending list. |
+
+## Corners (open)
+
+These were met in the sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C) and are not mended yet.
+
+| symptom | cause | fix |
+|---|---|---|
+| The quadrature bench finds no falling edge on the Q- switch gate after 7.5 ns, in every mismatch sample. The Q+ gate stops toggling after two edges. | Not known yet. The Q tank swings 0.25 to 1.26 V, so the self-biased Q buffers lose their bias point while the I buffers keep toggling. | Open. |
+| The loop bench stops while characterising: at band code 0 no fb edge comes within 6 ns of the divider's preset release. | The oscillator starts slowly at code 0 at ss, so the divider has no full-swing clock in the 12 ns run. | Open. |
+| At ff, an oscillation started with Q leading I stays in that order in every mismatch sample (gate error 180.5 to 184.3°). Starts from kicks settle with I leading Q. | Likely the coupling lag. ff takes the kit's low resistors, which shorten the RC lag at the coupling gates, and the second reading of the plan predicted that the wrong order stays stable below about 20° of lag. The lag at ff was not measured. | Open. The coupling lag must grow until the wrong order decays at every corner. |
