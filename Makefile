@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all schematics netlist sim test unit signoff clean
+.PHONY: all deps schematics netlist sim test unit signoff clean
 
 all: netlist
 
@@ -26,8 +26,12 @@ build/cells/%.spice: cells/%.sch
 
 netlist: $(NETLISTS)
 
+# Python packages the benches import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Closed loop at typical, with its plot
-sim: netlist
+sim: deps netlist
 	signoff sim signoff/staquo.toml loop --corner tt
 
 # Measurement code tests
@@ -40,7 +44,7 @@ signoff: netlist
 	    echo "signoff run $$config"; signoff run $$config -j 8 || status=1; \
 	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlist unit signoff
+test: deps netlist unit signoff
 
 clean:
 	rm -rf build

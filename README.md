@@ -58,7 +58,7 @@ The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, `signof
 | `make schematics` | rewrites each leaf schematic from its generator in `cells/gen/` |
 | `signoff sim signoff/staquo.toml BENCH --corner tt` | one bench at one corner, while you work |
 
-`.ci/run` installs the Python packages and calls `make test`.
+Both `make sim` and `make test` first install the Python packages in `requirements.txt` with pip. `.ci/run` checks for the EDA tools and calls `make test`.
 
 ## Benches
 
