@@ -80,7 +80,7 @@ Run times in the sign-off run of commit 1b50739, with eight runs in parallel on 
 | `loop` | 27.7 min (closed loop 25.3 min) | stops after 9 s | 28.9 min (closed loop 26.3 min) |
 | `div` (from `signoff sim` runs while designing) | 3.0 min | 2.3 min | 2.5 min |
 
-The whole `make test` took 42 minutes. Note that the closed loop on transistors is close to the 30 minutes a corner past which the specification lets two shorter runs stand in for it, and it ran for about 55 minutes on a machine loaded by other simulations.
+The whole `make test` took 42 minutes. A second clean-clone run of commit 1cef7aa, which adds the project's own rows, gave the same figures and ended SIGNOFF OPEN in 41 minutes, with every failed item in `signoff/pending`. Note that the closed loop on transistors is close to the 30 minutes a corner past which the specification lets two shorter runs stand in for it, and it ran for about 55 minutes on a machine loaded by other simulations.
 
 ## Plots
 
