@@ -40,8 +40,7 @@ def bits(code, names):
 
 def stand_ins():
     """Behavioural subcircuits for the leaf cells missing from the netlist."""
-    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text() if os.environ.get("SIGNOFF_NETLIST") else ""
-    present = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist))
+    present = sim.netlist_cells()
     missing = [cell for cell in LEAVES if cell not in present]
     if not missing:
         return [], ""

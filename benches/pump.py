@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Detector, pump and filter bench"""
 
-import os
 import re
 
 import numpy as np
@@ -29,15 +28,6 @@ STANDBY = 100e-6
 OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
-
-
-def has_cell(name):
-    """True when the netlist that signoff hands over defines cell NAME."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path or not os.path.isfile(path):
-        raise sim.SimulationError("SIGNOFF_NETLIST is not set or missing: run the bench through signoff sim")
-    text = open(path).read()
-    return f".subckt {name} " in text
 
 
 def clock(name, offsets, edge, vdd):
@@ -262,8 +252,9 @@ def oscillator_gain(vdd):
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
+    present = sim.netlist_cells()
     missing = [name for name in ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos",
-                                  "div16_tspc", "clk_buf") if not has_cell(name)]
+                                  "div16_tspc", "clk_buf") if name not in present]
     if missing:
         raise sim.SimulationError(f"cells missing from the netlist: {' '.join(missing)}")
     print(f"pump bench at {corner['name']}", flush=True)

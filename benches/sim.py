@@ -44,6 +44,14 @@ def header_lines():
     return [f'.include "{header}"', f'.include "{netlist}"']
 
 
+def netlist_cells():
+    """Names of the subcircuits in the netlist that signoff hands the bench."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not pathlib.Path(netlist).is_file():
+        raise SimulationError("SIGNOFF_NETLIST is not set or missing: run the bench through signoff sim")
+    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text()))
+
+
 def run(name, body, includes=(), minutes=60):
     """Write deck NAME.sp from BODY, run it in batch mode and return its log text."""
     work = folder()

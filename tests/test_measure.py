@@ -455,3 +455,18 @@ def test_figure_refuses(value, capsys):
     with pytest.raises(sim.SimulationError):
         sim.figure("err_deg", value)
     assert capsys.readouterr().out == ""
+
+
+def test_netlist_cells_names_every_subcircuit(tmp_path, monkeypatch):
+    netlist = write(tmp_path, "cells.spice", ".subckt pfd ref fb\n.ends\n.SUBCKT cp up dn\n.ends\n* .subckt ghost a\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert sim.netlist_cells() == {"pfd", "cp"}
+
+
+def test_netlist_cells_refuses_a_missing_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(sim.SimulationError):
+        sim.netlist_cells()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(sim.SimulationError):
+        sim.netlist_cells()
