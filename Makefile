@@ -8,14 +8,9 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all deps schematics netlist sim test unit signoff clean
+.PHONY: all deps netlist sim test unit signoff clean
 
 all: netlist
-
-# Rewrite each leaf schematic from its generator
-GENERATORS := $(filter-out cells/gen/schematic.py,$(wildcard cells/gen/*.py))
-schematics:
-	@for script in $(GENERATORS); do $(PYTHON) $$script || exit 1; done
 
 # Netlist each leaf schematic as a subcircuit
 build/cells/%.spice: cells/%.sch

@@ -16,13 +16,31 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Coil Q by process corner, held across the band by the coil model
+COIL_Q = {"ss": 10.0, "tt": 11.0, "ff": 12.0}
+CORNER_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
 def corner():
-    """The corner that signoff hands the bench, or typical when run by hand."""
+    """The corner that signoff hands the bench; a bench never falls back to a default corner."""
+    missing = [name for name in CORNER_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{' '.join(missing)} not set: run the bench through signoff sim")
+    process = os.environ["SIGNOFF_PROCESS"]
+    if process not in COIL_Q:
+        raise SimulationError(f"no coil Q for process {process!r}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise SimulationError(f"garbled corner variable: {error}") from None
     return {
-        "name": os.environ.get("SIGNOFF_CORNER", "tt"),
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": process,
+        "vdd": vdd,
+        "temp": temp,
         "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "coil_q": COIL_Q[process],
     }
 
 
@@ -56,7 +74,7 @@ def run(name, body, includes=(), minutes=60):
     """Write deck NAME.sp from BODY, run it in batch mode and return its log text."""
     work = folder()
     deck = work / f"{name}.sp"
-    lines = [f"* {name}", *header_lines()]
+    lines = [f"* {name}", *header_lines(), f".param coil_q={corner()['coil_q']:g}"]
     lines += [f'.include "{ROOT / path}"' for path in includes]
     lines += [body, ".end", ""]
     deck.write_text("\n".join(lines))
