@@ -69,7 +69,7 @@ vconv vdd_conv 0 {vdd}
 vtspc vdd_tspc 0 {vdd}
 
 * bias cell, with the pump reference on its own diode
-xbias vdd ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd 0 bias
+xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
 xpump_ref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 
 * tank-like clock through the tank's own impedance

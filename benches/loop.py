@@ -101,12 +101,12 @@ vsample vsample 0 0.6
 {controls(code, preset)}
 vtune_p vtp 0 {{vdd/2 + {vd / 2:.6f}}}
 vtune_n vtn 0 {{vdd/2 - {vd / 2:.6f}}}
-xbias en ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd 0 bias
+xbias en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
 vmeter_cml ib_cml ib_cml_load 0
-vmeter_buf ib_buf ib_buf_load 0
+vmeter_buf ib_cmlq ib_cmlq_load 0
 vmeter_pump icp_ref icp_ref_load 0
 xpump_diode icp_ref_load icp_ref_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 mult=20 m=20
-xqvco ip in qp qn vtp vtn b3 b2 b1 b0 sw_b ib_buf_load ck_en vdd 0 qvco
+xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq_load ck_en vdd 0 qvco
 xdiv2 ip in half_p half_n ib_cml_load en vdd 0 div2_cml
 xconv half_p half_n ck_half ck_en vdd 0 cml2cmos
 xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd 0 div16_tspc
@@ -149,7 +149,7 @@ def oscillator_run(name, code, vd, paths, stand_in_text, report_bias=False):
         return frequency, first_fb
     late = wave["time"] > stop / 2
     bias = {key: float(np.mean(wave[key][late])) for key in ("i(vmeter_cml)", "i(vmeter_buf)", "i(vmeter_pump)", "v(vcm)", "v(vcal_p)", "v(vcal_n)")}
-    print(f"bias: ib_cml {bias['i(vmeter_cml)'] * 1e6:.1f} uA, ib_buf {bias['i(vmeter_buf)'] * 1e6:.1f} uA, "
+    print(f"bias: ib_cml {bias['i(vmeter_cml)'] * 1e6:.1f} uA, ib_cmlq {bias['i(vmeter_buf)'] * 1e6:.1f} uA, "
           f"icp_ref {bias['i(vmeter_pump)'] * 1e6:.2f} uA, vcm {bias['v(vcm)']:.4f} V, "
           f"vcal_p {bias['v(vcal_p)']:.4f} V, vcal_n {bias['v(vcal_n)']:.4f} V", flush=True)
     return frequency, first_fb

@@ -26,7 +26,7 @@ def circuit(vdd):
 * supplies and bias
 vsup vdd 0 {vdd}
 vosc vdd_osc 0 {vdd}
-xbias vdd ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd 0 bias
+xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
 xpump_ref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 
 * control voltages through the filter's shunt capacitors
@@ -44,7 +44,7 @@ vb1 b1 0 0
 vb0 b0 0 0
 
 * oscillator, main divider and converter
-xq ip in qp qn vtp vtn b3 b2 b1 b0 0 ib_buf vdd vdd_osc 0 qvco
+xq ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 0 ib_cmlq vdd vdd_osc 0 qvco
 xdiv ip in div_p div_n ib_cml vdd vdd 0 div2_cml
 xconv div_p div_n div_out vdd vdd 0 cml2cmos
 xcount div_out fb q3 q2 q1 q0 0 0 vdd 0 div16_tspc
@@ -110,7 +110,7 @@ def tank_difference(vdd, code):
     """Resonance of the I tank minus that of the Q tank, cores off, from the phase of each tank's impedance."""
     bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
     text = circuit(vdd).replace("vb3 b3 0 0\nvb2 b2 0 0\nvb1 b1 0 0\nvb0 b0 0 0", bits)
-    text = text.replace("b3 b2 b1 b0 0 ib_buf", "b3 b2 b1 b0 vdd ib_buf")
+    text = text.replace("b3 b2 b1 b0 0 ib_cmlq", "b3 b2 b1 b0 vdd ib_cmlq")
     body = f"""{text}
 * hold the idle tanks at their running mean
 vmean mean 0 {TANK_MEAN}

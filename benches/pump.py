@@ -67,9 +67,9 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True):
         "",
     ]
     lines += ["* bias cell, divider currents into bench loads",
-              "xbias vdd ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd 0 bias",
+              "xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias",
               "rib_cml ib_cml 0 4.7k",
-              "rib_buf ib_buf 0 4.7k"]
+              "rib_cmlq ib_cmlq 0 4.7k"]
     lines += [
         "",
         "* detector, pump and filter",

@@ -32,7 +32,7 @@ vsup vdd 0 {vdd}
 vosc vdd_osc 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 vsrc vsrc 0 0.6
-xbias vdd ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd 0 bias
+xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
 xpump_ref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 
 * control voltages at vd = 0 through the filter's shunt capacitors
@@ -45,7 +45,7 @@ cctl_n vtn 0 0.6p
 {bits}
 
 * oscillator, main divider and converter
-xq ip in qp qn vtp vtn b3 b2 b1 b0 0 ib_buf vdd vdd_osc 0 qvco
+xq ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 0 ib_cmlq vdd vdd_osc 0 qvco
 xdiv ip in div_p div_n ib_cml vdd vdd 0 div2_cml
 xconv div_p div_n div_out vdd vdd 0 cml2cmos
 xcount div_out fb q3 q2 q1 q0 0 0 vdd 0 div16_tspc

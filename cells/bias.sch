@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1480 260 0 0 {name=l53 lab=pbias}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1520 260 0 1 {name=l55 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=M14 L=1 W=8 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l56 lab=ib_buf}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l56 lab=ib_cmlq}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l57 lab=pbias}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l59 lab=vdd}
@@ -147,12 +147,12 @@ C {devices/lab_pin.sym} 280 780 0 0 {name=l98 lab=en}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 320 780 0 1 {name=l100 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 600 780 0 0 {name=R3 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 750 0 1 {name=l101 lab=tap1}
+C {devices/lab_pin.sym} 600 750 0 1 {name=l101 lab=vgp}
 C {devices/lab_pin.sym} 600 810 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l103 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 780 0 0 {name=R4 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 750 0 1 {name=l104 lab=tap2}
-C {devices/lab_pin.sym} 900 810 0 1 {name=l105 lab=tap1}
+C {devices/lab_pin.sym} 900 810 0 1 {name=l105 lab=vgp}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l106 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R5 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 750 0 1 {name=l107 lab=tap3}
@@ -191,12 +191,12 @@ C {devices/lab_pin.sym} 1200 1010 0 1 {name=l131 lab=vcal_p}
 C {devices/lab_pin.sym} 1200 1070 0 1 {name=l132 lab=tap10}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l133 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1500 1040 0 0 {name=R14 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 1010 0 1 {name=l134 lab=tap12}
+C {devices/lab_pin.sym} 1500 1010 0 1 {name=l134 lab=vpl}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l135 lab=vcal_p}
 C {devices/lab_pin.sym} 1480 1040 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=R15 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1010 0 1 {name=l137 lab=tap13}
-C {devices/lab_pin.sym} 1800 1070 0 1 {name=l138 lab=tap12}
+C {devices/lab_pin.sym} 1800 1070 0 1 {name=l138 lab=vpl}
 C {devices/lab_pin.sym} 1780 1040 0 0 {name=l139 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2100 1040 0 0 {name=R16 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l140 lab=tap14}
@@ -211,19 +211,22 @@ C {devices/lab_pin.sym} 300 1270 0 1 {name=l146 lab=tap16}
 C {devices/lab_pin.sym} 300 1330 0 1 {name=l147 lab=tap15}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l148 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R19 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1270 0 1 {name=l149 lab=tap17}
+C {devices/lab_pin.sym} 600 1270 0 1 {name=l149 lab=vgn}
 C {devices/lab_pin.sym} 600 1330 0 1 {name=l150 lab=tap16}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l151 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R20 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 900 1330 0 1 {name=l153 lab=tap17}
+C {devices/lab_pin.sym} 900 1330 0 1 {name=l153 lab=vgn}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l154 lab=vss}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -400 30 0 0 {name=p2 lab=ib_cml}
-C {devices/opin.sym} -400 60 0 0 {name=p3 lab=ib_buf}
+C {devices/opin.sym} -400 60 0 0 {name=p3 lab=ib_cmlq}
 C {devices/opin.sym} -400 90 0 0 {name=p4 lab=icp_ref}
 C {devices/opin.sym} -400 120 0 0 {name=p5 lab=vcm}
 C {devices/opin.sym} -400 150 0 0 {name=p6 lab=vcal_p}
 C {devices/opin.sym} -400 180 0 0 {name=p7 lab=vcal_n}
-C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=vss}
+C {devices/opin.sym} -400 210 0 0 {name=p8 lab=vgn}
+C {devices/opin.sym} -400 240 0 0 {name=p9 lab=vgp}
+C {devices/opin.sym} -400 270 0 0 {name=p10 lab=vpl}
+C {devices/iopin.sym} -400 300 0 0 {name=p11 lab=vdd}
+C {devices/iopin.sym} -400 330 0 0 {name=p12 lab=vss}

@@ -139,5 +139,6 @@ C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=b3}
 C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=b2}
 C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=b1}
 C {devices/ipin.sym} -400 150 0 0 {name=p6 lab=b0}
-C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=vss}
+C {devices/ipin.sym} -400 180 0 0 {name=p7 lab=vpl}
+C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=vss}

@@ -48,20 +48,20 @@ C {devices/lab_pin.sym} 0 230 0 1 {name=l27 lab=tn}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l28 lab=gpn}
 C {sky130_fd_pr/res_high_po.sym} 300 260 0 0 {name=R1 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l29 lab=gnp}
-C {devices/lab_pin.sym} 300 290 0 1 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 300 290 0 1 {name=l30 lab=vgn}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l31 lab=vss}
 T {20k gate bias, far above the tank's 550 ohm} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=R2 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l32 lab=gnn}
-C {devices/lab_pin.sym} 600 290 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 600 290 0 1 {name=l33 lab=vgn}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l34 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=R3 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l35 lab=gpp}
-C {devices/lab_pin.sym} 900 290 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 900 290 0 1 {name=l36 lab=vgp}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l37 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 260 0 0 {name=R4 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l38 lab=gpn}
-C {devices/lab_pin.sym} 1200 290 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1200 290 0 1 {name=l39 lab=vgp}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 260 0 0 {name=M6 L=0.5 W=35 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l41 lab=vtn}
@@ -89,7 +89,9 @@ C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -400 30 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=vtp}
 C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=vtn}
-C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=sw_b}
-C {devices/iopin.sym} -400 150 0 0 {name=p6 lab=vddo}
-C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=vss}
+C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=vgn}
+C {devices/ipin.sym} -400 150 0 0 {name=p6 lab=vgp}
+C {devices/ipin.sym} -400 180 0 0 {name=p7 lab=sw_b}
+C {devices/iopin.sym} -400 210 0 0 {name=p8 lab=vddo}
+C {devices/iopin.sym} -400 240 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 270 0 0 {name=p10 lab=vss}

@@ -1,10 +1,10 @@
 * Quadrature LC oscillator
 
-.subckt qvco ip in qp qn vtp vtn b3 b2 b1 b0 sw_b ib_buf ck_en vdd vss
+.subckt qvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd vss
 
 * I and Q cores
-xcore_i ip in vtp vtn sw_b vddo_i vdd vss osc_core
-xcore_q qp qn vtp vtn sw_b vddo_q vdd vss osc_core
+xcore_i ip in vtp vtn vgn vgp sw_b vddo_i vdd vss osc_core
+xcore_q qp qn vtp vtn vgn vgp sw_b vddo_q vdd vss osc_core
 
 * Coupling: I+ from Q+, Q+ from I-
 * This order, with the lag at the coupling gates, lowers the start-up threshold of the mode in which
@@ -13,16 +13,16 @@ xcouple_i ip in qp qn vddo_i vss osc_couple
 xcouple_q qp qn in ip vddo_q vss osc_couple
 
 * Band banks and coils
-xbank_i ip in b3 b2 b1 b0 vdd vss cap_bank
-xbank_q qp qn b3 b2 b1 b0 vdd vss cap_bank
+xbank_i ip in b3 b2 b1 b0 vpl vdd vss cap_bank
+xbank_q qp qn b3 b2 b1 b0 vpl vdd vss cap_bank
 xcoil_i ip in coil_pi
 xcoil_q qp qn coil_pi
 
 * Replica divider on the Q tank
 * It copies the main divider's load on the I tank, including the switching Miller charge,
 * because a tank asymmetry of 0.4 fF a node already costs 0.5 degrees of quadrature. It has no
-* enable of its own and stops with ib_buf.
-xdiv_replica qp qn rep_qp rep_qn ib_buf vdd vdd vss div2_cml
+* enable of its own and stops with ib_cmlq.
+xdiv_replica qp qn rep_qp rep_qn ib_cmlq vdd vdd vss div2_cml
 xconv_replica rep_qp rep_qn rep_out ck_en vdd vss cml2cmos
 
 .ends qvco

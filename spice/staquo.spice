@@ -5,10 +5,10 @@
 + win lead fb q3 q2 q1 q0
 
 * bias
-xbias en ib_cml ib_buf icp_ref vcm vcal_p vcal_n vdd vss bias
+xbias en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd vss bias
 
 * oscillator with its replica divider on the Q tank
-xqvco ip in qp qn vtp vtn b3 b2 b1 b0 sw_b ib_buf ck_en vdd vss qvco
+xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd vss qvco
 
 * feedback divider on the I tank
 xdiv2 ip in half_p half_n ib_cml en vdd vss div2_cml
