@@ -228,3 +228,68 @@ def lock_figures(ref_edges, fb_edges, n=16, f_target=4e9, ratio=32, window_ps=10
 
     locked = bool(np.all(np.abs(skews) <= window_ps * 1e-12) and abs(error_ppm) <= ppm)
     return {"locked": int(locked), "skews": skews, "ppm": float(error_ppm), "frequency": float(measured)}
+
+
+def time_average(t, y, start=None, stop=None):
+    """Mean of Y over time between START and STOP, weighting each sample by the time it stands for."""
+    time = _array("time axis", t, 2)
+    values = _array("waveform", y, 2)
+    if time.size != values.size:
+        raise ValueError(f"time axis has {time.size} samples and waveform {values.size}")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time axis is not increasing")
+    start = time[0] if start is None else _number("start", start)
+    stop = time[-1] if stop is None else _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run ({time[0]:g} to {time[-1]:g} s)")
+
+    # Integrate over the window with its end points interpolated
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    span_t = np.concatenate(([start], time[inside], [stop]))
+    span_y = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+    return float(np.trapezoid(span_y, span_t) / (stop - start))
+
+
+def steady_amplitude(t, v, start, stop, tolerance=0.05, minimum=0.0):
+    """Peak amplitude of an oscillation between START and STOP, refused unless it is steady.
+
+    The window is split into halves and the amplitude of each half is half its peak-to-peak swing
+    about its own mean. The oscillation is steady when the two halves differ by at most TOLERANCE
+    of the larger, and each holds at least two swings through its mean. Raises ValueError when it
+    is not steady or its amplitude is below MINIMUM, so a decaying or growing tank cannot pass.
+    """
+    time = _array("time axis", t, 8)
+    wave = _array("waveform", v, 8)
+    if time.size != wave.size:
+        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    tolerance = _number("tolerance", tolerance)
+    minimum = _number("minimum", minimum)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run")
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance must lie between 0 and 1, not {tolerance:g}")
+
+    # Measure each half of the window
+    middle = 0.5 * (start + stop)
+    halves = []
+    for low, high in ((start, middle), (middle, stop)):
+        part = wave[(time >= low) & (time <= high)]
+        if part.size < 4:
+            raise ValueError(f"{part.size} samples between {low:g} and {high:g} s")
+        mean = 0.5 * (part.max() + part.min())
+        swings = np.count_nonzero(np.diff(np.sign(part - mean)) != 0)
+        if swings < 4:
+            raise ValueError(f"no oscillation between {low:g} and {high:g} s ({swings} crossings of its mean)")
+        halves.append(0.5 * (part.max() - part.min()))
+
+    # Compare the halves
+    larger = max(halves)
+    if larger <= 0 or abs(halves[1] - halves[0]) > tolerance * larger:
+        raise ValueError(f"amplitude moved from {halves[0]:.4g} to {halves[1]:.4g} over the window, not steady")
+    amplitude = float(np.mean(halves))
+    if amplitude < minimum:
+        raise ValueError(f"amplitude {amplitude:.4g} is below {minimum:.4g}")
+    return amplitude
