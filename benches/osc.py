@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Oscillator tuning bench"""
 
+import re
+
 import numpy as np
 
 import measure
@@ -8,14 +10,21 @@ import sim
 
 CODES = range(16)
 EDGE_VD = (-0.8, 0.8)
-SWEEP_VD = (-0.8, 0.0, 0.8)
+SWEEP_VD = EDGE_VD
 KVCO_POINTS = (-0.4, 0.0, 0.4)
 STEP_VD = 0.05
 STEP_VCM = 0.1
-STOP = 9e-9
-WINDOW = 2.5e-9
+STOP = 3.2e-9
+SETTLE = 1.6e-9
+TSTEP = 4.4e-12
+STEP_VDD = 0.05
+MIN_AMPLITUDE = 0.3
+BAND = (3.9e9, 4.1e9)
 TANK_MEAN = 0.8
 KICK = 0.02
+COIL_REACTANCE = 50.27
+COIL_SERIES = 25.133
+BANK_NODES = [(f"xq.xbank_i.x{bit}{side}", f"xq.xbank_i.b{bit}_b") for bit in range(4) for side in "pn"]
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"]
 
 
@@ -59,51 +68,169 @@ xload_ip ck_ip vsample 0 th_load
 xload_qp ck_qp vsample 0 th_load
 xload_in ck_in vsample 0 th_load
 xload_qn ck_qn vsample 0 th_load
+
+* wire estimates on the nets this bench wires
+cwire_vtp vtp 0 10f
+cwire_vtn vtn 0 10f
+cwire_div_p div_p 0 5f
+cwire_div_n div_n 0 5f
+cwire_div_out div_out 0 5f
+cwire_fb fb 0 5f
+cwire_ck_ip ck_ip 0 20f
+cwire_ck_qp ck_qp 0 20f
+cwire_ck_in ck_in 0 20f
+cwire_ck_qn ck_qn 0 20f
+cwire_ib_cml ib_cml 0 5f
+cwire_ib_cmlq ib_cmlq 0 5f
+cwire_icp_ref icp_ref 0 5f
+cwire_vcm vcm 0 5f
+cwire_vgn vgn 0 5f
+cwire_vgp vgp 0 5f
+cwire_vpl vpl 0 5f
+cwire_vcal_p vcal_p 0 5f
+cwire_vcal_n vcal_n 0 5f
 """
 
 
-def kick(vdd):
+def kick(levels):
     """Start from a differential kick on I, with every varactor coupling cap already at its running charge."""
     # Keep the kick to tens of mV. The operating point under .ic drives (v(ip) - v(in)) / 4.4 ohm through
     # the coil, and a kick of a few hundred mV rings the tank far past the rails and stalls the time step.
-    lines = [f".ic v(ip)={TANK_MEAN + KICK} v(in)={TANK_MEAN - KICK} v(qp)={TANK_MEAN} v(qn)={TANK_MEAN}"]
-    for core, shift in (("xcore_i", KICK), ("xcore_q", 0.0)):
-        lines.append(f".ic v(xq.{core}.gnp)={vdd + shift:g} v(xq.{core}.gnn)={vdd - shift:g} "
-                     f"v(xq.{core}.gpp)={shift:g} v(xq.{core}.gpn)={-shift:g}")
+    # The gate bias resistors and coupling caps settle over about 12 ns, so the tanks start at their
+    # running mean and the varactor gates at their references, or the tuning would drift through the run.
+    # The operating point under .ic puts 2 kick / series loss through the coil, so the kick is set
+    # to start the I tank at its running amplitude.
+    mean, kick_i = levels["mean"], levels["kick"]
+    lines = [f".ic v(ip)={mean + kick_i:.4f} v(in)={mean - kick_i:.4f} v(qp)={mean:.4f} v(qn)={mean:.4f}"]
+    for core, shift in (("xcore_i", kick_i), ("xcore_q", 0.0)):
+        lines.append(f".ic v(xq.{core}.gnp)={levels['vgn'] + shift:.4f} v(xq.{core}.gnn)={levels['vgn'] - shift:.4f} "
+                     f"v(xq.{core}.gpp)={levels['vgp'] + shift:.4f} v(xq.{core}.gpn)={levels['vgp'] - shift:.4f}")
     return "\n".join(lines)
+
+
+def running_levels(vdd, coil_q):
+    """Running mean and amplitude of the tanks at a middle code, and the varactor gate references at DC."""
+    # The references come from the operating point: during a start the gate resistors pull them away.
+    start_stop = 2 * STOP
+    body = "\n".join([circuit(vdd), f".ic v(ip)={TANK_MEAN + KICK} v(in)={TANK_MEAN - KICK} v(qp)={TANK_MEAN} v(qn)={TANK_MEAN}",
+                      ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      *code_lines(8, vdd), "op", "let vgn_dc = v(vgn)", "let vgp_dc = v(vgp)", "echo vgn_dc $&vgn_dc", "echo vgp_dc $&vgp_dc", "destroy all",
+                      f"tran {TSTEP} {start_stop} 0 {TSTEP}", "wrdata start.txt v(ip) v(in) v(qp) v(qn)", ".endc"])
+    log = sim.run("osc_start", body, includes=LEVELS)
+    levels = {}
+    for name in ("vgn", "vgp"):
+        found = re.findall(rf"(?m)^{name}_dc ([-+.\deE]+)\s*$", log)
+        if len(found) != 1:
+            raise sim.SimulationError(f"osc_start printed no {name}_dc")
+        levels[name] = float(found[0])
+    waves = sim.read_wrdata(sim.folder() / "start.txt")
+    time = waves["time"]
+    try:
+        amplitude = min(measure.steady_amplitude(time, waves[node], start_stop / 2, start_stop, minimum=MIN_AMPLITUDE)
+                        for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
+        levels["mean"] = float(np.mean([measure.time_average(time, waves[node], start_stop / 2, start_stop)
+                                        for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)")]))
+    except ValueError as error:
+        raise sim.SimulationError(f"code 8 does not oscillate steadily from its first start ({error})") from None
+    levels["kick"] = amplitude * COIL_SERIES / coil_q / COIL_REACTANCE
+    print(f"  tank mean {levels['mean']:.3f} V, amplitude {amplitude:.3f} V, vgn {levels['vgn']:.3f} V, "
+          f"vgp {levels['vgp']:.3f} V, kick {levels['kick'] * 1e3:.1f} mV", flush=True)
+    return levels
 
 
 def code_lines(code, vdd):
     return [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
 
-def sweep(name, cases, vdd):
-    """Run one transient per case (label, code, vd, vcm shift) and return the I tank frequency of each."""
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) vosc#branch"]
-    for label, code, vd, shift in cases:
+def sweep(name, cases, vdd, levels, stop=STOP):
+    """Run one transient per case (label, code, vd, vcm shift, supply shift) and measure each steady tank.
+
+    A case whose tanks are still settling is run once more for twice as long and measured over
+    the second half of that run; a case that is not steady then fails the bench.
+    """
+    bank = " ".join(f"v({node})" for node in dict.fromkeys(name for pair in BANK_NODES for name in pair))
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save v(ip) v(in) v(qp) v(qn) vosc#branch {bank}"]
+    for label, code, vd, shift, supply in cases:
         vcm = vdd / 2 + shift
         control += [f"echo case {label}"]
-        control += code_lines(code, vdd)
+        control += code_lines(code, vdd + supply)
+        control += [f"alter vsup dc = {vdd + supply:.6f}", f"alter vosc dc = {vdd + supply:.6f}"]
         control += [f"alter vctl_p dc = {vcm + vd / 2:.6f}", f"alter vctl_n dc = {vcm - vd / 2:.6f}"]
-        control += [f"tran 5p {STOP} 0 5p", f"wrdata {label}.txt v(ip) v(in) i(vosc)", "destroy all"]
-    body = "\n".join([circuit(vdd), kick(vdd), ".options method=trap",
+        control += [f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn) i(vosc) {bank}", "destroy all"]
+    body = "\n".join([circuit(vdd), kick(levels), ".options method=trap",
                       ".control", *control, ".endc"])
     sim.run(name, body, includes=LEVELS)
 
-    # Measure each case over its last cycles
+    # Measure each case over the second half of its run, once its tanks are steady
+    settle = stop / 2
     results = {}
-    for label, code, vd, shift in cases:
+    settling = []
+    for case in cases:
+        label, code, vd, shift, supply = case
         waves = sim.read_wrdata(sim.folder() / f"{label}.txt")
         time = waves["time"]
         try:
-            frequency = measure.frequency(time, waves["v(ip)"] - waves["v(in)"], 0.0, after=STOP - WINDOW)
+            amplitude = min(measure.steady_amplitude(time, waves[node], settle, stop, minimum=MIN_AMPLITUDE)
+                            for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
         except ValueError as error:
-            raise sim.SimulationError(f"{label}: no oscillation ({error})") from None
-        late = time >= STOP - WINDOW
-        power = -float(np.mean(waves["i(vosc)"][late])) * vdd
-        results[label] = (frequency, power)
-        print(f"  {label}: {frequency / 1e9:.4f} GHz, {power * 1e3:.2f} mW", flush=True)
+            if stop > STOP:
+                raise sim.SimulationError(f"{label}: the tanks are not oscillating steadily ({error})") from None
+            print(f"  {label}: still settling at {stop * 1e9:.1f} ns ({error})", flush=True)
+            settling.append(case)
+            continue
+        try:
+            frequency = measure.frequency(time, waves["v(ip)"] - waves["v(in)"], 0.0, after=settle)
+            power = -measure.time_average(time, waves["i(vosc)"], settle, stop) * (vdd + supply)
+            vdg = max(measure.largest_difference(time, waves[f"v({node})"], waves[f"v({gate})"], settle, stop)
+                      for node, gate in BANK_NODES)
+        except ValueError as error:
+            raise sim.SimulationError(f"{label}: {error}") from None
+        results[label] = {"frequency": frequency, "power": power, "amplitude": amplitude, "vdg": vdg}
+        print(f"  {label}: {frequency / 1e9:.4f} GHz, {amplitude:.3f} V peak a node, {power * 1e3:.2f} mW", flush=True)
+    if settling:
+        results.update(sweep(f"{name}_long", settling, vdd, levels, stop=2 * STOP))
     return results
+
+
+def startup(vdd):
+    """Start-up gain of the I core at code 0: its pairs' gm against the loss of its tank, from .op and .ac."""
+    bits = "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4))
+    text = circuit(vdd).replace("vb3 b3 0 0\nvb2 b2 0 0\nvb1 b1 0 0\nvb0 b0 0 0", bits)
+    devices = {"gm_n": "@m.xq.xcore_i.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]",
+               "gm_p": "@m.xq.xcore_i.xm4.msky130_fd_pr__pfet_01v8_lvt[gm]"}
+    # Short the Q tank for the signal so that the coupling does not feed the I tank back through it.
+    body = f"""{text}
+iinj in ip dc 0 ac 1
+cquiet qp qn 1u
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let gm_n = {devices["gm_n"]}
+let gm_p = {devices["gm_p"]}
+echo gm_n $&gm_n
+echo gm_p $&gm_p
+ac lin 801 2.5e9 5.5e9
+let conductance = real(1 / (v(ip) - v(in)))
+let susceptance = imag(1 / (v(ip) - v(in)))
+wrdata startup.txt conductance susceptance
+.endc
+"""
+    log = sim.run("osc_startup", body, includes=LEVELS)
+    gm = {}
+    for name in devices:
+        found = re.findall(rf"(?m)^{name} ([-+.\deE]+)\s*$", log)
+        if len(found) != 1:
+            raise sim.SimulationError(f"osc_startup printed no {name}")
+        gm[name] = float(found[0])
+    waves = sim.read_wrdata(sim.folder() / "startup.txt")
+    try:
+        gain, resonance = measure.startup_gain(gm["gm_n"], gm["gm_p"], waves["frequency"], waves["conductance"], waves["susceptance"])
+    except ValueError as error:
+        raise sim.SimulationError(f"start-up gain: {error}") from None
+    print(f"  code 0: gm {gm['gm_n'] * 1e3:.2f} mS (n), {gm['gm_p'] * 1e3:.2f} mS (p), resonance {resonance / 1e9:.4f} GHz", flush=True)
+    return gain
 
 
 def tank_difference(vdd, code):
@@ -148,7 +275,7 @@ wrdata tank_q.txt phase_q
     return resonance[0] - resonance[1]
 
 
-def plot(table, path):
+def plot(table, path, name):
     """Frequency against vd for every code."""
     import matplotlib
     matplotlib.use("Agg")
@@ -163,7 +290,7 @@ def plot(table, path):
         axes.axhline(limit, color="red", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vd = vtp - vtn (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("QVCO tuning by band code, schematic, typical corner", fontsize=10)
+    axes.set_title(f"QVCO tuning by band code, schematic, {name} corner", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=120)
@@ -175,50 +302,59 @@ def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
 
-    # Sweep every band code across the tuning range
-    print(f"band sweep at {corner['name']}", flush=True)
-    cases = [(f"code{code}_vd{index}", code, vd, 0.0) for code in CODES for index, vd in enumerate(SWEEP_VD)]
-    results = sweep("osc_bands", cases, vdd)
-    table = {code: {vd: results[f"code{code}_vd{index}"][0] for index, vd in enumerate(SWEEP_VD)} for code in CODES}
+    # Find the running levels, then sweep every band code across the tuning range
+    levels = running_levels(vdd, corner["coil_q"])
+    print(f"band sweep at {corner['name']}, coil Q {corner['coil_q']:g}", flush=True)
+    cases = [(f"code{code}_vd{index}", code, vd, 0.0, 0.0) for code in CODES for index, vd in enumerate(SWEEP_VD)]
+    results = sweep("osc_bands", cases, vdd, levels)
+    table = {code: {vd: results[f"code{code}_vd{index}"]["frequency"] for index, vd in enumerate(SWEEP_VD)} for code in CODES}
+    try:
+        band_figures = measure.tuning_figures(table, EDGE_VD[0], EDGE_VD[1])
+        margin_low, margin_high = measure.band_margins(band_figures["f_low"], band_figures["f_high"], *BAND)
+    except ValueError as error:
+        raise sim.SimulationError(str(error)) from None
 
-    # Check the sense of both controls
-    for code in CODES:
-        if not table[code][EDGE_VD[0]] > table[code][EDGE_VD[1]]:
-            raise sim.SimulationError(f"code {code}: raising vd does not lower the frequency")
-    if not all(table[code + 1][0.8] > table[code][0.8] for code in CODES[:-1]):
-        raise sim.SimulationError("the band code does not raise the frequency monotonically")
-
-    # Range and overlap
-    f_low = min(table[CODES[0]].values())
-    f_high = max(table[CODES[-1]].values())
-    overlap = min(table[code][EDGE_VD[0]] - table[code + 1][EDGE_VD[1]] for code in CODES[:-1])
-
-    # Gain at the band closest to 4 GHz
-    band = min(CODES, key=lambda code: abs(table[code][0.0] - 4e9))
+    # Gain, common-mode gain and pushing at the band closest to 4 GHz
+    band = min(CODES, key=lambda code: abs(np.mean(list(table[code].values())) - 4e9))
     print(f"gain at code {band}", flush=True)
-    cases = [(f"kvco{index}{side}", band, vd + sign * STEP_VD, 0.0)
+    cases = [(f"kvco{index}{side}", band, vd + sign * STEP_VD, 0.0, 0.0)
              for index, vd in enumerate(KVCO_POINTS) for side, sign in (("m", -1), ("p", 1))]
-    cases += [(f"kcm{side}", band, 0.0, sign * STEP_VCM) for side, sign in (("m", -1), ("p", 1))]
-    gain = sweep("osc_gain", cases, vdd)
-    kvco = [-(gain[f"kvco{index}p"][0] - gain[f"kvco{index}m"][0]) / (2 * STEP_VD) for index in range(len(KVCO_POINTS))]
-    kcm = (gain["kcmp"][0] - gain["kcmm"][0]) / (2 * STEP_VCM)
-    power = 0.5 * (gain["kvco1m"][1] + gain["kvco1p"][1])
+    cases += [("centre", band, 0.0, 0.0, 0.0), ("kcm", band, 0.0, STEP_VCM, 0.0), ("push", band, 0.0, STEP_VDD / 2, STEP_VDD)]
+    gain = sweep("osc_gain", cases, vdd, levels)
+    frequency = {label: value["frequency"] for label, value in gain.items()}
+    kvco = [-measure.slope(vd - STEP_VD, frequency[f"kvco{index}m"], vd + STEP_VD, frequency[f"kvco{index}p"])
+            for index, vd in enumerate(KVCO_POINTS)]
+    kcm = measure.slope(0.0, frequency["centre"], STEP_VCM, frequency["kcm"])
+    pushing = measure.slope(0.0, frequency["centre"], STEP_VDD, frequency["push"])
+    power = gain["centre"]["power"]
+    everything = list(results.values()) + list(gain.values())
+    amplitude = min(value["amplitude"] for value in everything)
+    vdg = max(value["vdg"] for value in everything)
 
-    # I and Q tank mismatch
+    # Start-up gain and I and Q tank mismatch
+    print("start-up gain at code 0", flush=True)
+    startup_gain = startup(vdd)
     iq_diff = tank_difference(vdd, band)
 
-    if corner["name"] == "tt":
-        plot(table, sim.ROOT / "doc" / "tuning.png")
+    plot(table, sim.folder() / "tuning.png", corner["name"])
 
     print("figures from the schematic", flush=True)
-    sim.figure("f_low_ghz", f_low / 1e9)
-    sim.figure("f_high_ghz", f_high / 1e9)
-    sim.figure("overlap_mhz", overlap / 1e6)
+    sim.figure("f_low_ghz", band_figures["f_low"] / 1e9)
+    sim.figure("f_high_ghz", band_figures["f_high"] / 1e9)
+    sim.figure("overlap_mhz", band_figures["overlap"] / 1e6)
+    sim.figure("margin_low_pct", margin_low)
+    sim.figure("margin_high_pct", margin_high)
+    sim.figure("range_steps_min", band_figures["range_steps_min"])
+    sim.figure("amp_min_v", amplitude)
+    sim.figure("coil_q", corner["coil_q"])
     sim.figure("band_code", band)
     sim.figure("kvco_m04_mhz_v", kvco[0] / 1e6)
     sim.figure("kvco_0_mhz_v", kvco[1] / 1e6)
     sim.figure("kvco_p04_mhz_v", kvco[2] / 1e6)
     sim.figure("kcm_mhz_v", kcm / 1e6)
+    sim.figure("pushing_mhz_v", pushing / 1e6)
+    sim.figure("bank_vdg_max_v", vdg)
+    sim.figure("startup_gain", startup_gain)
     sim.figure("iq_diff_mhz", iq_diff / 1e6)
     sim.figure("qvco_mw", power * 1e3)
 

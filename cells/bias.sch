@@ -6,10 +6,10 @@ S {}
 E {}
 T {Bias generator} -400 -540 0 0 0.4 0.4 {}
 T {The beta multiplier carries 20 uA a branch.} -400 -440 0 0 0.25 0.25 {}
-T {At start-up, start rises while nbias is low.} -400 -400 0 0 0.25 0.25 {}
+T {At start-up, start rises while nbias is low, and M11 lifts nbias from vdd.} -400 -400 0 0 0.25 0.25 {}
 T {The outputs are 5 x the core current.} -400 -360 0 0 0.25 0.25 {}
 T {icp_ref = (vdd/3)/R_P, with R_P drawn as the filter's R.} -400 -320 0 0 0.25 0.25 {}
-T {The ladder has 18 equal units. Taps 6, 7, 9 and 11 give vdd/3, vcal_n, vcm and vcal_p.} -400 -280 0 0 0.25 0.25 {}
+T {The ladder has 18 equal units. Taps 6, 7, 9, 10 and 11 give vdd/3, vcal_n, vcm, vpl and vcal_p.} -400 -280 0 0 0.25 0.25 {}
 T {The ladder is left on in standby, so vcm is valid at wake. It draws 75 uA.} -400 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=en_b}
@@ -70,7 +70,9 @@ C {devices/lab_pin.sym} 580 260 0 0 {name=l41 lab=nbias}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l43 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l44 lab=pbias}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l44 lab=vdd}
+T {injects into nbias from vdd. Shorting pbias to nbias
+locks at ss -40 C, where Vtp + Vtn exceeds the supply.} 940 190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l45 lab=start}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l46 lab=nbias}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l47 lab=vss}
@@ -147,12 +149,12 @@ C {devices/lab_pin.sym} 280 780 0 0 {name=l98 lab=en}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 320 780 0 1 {name=l100 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 600 780 0 0 {name=R3 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 750 0 1 {name=l101 lab=vgp}
+C {devices/lab_pin.sym} 600 750 0 1 {name=l101 lab=tap1}
 C {devices/lab_pin.sym} 600 810 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l103 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 780 0 0 {name=R4 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 750 0 1 {name=l104 lab=tap2}
-C {devices/lab_pin.sym} 900 810 0 1 {name=l105 lab=vgp}
+C {devices/lab_pin.sym} 900 810 0 1 {name=l105 lab=tap1}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l106 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R5 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 750 0 1 {name=l107 lab=tap3}
@@ -183,20 +185,20 @@ C {devices/lab_pin.sym} 600 1010 0 1 {name=l125 lab=vcm}
 C {devices/lab_pin.sym} 600 1070 0 1 {name=l126 lab=tap8}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l127 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 1040 0 0 {name=R12 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1010 0 1 {name=l128 lab=tap10}
+C {devices/lab_pin.sym} 900 1010 0 1 {name=l128 lab=vpl}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l129 lab=vcm}
 C {devices/lab_pin.sym} 880 1040 0 0 {name=l130 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 1040 0 0 {name=R13 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1010 0 1 {name=l131 lab=vcal_p}
-C {devices/lab_pin.sym} 1200 1070 0 1 {name=l132 lab=tap10}
+C {devices/lab_pin.sym} 1200 1070 0 1 {name=l132 lab=vpl}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l133 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1500 1040 0 0 {name=R14 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 1010 0 1 {name=l134 lab=vpl}
+C {devices/lab_pin.sym} 1500 1010 0 1 {name=l134 lab=tap12}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l135 lab=vcal_p}
 C {devices/lab_pin.sym} 1480 1040 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 1040 0 0 {name=R15 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1010 0 1 {name=l137 lab=tap13}
-C {devices/lab_pin.sym} 1800 1070 0 1 {name=l138 lab=vpl}
+C {devices/lab_pin.sym} 1800 1070 0 1 {name=l138 lab=tap12}
 C {devices/lab_pin.sym} 1780 1040 0 0 {name=l139 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2100 1040 0 0 {name=R16 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l140 lab=tap14}
@@ -211,13 +213,39 @@ C {devices/lab_pin.sym} 300 1270 0 1 {name=l146 lab=tap16}
 C {devices/lab_pin.sym} 300 1330 0 1 {name=l147 lab=tap15}
 C {devices/lab_pin.sym} 280 1300 0 0 {name=l148 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 1300 0 0 {name=R19 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1270 0 1 {name=l149 lab=vgn}
+C {devices/lab_pin.sym} 600 1270 0 1 {name=l149 lab=tap17}
 C {devices/lab_pin.sym} 600 1330 0 1 {name=l150 lab=tap16}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l151 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R20 W=2 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l152 lab=vdd}
-C {devices/lab_pin.sym} 900 1330 0 1 {name=l153 lab=vgn}
+C {devices/lab_pin.sym} 900 1330 0 1 {name=l153 lab=tap17}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l154 lab=vss}
+T {Varactor gate references: each sits a threshold from vcm, so the C-V steps centre at vd = 0.} -400 1440 0 0 0.25 0.25 {}
+T {The two 5 uA replica currents cancel in vcm.} -400 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M24 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l200 lab=vgn}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l201 lab=pbias}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l203 lab=vdd}
+T {5 uA, a quarter of M3} 40 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=M25 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l204 lab=vgn}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l205 lab=vgn}
+C {devices/lab_pin.sym} 320 1590 0 1 {name=l206 lab=vcm}
+C {devices/lab_pin.sym} 320 1560 0 1 {name=l207 lab=vss}
+T {varactor fingers, 0.5 uA/um: Vgs near Vt} 340 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1560 0 0 {name=M26 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1590 0 1 {name=l208 lab=vgp}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l209 lab=vgp}
+C {devices/lab_pin.sym} 620 1530 0 1 {name=l210 lab=vcm}
+C {devices/lab_pin.sym} 620 1560 0 1 {name=l211 lab=vcm}
+T {varactor fingers, well on its source as in the core} 640 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1560 0 0 {name=M27 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1530 0 1 {name=l212 lab=vgp}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l213 lab=nbias}
+C {devices/lab_pin.sym} 920 1590 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 920 1560 0 1 {name=l215 lab=vss}
+T {5 uA, a quarter of M6} 940 1490 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -400 30 0 0 {name=p2 lab=ib_cml}
 C {devices/opin.sym} -400 60 0 0 {name=p3 lab=ib_cmlq}

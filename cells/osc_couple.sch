@@ -5,36 +5,43 @@ V {}
 S {}
 E {}
 T {Quadrature coupling pair} -400 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1.41 L=1.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2.85 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=glp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {about 700 ohm: 20 deg lag into the pair's gate load} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=1.41 L=1.8 model=res_high_po spiceprefix=X mult=1}
+T {lag resistor, about 340 ohm: 41 deg at ff} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=2.85 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l4 lab=gn}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l5 lab=gln}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=7.2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1 L=0.15 W=20 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=tp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 lab=glp}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l10 lab=vss}
-T {one third of the core width} 640 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2 L=0.15 W=7.2 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt as in the core, a third of its gm, mostly nMOS for less gate load} 640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.15 W=20 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l11 lab=tn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 lab=gln}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 L=0.35 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=tp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l16 lab=glp}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vddo}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l18 lab=vddo}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M4 L=0.35 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l19 lab=tn}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 lab=gln}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vddo}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l22 lab=vddo}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 230 0 1 {name=l23 lab=glp}
+C {devices/lab_pin.sym} 0 290 0 1 {name=l24 lab=vss}
+T {lag cap, 72 fF, above the gate load: 50 deg at 4 GHz, tt} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 230 0 1 {name=l25 lab=gln}
+C {devices/lab_pin.sym} 300 290 0 1 {name=l26 lab=vss}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -400 30 0 0 {name=p2 lab=tn}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=gp}

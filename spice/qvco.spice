@@ -25,4 +25,14 @@ xcoil_q qp qn coil_pi
 xdiv_replica qp qn rep_qp rep_qn ib_cmlq vdd vdd vss div2_cml
 xconv_replica rep_qp rep_qn rep_out ck_en vdd vss cml2cmos
 
+
+* Wire estimates, plain capacitors until the block is drawn, equal on I and Q
+cwire_ip ip vss 20f
+cwire_in in vss 20f
+cwire_qp qp vss 20f
+cwire_qn qn vss 20f
+cwire_rep_qp rep_qp vss 5f
+cwire_rep_qn rep_qn vss 5f
+cwire_rep_out rep_out vss 5f
+
 .ends qvco
