@@ -6,58 +6,127 @@ import numpy as np
 import measure
 import sim
 
-CODE = 9
+TARGET = 4e9
+BAND_STEP = 47e6
+FIRST_CODE = 8
+CODES = 16
+INDUCTANCE = 2.0e-9
 TANK_MEAN = 0.8
+MEAN_GUESS = 0.65
 KICK = 0.05
 STEP = 1.25e-12
-KICK_STOP = 12.5e-9
+PROBE_STOP = 3.5e-9
+PROBE_WINDOW = 1.5e-9
+KICK_STOP = 4.25e-9
+ORDER_WINDOW = 2.25e-9
+ORDER_CYCLES = 5
 CYCLES = 16
 WINDOW = 5e-9
-FREQUENCY = 4e9
-FORCE_END = 4e-9
+MIN_AMPLITUDE = 0.3
+FORCE_END = 2.5e-9
 FORCE_RAMP = 0.5e-9
-FORCE_CURRENT = 3e-3
-REVERSE_STOP = 21e-9
+FORCE_CURRENT = 10e-3
+FORCE_OFFSET = 10.0
+REVERSE_STOP = 16.5e-9
+SETTLED_DEG = 0.5
 PHASES = ("ip", "qp", "in", "qn")
+BIAS_NETS = ("ib_cml", "ib_cmlq", "icp_ref", "vcm", "vcal_p", "vcal_n", "vgn", "vgp", "vpl")
 
 
-def circuit(vdd):
-    """QVCO with both dividers, four buffers and their switch loads."""
-    bits = "\n".join(f"vb{bit} b{bit} 0 {vdd if CODE >> bit & 1 else 0}" for bit in range(4))
-    buffers = "\n".join(f"xbuf_{phase} {phase} gate_{phase} vdd vdd_buf 0 clk_buf\n"
-                        f"xload_{phase} gate_{phase} vsrc 0 th_load" for phase in PHASES)
+def supplies(vdd):
+    """Supplies and the bias cell, with the wire estimates of its outputs."""
+    wires = "\n".join(f"cwire_{net} {net} 0 5f" for net in BIAS_NETS)
     return f"""
 * supplies and bias
 vsup vdd 0 {vdd}
-vosc vdd_osc 0 {vdd}
-vbuf vdd_buf 0 {vdd}
-vsrc vsrc 0 0.6
 xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
 xpump_ref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+{wires}
+"""
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
+
+
+def circuit(vdd, code):
+    """QVCO with both dividers, four buffers and their switch loads."""
+    buffers = "\n".join(f"xbuf_{phase} {phase} gate_{phase} vdd vdd_buf 0 clk_buf\n"
+                        f"xload_{phase} gate_{phase} vsample 0 th_load\n"
+                        f"cwire_gate_{phase} gate_{phase} 0 20f" for phase in PHASES)
+    return f"""{supplies(vdd)}
+vosc vdd_osc 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+vsample vsample 0 0.6
 
 * control voltages at vd = 0 through the filter's shunt capacitors
 rctl_p vcm vtp 1k
 rctl_n vcm vtn 1k
 cctl_p vtp 0 0.6p
 cctl_n vtn 0 0.6p
+cwire_vtp vtp 0 10f
+cwire_vtn vtn 0 10f
 
 * band code
-{bits}
+{code_sources(code, vdd)}
 
 * oscillator, main divider and converter
+* The counter is left off: it sits behind the converter, which drives the same 5 fF wire estimate
+* as the replica converter inside the oscillator.
 xq ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 0 ib_cmlq vdd vdd_osc 0 qvco
 xdiv ip in div_p div_n ib_cml vdd vdd 0 div2_cml
 xconv div_p div_n div_out vdd vdd 0 cml2cmos
-xcount div_out fb q3 q2 q1 q0 0 0 vdd 0 div16_tspc
+cwire_div_p div_p 0 5f
+cwire_div_n div_n 0 5f
+cwire_div_out div_out 0 5f
 
 * buffers and track-and-hold switches
 {buffers}
 """
 
 
-def run_start(name, vdd, stop, initial="", force=""):
-    """Run one start and return its quadrature at the gates over the last WINDOW, with the supply powers."""
-    body = "\n".join([circuit(vdd), initial, force, ".options method=trap", ".control",
+def bank_capacitance(vdd):
+    """Differential capacitance that one bank adds at each code, from an AC run at TARGET."""
+    lines = [supplies(vdd), code_sources(0, vdd),
+             "* tank terminals held at the tank mean, driven differentially",
+             f"vtank_p tank_p 0 dc {TANK_MEAN} ac 0.5",
+             f"vtank_n tank_n 0 dc {TANK_MEAN} ac 0.5 180",
+             "xbank tank_p tank_n b3 b2 b1 b0 vpl vdd 0 cap_bank",
+             ".control", "set num_threads=1", "op", "let vgn_dc = v(vgn)", "let vgp_dc = v(vgp)",
+             "echo vgn_dc $&vgn_dc", "echo vgp_dc $&vgp_dc"]
+    for code in range(CODES):
+        lines += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        lines += [f"ac lin 1 {TARGET} {TARGET}", f"let bank_{code} = -imag(i(vtank_p))", f"print bank_{code}"]
+    lines.append(".endc")
+    log = sim.run("quad_bank", "\n".join(lines))
+
+    # Read the current drawn by the plus terminal at each code
+    capacitances = []
+    for code in range(CODES):
+        found = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith(f"bank_{code} =")]
+        if len(found) != 1:
+            raise sim.SimulationError(f"quad_bank: no current printed for code {code}")
+        try:
+            node = measure.node_capacitance(TARGET, float(found[0].split()[0].rstrip(",")), 0.5)
+        except ValueError as error:
+            raise sim.SimulationError(f"quad_bank: code {code}: {error}") from None
+        capacitances.append(node / 2)
+    print("  bank capacitance " + " ".join(f"{value * 1e15:.1f}" for value in capacitances) + " fF by code", flush=True)
+
+    # Read the varactor gate references, which carry no DC current into the gates
+    references = {}
+    for name in ("vgn", "vgp"):
+        found = [line.split()[1] for line in log.splitlines() if line.startswith(f"{name}_dc ")]
+        if len(found) != 1:
+            raise sim.SimulationError(f"quad_bank: no operating point printed for {name}")
+        references[name] = float(found[0])
+    print(f"  gate references vgn {references['vgn']:.3f} V, vgp {references['vgp']:.3f} V", flush=True)
+    return np.array(capacitances), references
+
+
+def run_start(name, vdd, code, stop, window, cycles, initial="", force=""):
+    """Run one start and return its quadrature at the gates over its last WINDOW, its frequency and powers."""
+    body = "\n".join([circuit(vdd, code), initial, force, ".options method=trap", ".control",
                       "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "save " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " vosc#branch vbuf#branch",
                       f"tran {STEP} {stop} 0 {STEP}",
@@ -66,9 +135,18 @@ def run_start(name, vdd, stop, initial="", force=""):
     sim.run(name, body, includes=["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"])
     waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
     time = waves["time"]
+    start = stop - window
 
-    result = spacing(name, waves, vdd, stop - WINDOW, stop, CYCLES)
-    tanks = tank_spacing(name, waves, stop - WINDOW, stop, CYCLES)
+    # Refuse a tank that is not oscillating steadily
+    try:
+        amplitudes = [measure.steady_amplitude(time, waves[f"v({plus})"] - waves[f"v({minus})"], start, stop,
+                                               minimum=MIN_AMPLITUDE) for plus, minus in (("ip", "in"), ("qp", "qn"))]
+        frequency = measure.frequency(time, waves["v(ip)"] - waves["v(in)"], 0.0, after=start)
+    except ValueError as error:
+        raise sim.SimulationError(f"{name}: {error}") from None
+
+    result = spacing(name, waves, vdd, start, stop, cycles)
+    tanks = tank_spacing(name, waves, start, stop, cycles)
 
     # Check that the forced start really ran with Q leading I
     if force:
@@ -77,12 +155,24 @@ def run_start(name, vdd, stop, initial="", force=""):
             raise sim.SimulationError(f"{name}: the forcing currents did not set Q leading I (lead {held['lead_deg']:.1f} deg)")
         print(f"  {name}: tank lead {held['lead_deg']:.1f} deg while forced", flush=True)
 
-    late = time >= stop - 2e-9
-    result["qvco_w"] = -float(np.mean(waves["i(vosc)"][late])) * vdd
-    result["buf_w"] = -float(np.mean(waves["i(vbuf)"][late])) * vdd
-    average = np.mean(result["spacings"][-CYCLES:], axis=0)
-    tank_average = np.mean(tanks["spacings"][-CYCLES:], axis=0)
-    print(f"  {name}: gate spacings " + " ".join(f"{value:.2f}" for value in average)
+        # Refuse an order that is still turning inside the window
+        halves = [tank_spacing(name, waves, begin, end, cycles // 2 - 2)["lead_deg"]
+                  for begin, end in ((start, (start + stop) / 2), ((start + stop) / 2, stop))]
+        if abs(halves[1] - halves[0]) > SETTLED_DEG:
+            raise sim.SimulationError(f"{name}: the tank lead moves from {halves[0]:.2f} to {halves[1]:.2f} deg "
+                                      f"across the window, so the reverse start has not settled")
+
+    try:
+        result["qvco_w"] = -measure.time_average(time, waves["i(vosc)"], start, stop) * vdd
+        result["buf_w"] = -measure.time_average(time, waves["i(vbuf)"], start, stop) * vdd
+    except ValueError as error:
+        raise sim.SimulationError(f"{name}: {error}") from None
+    result["frequency"] = frequency
+    result["tank_lead_deg"] = tanks["lead_deg"]
+    average = np.mean(result["spacings"][-cycles:], axis=0)
+    tank_average = np.mean(tanks["spacings"][-cycles:], axis=0)
+    print(f"  {name}: {frequency / 1e9:.4f} GHz, tanks {amplitudes[0]:.3f} and {amplitudes[1]:.3f} V peak; gate spacings "
+          + " ".join(f"{value:.2f}" for value in average)
           + f" deg, error {result['err_deg']:.2f} deg, I leads Q {result['i_leads_q']}; tank spacings "
           + " ".join(f"{value:.2f}" for value in tank_average), flush=True)
     return result
@@ -113,53 +203,97 @@ def tank_spacing(name, waves, start, stop, cycles):
         raise sim.SimulationError(f"{name}: {error}") from None
 
 
-def kick(node, vdd):
+def kick(node, levels):
     """Start with one tank node displaced from the running mean, every varactor coupling cap at its running charge."""
     # The operating point under .ic drives KICK / 4.4 ohm through the coil, so KICK stays small.
+    # The gate resistors take about 12 ns to recharge a coupling cap, so the gates start at their references
+    # and the tanks at their running mean, or the tuning would drift through the run.
+    mean = levels["mean"]
     shift = {phase: KICK if phase == node else 0.0 for phase in PHASES}
-    lines = [".ic " + " ".join(f"v({phase})={TANK_MEAN + shift[phase]:g}" for phase in PHASES)]
+    lines = [".ic " + " ".join(f"v({phase})={mean + shift[phase]:.4f}" for phase in PHASES)]
     for core, plus, minus in (("xcore_i", "ip", "in"), ("xcore_q", "qp", "qn")):
-        lines.append(f".ic v(xq.{core}.gnp)={vdd + shift[plus]:g} v(xq.{core}.gnn)={vdd + shift[minus]:g} "
-                     f"v(xq.{core}.gpp)={shift[plus]:g} v(xq.{core}.gpn)={shift[minus]:g}")
+        lines.append(f".ic v(xq.{core}.gnp)={levels['vgn'] + shift[plus]:.4f} v(xq.{core}.gnn)={levels['vgn'] + shift[minus]:.4f} "
+                     f"v(xq.{core}.gpp)={levels['vgp'] + shift[plus]:.4f} v(xq.{core}.gpn)={levels['vgp'] + shift[minus]:.4f}")
     return "\n".join(lines)
 
 
 def reverse_force():
     """Currents that hold the tanks in the wrong order (Q leading I) until FORCE_END, then fade out."""
+    # Hold Q FORCE_OFFSET short of a full 90 deg lead. From the exact reverse order the escape time grows
+    # with how closely mismatch happens to balance it, so the run could not be sized for every seed.
     envelope = f"(time < {FORCE_END} ? 1 : max(0, 1 - (time - {FORCE_END}) / {FORCE_RAMP}))"
     lines = []
-    for phase, shift in (("ip", 0), ("in", 180), ("qp", 90), ("qn", 270)):
-        lines.append(f"bforce_{phase} 0 {phase} i = {FORCE_CURRENT} * sin(2 * pi * {FREQUENCY} * time + {np.radians(shift):.6f}) * {envelope}")
+    lead = 90 - FORCE_OFFSET
+    for phase, shift in (("ip", 0), ("in", 180), ("qp", lead), ("qn", 180 + lead)):
+        lines.append(f"bforce_{phase} 0 {phase} i = {FORCE_CURRENT} * sin(2 * pi * {TARGET} * time + {np.radians(shift):.6f}) * {envelope}")
     return "* hold Q leading I, then release\n" + "\n".join(lines)
+
+
+def probe(vdd, code, levels):
+    """Steady frequency and tank mean at CODE, from a short run after a kick."""
+    name = f"quad_probe_code{code}"
+    sim.run(name, "\n".join([circuit(vdd, code), kick("ip", levels), ".options method=trap", ".control",
+                             "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn)",
+                             f"tran {STEP} {PROBE_STOP} 0 {STEP}", f"wrdata {name}.txt v(ip) v(in) v(qp) v(qn)", ".endc"]),
+            includes=["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"])
+    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
+    time = waves["time"]
+    tank = waves["v(ip)"] - waves["v(in)"]
+    start = PROBE_STOP - PROBE_WINDOW
+    try:
+        measure.steady_amplitude(time, tank, start, PROBE_STOP, minimum=MIN_AMPLITUDE)
+        mean = float(np.mean([measure.time_average(time, waves[f"v({phase})"], start, PROBE_STOP) for phase in PHASES]))
+        return measure.frequency(time, tank, 0.0, after=start), mean
+    except ValueError as error:
+        raise sim.SimulationError(f"{name}: {error}") from None
 
 
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
-    print(f"quadrature at {corner['name']}, code {CODE}, seed {corner['seed'] or 'none'}", flush=True)
+    print(f"quadrature at {corner['name']}, seed {corner['seed'] or 'none'}", flush=True)
 
-    # Start from a kick on each tank node
+    # Choose the band code for 4 GHz from the bank's capacitance and one short oscillator run
+    # The probe starts from a guessed tank mean, and every later start from the mean it measures.
+    capacitances, levels = bank_capacitance(vdd)
+    levels["mean"] = MEAN_GUESS
+    probed, levels["mean"] = probe(vdd, FIRST_CODE, levels)
+    try:
+        code, predicted = measure.band_for_target(capacitances, FIRST_CODE, probed, TARGET, INDUCTANCE)
+    except ValueError as error:
+        raise sim.SimulationError(f"band choice: {error}") from None
+    print(f"  code {FIRST_CODE} runs at {probed / 1e9:.4f} GHz with a tank mean of {levels['mean']:.3f} V; code {code} is predicted at "
+          f"{predicted[code] / 1e9:.4f} GHz", flush=True)
+
+    # Start from a kick on each tank node; these runs judge the order only
     results = {}
     for phase in PHASES:
-        results[f"kick_{phase}"] = run_start(f"quad_kick_{phase}", vdd, KICK_STOP, initial=kick(phase, vdd))
+        results[f"kick_{phase}"] = run_start(f"quad_kick_{phase}", vdd, code, KICK_STOP, ORDER_WINDOW, ORDER_CYCLES,
+                                             initial=kick(phase, levels))
 
-    # Start from an established oscillation in the wrong order
-    reverse = run_start("quad_reverse", vdd, REVERSE_STOP, initial=kick("ip", vdd), force=reverse_force())
+    # Start from an established oscillation in the wrong order, and take the error once it has settled
+    reverse = run_start("quad_reverse", vdd, code, REVERSE_STOP, WINDOW, CYCLES, initial=kick("ip", levels), force=reverse_force())
     results["reverse"] = reverse
 
-    # Take the worst of every start
-    err = max(result["err_deg"] for result in results.values())
+    # Refuse a code that misses 4 GHz by more than a band step
+    for name, result in results.items():
+        if abs(result["frequency"] - TARGET) > BAND_STEP:
+            raise sim.SimulationError(f"{name} runs at {result['frequency'] / 1e9:.4f} GHz at code {code}, "
+                                      f"more than {BAND_STEP / 1e6:.0f} MHz from {TARGET / 1e9:.3f} GHz")
+
+    # Judge the order over every start
     i_leads_q = int(all(result["i_leads_q"] for result in results.values()))
     worst_lead = measure.worst([result["lead_deg"] for result in results.values()], key=lambda value: abs(value - 90.0))
-    qvco = np.mean([result["qvco_w"] for result in results.values()])
-    buffers = np.mean([result["buf_w"] for result in results.values()])
 
     print("figures from the schematic", flush=True)
-    sim.figure("err_deg", err)
+    sim.figure("err_deg", reverse["err_deg"])
     sim.figure("i_leads_q", i_leads_q)
     sim.figure("worst_lead_deg", worst_lead)
-    sim.figure("qvco_mw", qvco * 1e3)
-    sim.figure("buf_mw", buffers * 1e3)
+    sim.figure("tank_lead_deg", reverse["tank_lead_deg"])
+    sim.figure("band_code", code)
+    sim.figure("frequency_ghz", reverse["frequency"] / 1e9)
+    sim.figure("qvco_mw", reverse["qvco_w"] * 1e3)
+    sim.figure("buf_mw", reverse["buf_w"] * 1e3)
 
 
 if __name__ == "__main__":

@@ -4,79 +4,130 @@ K {}
 V {}
 S {}
 E {}
-T {Clock buffer} -400 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=in}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=a}
-T {input coupling, about twice the first gate} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R1 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=a}
-C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=s1}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=vss}
-T {self-bias at the trip point} 340 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M1 L=0.3 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l6 lab=s1}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l7 lab=a}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l8 lab=vdd}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l9 lab=vdd}
-T {L 0.3 for matching} 640 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2 L=0.3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l10 lab=s1}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l11 lab=a}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l12 lab=foot}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l14 lab=foot}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 lab=en}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l17 lab=vss}
-T {enable footer, wide to keep its drop small} 1240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l18 lab=s1}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l19 lab=en}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l21 lab=vdd}
-T {holds s1 high when off, so out is low} 1540 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M5 L=0.3 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l22 lab=s2}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l23 lab=s1}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l24 lab=vdd}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l25 lab=vdd}
-T {scaled copy of the first stage, so its trip point is the bias} 1840 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M6 L=0.3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l26 lab=s2}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l27 lab=s1}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l28 lab=foot2}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l29 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M11 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l30 lab=foot2}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 20 260 0 1 {name=l33 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=M7 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 290 0 1 {name=l34 lab=s3}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l35 lab=s2}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l36 lab=vdd}
-C {devices/lab_pin.sym} 320 260 0 1 {name=l37 lab=vdd}
-T {taper about 2 a stage} 340 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l38 lab=s3}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l39 lab=s2}
-C {devices/lab_pin.sym} 620 290 0 1 {name=l40 lab=vss}
-C {devices/lab_pin.sym} 620 260 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=M9 L=0.15 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 290 0 1 {name=l42 lab=out}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l43 lab=s3}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 920 260 0 1 {name=l45 lab=vdd}
-T {drives the 20 um switch gate} 940 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M10 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l46 lab=out}
-C {devices/lab_pin.sym} 1180 260 0 0 {name=l47 lab=s3}
-C {devices/lab_pin.sym} 1220 290 0 1 {name=l48 lab=vss}
-C {devices/lab_pin.sym} 1220 260 0 1 {name=l49 lab=vss}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 30 0 0 {name=p2 lab=out}
-C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=en}
-C {devices/iopin.sym} -400 90 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -400 120 0 0 {name=p5 lab=vss}
+T {Clock buffer} -1000 -560 0 0 0.4 0.4 {}
+T {Three AC-coupled stages, each biased at its own trip point through its feedback resistor, so no offset is carried forward as DC. Only the driver is DC-coupled, after the swing is full.} -1000 -480 0 0 0.25 0.25 {}
+T {en low opens every footer and the pull-ups hold sa, sb and sc high, so out is low and no current flows.} -1000 -440 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -1000 -100 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 2700 -100 0 0 {name=p2 lab=out}
+C {devices/ipin.sym} -1000 200 0 0 {name=p3 lab=en}
+C {devices/iopin.sym} -1000 -340 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -1000 340 0 0 {name=p5 lab=vss}
+
+T {first stage} -300 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -100 0 0 {name=CA model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -500 -130 0 1 {name=l1 lab=in}
+C {devices/lab_pin.sym} -500 -70 0 1 {name=l2 lab=xa}
+T {about 4x the stage input, so the tank swing is kept} -480 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -250 -100 0 0 {name=RA W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -250 -130 0 1 {name=l3 lab=xa}
+C {devices/lab_pin.sym} -250 -70 0 1 {name=l4 lab=sa}
+C {devices/lab_pin.sym} -270 -100 0 0 {name=l5 lab=vss}
+T {10 kohm bias to the trip point: the bias settles within a few cycles of a swing change} -230 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=MPA L=0.35 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l6 lab=xa}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l9 lab=sa}
+T {low Vt, because a standard pair has no headroom at 1.71 V and -40 C; two for area} 40 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNA L=0.2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=xa}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=sa}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l13 lab=fa}
+T {L 0.2: gain at 4 GHz, and less mismatch than minimum length} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MFA L=0.15 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=en}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l15 lab=fa}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l17 lab=vss}
+T {enable footer, wide for a small drop} 40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -250 0 0 {name=MUA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 230 -250 0 0 {name=l18 lab=en}
+C {devices/lab_pin.sym} 270 -280 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 270 -250 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 270 -220 0 1 {name=l21 lab=sa}
+T {minimum, holds sa high when off} 290 -200 0 0 0.2 0.2 {}
+
+T {second stage} 500 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -130 0 1 {name=l22 lab=sa}
+C {devices/lab_pin.sym} 300 -70 0 1 {name=l23 lab=xb}
+T {large, to lose little swing into the next gates} 320 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 550 -100 0 0 {name=RB W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 550 -130 0 1 {name=l24 lab=xb}
+C {devices/lab_pin.sym} 550 -70 0 1 {name=l25 lab=sb}
+C {devices/lab_pin.sym} 530 -100 0 0 {name=l26 lab=vss}
+T {as RA} 570 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -250 0 0 {name=MPB L=0.35 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 -250 0 0 {name=l27 lab=xb}
+C {devices/lab_pin.sym} 820 -280 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 820 -250 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 820 -220 0 1 {name=l30 lab=sb}
+T {same L as the first stage} 840 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNB L=0.2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l31 lab=xb}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l32 lab=sb}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l34 lab=fb}
+T {copy of the first stage} 840 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MFB L=0.15 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l35 lab=en}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l36 lab=fb}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l38 lab=vss}
+T {as MFA} 840 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -250 0 0 {name=MUB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1030 -250 0 0 {name=l39 lab=en}
+C {devices/lab_pin.sym} 1070 -280 0 1 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 1070 -250 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1070 -220 0 1 {name=l42 lab=sb}
+T {holds sb high when off} 1090 -200 0 0 0.2 0.2 {}
+
+T {third stage} 1300 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -130 0 1 {name=l43 lab=sb}
+C {devices/lab_pin.sym} 1100 -70 0 1 {name=l44 lab=xc}
+T {as CB} 1120 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1350 -100 0 0 {name=RC W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1350 -130 0 1 {name=l45 lab=xc}
+C {devices/lab_pin.sym} 1350 -70 0 1 {name=l46 lab=sc}
+C {devices/lab_pin.sym} 1330 -100 0 0 {name=l47 lab=vss}
+T {as RA} 1370 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -250 0 0 {name=MPC L=0.35 W=12 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -250 0 0 {name=l48 lab=xc}
+C {devices/lab_pin.sym} 1620 -280 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1620 -250 0 1 {name=l50 lab=vdd}
+C {devices/lab_pin.sym} 1620 -220 0 1 {name=l51 lab=sc}
+T {wider: its rising edge starts the falling gate edge, and its area sets most of the mismatch} 1640 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNC L=0.2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l52 lab=xc}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l53 lab=sc}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l55 lab=fc}
+T {as MNA} 1640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MFC L=0.15 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l56 lab=en}
+C {devices/lab_pin.sym} 1620 170 0 1 {name=l57 lab=fc}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 1620 230 0 1 {name=l59 lab=vss}
+T {as MFA} 1640 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -250 0 0 {name=MUC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1830 -250 0 0 {name=l60 lab=en}
+C {devices/lab_pin.sym} 1870 -280 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1870 -250 0 1 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 1870 -220 0 1 {name=l63 lab=sc}
+T {holds sc high when off, so out is low} 1890 -200 0 0 0.2 0.2 {}
+
+T {gate driver} 2150 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -250 0 0 {name=MPD L=0.15 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -250 0 0 {name=l64 lab=sc}
+C {devices/lab_pin.sym} 2320 -280 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} 2320 -250 0 1 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 2320 -220 0 1 {name=l67 lab=out}
+T {drives the 20 um switch gate and its wire, about 70 fF} 2340 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MND L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l68 lab=sc}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l69 lab=out}
+C {devices/lab_pin.sym} 2320 0 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l71 lab=vss}
+T {sets the sampling edge: strong, for a fast fall at the gate} 2340 -70 0 0 0.2 0.2 {}
