@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Feedback divider bench"""
 
+import os
+import pathlib
+
 import numpy as np
 
 import measure
@@ -9,10 +12,13 @@ import sim
 F_VCO = 4e9
 T_CK = 2 / F_VCO
 RATIO = 32
-TANK_CM = 0.9
-TANK_PEAK = 0.6
+TANK_CM = 0.85
+TANK_PEAK = 0.3
 TANK_OHMS = 250
 STEP = 5e-12
+WIRE = 5e-15
+IB_NOMINAL = 100e-6
+CELLS = {"div2": "div2_cml", "conv": "cml2cmos", "tspc": "div16_tspc"}
 
 ENABLE = 1e-9
 PHASE_STOP = 6e-9
@@ -26,8 +32,15 @@ DISABLE = 136e-9
 STOP = 140e-9
 EDGE = 30e-12
 
-SWEEP_GHZ = (2.0, 2.6, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0)
-SWEEP_FB_PERIODS = 4
+# Input sweeps of the divide-by-two, in mV peak differential and GHz
+SENSITIVITY_MV = (1200, 300, 200, 150, 100, 75, 50)
+CONTRACT_MV = 300
+RANGE_GHZ = (3.0, 3.3, 3.6, 4.0, 4.3, 4.6, 5.0)
+SWEEP_STOP = 10e-9
+SWEEP_PERIODS = 8
+
+COUNTER_GHZ = (2.0, 2.6, 3.2, 4.0)
+COUNTER_FB_PERIODS = 4
 
 
 def pwl(points, vdd):
@@ -49,6 +62,38 @@ def gate_load(net, tag):
             f"xload_{tag}n load_{tag} {net} 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n")
 
 
+def wires(nets):
+    """Wire estimates of 5 fF on nets that run between cells."""
+    return "".join(f"cwire_{net} {net} 0 {WIRE:g}\n" for net in nets)
+
+
+def front_end(vdd, peak, frequency=F_VCO):
+    """Bias cell, tank-like source and the divide-by-two."""
+    return f"""
+* supplies, one a block
+vsup vdd 0 {vdd}
+vdiv2 vdd_div2 0 {vdd}
+vconv vdd_conv 0 {vdd}
+
+* bias cell, with the pump reference on its own diode
+xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
+xpump_ref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+xreplica_ib ib_cmlq ib_cmlq 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5
+vib ib_cml ib_div 0
+
+* tank-like clock through the tank's own impedance
+vtank_p tank_p 0 sin({TANK_CM} {peak:.4g} {frequency:g} 0 0 0)
+vtank_n tank_n 0 sin({TANK_CM} {peak:.4g} {frequency:g} 0 0 180)
+rtank_p tank_p ckp {TANK_OHMS}
+rtank_n tank_n ckn {TANK_OHMS}
+
+* divide-by-two and converter, started from one state
+xdiv2 ckp ckn div_p div_n ib_div en vdd_div2 0 div2_cml
+xconv div_p div_n ck2 ck_en vdd_conv 0 cml2cmos
+.ic v(div_p)={vdd - 0.1:.3f} v(div_n)={vdd - 0.5:.3f}
+{wires(["div_p", "div_n", "ck2", "ib_cml", "ib_cmlq", "en", "ck_en"])}"""
+
+
 def chain_deck(vdd, release=None):
     """The whole divider from a tank-like 4 GHz source to fb, held in preset when RELEASE is None."""
     if release is None:
@@ -61,22 +106,8 @@ def chain_deck(vdd, release=None):
     ck_en = pwl([(ENABLE, 1), (GATE_OFF, 0), (GATE_ON, 1)], vdd)
     loads = gate_load("fb", "pfd") + gate_load("fb", "logic")
     loads += "".join(gate_load(f"q{bit}", f"q{bit}") for bit in range(4))
-    return f"""
-* supplies, one a block
-vsup vdd 0 {vdd}
-vdiv2 vdd_div2 0 {vdd}
-vconv vdd_conv 0 {vdd}
+    return f"""{front_end(vdd, TANK_PEAK)}
 vtspc vdd_tspc 0 {vdd}
-
-* bias cell, with the pump reference on its own diode
-xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
-xpump_ref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
-
-* tank-like clock through the tank's own impedance
-vtank_p tank_p 0 sin({TANK_CM} {TANK_PEAK} {F_VCO:g} 0 0 0)
-vtank_n tank_n 0 sin({TANK_CM} {TANK_PEAK} {F_VCO:g} 0 0 180)
-rtank_p tank_p ckp {TANK_OHMS}
-rtank_n tank_n ckn {TANK_OHMS}
 
 * controls
 vck_en ck_en 0 {ck_en}
@@ -84,28 +115,57 @@ vpreset preset 0 {preset}
 vslip slip 0 {slip}
 ven en 0 {enable}
 
-* divider chain and its loads
-xdiv2 ckp ckn div_p div_n ib_cml en vdd_div2 0 div2_cml
-xconv div_p div_n ck2 ck_en vdd_conv 0 cml2cmos
+* counter and its loads
 xtspc ck2 fb q3 q2 q1 q0 preset slip vdd_tspc 0 div16_tspc
-{loads}
+{loads}{wires(["fb", "q3", "q2", "q1", "q0", "preset", "slip"])}
 .options method=trap
 .control
 set num_threads=1
 tran 1p {stop:.4e} 0 {STEP:.1e}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(ckp) v(ckn) i(vtank_p) i(vtank_n) v(div_p) v(div_n) v(ck2) v(fb) v(xtspc.ckg) v(xtspc.o0) v(xtspc.o1) v(xtspc.o2) v(xtspc.o3) v(preset) v(ck_en) i(vdiv2) i(vconv) i(vtspc) v(ib_cml)
+wrdata {name}.dat v(ckp) v(ckn) i(vtank_p) i(vtank_n) v(div_p) v(div_n) v(ck2) v(fb) v(xtspc.ckg) v(xtspc.o0) v(xtspc.o1) v(xtspc.o2) v(xtspc.o3) v(preset) v(ck_en) i(vdiv2) i(vib) i(vconv) i(vtspc) v(ib_cml)
 .endc
 """
 
 
-def sweep_deck(vdd):
+def input_cases():
+    """(name, peak a side, frequency) of every input sweep run."""
+    cases = [(f"sens{index}", millivolts / 2000, F_VCO) for index, millivolts in enumerate(SENSITIVITY_MV)]
+    cases += [(f"range{index}", CONTRACT_MV / 2000, ghz * 1e9) for index, ghz in enumerate(RANGE_GHZ)]
+    return cases
+
+
+def input_deck(vdd):
+    """The divide-by-two and converter at each input amplitude and frequency of the sweeps."""
+    runs = []
+    for name, peak, frequency in input_cases():
+        step = 1 / frequency / 50
+        runs.append(f"alter @vtank_p[sin] = [ {TANK_CM} {peak:.4g} {frequency:g} 0 0 0 ]\n"
+                    f"alter @vtank_n[sin] = [ {TANK_CM} {peak:.4g} {frequency:g} 0 0 180 ]\n"
+                    f"tran {step:.3e} {SWEEP_STOP:.3e} 0 {step:.3e}\n"
+                    f"wrdata {name}.dat v(ckp) v(ckn) v(div_p) v(div_n) v(ck2) i(vib)\n"
+                    f"destroy all\n")
+    return f"""{front_end(vdd, CONTRACT_MV / 2000)}
+* controls and the counter's clock inputs as the load
+ven en 0 {vdd}
+vck_en ck_en 0 {vdd}
+{gate_load("ck2", "tspc_a")}{gate_load("ck2", "tspc_b")}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{"".join(runs)}.endc
+"""
+
+
+def counter_deck(vdd):
     """The counter alone from a CMOS clock, stepped up in frequency."""
     runs = []
-    for index, ghz in enumerate(SWEEP_GHZ):
+    for index, ghz in enumerate(COUNTER_GHZ):
         period = 1e-9 / ghz
-        stop = 1e-9 + (SWEEP_FB_PERIODS + 1.5) * 16 * period
+        stop = 1e-9 + (COUNTER_FB_PERIODS + 1.5) * 16 * period
         runs.append(f"alter @vclk[pulse] = [ 0 {vdd} 0 {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e} ]\n"
                     f"tran 1p {stop:.4e} 0 {period / 50:.3e}\n"
                     f"wrdata sweep{index}.dat v(ck) v(fb)\n"
@@ -120,7 +180,7 @@ vslip slip 0 0
 xdrv_p ck clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xdrv_n ck clk 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 xtspc ck fb q3 q2 q1 q0 preset slip vdd 0 div16_tspc
-{gate_load("fb", "pfd")}
+{gate_load("fb", "pfd")}{wires(["ck", "fb", "q3", "q2", "q1", "q0"])}
 .options method=trap
 .control
 set num_threads=1
@@ -130,25 +190,8 @@ set wr_vecnames
 """
 
 
-def average(t, values, start, stop):
-    """Time average of a waveform over [start, stop] on the simulator's own steps."""
-    keep = (t >= start) & (t <= stop)
-    if np.count_nonzero(keep) < 2:
-        raise ValueError(f"no samples between {start:g} and {stop:g} s")
-    return np.trapezoid(values[keep], t[keep]) / (t[keep][-1] - t[keep][0])
-
-
-def fundamental(t, values, start, cycles):
-    """Complex amplitude at the clock frequency over whole cycles from START."""
-    grid = start + np.arange(cycles * 64) / 64 / F_VCO
-    if grid[-1] > t[-1]:
-        raise ValueError("run too short for the input admittance")
-    sampled = np.interp(grid, t, values)
-    return 2 * np.mean(sampled * np.exp(-2j * np.pi * F_VCO * (grid - start)))
-
-
 def count_between(edges, start, stop):
-    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+    return measure.edges_per_period(edges, [start, stop])[0]
 
 
 def release_time(vdd):
@@ -159,6 +202,55 @@ def release_time(vdd):
     release = edges[-1] + T_CK / 2 - EDGE / 2
     print(f"2 GHz clock rises at {edges[-1] * 1e9:.3f} ns; preset released at {release * 1e9:.3f} ns", flush=True)
     return release
+
+
+def check_devices():
+    """Instances in each divider cell of the netlist under test."""
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    for tag, cell in CELLS.items():
+        counts = measure.subckt_devices(text, cell)
+        print(f"{cell}: {counts['mos']} transistors, {counts['res']} resistors, {counts['cap']} capacitors", flush=True)
+        sim.figure(f"{tag}_devices", counts["total"])
+        sim.figure(f"{tag}_mos", counts["mos"])
+
+
+def check_inputs(vdd):
+    """Smallest input that still divides at 4 GHz, and the band that divides at the contract amplitude."""
+    sim.run("inputs", input_deck(vdd))
+
+    # Refuse a sweep whose divider has no tail current from its bias branch
+    first = sim.read_wrdata(sim.folder() / "sens0.dat")
+    branch = measure.time_average(first["time"], first["i(vib)"], SWEEP_STOP / 2, SWEEP_STOP)
+    sim.figure("ib_ua", branch * 1e6)
+    if branch < 0.5 * IB_NOMINAL:
+        raise sim.SimulationError(f"the bias branch ib_cml gives {branch * 1e6:.1f} uA against {IB_NOMINAL * 1e6:.0f} uA, "
+                                  "so the divide-by-two has no tail current")
+
+    outcomes = {}
+    for name, peak, frequency in input_cases():
+        wave = sim.read_wrdata(sim.folder() / f"{name}.dat")
+        t = wave["time"]
+        settle = SWEEP_STOP - (SWEEP_PERIODS + 2) * 2 / frequency
+        try:
+            clock = measure.crossings(t, wave["v(ckp)"] - wave["v(ckn)"], 0.0, "rise", after=settle)
+            output = measure.crossings(t, wave["v(ck2)"], vdd / 2, "rise", after=settle)
+            good = measure.divides_by(clock, output, 2, SWEEP_PERIODS)
+        except ValueError as error:
+            if "crossing" not in str(error):
+                raise
+            good = 0
+        swing = np.ptp(wave["v(div_p)"][t >= settle] - wave["v(div_n)"][t >= settle]) / 2
+        outcomes[name] = good
+        print(f"input {peak * 2000:.0f} mV peak differential at {frequency / 1e9:.2f} GHz: "
+              f"{'divides' if good else 'fails'}, divide-by-two output {swing * 1e3:.0f} mV peak differential", flush=True)
+
+    sensitivity = [outcomes[f"sens{index}"] for index in range(len(SENSITIVITY_MV))]
+    band = [outcomes[f"range{index}"] for index in range(len(RANGE_GHZ))]
+    sim.figure("sens_min_mv", measure.smallest_passing(SENSITIVITY_MV, sensitivity))
+    sim.figure("divides_contract", sensitivity[SENSITIVITY_MV.index(CONTRACT_MV)])
+    low, high = measure.passing_span(RANGE_GHZ, band, F_VCO / 1e9)
+    sim.figure("f_min_ghz", low)
+    sim.figure("f_max_ghz", high)
 
 
 def check_chain(vdd):
@@ -176,12 +268,16 @@ def check_chain(vdd):
     if releases.size != 2:
         raise ValueError(f"{releases.size} preset releases seen, 2 were driven")
 
+    # Refuse a chain whose fb stops before the enable falls
+    if fb[-1] < DISABLE - 2 * RATIO / F_VCO:
+        raise sim.SimulationError(f"fb stops at {fb[-1] * 1e9:.2f} ns, before the divider is disabled")
+
     # Count 4 GHz edges in each clean fb period
     clean = fb[(fb > release) & (fb < SLIPS[0])]
     if clean.size < 3:
         raise ValueError(f"{clean.size} fb edges before the first slip, at least 3 are needed")
-    counts = [count_between(ck4, a, b) for a, b in zip(clean[:-1], clean[1:])]
-    print(f"4 GHz edges per fb period: {counts}", flush=True)
+    counts = measure.period_ratios(ck4, clean)
+    print(f"4 GHz periods per fb period: {counts}", flush=True)
     sim.figure("ratio", measure.worst(counts, key=lambda count: abs(count - RATIO)))
     sim.figure("fb_mhz", 1e-6 / np.median(measure.period_series(clean)))
 
@@ -216,60 +312,64 @@ def check_chain(vdd):
         print(f"slip at {start * 1e9:.2f} ns moves fb by {steps[-1] * 1e12:+.1f} ps", flush=True)
     sim.figure("slip_step_ps", measure.worst(steps, key=lambda step: abs(step - T_CK)) * 1e12)
 
-    # Find the shortest high and low time of the converter output
+    # Find the shortest high and low time of the converter output while the counter counts
     falls = measure.crossings(t, wave["v(ck2)"], half, "fall")
     widths = []
-    for rise in ck2[ck2 > ENABLE]:
+    for rise in ck2[ck2 > release]:
         later = falls[falls > rise]
         if later.size:
             widths.append(later[0] - rise)
-    for fall in falls[falls > ENABLE]:
+    for fall in falls[falls > release]:
         later = ck2[ck2 > fall]
         if later.size:
             widths.append(later[0] - fall)
     sim.figure("min_pulse_ps", min(widths) * 1e12)
-    leaked = count_between(ck2, GATE_OFF + 4 * T_CK, GATE_ON)
-    sim.figure("gated_edges", leaked)
+    sim.figure("gated_edges", count_between(ck2, GATE_OFF + 4 * T_CK, GATE_ON))
 
-    # Average each block's supply current at steady state
+    # Average each block's supply current at steady state; the divide-by-two's includes its bias branch
     window = (release + 2e-9, SLIPS[0])
-    blocks = {"div2": "i(vdiv2)", "conv": "i(vconv)", "tspc": "i(vtspc)"}
+    blocks = {"div2": ("i(vdiv2)", "i(vib)"), "conv": ("i(vconv)",), "tspc": ("i(vtspc)",)}
     total = 0.0
-    for name, current in blocks.items():
-        power = -average(t, wave[current], *window) * vdd * 1e3
+    for name, currents in blocks.items():
+        power = 0.0
+        for current in currents:
+            sign = 1 if current == "i(vib)" else -1
+            power += sign * measure.time_average(t, wave[current], *window) * vdd * 1e3
         total += power
         sim.figure(f"power_{name}_mw", power)
     sim.figure("power_mw", total)
-    sim.figure("div2_off_ua", -average(t, wave["i(vdiv2)"], DISABLE + 2e-9, STOP) * 1e6)
-    sim.figure("ib_v", average(t, wave["v(ib_cml)"], *window))
+    off = -measure.time_average(t, wave["i(vdiv2)"], DISABLE + 2e-9, STOP)
+    off += measure.time_average(t, wave["i(vib)"], DISABLE + 2e-9, STOP)
+    sim.figure("div2_off_ua", off * 1e6)
+    sim.figure("ib_v", measure.time_average(t, wave["v(ib_cml)"], *window))
 
     # Take the tank load from the fundamental of each side's current
     start = SLIPS[0] - 40 / F_VCO
     loads = []
     for side in ("p", "n"):
-        voltage = fundamental(t, wave[f"v(ck{side})"], start, 32)
-        current = -fundamental(t, wave[f"i(vtank_{side})"], start, 32)
+        voltage = measure.fundamental_phasor(t, wave[f"v(ck{side})"], F_VCO, start, 32)
+        current = -measure.fundamental_phasor(t, wave[f"i(vtank_{side})"], F_VCO, start, 32)
         admittance = current / voltage
         loads.append(admittance.imag / (2 * np.pi * F_VCO))
         sim.figure(f"cin_{side}_ff", loads[-1] * 1e15)
-        sim.figure(f"rin_{side}_kohm", 1e-3 / admittance.real if admittance.real > 0 else np.inf)
+        sim.figure(f"gin_{side}_us", admittance.real * 1e6)
     sim.figure("cin_mismatch_ff", abs(loads[0] - loads[1]) * 1e15)
 
 
-def check_sweep(vdd):
+def check_counter(vdd):
     """Highest clock at which the counter still divides by exactly 16."""
-    sim.run("sweep", sweep_deck(vdd))
+    sim.run("sweep", counter_deck(vdd))
     best = 0.0
-    for index, ghz in enumerate(SWEEP_GHZ):
+    for index, ghz in enumerate(COUNTER_GHZ):
         wave = sim.read_wrdata(sim.folder() / f"sweep{index}.dat")
         t = wave["time"]
         try:
             ck = measure.crossings(t, wave["v(ck)"], vdd / 2, "rise", after=0.6e-9)
             fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise", after=0.6e-9)
-            counts = [count_between(ck, a, b) for a, b in zip(fb[:-1], fb[1:])]
+            counts = measure.edges_per_period(ck, fb)
         except ValueError:
             counts = []
-        good = len(counts) >= SWEEP_FB_PERIODS - 1 and all(count == 16 for count in counts)
+        good = len(counts) >= COUNTER_FB_PERIODS - 1 and all(count == 16 for count in counts)
         print(f"counter at {ghz:.1f} GHz: ck edges per fb period {counts} ({'divides' if good else 'fails'})", flush=True)
         if ghz == 2.6:
             sim.figure("ratio_2p6", measure.worst(counts or [0], key=lambda count: abs(count - 16)))
@@ -277,15 +377,18 @@ def check_sweep(vdd):
             break
         best = ghz
     if best == 0.0:
-        raise ValueError(f"the counter fails at {SWEEP_GHZ[0]} GHz")
+        raise ValueError(f"the counter fails at {COUNTER_GHZ[0]} GHz")
     sim.figure("max_toggle_ghz", best)
 
 
 def bench():
     vdd = sim.corner()["vdd"]
+    print("every figure below comes from the schematic netlists of div2_cml, cml2cmos, div16_tspc and bias", flush=True)
     try:
+        check_devices()
+        check_inputs(vdd)
         check_chain(vdd)
-        check_sweep(vdd)
+        check_counter(vdd)
     except (ValueError, IndexError) as error:
         raise sim.SimulationError(f"measurement found nothing: {error}") from None
 

@@ -1,0 +1,195 @@
+"""Divider measurements"""
+
+import numpy as np
+import pytest
+
+import measure
+
+PERIOD = 250e-12
+
+NETLIST = """* two cells
+.subckt inv a y vdd vss
+XM1 y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
++ nf=1
+XM2 y a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.5
+.ends
+.subckt rc a b vss
+XR1 a b vss sky130_fd_pr__res_high_po W=0.35 L=2
+XC1 b vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+XC2 a vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+.ends
+"""
+
+
+def clock(count=64, period=PERIOD, start=0.0):
+    return start + np.arange(count) * period
+
+
+def test_edges_per_period_counts_a_divide_by_two():
+    ck = clock()
+    out = ck[3::2] + 40e-12
+    assert measure.edges_per_period(ck, out) == [2] * (out.size - 1)
+
+
+def test_edges_per_period_sees_a_lost_and_an_extra_edge():
+    ck = clock()
+    out = np.array([1, 3, 6, 7, 9]) * PERIOD + 10e-12
+    assert measure.edges_per_period(ck, out) == [2, 3, 1, 2]
+
+
+def test_edges_per_period_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.edges_per_period(clock(), [1e-9])
+    with pytest.raises(ValueError):
+        measure.edges_per_period(clock(), [2e-9, 1e-9, 3e-9])
+    with pytest.raises(ValueError):
+        measure.edges_per_period(None, clock())
+    with pytest.raises(ValueError):
+        measure.edges_per_period(clock(), [1e-9, np.nan])
+
+
+def test_divides_by_judges_the_last_periods():
+    ck = clock()
+    halves = ck[1::2] + 5e-12
+    assert measure.divides_by(ck, halves, 2, 8) == 1
+    assert measure.divides_by(ck, halves, 4, 8) == 0
+    assert measure.divides_by(ck, ck[1::4] + 5e-12, 4, 8) == 1
+
+    # A divider that runs at the clock rate at the end has stopped dividing
+    broken = np.concatenate((ck[1:40:2], ck[41:]))[:-1] + 5e-12
+    assert measure.divides_by(ck, broken, 2, 8) == 0
+
+    # One lost clock edge in the window is a miscount
+    skipped = np.concatenate((ck[1:50:2], ck[52::2])) + 5e-12
+    assert measure.divides_by(ck, skipped, 2, 8) == 0
+
+    # Too few output edges, or one only, is a divider that stopped
+    assert measure.divides_by(ck, ck[1:8:2] + 5e-12, 2, 8) == 0
+    assert measure.divides_by(ck, [1e-9], 2, 8) == 0
+
+
+def test_divides_by_ignores_edges_that_land_on_clock_edges():
+    ck = clock()
+    jitter = np.where(np.arange(32) % 2, 1e-12, -1e-12)
+    assert measure.divides_by(ck, ck[::2] + jitter, 2, 8) == 1
+
+    # A phase that still drifts by a few ps a period passes too
+    drifting = ck[::2] + np.linspace(0, 60e-12, 32)
+    assert measure.divides_by(ck, drifting, 2, 8) == 1
+
+
+def test_divides_by_refuses_bad_arguments():
+    ck = clock()
+    with pytest.raises(ValueError):
+        measure.divides_by(ck, ck[1::2], 0, 8)
+    with pytest.raises(ValueError):
+        measure.divides_by(ck, ck[1::2], 2, True)
+    with pytest.raises(ValueError):
+        measure.divides_by(ck, ck[::-1], 2, 8)
+
+
+def test_smallest_passing_takes_the_unbroken_run_from_the_top():
+    assert measure.smallest_passing([1200, 300, 200, 150, 100], [1, 1, 1, 1, 0]) == 150
+    assert measure.smallest_passing([100, 150, 200, 300, 1200], [0, 1, 1, 1, 1]) == 150
+
+    # A pass below a failure does not count
+    assert measure.smallest_passing([300, 200, 150, 100], [True, False, True, True]) == 300
+    assert measure.smallest_passing([100, 150, 200, 300], [True, True, False, True]) == 300
+
+
+def test_smallest_passing_refuses_a_failed_top_and_garbled_input():
+    with pytest.raises(ValueError):
+        measure.smallest_passing([300, 200], [0, 1])
+    with pytest.raises(ValueError):
+        measure.smallest_passing([300, 200], [1])
+    with pytest.raises(ValueError):
+        measure.smallest_passing([300, 300], [1, 1])
+    with pytest.raises(ValueError):
+        measure.smallest_passing([300, 200], [1, 0.5])
+    with pytest.raises(ValueError):
+        measure.smallest_passing(None, [1])
+
+
+def test_passing_span_keeps_the_run_around_the_anchor():
+    frequencies = [3.0, 3.3, 3.6, 4.0, 4.3, 4.6, 5.0]
+    assert measure.passing_span(frequencies, [0, 1, 1, 1, 1, 1, 0], 4.0) == (3.3, 4.6)
+    assert measure.passing_span(frequencies[::-1], [0, 1, 1, 1, 1, 1, 0][::-1], 4.0) == (3.3, 4.6)
+
+    # Passes cut off from the anchor by a failure are left out
+    assert measure.passing_span(frequencies, [1, 0, 1, 1, 0, 1, 1], 4.0) == (3.6, 4.0)
+    assert measure.passing_span(frequencies, [1, 1, 1, 1, 1, 1, 1], 4.0) == (3.0, 5.0)
+
+
+def test_passing_span_refuses_a_failed_or_missing_anchor():
+    with pytest.raises(ValueError):
+        measure.passing_span([3.3, 4.0, 4.6], [1, 0, 1], 4.0)
+    with pytest.raises(ValueError):
+        measure.passing_span([3.3, 4.0, 4.6], [1, 1, 1], 3.9)
+    with pytest.raises(ValueError):
+        measure.passing_span([3.3, 4.0], [1, 1, 1], 4.0)
+
+
+def test_fundamental_phasor_gives_amplitude_and_phase():
+    t = np.arange(0, 10e-9, 0.7e-12)
+    y = 0.3 + 0.15 * np.cos(2 * np.pi * 4e9 * (t - 2e-9) + 0.5)
+    phasor = measure.fundamental_phasor(t, y, 4e9, 2e-9, 16)
+    assert abs(phasor) == pytest.approx(0.15, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.5, abs=1e-3)
+
+    # A quarter period later the phase has moved by 90 degrees
+    later = measure.fundamental_phasor(t, y, 4e9, 2e-9 + PERIOD / 4, 16)
+    assert np.angle(later) == pytest.approx(0.5 + np.pi / 2, abs=1e-3)
+
+
+def test_fundamental_phasor_refuses_bad_input():
+    t = np.arange(0, 10e-9, 1e-12)
+    y = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(ValueError):
+        measure.fundamental_phasor(t, y, 4e9, 8e-9, 16)
+    with pytest.raises(ValueError):
+        measure.fundamental_phasor(t, y[:-1], 4e9, 0.0, 4)
+    with pytest.raises(ValueError):
+        measure.fundamental_phasor(t, y, -4e9, 0.0, 4)
+    with pytest.raises(ValueError):
+        measure.fundamental_phasor(t, y, 4e9, 0.0, 0)
+
+
+def test_subckt_devices_counts_each_kind():
+    assert measure.subckt_devices(NETLIST, "inv") == {"mos": 2, "res": 0, "cap": 0, "total": 2}
+    assert measure.subckt_devices(NETLIST, "rc") == {"mos": 0, "res": 1, "cap": 2, "total": 3}
+
+
+def test_subckt_devices_refuses_missing_and_garbled_cells():
+    with pytest.raises(ValueError):
+        measure.subckt_devices(NETLIST, "nand")
+    with pytest.raises(ValueError):
+        measure.subckt_devices(NETLIST + NETLIST, "inv")
+    with pytest.raises(ValueError):
+        measure.subckt_devices(".subckt odd a\nXU1 a foo\n.ends\n", "odd")
+    with pytest.raises(ValueError):
+        measure.subckt_devices(".subckt empty a\n.ends\n", "empty")
+    with pytest.raises(ValueError):
+        measure.subckt_devices(None, "inv")
+
+
+def test_period_ratios_counts_whole_clock_periods():
+    ck = clock(200)
+    fb = ck[3::32] + 1e-12
+    assert measure.period_ratios(ck, fb) == [32] * (fb.size - 1)
+
+    # An output edge sitting on a clock edge still gives 32, where counting edges can give 33
+    wobble = fb + np.where(np.arange(fb.size) % 2, 1.5e-12, -1.5e-12)
+    assert measure.period_ratios(ck, wobble) == [32] * (fb.size - 1)
+
+    # A lost and an extra clock edge show as 31 and 33
+    uneven = np.array([3, 35, 66, 99, 131]) * PERIOD
+    assert measure.period_ratios(ck, uneven) == [32, 31, 33, 32]
+
+
+def test_period_ratios_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.period_ratios(clock(), [1e-9])
+    with pytest.raises(ValueError):
+        measure.period_ratios(clock(), [3e-9, 1e-9])
+    with pytest.raises(ValueError):
+        measure.period_ratios([0.0, 1e-12], [5e-9, 6e-9])
