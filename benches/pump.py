@@ -18,20 +18,30 @@ REF_PAD = 0.2e-12
 FB_SOURCE = 300
 C1 = 16e-12
 C2 = 0.6e-12
-VD_POINTS = (-0.6, 0.0, 0.6)
+VD_POINTS = (-0.8, 0.0, 0.8)
 SWEEP = 20e-12
 DEAD = 5e-12
 LATE = 1e-9
-SETTLE = 2
-CYCLES = 6
+SETTLE = 1
+CYCLES = 4
 STANDBY = 100e-6
+HOLD = 200e-6
+HOLD_CASES = ((0.6, 0.1), (-0.6, -0.1))
+HOLD_TAIL = 20e-6
+TRIM_CODE = 15
+TRIM_BITS = 5
 OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
+LEVELS = ["spice/coil_pi.spice"]
+CELLS = ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos", "div16_tspc",
+         "clk_buf")
 
 
 def clock(name, offsets, edge, vdd):
-    """PWL text of a 50 % clock whose rising edge in cycle k is delayed by offsets[k]."""
+    """PWL text of a 50 % clock whose rising edge in cycle k is delayed by offsets[k]; low when there are none."""
+    if not offsets:
+        return f"v{name} {name}_src 0 0"
     points = [(0.0, 0.0)]
     for cycle, offset in enumerate(offsets):
         rise = FIRST_EDGE + cycle * PERIOD + offset
@@ -41,8 +51,12 @@ def clock(name, offsets, edge, vdd):
     return f"v{name} {name}_src 0 pwl({text})"
 
 
-def circuit(vdd, ref_offsets, fb_offsets, pump_on=True):
-    """Detector, pump and filter, with clocks through their source impedances."""
+def trim_lines(code, vdd):
+    return [f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in reversed(range(TRIM_BITS))]
+
+
+def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
+    """Detector, pump and filter loaded by both oscillator cores, clocks through their source impedances."""
     on = vdd if pump_on else 0
     lines = [
         "* supplies, the detector and pump on their own",
@@ -56,41 +70,138 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True):
         clock("fb", fb_offsets, FB_EDGE, vdd),
         f"rfb fb_src fb {FB_SOURCE}",
         "",
-        "* controls, pump trim at code 6 (52 uA)",
+        f"* controls, pump trim at code {TRIM_CODE}",
         f"ven en 0 {on}",
-        "vhold hold 0 0",
-        "vtrim3 trim3 0 0",
-        f"vtrim2 trim2 0 {vdd}",
-        f"vtrim1 trim1 0 {vdd}",
-        "vtrim0 trim0 0 0",
+        f"vhold hold 0 {vdd if hold else 0}",
+        *trim_lines(TRIM_CODE, vdd),
         "vlow low 0 0",
         "",
-    ]
-    lines += ["* bias cell, divider currents into bench loads",
-              "xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias",
-              "rib_cml ib_cml 0 4.7k",
-              "rib_cmlq ib_cmlq 0 4.7k"]
-    lines += [
+        "* bias cell, divider currents into bench loads",
+        "xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias",
+        "rib_cml ib_cml 0 4.7k",
+        "rib_cmlq ib_cmlq 0 4.7k",
         "",
         "* detector, pump and filter",
         "xpfd ref fb up up_b dn dn_b win lead en vdd_core 0 pfd",
-        "xcp up up_b dn dn_b vtp vtn trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
+        "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
         "xlpf vtp vtn low low low low vcal_p vcal_n vcm vdd 0 lpf",
+        "",
+        "* the next stage: varactors of both cores, cores switched off, on their coils",
+        "xcore_i ip in vtp vtn vgn vgp vdd vddo_i vdd 0 osc_core",
+        "xcore_q qp qn vtp vtn vgn vgp vdd vddo_q vdd 0 osc_core",
+        "xcoil_i ip in coil_pi",
+        "xcoil_q qp qn coil_pi",
+        "",
+        "* wire estimates on the nets this bench wires",
+        *[f"cwire_{net} {net} 0 20f" for net in ("ip", "in", "qp", "qn")],
+        *[f"cwire_{net} {net} 0 10f" for net in ("vtp", "vtn")],
+        *[f"cwire_{net} {net} 0 5f" for net in ("ref", "fb", "up", "up_b", "dn", "dn_b", "win", "lead")],
+        *[f"cwire_{net} {net} 0 5f" for net in ("icp_ref", "vcm", "vgn", "vgp", "vcal_p", "vcal_n")],
     ]
     return "\n".join(lines)
 
 
-def preset(vd, vdd):
-    """Initial filter charge for a point of the tuning range."""
-    vcm = vdd / 2
+def preset(vd, vdd, shift=0.0):
+    """Initial filter charge for a point of the tuning range, common mode SHIFT from vcm."""
+    vcm = vdd / 2 + shift
     high, low = vcm + vd / 2, vcm - vd / 2
     return f".ic v(vtp)={high:.4f} v(vtn)={low:.4f} v(xlpf.xp)={high:.4f} v(xlpf.xn)={low:.4f}"
 
 
-def transient(name, vdd, vd, offsets):
+def index_name(vd):
+    return f"{'m' if vd < 0 else 'p'}{abs(vd) * 10:02.0f}"
+
+
+def checked(what, function, *args, **keywords):
+    """Call a measurement, turning a refusal into a bench failure that names WHAT."""
+    try:
+        return function(*args, **keywords)
+    except ValueError as error:
+        raise sim.SimulationError(f"{what}: {error}") from None
+
+
+def hold_case(vdd, vd, shift):
+    """200 us in hold from vd with the common mode SHIFT off vcm: common-mode error at the end and vd drift."""
+    name = f"pump_hold_{index_name(vd)}"
+    body = "\n".join([
+        circuit(vdd, [], [], hold=True),
+        preset(vd, vdd, shift),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 200n {HOLD:.6e} 0 500n",
+        f"wrdata {name}.txt v(vtp) v(vtn) v(vcm)",
+        ".endc",
+    ])
+    sim.run(name, body, includes=LEVELS)
+    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
+    time = waves["time"]
+    if time[-1] < 0.999 * HOLD:
+        raise sim.SimulationError(f"{name} stopped at {time[-1] * 1e6:.1f} us")
+    common = 0.5 * (waves["v(vtp)"] + waves["v(vtn)"])
+    error = checked(name, measure.largest_deviation, time, common, waves["v(vcm)"], HOLD - HOLD_TAIL, HOLD)
+    vd_wave = waves["v(vtp)"] - waves["v(vtn)"]
+    drift = float(vd_wave[-1] - vd_wave[0])
+    print(f"  vd {vd:+.1f} V, common mode {shift * 1e3:+.0f} mV off vcm at the start: {error * 1e3:.1f} mV off "
+          f"over the last {HOLD_TAIL * 1e6:.0f} us, vd moved {drift * 1e3:+.1f} mV in {HOLD * 1e6:.0f} us", flush=True)
+    return error, drift
+
+
+def trim_sweep(vdd):
+    """Pump current a side at every trim code, UP and DN each held on, outputs at vdd/2."""
+    vcm = vdd / 2
+    lines = [
+        f"vsup vdd 0 {vdd}",
+        "xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias",
+        "rib_cml ib_cml 0 4.7k",
+        "rib_cmlq ib_cmlq 0 4.7k",
+        "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold vdd icp_ref vcm vdd 0 cp",
+        f"vout_p vtp 0 {vcm}",
+        f"vout_n vtn 0 {vcm}",
+        "vup up 0 0", f"vup_b up_b 0 {vdd}", "vdn dn 0 0", f"vdn_b dn_b 0 {vdd}", f"vhold hold 0 {vdd}",
+        *trim_lines(0, vdd),
+    ]
+    control = ["set num_threads=1", "op", "echo trim hold 0 $&i(vout_p) $&i(vout_n)", "alter vhold dc = 0"]
+    for side, on, off in (("up", "up", "dn"), ("dn", "dn", "up")):
+        control += [f"alter v{on} dc = {vdd}", f"alter v{on}_b dc = 0", f"alter v{off} dc = 0", f"alter v{off}_b dc = {vdd}"]
+        for code in range(2 ** TRIM_BITS):
+            control += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
+            control += ["op", f"echo trim {side} {code} $&i(vout_p) $&i(vout_n)"]
+    body = "\n".join([*lines, ".control", *control, ".endc"])
+    log = sim.run("pump_trim", body)
+
+    # Take each side's current against the held pump
+    found = re.findall(r"^trim (\w+) (\d+) (\S+) (\S+)\s*$", log, re.M)
+    table = {(side, int(code)): (float(p), float(n)) for side, code, p, n in found}
+    if ("hold", 0) not in table or len(table) != 1 + 2 * 2 ** TRIM_BITS:
+        raise sim.SimulationError(f"the trim sweep printed {len(table)} of {1 + 2 * 2 ** TRIM_BITS} points")
+    rest_p, rest_n = table[("hold", 0)]
+    sinks, sources = [], []
+    for code in range(2 ** TRIM_BITS):
+        up_p, up_n = table[("up", code)]
+        dn_p, dn_n = table[("dn", code)]
+        # Count a current that the pump sinks from an output negative, as ngspice does at the holding source
+        sinks.append(-0.5 * ((up_p - rest_p) + (dn_n - rest_n)))
+        sources.append(0.5 * ((dn_p - rest_p) + (up_n - rest_n)))
+    sinks, sources = np.array(sinks), np.array(sources)
+    if np.any(sinks <= 0) or np.any(sources <= 0):
+        raise sim.SimulationError("the pump does not sink from vtp and source into vtn under UP at every code")
+    current = 0.5 * (sinks + sources)
+    mismatch = float(np.max(np.abs(sources - sinks) / current) * 100)
+    step = checked("trim law", measure.largest_step_pct, current)
+    print("  code: uA a side (sink, source)", flush=True)
+    for code in range(2 ** TRIM_BITS):
+        print(f"  {code:2d}: {current[code] * 1e6:6.2f} ({sinks[code] * 1e6:6.2f}, {sources[code] * 1e6:6.2f})", flush=True)
+    return current, step, mismatch
+
+
+def transient(name, vdd, vd, offsets, step=50e-12, nodes=()):
     """Run one transient with fb offset per cycle and return its waveforms."""
     stop = FIRST_EDGE + len(offsets) * PERIOD - 0.5e-9
     zeros = [0.0] * len(offsets)
+    saved = " ".join(f"v({node})" for node in nodes)
     body = "\n".join([
         circuit(vdd, zeros, offsets),
         preset(vd, vdd),
@@ -99,31 +210,36 @@ def transient(name, vdd, vd, offsets):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 10p {stop:.6e} 0 20p",
-        f"wrdata {name}.txt v(ref) v(fb) v(vtp) v(vtn) v(xlpf.xp) v(xlpf.xn) i(vcore)",
+        f"tran 10p {stop:.6e} 0 {step:.3g}",
+        f"wrdata {name}.txt v(ref) v(fb) v(vtp) v(vtn) v(xlpf.xp) v(xlpf.xn) i(vcore) {saved}",
         ".endc",
     ])
-    sim.run(name, body)
-    return sim.read_wrdata(sim.folder() / f"{name}.txt")
+    sim.run(name, body, includes=LEVELS)
+    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
+    if waves["time"][-1] < stop - 1e-12:
+        raise sim.SimulationError(f"{name} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    return waves
 
 
-def cycle_charge(waves, vdd):
-    """Differential filter charge C1*(xp-xn) + C2*(vtp-vtn) just before each ref edge, and the ref edges."""
+def cycle_charge(waves, vdd, cycles):
+    """Differential filter charge C1*(xp-xn) + C2*(vtp-vtn) just before each ref edge, the ref edges and skews."""
     time = waves["time"]
-    ref = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(time, waves["v(fb)"], vdd / 2, "rise")
-    skew = measure.skew(ref, fb)
+    ref = checked("ref", measure.crossings, time, waves["v(ref)"], vdd / 2, "rise")
+    fb = checked("fb", measure.crossings, time, waves["v(fb)"], vdd / 2, "rise")
+    if ref.size < cycles or fb.size < cycles:
+        raise sim.SimulationError(f"{ref.size} ref and {fb.size} fb edges, {cycles} of each are needed")
+    skew = checked("skew", measure.skew, ref, fb)
     charge = C1 * (waves["v(xlpf.xp)"] - waves["v(xlpf.xn)"]) + C2 * (waves["v(vtp)"] - waves["v(vtn)"])
     samples = np.interp(ref - 0.3e-9, time, charge)
     return ref, skew, samples
 
 
-def slope(samples, first, last):
-    """Charge change per cycle over cycles first..last, by a straight-line fit."""
-    cycles = np.arange(first, last + 1)
-    if cycles.size < 3:
-        raise sim.SimulationError("too few cycles for a charge slope")
-    return np.polyfit(cycles, samples[first:last + 1], 1)[0]
+def ripple(waves, ref, first, last):
+    """125 MHz amplitude of vd and of the common mode over cycles first..last, drift removed."""
+    time = waves["time"]
+    vd = waves["v(vtp)"] - waves["v(vtn)"]
+    common = 0.5 * (waves["v(vtp)"] + waves["v(vtn)"])
+    return [checked("ripple", measure.tone_amplitude, time, wave, FREF, ref[first], ref[last]) for wave in (vd, common)]
 
 
 def equilibrium(vd, vdd):
@@ -131,11 +247,9 @@ def equilibrium(vd, vdd):
     centre = (REF_EDGE - FB_EDGE) / 2 + REF_SOURCE * REF_PAD
     offsets = [centre - SWEEP] * (SETTLE + CYCLES) + [centre + SWEEP] * (CYCLES + 1)
     waves = transient(f"pump_sweep_{index_name(vd)}", vdd, vd, offsets)
-    ref, skew, samples = cycle_charge(waves, vdd)
-    if ref.size < len(offsets):
-        raise sim.SimulationError(f"only {ref.size} reference edges at vd = {vd:+.1f} V")
-    early = slope(samples, SETTLE, SETTLE + CYCLES - 1)
-    late = slope(samples, SETTLE + CYCLES + 1, SETTLE + 2 * CYCLES)
+    ref, skew, samples = cycle_charge(waves, vdd, len(offsets))
+    early = checked("charge", measure.cycle_slope, samples, SETTLE, SETTLE + CYCLES - 1)
+    late = checked("charge", measure.cycle_slope, samples, SETTLE + CYCLES + 1, SETTLE + 2 * CYCLES)
     skew_early = float(np.mean(skew[SETTLE:SETTLE + CYCLES]))
     skew_late = float(np.mean(skew[SETTLE + CYCLES + 1:SETTLE + 2 * CYCLES]))
     if not early > late:
@@ -143,27 +257,11 @@ def equilibrium(vd, vdd):
                                   f"({early * 1e15:+.2f} fC at {skew_early * 1e12:+.1f} ps, {late * 1e15:+.2f} fC "
                                   f"at {skew_late * 1e12:+.1f} ps)")
     gain = (early - late) / (skew_late - skew_early)
-    zero = skew_early + early / gain
+    zero = checked("equilibrium", measure.zero_crossing, skew_early, early, skew_late, late)
     offset_programmed = centre - SWEEP + (zero - skew_early)
     print(f"  vd {vd:+.1f} V: {early * 1e15:+.2f} fC at {skew_early * 1e12:+.1f} ps, {late * 1e15:+.2f} fC at "
           f"{skew_late * 1e12:+.1f} ps, equilibrium {zero * 1e12:+.2f} ps, {gain / 2 * 1e6:.1f} uA a side", flush=True)
     return zero, offset_programmed, gain
-
-
-def index_name(vd):
-    return {-0.6: "m06", 0.0: "0", 0.6: "p06"}[vd]
-
-
-def ripple(waves, ref, first, last):
-    """125 MHz amplitude of vd and of the common mode over cycles first..last, drift removed."""
-    start, stop = ref[first], ref[last]
-    time = np.linspace(start, stop, 4096, endpoint=False)
-    result = []
-    for wave in (waves["v(vtp)"] - waves["v(vtn)"], 0.5 * (waves["v(vtp)"] + waves["v(vtn)"])):
-        values = np.interp(time, waves["time"], wave)
-        values = values - np.polyval(np.polyfit(time, values, 1), time)
-        result.append(2 * abs(np.mean(values * np.exp(-2j * np.pi * FREF * time))))
-    return result
 
 
 def hold_point(vd, vdd, programmed, gain, dead_zone):
@@ -171,42 +269,57 @@ def hold_point(vd, vdd, programmed, gain, dead_zone):
     offsets = [programmed] * (SETTLE + CYCLES)
     if dead_zone:
         offsets += [programmed + DEAD] * (CYCLES + 1) + [programmed - DEAD] * (CYCLES + 1) + [LATE] * 3
-    waves = transient(f"pump_hold_{index_name(vd)}", vdd, vd, offsets)
-    ref, skew, samples = cycle_charge(waves, vdd)
-    if ref.size < len(offsets):
-        raise sim.SimulationError(f"only {ref.size} reference edges at vd = {vd:+.1f} V")
-    drift = slope(samples, SETTLE, SETTLE + CYCLES - 1)
+    nodes = ("up", "dn", "win", "lead") if dead_zone else ()
+    waves = transient(f"pump_point_{index_name(vd)}", vdd, vd, offsets, nodes=nodes)
+    time = waves["time"]
+    ref, skew, samples = cycle_charge(waves, vdd, len(offsets))
+    drift = checked("charge", measure.cycle_slope, samples, SETTLE, SETTLE + CYCLES - 1)
     vdm, vcm = ripple(waves, ref, SETTLE, SETTLE + CYCLES - 1)
     zero = float(np.mean(skew[SETTLE:SETTLE + CYCLES])) + drift / gain
     print(f"  vd {vd:+.1f} V at equilibrium: {drift * 1e15:+.3f} fC a cycle, so {zero * 1e12:+.2f} ps; ripple "
           f"{vdm * 1e3:.3f} mV differential, {vcm * 1e3:.3f} mV common mode", flush=True)
-    window = (waves["time"] >= ref[SETTLE]) & (waves["time"] < ref[SETTLE + CYCLES - 1])
-    power = -float(np.mean(waves["i(vcore)"][window])) * vdd
+    power = -checked("power", measure.time_average, time, waves["i(vcore)"], ref[SETTLE], ref[SETTLE + CYCLES - 1]) * vdd
     result = dict(vdm=vdm, vcm=vcm, drift=drift, zero=zero, power=power)
     if dead_zone:
+        # Measure the reset overlap at equilibrium
+        window = (time >= ref[SETTLE] - 1e-9) & (time <= ref[SETTLE + CYCLES - 1] + 2e-9)
+        widths = checked("overlap", measure.coincidence_widths, time[window], waves["v(up)"][window],
+                         waves["v(dn)"][window], vdd / 2)
+        if widths.size < CYCLES - 1:
+            raise sim.SimulationError(f"UP and DN overlap in {widths.size} of {CYCLES} cycles at equilibrium")
+        result["overlap"] = float(np.mean(widths))
+        print(f"  reset overlap {result['overlap'] * 1e12:.1f} ps ({widths.size} cycles, "
+              f"{np.min(widths) * 1e12:.1f} to {np.max(widths) * 1e12:.1f} ps)", flush=True)
+
         first = SETTLE + CYCLES + 1
-        result["plus"] = slope(samples, first, first + CYCLES - 1)
+        result["plus"] = checked("charge", measure.cycle_slope, samples, first, first + CYCLES - 1)
         result["plus_skew"] = float(np.mean(skew[first:first + CYCLES]))
         first += CYCLES + 1
-        result["minus"] = slope(samples, first, first + CYCLES - 1)
+        result["minus"] = checked("charge", measure.cycle_slope, samples, first, first + CYCLES - 1)
         result["minus_skew"] = float(np.mean(skew[first:first + CYCLES]))
         late = first + CYCLES
         vd_before = waves["v(vtp)"] - waves["v(vtn)"]
-        result["late_dvd"] = float(np.interp(ref[late + 2] - 0.3e-9, waves["time"], vd_before)
-                                   - np.interp(ref[late] - 0.3e-9, waves["time"], vd_before))
+        result["late_dvd"] = float(np.interp(ref[late + 2] - 0.3e-9, time, vd_before)
+                                   - np.interp(ref[late] - 0.3e-9, time, vd_before))
         result["late_dq"] = samples[late + 2] - samples[late]
         print(f"  dead zone: {result['plus'] * 1e15:+.3f} fC at {result['plus_skew'] * 1e12:+.2f} ps, "
               f"{result['minus'] * 1e15:+.3f} fC at {result['minus_skew'] * 1e12:+.2f} ps", flush=True)
         print(f"  fb 1 ns late: vd moves {result['late_dvd'] * 1e3:+.2f} mV in two cycles", flush=True)
+
+        # Read win and lead mid-cycle, in step at equilibrium and after fb came 1 ns late
+        middle = [ref[SETTLE + CYCLES - 1] + PERIOD / 2, ref[late + 1] + PERIOD / 2]
+        win = np.interp(middle, time, waves["v(win)"]) > vdd / 2
+        lead = np.interp(middle[1], time, waves["v(lead)"]) > vdd / 2
+        result["window_ok"] = bool(win[0] and not win[1] and lead)
+        print(f"  win {int(win[0])} at equilibrium, {int(win[1])} with fb 1 ns late; lead {int(lead)} with fb late",
+              flush=True)
     return result
 
 
 def standby(vdd, vd):
-    """Differential droop of the held filter over the standby time, pump and detector off, and the
-    capacitance a side at this corner from a 1 kHz test current."""
+    """Differential droop of the held filter over the standby time, pump and detector off."""
     body = "\n".join([
-        circuit(vdd, [0.0], [0.0], pump_on=False),
-        "itest 0 vtp dc 0 ac 1",
+        circuit(vdd, [], [], pump_on=False),
         preset(vd, vdd),
         ".options method=trap",
         ".control",
@@ -215,36 +328,83 @@ def standby(vdd, vd):
         "set wr_vecnames",
         f"tran 100n {STANDBY + 1e-6:.6e} 0 200n",
         "wrdata pump_standby.txt v(vtp) v(vtn)",
-        "ac lin 1 1k 1k",
-        "let capacitance = 1 / (2 * pi * 1e3 * mag(v(vtp)))",
-        "print capacitance",
         ".endc",
     ])
-    log = sim.run("pump_standby", body)
+    sim.run("pump_standby", body, includes=LEVELS)
     waves = sim.read_wrdata(sim.folder() / "pump_standby.txt")
     vd_wave = waves["v(vtp)"] - waves["v(vtn)"]
     start = np.interp(1e-6, waves["time"], vd_wave)
     end = np.interp(STANDBY + 1e-6, waves["time"], vd_wave)
-    found = re.search(r"^capacitance\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise sim.SimulationError("no filter capacitance in the standby log")
-    capacitance = float(found.group(1))
-    if not 10e-12 < capacitance < 25e-12:
-        raise sim.SimulationError(f"filter capacitance a side of {capacitance * 1e12:.2f} pF is out of range")
-    print(f"  standby from vd {start:+.4f} V: {(end - start) * 1e3:+.3f} mV in 100 us; "
-          f"{capacitance * 1e12:.2f} pF a side", flush=True)
-    return end - start, capacitance
+    print(f"  standby from vd {start:+.4f} V: {(end - start) * 1e3:+.3f} mV in 100 us", flush=True)
+    return end - start
+
+
+def capacitance(vdd):
+    """Capacitance a side at 1 kHz, and the shunt capacitance on vtp and on vtn at 50 MHz, where R isolates
+    C1, at vd = 0 with the pump off."""
+    # Hold vtp and vtn at vcm through 1 Gohm, which the filter's admittance swamps at both frequencies
+    body = "\n".join([
+        circuit(vdd, [], [], pump_on=False),
+        f"vbias bias 0 {vdd / 2}",
+        "rbias_p vtp bias 1g",
+        "rbias_n vtn bias 1g",
+        "itest_p 0 vtp dc 0 ac 1",
+        "itest_n 0 vtn dc 0 ac 0",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1k 1k",
+        "let ctotal = imag(1 / v(vtp))",
+        "echo capacitance_total $&ctotal",
+        "ac lin 1 50meg 50meg",
+        "let cvtp = imag(1 / v(vtp))",
+        "echo capacitance_vtp $&cvtp",
+        "alter @itest_p[acmag] = 0",
+        "alter @itest_n[acmag] = 1",
+        "ac lin 1 50meg 50meg",
+        "let cvtn = imag(1 / v(vtn))",
+        "echo capacitance_vtn $&cvtn",
+        ".endc",
+    ])
+    log = sim.run("pump_capacitance", body, includes=LEVELS)
+    values = {}
+    for name, frequency in (("total", 1e3), ("vtp", 50e6), ("vtn", 50e6)):
+        found = re.search(rf"^capacitance_{name}\s+(\S+)", log, re.M)
+        if not found:
+            raise sim.SimulationError(f"no {name} capacitance in the log")
+        values[name] = checked(name, measure.node_capacitance, frequency, float(found.group(1)), 1.0)
+    if not 10e-12 < values["total"] < 25e-12:
+        raise sim.SimulationError(f"filter capacitance a side of {values['total'] * 1e12:.2f} pF is out of range")
+    print(f"  {values['total'] * 1e12:.2f} pF a side, shunt {values['vtp'] * 1e15:.0f} fF on vtp and "
+          f"{values['vtn'] * 1e15:.0f} fF on vtn at vd = 0", flush=True)
+    return values
 
 
 def oscillator_gain(vdd):
     """Kvco on vd and Kcm on the common mode from the oscillator netlist, at the mid band code."""
     import osc
-    cases = [(f"pump_kvco_{side}", OSC_CODE, sign * OSC_STEP_VD, 0.0) for side, sign in (("m", -1), ("p", 1))]
-    cases += [(f"pump_kcm_{side}", OSC_CODE, 0.0, sign * OSC_STEP_VCM) for side, sign in (("m", -1), ("p", 1))]
-    result = osc.sweep("pump_osc", cases, vdd)
-    kvco = (result["pump_kvco_p"][0] - result["pump_kvco_m"][0]) / (2 * OSC_STEP_VD)
-    kcm = (result["pump_kcm_p"][0] - result["pump_kcm_m"][0]) / (2 * OSC_STEP_VCM)
-    centre = 0.5 * (result["pump_kvco_p"][0] + result["pump_kvco_m"][0])
+    levels = osc.running_levels(vdd, sim.corner()["coil_q"])
+    cases = [("pump_kvco_m", -OSC_STEP_VD, 0.0), ("pump_kvco_p", OSC_STEP_VD, 0.0), ("pump_kcm_p", 0.0, OSC_STEP_VCM)]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn)"]
+    control += osc.code_lines(OSC_CODE, vdd)
+    for label, vd, shift in cases:
+        vcm = vdd / 2 + shift
+        control += [f"alter vctl_p dc = {vcm + vd / 2:.6f}", f"alter vctl_n dc = {vcm - vd / 2:.6f}",
+                    f"tran {osc.TSTEP} {osc.STOP} 0 {osc.TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn)", "destroy all"]
+    body = "\n".join([osc.circuit(vdd), osc.kick(levels), ".options method=trap", ".control", *control, ".endc"])
+    sim.run("pump_osc", body, includes=osc.LEVELS)
+
+    # Time each tank only once it swings steadily
+    frequency = {}
+    for label, _, _ in cases:
+        waves = sim.read_wrdata(sim.folder() / f"{label}.txt")
+        time = waves["time"]
+        for node in ("v(ip)", "v(qp)"):
+            checked(f"{label} {node}", measure.steady_amplitude, time, waves[node], osc.SETTLE, osc.STOP,
+                    minimum=osc.MIN_AMPLITUDE)
+        frequency[label] = checked(label, measure.frequency, time, waves["v(ip)"] - waves["v(in)"], 0.0, after=osc.SETTLE)
+    kvco = checked("Kvco", measure.slope, -OSC_STEP_VD, frequency["pump_kvco_m"], OSC_STEP_VD, frequency["pump_kvco_p"])
+    centre = 0.5 * (frequency["pump_kvco_p"] + frequency["pump_kvco_m"])
+    kcm = checked("Kcm", measure.slope, 0.0, centre, OSC_STEP_VCM, frequency["pump_kcm_p"])
     print(f"  code {OSC_CODE}: {centre / 1e9:.4f} GHz, Kvco {kvco / 1e6:+.1f} MHz/V, Kcm {kcm / 1e6:+.1f} MHz/V", flush=True)
     return kvco, kcm
 
@@ -253,18 +413,28 @@ def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
     present = sim.netlist_cells()
-    missing = [name for name in ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos",
-                                  "div16_tspc", "clk_buf") if name not in present]
+    missing = [name for name in CELLS if name not in present]
     if missing:
         raise sim.SimulationError(f"cells missing from the netlist: {' '.join(missing)}")
     print(f"pump bench at {corner['name']}", flush=True)
+
+    # Hold the pump at both ends of the range first, so a common-mode fault is always reported
+    print("hold, 200 us with UP and DN off", flush=True)
+    holds = [hold_case(vdd, vd, shift) for vd, shift in HOLD_CASES]
+    print("figures from the schematic", flush=True)
+    sim.figure("cm_hold_mv", max(error for error, _ in holds) * 1e3)
+    sim.figure("hold_drift_mv", max(abs(drift) for _, drift in holds) * 1e3)
+
+    # Step through the trim codes
+    print("trim law", flush=True)
+    current, step, mismatch = trim_sweep(vdd)
 
     # Find the equilibrium offset across the tuning range
     print("equilibrium offset", flush=True)
     points = {vd: equilibrium(vd, vdd) for vd in VD_POINTS}
 
-    # Measure the ripple at each equilibrium, the dead zone and the sign at the centre
-    print("ripple, dead zone and sign", flush=True)
+    # Measure the ripple at each equilibrium, and the overlap, dead zone and sign at the centre
+    print("ripple, overlap, dead zone and sign", flush=True)
     held = {vd: hold_point(vd, vdd, points[vd][1], points[vd][2], vd == 0.0) for vd in VD_POINTS}
 
     # Take the oscillator gains from its netlist
@@ -272,43 +442,45 @@ def bench():
     kvco, kcm = oscillator_gain(vdd)
 
     # Hold the filter at the edge of the range with the pump off
-    print("standby", flush=True)
-    droop, capacitance = standby(vdd, VD_POINTS[-1])
+    print("standby and filter capacitance", flush=True)
+    droop = standby(vdd, VD_POINTS[-1])
+    shunt = capacitance(vdd)
 
     # Print the figures
     static = measure.worst([held[vd]["zero"] for vd in VD_POINTS])
-    beta = max((abs(kvco) * held[vd]["vdm"] + abs(kcm) * held[vd]["vcm"]) / FREF for vd in VD_POINTS)
+    spur = max(checked("spur", measure.reference_spur_dbc, kvco, held[vd]["vdm"], kcm, held[vd]["vcm"], FREF)
+               for vd in VD_POINTS)
     centre = held[0.0]
     dead_ok = centre["plus"] < 0 < centre["minus"]
     frequency_step = kvco * centre["late_dvd"]
     sign_ok = centre["late_dq"] < 0 and frequency_step > 0
     print("figures from the schematic", flush=True)
     sim.figure("static_phase_ps", abs(static) * 1e12)
-    sim.figure("static_phase_m06_ps", held[-0.6]["zero"] * 1e12)
-    sim.figure("static_phase_0_ps", held[0.0]["zero"] * 1e12)
-    sim.figure("static_phase_p06_ps", held[0.6]["zero"] * 1e12)
-    sim.figure("spur_dbc", 20 * np.log10(beta / 2))
+    for vd in VD_POINTS:
+        sim.figure(f"static_phase_{index_name(vd)}_ps", held[vd]["zero"] * 1e12)
+    sim.figure("spur_dbc", spur)
+    sim.figure("overlap_ps", centre["overlap"] * 1e12)
+    sim.figure("trim_step_max_pct", step)
+    sim.figure("icp_code0_ua", current[0] * 1e6)
+    sim.figure("icp_ua", current[TRIM_CODE] * 1e6)
+    sim.figure("icp_code31_ua", current[-1] * 1e6)
+    sim.figure("side_mismatch_pct", mismatch)
     sim.figure("kvco_mhz_v", kvco / 1e6)
     sim.figure("kcm_mhz_v", kcm / 1e6)
-    sim.figure("icp_incremental_ua", points[0.0][2] / 2 * capacitance / (C1 + C2) * 1e6)
+    sim.figure("icp_incremental_ua", points[0.0][2] / 2 * shunt["total"] / (C1 + C2) * 1e6)
+    sim.figure("c2_vtp_ff", shunt["vtp"] * 1e15)
+    sim.figure("c2_vtn_ff", shunt["vtn"] * 1e15)
     sim.figure("deadzone_plus_fc", centre["plus"] * 1e15)
     sim.figure("deadzone_minus_fc", centre["minus"] * 1e15)
     sim.figure("deadzone_ok", 1 if dead_ok else 0)
     sim.figure("late_fb_df_mhz", frequency_step / 1e6)
     sim.figure("sign_ok", 1 if sign_ok else 0)
+    sim.figure("window_ok", 1 if centre["window_ok"] else 0)
     sim.figure("droop_mv_100us", abs(droop) * 1e3)
     sim.figure("pfd_cp_mw", centre["power"] * 1e3)
     if not sign_ok:
         raise sim.SimulationError("a late fb does not raise the oscillator frequency")
 
 
-def checked():
-    """The bench, with a failed measurement turned into a bench failure."""
-    try:
-        bench()
-    except ValueError as error:
-        raise sim.SimulationError(f"measurement failed: {error}") from None
-
-
 if __name__ == "__main__":
-    sim.main(checked)
+    sim.main(bench)

@@ -38,10 +38,10 @@ C {devices/lab_pin.sym} 0 290 0 1 {name=l19 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=C1P8 model=cap_mim_m3_1 W=29.66 L=29.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l20 lab=xp}
 C {devices/lab_pin.sym} 300 290 0 1 {name=l21 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=C2P model=cap_mim_m3_1 W=17.17 L=17.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=C2P model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l22 lab=vtp}
 C {devices/lab_pin.sym} 600 290 0 1 {name=l23 lab=vss}
-T {C2 0.6 pF} 640 190 0 0 0.2 0.2 {}
+T {C2 0.15 pF: the varactors (0.14 and 0.59 pF at vd = 0, tt) and the CMFB sense (0.1 pF) make 0.6 pF a side on average} 640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RN W=1 L=91.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l24 lab=vtn}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l25 lab=xn}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 900 550 0 1 {name=l42 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=C1N8 model=cap_mim_m3_1 W=29.66 L=29.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 490 0 1 {name=l43 lab=xn}
 C {devices/lab_pin.sym} 1200 550 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 520 0 0 {name=C2N model=cap_mim_m3_1 W=17.17 L=17.17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 520 0 0 {name=C2N model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 490 0 1 {name=l45 lab=vtn}
 C {devices/lab_pin.sym} 1500 550 0 1 {name=l46 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MPPREDM L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
