@@ -5,10 +5,24 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+VENV := .venv
+CORES ?= 8
 
-.PHONY: all deps netlist sim test unit signoff clean
+# Run the benches with the project's own Python packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# Sign-off run folders that hold the plots
+RUNS := build/signoff/staquo/spec
+PLOTS := osc:tuning.png loop:lock_transient.png
+
+# Crossing corners: the shortest bench of each block, once at each corner
+CROSSING_CORNERS := ss_cold ff_hot ss_lowrc ff_highrc
+CROSSING_BENCHES := osc div pump quad $(if $(shell grep -s '^name = "buf"' signoff/staquo.toml),buf)
+CROSSING_JOBS ?= 4
+
+.PHONY: all deps netlist sim test unit signoff plots crossings clean
 
 all: netlist
 
@@ -21,25 +35,47 @@ build/cells/%.spice: cells/%.sch
 
 netlist: $(NETLISTS)
 
-# Python packages the benches import
-deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# Python packages the benches import, in a virtual environment of the clone's own
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
-# Closed loop at typical, with its plot
+deps: $(VENV)/.installed
+
+# Closed loop at typical, with its plot in the run folder
 sim: deps netlist
 	signoff sim signoff/staquo.toml loop --corner tt
 
 # Measurement code tests
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: deps
+	python3 -m pytest -q tests
 
 # Whole sign-off on every configuration, then the open items
-signoff: netlist
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	    echo "signoff run $$config"; signoff run $$config -j 8 || status=1; \
+signoff: deps netlist
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; signoff run $$config -j $(CORES) || status=1; \
 	done; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: deps netlist unit signoff
+
+# Copy the plots of the last sign-off run into doc/
+plots:
+	@for pair in $(PLOTS); do \
+	    source=$(RUNS)/$${pair%%:*}/tt/$${pair#*:}; \
+	    [ -f $$source ] || { echo "no $$source: run make test first"; exit 1; }; \
+	    cp $$source doc/$${pair#*:} && echo "copied $$source to doc/$${pair#*:}"; \
+	done
+
+# Each block's shortest bench at the crossing corners, several at once, outside CI
+crossings: deps netlist
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; done | \
+	xargs -P $(CROSSING_JOBS) -L 1 bash -c 'out=build/crossings/$$0.$$1; echo "start $$0 at $$1"; \
+	    if signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out $$out.run > $$out.log 2>&1; \
+	    then echo "done $$0 at $$1"; else echo "FAILED $$0 at $$1, see $$out.log"; exit 1; fi' || status=1; \
+	echo "Crossing runs are in build/crossings/"; exit $$status
 
 clean:
 	rm -rf build

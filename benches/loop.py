@@ -7,93 +7,95 @@ import re
 import sys
 import time
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim  # noqa: E402
 
 ROOT = sim.ROOT
-BEHAVIOURAL = ROOT / "model" / "loop_behav.sp"
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice", "spice/staquo.spice"]
+LEAVES = ["osc_core", "osc_couple", "cap_bank", "clk_buf", "pfd", "cp", "lpf",
+          "div2_cml", "cml2cmos", "div16_tspc", "bias"]
 
 FREF = 125e6
 RATIO = 32
 TARGET = 4e9
 STEP = 5e-12
-SKEW0 = 1e-9
-CODES = 16
-PRESET_RELEASE = 6e-9
-CHARACTERISE_STOP = 12e-9
-LOOP_RELEASE = 48e-9
-LOOP_STOP = float(os.environ.get("LOOP_STOP_US", "1.25")) * 1e-6
-TRIM_CODE = int(os.environ.get("LOOP_TRIM", "6"))
 
-LEAVES = ["osc_core", "osc_couple", "cap_bank", "clk_buf", "pfd", "cp", "lpf",
-          "div2_cml", "cml2cmos", "div16_tspc", "bias"]
-OSCILLATOR = ["osc_core", "osc_couple", "cap_bank"]
+# Start fb 200 ps late, past the lock window and three times the wake's 62.5 ps residue. Started 1 ns
+# late, the filter zero's slow tail held the frequency error near 100 ppm for most of a 1.25 us run,
+# which takes a corner past 30 minutes.
+SKEW0 = 200e-12
+CODES = 16
+FIRST_CODES = (7, 8)
+TUNE_VD = (0.3, 0.7)
+# Pump trim for 52 uA a side at tt
+TRIM_CODE = 15
+TRIM_BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+
+# Oscillator runs: kick, preset release, window for frequency and amplitude
+KICK = 0.05
+PRESET_RELEASE = 4e-9
+CHARACTERISE_STOP = 12e-9
+STEADY_FROM = 6e-9
+FB_CYCLES = 24
+DIVIDER_SWING = 0.3
+
+# Whole deck: divider release, closed-loop length, lock window
+KICK_STOP = 12e-9
+SHIFT_WINDOW = (4e-9, 5e-9)
+LOOP_RELEASE = 12e-9
+LOOP_STOP = 0.45e-6
+LOCK_EDGES = 16
+SKEW_WINDOW_PS = 100
+LOCK_PPM = 100
+
+# Wire estimates on the nets that the characterisation deck wires itself, as in spice/staquo.spice
+ESTIMATES = {"ck_ip": "20f", "ck_qp": "20f", "ck_in": "20f", "ck_qn": "20f",
+             "half_p": "5f", "half_n": "5f", "ck_half": "5f", "fb": "5f",
+             "q3": "5f", "q2": "5f", "q1": "5f", "q0": "5f",
+             "vtp": "10f", "vtn": "10f",
+             "ib_cml": "5f", "ib_cmlq": "5f", "icp_ref": "5f", "vcm": "5f", "vcal_p": "5f", "vcal_n": "5f",
+             "vgn": "5f", "vgp": "5f", "vpl": "5f",
+             **{net: "5f" for net in ("b3", "b2", "b1", "b0", "sw_b", "en", "ck_en", "preset", "slip")}}
+
+
+def refuse_hooks():
+    """Refuse environment settings that would change the run, so every figure comes from one deck."""
+    hooks = sorted(name for name in os.environ if name.startswith("LOOP_"))
+    if hooks:
+        raise sim.SimulationError(f"the loop bench takes no settings from the environment: {' '.join(hooks)}")
+    missing = [cell for cell in LEAVES if cell not in sim.netlist_cells()]
+    if missing:
+        raise sim.SimulationError(f"transistor cells missing from the netlist: {' '.join(missing)}")
+    for path in LEVELS:
+        if not (ROOT / path).is_file():
+            raise sim.SimulationError(f"missing {path}")
 
 
 def bits(code, names):
     return {name: (code >> (len(names) - 1 - index)) & 1 for index, name in enumerate(names)}
 
 
-def stand_ins():
-    """Behavioural subcircuits for the leaf cells missing from the netlist."""
-    present = sim.netlist_cells()
-    missing = [cell for cell in LEAVES if cell not in present]
-    if not missing:
-        return [], ""
-    if os.environ.get("LOOP_STAND_INS") != "1":
-        raise sim.SimulationError(f"transistor cells missing from the netlist: {' '.join(missing)}")
-
-    # Take the blocks, their models and their parameters from the behavioural deck
-    text = BEHAVIOURAL.read_text()
-    library = text[:text.index("* supply and controls")]
-    wanted = [cell for cell in missing if cell not in OSCILLATOR]
-    if any(cell in missing for cell in OSCILLATOR):
-        wanted.append("qvco")
-    lines = [line for line in library.splitlines()
-             if line.startswith(".model") or (line.startswith(".param") and not line.startswith(".param vdd"))]
-    for name in wanted:
-        block = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends {name}$", library)
-        if not block:
-            raise sim.SimulationError(f"no behavioural stand-in for {name}")
-        lines.append(block.group(0))
-    print(f"behavioural stand-ins: {' '.join(wanted)}", flush=True)
-    return wanted, "\n".join(lines)
-
-
-def includes(wanted):
-    """The levels above the leaf cells, less qvco when it is a stand-in."""
-    paths = [path for path in LEVELS if not (path == "spice/qvco.spice" and "qvco" in wanted)]
-    for path in paths:
-        if not (ROOT / path).is_file():
-            raise sim.SimulationError(f"missing {path}")
-    return paths
-
-
-def run_timed(name, body, paths, minutes=60):
-    start = time.time()
-    log = sim.run(name, body, includes=paths, minutes=minutes)
-    elapsed = time.time() - start
-    print(f"{name} took {elapsed:.0f} s", flush=True)
-    return log, elapsed
-
-
 def controls(code, extra=""):
     """Static controls through 1 kohm, band code as given."""
-    band = bits(code, ["b3", "b2", "b1", "b0"])
-    trim = bits(TRIM_CODE, ["trim3", "trim2", "trim1", "trim0"])
-    levels = {**band, **trim, "sw_b": 0, "en": 1, "ck_en": 1, "slip": 0,
-              "pre_dm": 0, "pre_cm": 0, "cal_p": 0, "cal_n": 0}
+    levels = {**bits(code, ["b3", "b2", "b1", "b0"]), **bits(TRIM_CODE, TRIM_BITS), "sw_b": 0, "en": 1,
+              "ck_en": 1, "slip": 0, "pre_dm": 0, "pre_cm": 0, "cal_p": 0, "cal_n": 0}
     lines = [f"v{name} {name}_source 0 {{{level}*vdd}}\nr{name} {name}_source {name} 1k" for name, level in levels.items()]
     return "\n".join(lines) + "\n" + extra
 
 
+def run_timed(name, body, minutes):
+    start = time.time()
+    sim.run(name, body, includes=LEVELS, minutes=minutes)
+    elapsed = time.time() - start
+    print(f"{name} took {elapsed:.0f} s", flush=True)
+    return elapsed
+
+
 # Oscillator with every load it has in the loop, tuned from the bench
-def oscillator_deck(code, vd, release, stop):
-    preset = (f"vpreset preset_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\n"
+def oscillator_deck(name, code, vd):
+    estimates = "\n".join(f"cwire_{net} {net} 0 {value}" for net, value in ESTIMATES.items())
+    preset = (f"vpreset preset_source 0 pwl(0 {{vdd}} {PRESET_RELEASE} {{vdd}} {PRESET_RELEASE + 50e-12} 0)\n"
               "rpreset preset_source preset 1k")
     return f"""
 vdd vdd 0 {{vdd}}
@@ -102,12 +104,9 @@ vsample vsample 0 0.6
 vtune_p vtp 0 {{vdd/2 + {vd / 2:.6f}}}
 vtune_n vtn 0 {{vdd/2 - {vd / 2:.6f}}}
 xbias en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
-vmeter_cml ib_cml ib_cml_load 0
-vmeter_buf ib_cmlq ib_cmlq_load 0
-vmeter_pump icp_ref icp_ref_load 0
-xpump_diode icp_ref_load icp_ref_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 mult=20 m=20
-xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq_load ck_en vdd 0 qvco
-xdiv2 ip in half_p half_n ib_cml_load en vdd 0 div2_cml
+xpump_diode icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 mult=20 m=20
+xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd 0 qvco
+xdiv2 ip in half_p half_n ib_cml en vdd 0 div2_cml
 xconv half_p half_n ck_half ck_en vdd 0 cml2cmos
 xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd 0 div16_tspc
 xbuf_ip ip ck_ip en vdd 0 clk_buf
@@ -118,93 +117,107 @@ xload_ip ck_ip vsample 0 th_load
 xload_qp ck_qp vsample 0 th_load
 xload_in ck_in vsample 0 th_load
 xload_qn ck_qn vsample 0 th_load
-.ic v(ip)={{vdd/2 + 0.2}} v(in)={{vdd/2 - 0.2}}
+{estimates}
+.ic v(ip)={{vdd/2 + {KICK}}} v(in)={{vdd/2 - {KICK}}}
 .options method=trap klu
 .control
 set num_threads=1
-tran {STEP} {stop} 0 {STEP}
+tran {STEP} {CHARACTERISE_STOP} 0 {STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata {{name}}.txt v(ip) v(in) v(fb) i(vmeter_cml) i(vmeter_buf) i(vmeter_pump) v(vcm) v(vcal_p) v(vcal_n)
+wrdata {name}.txt v(ip) v(in) v(half_p) v(half_n) v(fb) v(vcm) v(vcal_p) v(vcal_n) v(vgn) v(vgp) v(vpl)
 .endc
 """
 
 
-def oscillator_run(name, code, vd, paths, stand_in_text, report_bias=False):
-    release, stop = PRESET_RELEASE, CHARACTERISE_STOP
-    body = stand_in_text + "\n" + oscillator_deck(code, vd, release, stop).replace("{name}", name)
-    run_timed(name, body, paths, minutes=10)
-    wave = sim.read_wrdata(sim.folder() / f"{name}.txt")
+def tank_figures(name, wave, divider=True):
+    """Frequency and steady amplitude of the I tank, and the divider's output; refuses a run that failed."""
+    t = wave["time"]
     tank = wave["v(ip)"] - wave["v(in)"]
     try:
-        frequency = measure.frequency(wave["time"], tank, 0.0, after=stop / 2)
+        amplitude = measure.steady_amplitude(t, tank, STEADY_FROM, t[-1], minimum=DIVIDER_SWING)
+        frequency = measure.frequency(t, tank, 0.0, after=STEADY_FROM)
     except ValueError as error:
-        raise sim.SimulationError(f"{name}: oscillator did not run ({error})") from None
+        raise sim.SimulationError(f"{name}: the oscillator is not running steadily ({error})") from None
+    if not divider:
+        return frequency, amplitude, None
+    half = wave["v(half_p)"] - wave["v(half_n)"]
     try:
-        first_fb = measure.crossings(wave["time"], wave["v(fb)"], sim.corner()["vdd"] / 2, "rise", release)[0]
+        halved = measure.frequency(t, half, 0.0, after=STEADY_FROM)
     except ValueError as error:
-        raise sim.SimulationError(f"{name}: divider gave no fb edge after its preset ({error})") from None
-    print(f"code {code} vd {vd:+.3f} V: {frequency / 1e9:.4f} GHz, fb {(first_fb - release) * 1e9:.3f} ns after preset", flush=True)
-    if not report_bias:
-        return frequency, first_fb
-    late = wave["time"] > stop / 2
-    bias = {key: float(np.mean(wave[key][late])) for key in ("i(vmeter_cml)", "i(vmeter_buf)", "i(vmeter_pump)", "v(vcm)", "v(vcal_p)", "v(vcal_n)")}
-    print(f"bias: ib_cml {bias['i(vmeter_cml)'] * 1e6:.1f} uA, ib_cmlq {bias['i(vmeter_buf)'] * 1e6:.1f} uA, "
-          f"icp_ref {bias['i(vmeter_pump)'] * 1e6:.2f} uA, vcm {bias['v(vcm)']:.4f} V, "
-          f"vcal_p {bias['v(vcal_p)']:.4f} V, vcal_n {bias['v(vcal_n)']:.4f} V", flush=True)
-    return frequency, first_fb
+        raise sim.SimulationError(f"{name}: the divide-by-two stopped ({error})") from None
+    if abs(halved * 2 / frequency - 1) > 0.01:
+        raise sim.SimulationError(f"{name}: the divide-by-two gives {halved / 1e9:.4f} GHz from {frequency / 1e9:.4f} GHz")
+    return frequency, amplitude, halved
 
 
-def characterise(paths, stand_in_text):
-    """Band code and locked vd from short oscillator runs."""
+def oscillator_run(code, vd, report_bias=False):
+    name = f"osc_code{code}_vd{vd:+.1f}"
+    run_timed(name, oscillator_deck(name, code, vd), minutes=10)
+    wave = sim.read_wrdata(sim.folder() / f"{name}.txt")
+    frequency, amplitude, _ = tank_figures(name, wave)
+
+    # First fb edge within FB_CYCLES tank cycles of the preset release
+    deadline = PRESET_RELEASE + FB_CYCLES / frequency
+    if deadline > CHARACTERISE_STOP:
+        raise sim.SimulationError(f"{name}: {frequency / 1e9:.4f} GHz is too slow to see fb within {FB_CYCLES} cycles")
+    vdd = sim.corner()["vdd"]
+    try:
+        first_fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise", PRESET_RELEASE)[0]
+    except ValueError:
+        first_fb = None
+    if first_fb is None or first_fb > deadline:
+        raise sim.SimulationError(f"{name}: no fb edge within {FB_CYCLES} tank cycles "
+                                  f"({(deadline - PRESET_RELEASE) * 1e9:.2f} ns) of the divider's preset release")
+    print(f"code {code} vd {vd:+.2f} V: {frequency / 1e9:.4f} GHz, tank {amplitude:.3f} V peak differential, "
+          f"fb {(first_fb - PRESET_RELEASE) * 1e9:.3f} ns after preset", flush=True)
+    if report_bias:
+        t = wave["time"]
+        levels = {key[2:-1]: measure.time_average(t, wave[key], STEADY_FROM, t[-1])
+                  for key in ("v(vcm)", "v(vcal_p)", "v(vcal_n)", "v(vgn)", "v(vgp)", "v(vpl)")}
+        print("bias: " + ", ".join(f"{key} {value:.4f} V" for key, value in levels.items()), flush=True)
+    return frequency
+
+
+def characterise():
+    """Band code, locked vd and Kvco from short oscillator runs."""
     print("characterising the oscillator", flush=True)
     found = {}
+    for code in FIRST_CODES:
+        found[code] = oscillator_run(code, 0.0, report_bias=not found)
 
-    def at_zero(code):
-        if code not in found:
-            found[code] = oscillator_run(f"osc_code{code}", code, 0.0, paths, stand_in_text, report_bias=not found)
-        return found[code][0]
+    # Take the band code from the two mid codes
+    low, high = FIRST_CODES
+    try:
+        code = measure.band_code(low, found[low], high, found[high], TARGET, CODES)
+    except ValueError as error:
+        raise sim.SimulationError(f"no band code: {error}") from None
+    if code not in found:
+        found[code] = oscillator_run(code, 0.0)
+    print(f"band code {code}: {found[code] / 1e9:.4f} GHz at vd = 0", flush=True)
 
-    # Find the band from both ends: the tank capacitance, so 1/f^2, is linear in the code
-    low, high = at_zero(0), at_zero(CODES - 1)
-    if not (min(low, high) <= TARGET <= max(low, high)):
-        raise sim.SimulationError(f"4 GHz is outside the bank: {low / 1e9:.4f} GHz at code 0, {high / 1e9:.4f} GHz at code {CODES - 1}")
-    share = (TARGET ** -2 - low ** -2) / (high ** -2 - low ** -2)
-    code = int(np.clip(round(share * (CODES - 1)), 0, CODES - 1))
-    rising = high > low
-    step = 1 if (at_zero(code) < TARGET) == rising else -1
-    neighbour = int(np.clip(code + step, 0, CODES - 1))
-    code = min((code, neighbour), key=lambda c: abs(at_zero(c) - TARGET))
-    print(f"band code {code}", flush=True)
-
-    # Tune around vd = 0 and interpolate the lock point
-    points = {0.0: found[code][0]}
-    for vd in (-0.3, 0.3):
-        points[vd], _ = oscillator_run(f"osc_vd{vd:+.1f}", code, vd, paths, stand_in_text)
-    vds = np.array(sorted(points))
-    frequencies = np.array([points[vd] for vd in vds])
-    if not (frequencies.min() <= TARGET <= frequencies.max()):
-        for vd in (-0.7, 0.7):
-            points[vd], _ = oscillator_run(f"osc_vd{vd:+.1f}", code, vd, paths, stand_in_text)
-        vds = np.array(sorted(points))
-        frequencies = np.array([points[vd] for vd in vds])
-    if not (frequencies.min() <= TARGET <= frequencies.max()):
-        raise sim.SimulationError(f"4 GHz is outside code {code}: {frequencies.min() / 1e9:.4f} to {frequencies.max() / 1e9:.4f} GHz")
-    fit = np.polyfit(vds, frequencies, 2)
-    slope = np.polyval(np.polyder(fit), 0.0)
-    order = np.argsort(frequencies)
-    vd_lock = float(np.interp(TARGET, frequencies[order], vds[order]))
-    print(f"Kvco at vd = 0: {slope / 1e6:.1f} MHz/V, locked vd {vd_lock:+.4f} V", flush=True)
-
-    # Check the lock point
-    frequency, _ = oscillator_run("osc_lock", code, vd_lock, paths, stand_in_text)
-    print(f"at the locked vd: {(frequency / TARGET - 1) * 1e6:+.0f} ppm from 4 GHz", flush=True)
+    # Tune towards 4 GHz; raising vd lowers the frequency
+    points = {0.0: found[code]}
+    direction = -1.0 if found[code] < TARGET else 1.0
+    for size in TUNE_VD:
+        vd = direction * size
+        points[vd] = oscillator_run(code, vd)
+        if min(points.values()) <= TARGET <= max(points.values()):
+            break
+    try:
+        vd_lock, slope = measure.lock_point(list(points), list(points.values()), TARGET)
+    except ValueError as error:
+        raise sim.SimulationError(f"no lock point at code {code}: {error}") from None
+    print(f"locked vd {vd_lock * 1e3:+.1f} mV, Kvco {slope / 1e6:.1f} MHz/V there", flush=True)
     return code, vd_lock, slope
 
 
-# Whole IP with its switch loads, from preset codes and the locked vd
-def loop_deck(name, code, vd_lock, first_fb, stop):
-    """The closed loop, or its start alone with ref held low when FIRST_FB is None."""
+# Whole IP with its switch loads, from preset codes and voltages
+def loop_deck(name, code, vd_node, vd_filter, first_fb, stop):
+    """The closed loop, or its start alone with ref held low when FIRST_FB is None.
+
+    VD_NODE presets vtp - vtn and VD_FILTER the filter's C1 nodes.
+    """
     vdd = sim.corner()["vdd"]
     if first_fb is None:
         reference = "vref ref_source 0 0"
@@ -219,158 +232,187 @@ def loop_deck(name, code, vd_lock, first_fb, stop):
               "rpreset preset_source preset 1k\n"
               f"vhold hold_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\n"
               "rhold hold_source hold 1k")
-    high = vdd / 2 + vd_lock / 2
-    low = vdd / 2 - vd_lock / 2
+    zp, zn = filter_nodes()
+    saved = "v(ref) v(fb) v(win) v(xip.vtp) v(xip.vtn) i(vdd) i(vsample)"
+    if first_fb is None:
+        saved += f" v(xip.ip) v(xip.in) v(xip.half_p) v(xip.half_n) v(xip.xlpf.{zp}) v(xip.xlpf.{zn})"
     return f"""
 vdd vdd 0 {{vdd}}
 vsample vsample 0 0.6
 {reference}
 rref ref_source ref 50
 {controls(code, preset)}
-xip vdd 0 ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 trim3 trim2 trim1 trim0 sw_b en hold
+xip vdd 0 ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 {' '.join(TRIM_BITS)} sw_b en hold
 + pre_dm pre_cm cal_p cal_n ck_en preset slip win lead fb q3 q2 q1 q0 staquo_analog
 xload_ip ck_ip vsample 0 th_load
 xload_qp ck_qp vsample 0 th_load
 xload_in ck_in vsample 0 th_load
 xload_qn ck_qn vsample 0 th_load
-{{capacitor_ic}}
-.ic v(xip.vtp)={high:.6f} v(xip.vtn)={low:.6f} v(xip.ip)={{vdd/2 + 0.2}} v(xip.in)={{vdd/2 - 0.2}}
+.ic v(xip.vtp)={vdd / 2 + vd_node / 2:.6f} v(xip.vtn)={vdd / 2 - vd_node / 2:.6f}
+.ic v(xip.xlpf.{zp})={vdd / 2 + vd_filter / 2:.6f} v(xip.xlpf.{zn})={vdd / 2 - vd_filter / 2:.6f}
+.ic v(xip.ip)={vdd / 2 + KICK:.6f} v(xip.in)={vdd / 2 - KICK:.6f}
 .options method=trap klu
-.save v(ref) v(fb) v(win) v(xip.vtp) v(xip.vtn) i(vdd) i(vsample)
+.save {saved}
 .control
 set num_threads=1
 tran {STEP} {stop} 0 {STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt v(ref) v(fb) v(win) v(xip.vtp) v(xip.vtn) i(vdd) i(vsample)
+wrdata {name}.txt {saved}
 .endc
 """
 
 
-def capacitor_ic(wanted, vd_lock):
-    """Initial conditions on the filter's capacitor nodes."""
-    vdd = sim.corner()["vdd"]
-    high = vdd / 2 + vd_lock / 2
-    low = vdd / 2 - vd_lock / 2
-    if "lpf" in wanted:
-        return f".ic v(xip.xlpf.zp)={high:.6f} v(xip.xlpf.zn)={low:.6f}"
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    block = re.search(r"(?ms)^\.subckt lpf .*?^\.ends", netlist).group(0)
-    nodes = filter_nodes(block)
-    return f".ic v(xip.xlpf.{nodes[0]})={high:.6f} v(xip.xlpf.{nodes[1]})={low:.6f}"
+def start_wave(name):
+    """The waveforms of a start run, with the tank and divider under the names tank_figures reads."""
+    wave = sim.read_wrdata(sim.folder() / f"{name}.txt")
+    for net in ("ip", "in", "half_p", "half_n"):
+        wave[f"v({net})"] = wave[f"v(xip.{net})"]
+    return wave
 
 
-def filter_nodes(block):
+def filter_nodes():
     """The C1 nodes of the filter: the far ends of the resistors from vtp and vtn."""
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    block = re.search(r"(?ms)^\.subckt lpf .*?^\.ends", netlist)
+    if not block:
+        raise sim.SimulationError("no lpf subcircuit in the netlist")
     found = []
     for side in ("vtp", "vtn"):
-        for line in block.splitlines():
+        for line in block.group(0).splitlines():
             words = line.split()
             if words and words[0].upper().startswith("XR") and side in words[1:3]:
-                other = words[2] if words[1] == side else words[1]
-                found.append(other)
+                found.append(words[2] if words[1] == side else words[1])
                 break
         else:
             raise sim.SimulationError(f"no resistor from {side} in the filter")
     return found
 
 
-def plot(time_axis, skew_times, skews, vd):
+def judge(wave, first_fb, vdd):
+    """Skew, lock and power of a closed-loop run; refuses a run whose fb stopped early."""
+    t = wave["time"]
+    vd = wave["v(xip.vtp)"] - wave["v(xip.vtn)"]
+    try:
+        ref_edges = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+        fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    except ValueError as error:
+        raise sim.SimulationError(f"the loop gave no edges: {error}") from None
+
+    # Skew at every reference edge once the pump runs, and lock on the last ones
+    try:
+        ref, skews = measure.skew_window(ref_edges, fb_edges, first_fb + 1e-9, t[-1] - SKEW_WINDOW_PS * 1e-12,
+                                         minimum=LOCK_EDGES + 10)
+        correction = measure.first_correction(ref, skews, t, vd)
+        lock = measure.lock_figures(ref_edges, fb_edges, t[-1], LOCK_EDGES, TARGET, RATIO, SKEW_WINDOW_PS, LOCK_PPM)
+    except ValueError as error:
+        raise sim.SimulationError(f"lock cannot be judged: {error}") from None
+    for index, (edge, value) in enumerate(zip(ref, skews)):
+        print(f"cycle {index + 1:3d} at {edge * 1e9:8.1f} ns: skew {value * 1e12:+8.1f} ps", flush=True)
+    print(f"first ten cycles: skew {correction['skew_start'] * 1e12:+.1f} to {correction['skew_end'] * 1e12:+.1f} ps, "
+          f"vd {correction['vd_start'] * 1e3:+.1f} to {correction['vd_end'] * 1e3:+.1f} mV, "
+          f"{'right' if correction['right_sign'] else 'WRONG'} sign", flush=True)
+    print(f"last {LOCK_EDGES} reference edges: worst skew {measure.worst(lock['skews']) * 1e12:+.1f} ps, "
+          f"frequency {lock['frequency'] / 1e9:.6f} GHz ({lock['ppm']:+.1f} ppm)", flush=True)
+    if fb_edges[-1] < t[-1] - 1.5 / FREF:
+        sim.figure("locked", 0)
+        raise sim.SimulationError(f"fb stopped at {fb_edges[-1] * 1e9:.1f} ns, before the end of the run")
+
+    # Supply power over the lock window, with the switch loads
+    power = measure.total_power(t, [(vdd, wave["i(vdd)"]), (0.6, wave["i(vsample)"])], lock["start"], t[-1])
+    vd_mean = measure.time_average(t, vd, lock["start"], t[-1])
+    ripple = measure.peak_to_peak(t, vd, lock["start"], t[-1])
+    win_fell = bool((wave["v(win)"][t >= lock["start"]] < vdd / 2).any())
+    print(f"over the lock window: vd {vd_mean * 1e3:+.1f} mV with {ripple * 1e3:.1f} mV peak to peak, "
+          f"win {'fell' if win_fell else 'stayed high'}", flush=True)
+    return {"time": t, "vd": vd, "ref": ref, "skews": skews, "power": power, "ppm": lock["ppm"],
+            "vd_mean": vd_mean, "ripple": ripple, "locked": lock["locked"] if correction["right_sign"] else 0}
+
+
+def plot(t, ref, skews, vd, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 5))
-    upper.plot(skew_times * 1e6, skews * 1e12, ".-", markersize=3)
-    upper.axhspan(-100, 100, color="0.9")
+    upper.plot(ref * 1e6, skews * 1e12, ".-", markersize=3)
+    upper.axhspan(-SKEW_WINDOW_PS, SKEW_WINDOW_PS, color="0.9")
     upper.set_ylabel("fb - ref skew (ps)")
-    upper.set_title("Closed loop on transistors (schematic), typical corner")
-    lower.plot(time_axis * 1e6, vd * 1e3)
+    upper.set_title(f"Closed loop on transistors (schematic), corner {corner}")
+    lower.plot(t * 1e6, vd * 1e3)
     lower.set_ylabel("vd = vtp - vtn (mV)")
     lower.set_xlabel("time (us)")
     figure.tight_layout()
-    path = ROOT / "doc" / "lock_transient.png"
-    path.parent.mkdir(exist_ok=True)
+    path = sim.folder() / "lock_transient.png"
     figure.savefig(path, dpi=120)
     print(f"wrote {path}", flush=True)
 
 
 def bench():
+    started = time.time()
     corner = sim.corner()
     vdd = corner["vdd"]
-    started = time.time()
-    print(f"cells from {os.environ.get('SIGNOFF_NETLIST')}", flush=True)
-    wanted, stand_in_text = stand_ins()
-    paths = includes(wanted)
+    refuse_hooks()
+    print(f"figures from the schematic: cells from {os.environ['SIGNOFF_NETLIST']}, corner {corner['name']}", flush=True)
 
     # Characterise the oscillator
-    code, vd_lock, kvco = characterise(paths, stand_in_text)
+    code, vd_lock, kvco = characterise()
+
+    # Tune the whole deck to 4 GHz and measure how far the oscillator's start moves vd
+    # The tank's growing swing shifts the varactors' charge onto vtp and vtn within a few ns, and
+    # that charge then leaks into C1 over tens of ns. Presetting vtp and vtn against the shift, with
+    # C1 at the target, starts the loop at its locked frequency with nothing left to share. The
+    # whole deck also runs off the oscillator runs, whose tuning sources hold vtp and vtn ripple-free
+    # about vdd/2 rather than the pump's common mode, so its own frequency sets the target.
+    kick_time = run_timed("loop_kick", loop_deck("loop_kick", code, vd_lock, vd_lock, None, KICK_STOP), minutes=10)
+    wave = start_wave("loop_kick")
+    frequency, amplitude, _ = tank_figures("loop_kick", wave, divider=False)
+    vd = wave["v(xip.vtp)"] - wave["v(xip.vtn)"]
+    vd_window = measure.time_average(wave["time"], vd, STEADY_FROM, KICK_STOP)
+    shift = measure.time_average(wave["time"], vd, *SHIFT_WINDOW) - vd_lock
+    vd_target = vd_window - (frequency - TARGET) / kvco
+    vd_node = vd_target - shift
+    print(f"whole deck from the oscillator runs' lock point: {frequency / 1e9:.4f} GHz "
+          f"({(frequency / TARGET - 1) * 1e6:+.0f} ppm) at vd {vd_window * 1e3:+.1f} mV; the start moves vd by "
+          f"{shift * 1e3:+.1f} mV; vtp - vtn preset to {vd_node * 1e3:+.1f} mV, C1 to {vd_target * 1e3:+.1f} mV",
+          flush=True)
 
     # Time the divider in the whole deck, ref held low and the pump on hold
-    # The oscillator's start-up moves vd, so only a run of this deck gives the first fb edge
-    # to the 2 GHz period that the preset release catches.
-    ic = capacitor_ic(wanted, vd_lock)
-    body = stand_in_text + "\n" + loop_deck("loop_start", code, vd_lock, None, LOOP_RELEASE + 10e-9).replace("{capacitor_ic}", ic)
-    _, start_time = run_timed("loop_start", body, paths, minutes=20)
-    wave = sim.read_wrdata(sim.folder() / "loop_start.txt")
+    # Only a run of this deck gives the 2 GHz period that the preset release catches.
+    start_stop = LOOP_RELEASE + 8e-9
+    start_time = run_timed("loop_start", loop_deck("loop_start", code, vd_node, vd_target, None, start_stop), minutes=20)
+    wave = start_wave("loop_start")
+    frequency, amplitude, _ = tank_figures("loop_start", wave)
+    vd_start = measure.time_average(wave["time"], wave["v(xip.vtp)"] - wave["v(xip.vtn)"], start_stop - 2e-9, start_stop)
     try:
         first_fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise", LOOP_RELEASE)[0]
     except ValueError as error:
         raise sim.SimulationError(f"loop_start: no fb edge after the preset ({error})") from None
-    print(f"first fb edge {(first_fb - LOOP_RELEASE) * 1e9:.3f} ns after preset", flush=True)
+    print(f"whole deck: {frequency / 1e9:.4f} GHz ({(frequency / TARGET - 1) * 1e6:+.0f} ppm), "
+          f"tank {amplitude:.3f} V peak differential, vd {vd_start * 1e3:+.1f} mV, "
+          f"first fb edge {(first_fb - LOOP_RELEASE) * 1e9:.3f} ns after preset", flush=True)
 
     # Run the whole loop
-    print(f"closed loop for {LOOP_STOP * 1e6:.2f} us, fb {SKEW0 * 1e9:.1f} ns late", flush=True)
-    body = stand_in_text + "\n" + loop_deck("loop", code, vd_lock, first_fb, LOOP_STOP).replace("{capacitor_ic}", ic)
-    _, elapsed = run_timed("loop", body, paths, minutes=60)
-    wave = sim.read_wrdata(sim.folder() / "loop.txt")
-    t = wave["time"]
+    print(f"closed loop for {LOOP_STOP * 1e6:.2f} us, fb {SKEW0 * 1e12:.0f} ps late", flush=True)
+    elapsed = run_timed("loop", loop_deck("loop", code, vd_node, vd_target, first_fb, LOOP_STOP), minutes=90)
+    result = judge(sim.read_wrdata(sim.folder() / "loop.txt"), first_fb, vdd)
+    print(f"vd preset {vd_target * 1e3:+.1f} mV", flush=True)
+    minutes = (time.time() - started) / 60
+    print(f"closed loop {elapsed / 60:.1f} min, its start {(kick_time + start_time) / 60:.1f} min, "
+          f"whole bench {minutes:.1f} min", flush=True)
+    plot(result["time"], result["ref"], result["skews"], result["vd"], corner["name"])
 
-    # Skew at every reference edge once the pump runs
-    try:
-        ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-        fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    except ValueError as error:
-        raise sim.SimulationError(f"loop gave no edges: {error}") from None
-    ref = ref[(ref > first_fb + 1e-9) & (ref <= fb[-1])]
-    if ref.size < 20:
-        raise sim.SimulationError(f"only {ref.size} reference cycles after the pump started")
-    skews = measure.skew(ref, fb)
-    for index, (edge, value) in enumerate(zip(ref, skews)):
-        print(f"cycle {index + 1:3d} at {edge * 1e9:8.1f} ns: skew {value * 1e12:+8.1f} ps", flush=True)
-    first = skews[:10]
-    right_sign = bool(np.sign(skews[0]) * (first[0] - first[-1]) > 0)
-    print(f"first ten cycles move the skew from {first[0] * 1e12:+.1f} to {first[-1] * 1e12:+.1f} ps: "
-          f"{'right' if right_sign else 'WRONG'} sign", flush=True)
-
-    # Judge lock over the last 16 cycles
-    try:
-        lock = measure.lock_figures(ref, fb, n=16, f_target=TARGET, ratio=RATIO)
-    except ValueError as error:
-        raise sim.SimulationError(f"lock cannot be judged: {error}") from None
-    print(f"last 16 cycles: worst skew {measure.worst(lock['skews']) * 1e12:+.1f} ps, "
-          f"frequency {lock['frequency'] / 1e9:.6f} GHz ({lock['ppm']:+.1f} ppm)", flush=True)
-
-    # Supply power over the last 16 cycles
-    window = (t >= ref[-17]) & (t <= ref[-1])
-    supply = -np.trapezoid(wave["i(vdd)"][window], t[window]) * vdd
-    sample = np.abs(np.trapezoid(wave["i(vsample)"][window], t[window])) * 0.6
-    power = (supply + sample) / (t[window][-1] - t[window][0])
-    vd = wave["v(xip.vtp)"] - wave["v(xip.vtn)"]
-    print(f"vd at the end {vd[-1] * 1e3:+.1f} mV, preset {vd_lock * 1e3:+.1f} mV", flush=True)
-    low = np.min(wave["v(win)"][window]) < vdd / 2
-    print(f"win over the last 16 cycles: {'fell' if low else 'stayed high'}", flush=True)
-    print(f"closed loop {elapsed / 60:.1f} min, its start {start_time / 60:.1f} min, "
-          f"whole bench {(time.time() - started) / 60:.1f} min", flush=True)
-
-    sim.figure("locked", lock["locked"] if right_sign else 0)
-    sim.figure("power_mw", power * 1e3)
-    sim.figure("skew_initial_ps", skews[0] * 1e12)
-    sim.figure("skew_final_ps", skews[-1] * 1e12)
+    sim.figure("locked", result["locked"])
+    sim.figure("power_mw", result["power"] * 1e3)
+    sim.figure("skew_initial_ps", result["skews"][0] * 1e12)
+    sim.figure("skew_final_ps", result["skews"][-1] * 1e12)
+    sim.figure("lock_ppm", result["ppm"])
+    sim.figure("band_code", code)
+    sim.figure("vd_lock_mv", result["vd_mean"] * 1e3)
+    sim.figure("vd_pp_mv", result["ripple"] * 1e3)
     sim.figure("kvco_mhz_per_v", kvco / 1e6)
     sim.figure("loop_minutes", elapsed / 60)
-    if corner["name"] == "tt" and not wanted:
-        plot(t, ref, skews, vd)
+    sim.figure("bench_minutes", minutes)
 
 
 if __name__ == "__main__":

@@ -195,39 +195,43 @@ def worst(values, key=abs):
     return items[int(np.argmax(scores))]
 
 
-def lock_figures(ref_edges, fb_edges, n=16, f_target=4e9, ratio=32, window_ps=100, ppm=100):
-    """Lock judged over the last N reference cycles.
+def lock_figures(ref_edges, fb_edges, stop, n=16, f_target=4e9, ratio=32, window_ps=100, ppm=100):
+    """Lock judged on the last N reference edges of a run that ends at STOP.
 
-    The window is the last N + 1 ref edges that fb edges surround. The loop is locked when every
-    skew in it is within WINDOW_PS and the fb edges across it give an output frequency (RATIO
-    times theirs) within PPM of F_TARGET. Returns locked (1 or 0), the skews in seconds, the
-    frequency error in ppm and the frequency in Hz.
+    Each of those ref edges must have an fb edge within WINDOW_PS, and the fb edges matched to the
+    first and last of them must give an output frequency (RATIO times theirs) within PPM of
+    F_TARGET. Ref edges later than STOP less WINDOW_PS are left out, because their fb edge could
+    fall after the run. Nothing else is dropped, so fb that stops before the run ends gives 0.
+    Returns locked (1 or 0), the skews in seconds, the frequency error in ppm, the frequency in Hz
+    (0 when one fb edge serves the whole window) and the first ref edge of the window.
     """
-    if isinstance(n, (bool, np.bool_)) or not isinstance(n, numbers.Integral) or n < 1:
-        raise ValueError(f"n must be a positive integer, not {n!r}")
+    if isinstance(n, (bool, np.bool_)) or not isinstance(n, numbers.Integral) or n < 2:
+        raise ValueError(f"n must be an integer of at least 2, not {n!r}")
     for name, value in (("f_target", f_target), ("ratio", ratio), ("window_ps", window_ps), ("ppm", ppm)):
         if _number(name, value) <= 0:
             raise ValueError(f"{name} must be positive, not {value!r}")
+    stop = _number("stop", stop)
     ref = _edges("ref edges", ref_edges)
-    fb = _edges("fb edges", fb_edges, 2)
+    fb = _edges("fb edges", fb_edges)
+    if ref[-1] > stop:
+        raise ValueError(f"a ref edge at {ref[-1]:g} s lies after the end of the run at {stop:g} s")
 
-    # Drop ref edges past either end of fb, whose nearest fb edge belongs to another cycle
-    ref = ref[(ref >= fb[0]) & (ref <= fb[-1])]
-    if ref.size < n + 1:
-        raise ValueError(f"{ref.size} ref edges inside the fb edges, {n + 1} are needed for {n} cycles")
-    ref = ref[-(n + 1):]
+    # Take the last N ref edges whose fb edge the run could still show
+    ref = ref[ref <= stop - window_ps * 1e-12]
+    if ref.size < n:
+        raise ValueError(f"{ref.size} ref edges in the run, {n} are needed")
+    ref = ref[-n:]
 
     # Match fb edges and count the fb periods across the window
     index = _nearest(ref, fb)
     skews = fb[index] - ref
     periods = index[-1] - index[0]
-    if periods < 1:
-        raise ValueError(f"one fb edge serves all of the last {n} ref cycles")
-    measured = ratio * periods / (fb[index[-1]] - fb[index[0]])
+    measured = ratio * periods / (fb[index[-1]] - fb[index[0]]) if periods > 0 else 0.0
     error_ppm = (measured / f_target - 1.0) * 1e6
 
     locked = bool(np.all(np.abs(skews) <= window_ps * 1e-12) and abs(error_ppm) <= ppm)
-    return {"locked": int(locked), "skews": skews, "ppm": float(error_ppm), "frequency": float(measured)}
+    return {"locked": int(locked), "skews": skews, "ppm": float(error_ppm), "frequency": float(measured),
+            "start": float(ref[0])}
 
 
 def time_average(t, y, start=None, stop=None):
@@ -293,3 +297,644 @@ def steady_amplitude(t, v, start, stop, tolerance=0.05, minimum=0.0):
     if amplitude < minimum:
         raise ValueError(f"amplitude {amplitude:.4g} is below {minimum:.4g}")
     return amplitude
+
+
+def skew_window(ref_edges, fb_edges, start, stop, minimum=1):
+    """Ref edges between START and STOP and the skew of each to its nearest fb edge (positive: fb late)."""
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty")
+    ref = _edges("ref edges", ref_edges)
+    fb = _edges("fb edges", fb_edges)
+    ref = ref[(ref >= start) & (ref <= stop)]
+    if ref.size < minimum:
+        raise ValueError(f"{ref.size} ref edges between {start:g} and {stop:g} s, at least {minimum} are needed")
+    return ref, fb[_nearest(ref, fb)] - ref
+
+
+def first_correction(ref_edges, skews, t, vd, cycles=10):
+    """Whether the loop's first CYCLES reference cycles correct the initial skew with the right sign.
+
+    A late fb (positive skew) needs a higher frequency, so vd = vtp - vtn must fall, and the skew
+    must move towards zero. Both are judged between the first ref edge and the one CYCLES later.
+    Returns right_sign (1 or 0), the skew and vd at both edges.
+    """
+    if isinstance(cycles, (bool, np.bool_)) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, not {cycles!r}")
+    ref = _edges("ref edges", ref_edges, cycles + 1)
+    skews = _array("skews", skews, cycles + 1)
+    if skews.size != ref.size:
+        raise ValueError(f"{ref.size} ref edges and {skews.size} skews")
+    time = _array("time axis", t, 2)
+    wave = _array("vd", vd, 2)
+    if time.size != wave.size:
+        raise ValueError(f"time axis has {time.size} samples and vd {wave.size}")
+    if np.any(np.diff(time) < 0) or not time[0] <= ref[0] < ref[cycles] <= time[-1]:
+        raise ValueError("the ref edges lie outside the vd waveform")
+    if skews[0] == 0:
+        raise ValueError("the initial skew is zero, so no correction has a sign")
+
+    # Compare the first edge with the one CYCLES later
+    sign = np.sign(skews[0])
+    vd_start, vd_end = np.interp([ref[0], ref[cycles]], time, wave)
+    towards_zero = sign * (skews[0] - skews[cycles]) > 0
+    tuned = sign * (vd_end - vd_start) < 0
+    return {"right_sign": int(towards_zero and tuned), "skew_start": float(skews[0]),
+            "skew_end": float(skews[cycles]), "vd_start": float(vd_start), "vd_end": float(vd_end)}
+
+
+def delivered_power(t, volts, current, start, stop):
+    """Mean power that a voltage source of VOLTS delivers between START and STOP.
+
+    CURRENT is ngspice's branch current, which flows into the source's positive node, so a
+    source that supplies the circuit has a negative current and delivers positive power.
+    """
+    return -_number("volts", volts) * time_average(t, current, start, stop)
+
+
+def total_power(t, sources, start, stop):
+    """Power drawn from every source in SOURCES, a list of (volts, current) pairs.
+
+    Each source counts by the magnitude of its mean power, so a source that takes power back
+    (the sampling source behind the switch loads) adds to the total and never hides any of it.
+    """
+    if not isinstance(sources, (list, tuple)) or not sources:
+        raise ValueError(f"sources must be a non-empty list of (volts, current) pairs, not {sources!r}")
+    total = 0.0
+    for index, source in enumerate(sources):
+        if not isinstance(source, (list, tuple)) or len(source) != 2:
+            raise ValueError(f"source {index} is not a (volts, current) pair")
+        total += abs(delivered_power(t, source[0], source[1], start, stop))
+    return total
+
+
+def band_code(low_code, low_frequency, high_code, high_frequency, target, codes=16):
+    """Band code whose frequency is nearest TARGET, from two measured codes.
+
+    The bank adds the same capacitance a code, so 1/f^2 is taken as linear in the code; the two
+    codes may lie in either order and the bank may raise or lower the frequency with the code.
+    """
+    for name, value in (("low_code", low_code), ("high_code", high_code), ("codes", codes)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral):
+            raise ValueError(f"{name} must be an integer, not {value!r}")
+    if low_code == high_code or not (0 <= low_code < codes and 0 <= high_code < codes):
+        raise ValueError(f"codes {low_code} and {high_code} must differ and lie in 0 to {codes - 1}")
+    values = [_number(name, value) for name, value in
+              (("low_frequency", low_frequency), ("high_frequency", high_frequency), ("target", target))]
+    if min(values) <= 0:
+        raise ValueError("frequencies must be positive")
+    low_frequency, high_frequency, target = values
+    if low_frequency == high_frequency:
+        raise ValueError("both codes give the same frequency, so the bank's step is unknown")
+
+    # Interpolate 1/f^2 between the codes
+    step = (high_frequency ** -2 - low_frequency ** -2) / (high_code - low_code)
+    code = low_code + (target ** -2 - low_frequency ** -2) / step
+    return int(np.clip(np.round(code), 0, codes - 1))
+
+
+def lock_point(vds, frequencies, target):
+    """Tuning voltage at which the frequency is TARGET, and the slope there (Hz/V).
+
+    The points are joined by straight lines, so TARGET must lie between two of them and the
+    frequency must move one way with vd. The slope is that of the segment holding TARGET.
+    """
+    vds = _array("vds", vds, 2)
+    frequencies = _array("frequencies", frequencies, 2)
+    if vds.size != frequencies.size:
+        raise ValueError(f"{vds.size} tuning voltages and {frequencies.size} frequencies")
+    target = _number("target", target)
+    order = np.argsort(vds)
+    vds, frequencies = vds[order], frequencies[order]
+    if np.any(np.diff(vds) <= 0):
+        raise ValueError("a tuning voltage is repeated")
+    steps = np.diff(frequencies)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("the frequency does not move one way with vd")
+    if not frequencies.min() <= target <= frequencies.max():
+        raise ValueError(f"{target:g} Hz lies outside {frequencies.min():g} to {frequencies.max():g} Hz")
+
+    # Interpolate on the segment that holds the target
+    segment = int(np.clip(np.searchsorted(np.sort(frequencies), target) - 1, 0, steps.size - 1))
+    if steps[0] < 0:
+        segment = steps.size - 1 - segment
+    slope = steps[segment] / (vds[segment + 1] - vds[segment])
+    vd = vds[segment] + (target - frequencies[segment]) / slope
+    return float(vd), float(slope)
+
+
+def phase_lag(t, reference, signal, frequency, start, stop):
+    """Degrees by which SIGNAL lags REFERENCE at FREQUENCY, from their components over START to STOP.
+
+    The window is cut to a whole number of periods, each waveform is resampled on a uniform grid
+    of 200 points a period and projected onto one complex exponential at FREQUENCY. The lag is wrapped into
+    -180 to 180 degrees, so a signal that leads gives a negative lag.
+    """
+    time = _array("time axis", t, 8)
+    first = _array("reference", reference, 8)
+    second = _array("signal", signal, 8)
+    if not time.size == first.size == second.size:
+        raise ValueError(f"time axis, reference and signal have {time.size}, {first.size} and {second.size} samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time axis is not strictly increasing")
+    frequency = _number("frequency", frequency)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if frequency <= 0:
+        raise ValueError(f"frequency must be positive, not {frequency:g}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run")
+    periods = np.floor((stop - start) * frequency)
+    if periods < 2:
+        raise ValueError(f"window holds {periods:g} periods, at least 2 are needed")
+
+    # Project both waveforms on the fundamental over whole periods
+    end = start + periods / frequency
+    grid = np.linspace(start, end, int(periods * 200) + 1)
+    turn = np.exp(-2j * np.pi * frequency * grid)
+    components = []
+    for name, wave in (("reference", first), ("signal", second)):
+        sampled = np.interp(grid, time, wave)
+        component = np.trapezoid((sampled - sampled.mean()) * turn, grid)
+        if abs(component) * frequency / periods < 1e-9:
+            raise ValueError(f"{name} has no component at {frequency:g} Hz")
+        components.append(component)
+    lag = np.degrees(np.angle(components[0] / components[1]))
+    return float((lag + 180.0) % 360.0 - 180.0)
+
+
+def slope(x_low, y_low, x_high, y_high):
+    """Change of Y per unit of X between two points."""
+    x_low, y_low = _number("x_low", x_low), _number("y_low", y_low)
+    x_high, y_high = _number("x_high", x_high), _number("y_high", y_high)
+    if x_high == x_low:
+        raise ValueError(f"both points are at x = {x_low:g}")
+    return (y_high - y_low) / (x_high - x_low)
+
+
+def tuning_figures(table, low_vd, high_vd):
+    """Band figures from TABLE[code][vd] = frequency at the two ends of the tuning range.
+
+    Raising vd from LOW_VD to HIGH_VD must lower the frequency at every code, and each code must
+    lie above the one below it at both ends. Returns the lowest and highest frequency, the smallest
+    overlap of adjacent codes (negative for a gap) and the smallest varactor range of a code in
+    units of its band step, the mean of its steps to its neighbours at both ends.
+    """
+    if not isinstance(table, dict) or len(table) < 2:
+        raise ValueError("at least two band codes are needed")
+    codes = sorted(table)
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise ValueError(f"band codes {codes} are not consecutive")
+    ends = (low_vd, high_vd)
+    frequency = {}
+    for code in codes:
+        row = table[code]
+        if not isinstance(row, dict):
+            raise ValueError(f"code {code} has no row of frequencies")
+        try:
+            frequency[code] = {vd: _number(f"code {code} at vd {vd}", row[vd]) for vd in ends}
+        except KeyError as error:
+            raise ValueError(f"code {code} has no frequency at vd {error}") from None
+        if not frequency[code][low_vd] > frequency[code][high_vd]:
+            raise ValueError(f"code {code}: raising vd does not lower the frequency")
+    for below, above in zip(codes, codes[1:]):
+        if not all(frequency[above][vd] > frequency[below][vd] for vd in ends):
+            raise ValueError(f"code {above} does not lie above code {below}")
+
+    # Overlap of neighbours and range in band steps
+    overlap = min(frequency[below][low_vd] - frequency[above][high_vd] for below, above in zip(codes, codes[1:]))
+    ranges = []
+    for code in codes:
+        steps = [frequency[other][vd] - frequency[code][vd] for other in (code - 1, code + 1) if other in frequency for vd in ends]
+        ranges.append((frequency[code][low_vd] - frequency[code][high_vd]) / np.mean(np.abs(steps)))
+    return {
+        "f_low": min(row[high_vd] for row in frequency.values()),
+        "f_high": max(row[low_vd] for row in frequency.values()),
+        "overlap": float(overlap),
+        "range_steps_min": float(min(ranges)),
+    }
+
+
+def band_margins(f_low, f_high, low=3.9e9, high=4.1e9):
+    """Margins in percent by which a band from F_LOW to F_HIGH covers LOW to HIGH."""
+    f_low, f_high = _number("f_low", f_low), _number("f_high", f_high)
+    low, high = _number("low", low), _number("high", high)
+    if not 0 < low < high:
+        raise ValueError(f"band {low:g} to {high:g} is empty")
+    return 100.0 * (low - f_low) / low, 100.0 * (f_high - high) / high
+
+
+def largest_difference(t, a, b, start, stop):
+    """Largest value of A - B between START and STOP."""
+    time = _array("time axis", t, 2)
+    first = _array("first waveform", a, 2)
+    second = _array("second waveform", b, 2)
+    if not time.size == first.size == second.size:
+        raise ValueError(f"time axis and waveforms have {time.size}, {first.size} and {second.size} samples")
+    start, stop = _number("start", start), _number("stop", stop)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample between {start:g} and {stop:g} s")
+    return float(np.max(first[inside] - second[inside]))
+
+
+def startup_gain(gm_n, gm_p, frequency, real, imaginary):
+    """Small-signal start-up gain of a cross-coupled core from its pairs' gm and its tank admittance.
+
+    REAL and IMAGINARY are the differential admittance of the tank with the core biased, over
+    FREQUENCY. At resonance, where the susceptance rises through zero, the pairs' negative
+    conductance (gm_n + gm_p) / 2 is set against the loss that remains once it is added back.
+    """
+    gm_n, gm_p = _number("gm_n", gm_n), _number("gm_p", gm_p)
+    if gm_n < 0 or gm_p < 0 or gm_n + gm_p == 0:
+        raise ValueError(f"gm_n {gm_n:g} and gm_p {gm_p:g} give no negative conductance")
+    axis = _array("frequency axis", frequency, 2)
+    conductance = _array("conductance", real, 2)
+    susceptance = _array("susceptance", imaginary, 2)
+    if not axis.size == conductance.size == susceptance.size:
+        raise ValueError(f"frequency axis and admittance have {axis.size}, {conductance.size} and {susceptance.size} samples")
+    resonance = crossings(axis, susceptance, 0.0, "rise")[0]
+    negative = 0.5 * (gm_n + gm_p)
+    loss = float(np.interp(resonance, axis, conductance)) + negative
+    if loss <= 0:
+        raise ValueError(f"tank loss {loss:g} S at resonance is not positive")
+    return negative / loss, float(resonance)
+
+
+def node_capacitance(frequency, current, amplitude):
+    """Capacitance that draws the imaginary CURRENT (A) from a node driven with AMPLITUDE (V) at FREQUENCY."""
+    frequency, current, amplitude = (_number(name, value) for name, value in
+                                     (("frequency", frequency), ("current", current), ("amplitude", amplitude)))
+    if frequency <= 0 or amplitude == 0:
+        raise ValueError(f"frequency {frequency:g} Hz and amplitude {amplitude:g} V give no capacitance")
+    return current / (2 * np.pi * frequency * amplitude)
+
+
+def band_for_target(capacitances, code, frequency, target, inductance):
+    """Band code whose predicted frequency is nearest TARGET, with the frequency predicted for every code.
+
+    CAPACITANCES holds the tank capacitance that the bank adds at each code. One oscillator run at
+    CODE gave FREQUENCY, which fixes the rest of the tank for an INDUCTANCE, so the other codes
+    follow from 1/f^2 = 4 pi^2 L (C_bank + C_rest).
+    """
+    bank = _array("capacitances", capacitances, 2)
+    if isinstance(code, (bool, np.bool_)) or not isinstance(code, numbers.Integral) or not 0 <= code < bank.size:
+        raise ValueError(f"code must be an integer from 0 to {bank.size - 1}, not {code!r}")
+    frequency, target, inductance = (_number(name, value) for name, value in
+                                     (("frequency", frequency), ("target", target), ("inductance", inductance)))
+    if min(frequency, target, inductance) <= 0:
+        raise ValueError("frequency, target and inductance must be positive")
+
+    # Fix the rest of the tank from the measured code
+    rest = 1.0 / ((2 * np.pi * frequency) ** 2 * inductance) - bank[code]
+    total = bank + rest
+    if np.any(total <= 0):
+        raise ValueError("the measured frequency leaves the tank no positive capacitance at some code")
+    predicted = 1.0 / (2 * np.pi * np.sqrt(inductance * total))
+    return int(np.argmin(np.abs(predicted - target))), predicted
+
+
+def edge_delays(reference, instances):
+    """Mean delay of each instance's edges after the latest reference edge before each of them.
+
+    REFERENCE holds the source's edge times and INSTANCES a list of edge-time arrays, one for each
+    instance. Edges before the first reference edge are dropped. Returns an array of mean delays
+    in seconds, in the order of INSTANCES.
+    """
+    ref = _edges("reference edges", reference, 2)
+    if instances is None or isinstance(instances, (str, bytes)) or len(instances) < 1:
+        raise ValueError("no instances")
+    delays = []
+    for index, edges in enumerate(instances):
+        times = _edges(f"edges of instance {index}", edges)
+        times = times[(times >= ref[0]) & (times <= ref[-1])]
+        if times.size < 2:
+            raise ValueError(f"instance {index} has {times.size} edges inside the reference edges, at least 2 are needed")
+        before = ref[np.searchsorted(ref, times, side="right") - 1]
+        delays.append(float(np.mean(times - before)))
+    return np.array(delays)
+
+
+def spread(values):
+    """Sample standard deviation of VALUES, of at least three of them."""
+    values = _array("values", values, 3)
+    return float(np.std(values, ddof=1))
+
+
+def toggles(t, v, level, start, cycles):
+    """1 when V crosses LEVEL both ways at least CYCLES times after START, else 0."""
+    if isinstance(cycles, (bool, np.bool_)) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, not {cycles!r}")
+    counts = []
+    for edge in EDGES:
+        try:
+            counts.append(crossings(t, v, level, edge, after=start).size)
+        except ValueError as error:
+            if "no " not in str(error):
+                raise
+            counts.append(0)
+    return int(min(counts) >= cycles)
+
+
+def fall_time(t, v, high, low, after=0.0):
+    """Mean time for V to fall from HIGH to LOW, over the falls that start at or after AFTER."""
+    high, low = _number("high", high), _number("low", low)
+    if not low < high:
+        raise ValueError(f"low {low:g} must lie below high {high:g}")
+    starts = crossings(t, v, high, "fall", after)
+    ends = crossings(t, v, low, "fall", after)
+
+    # Pair each start with the first end before the next start, skipping falls that never reach LOW
+    times = []
+    for index, start in enumerate(starts):
+        following = ends[ends > start]
+        limit = starts[index + 1] if index + 1 < starts.size else np.inf
+        if following.size and following[0] < limit:
+            times.append(following[0] - start)
+    if not times:
+        raise ValueError(f"no fall from {high:g} to {low:g} at or after {after:g} s")
+    return float(np.mean(times))
+
+
+def coincidence_widths(t, a, b, level):
+    """Width of each interval in which both A and B are at or above LEVEL, whole intervals only."""
+    time = _array("time axis", t, 2)
+    first = _array("first waveform", a, 2)
+    second = _array("second waveform", b, 2)
+    if not time.size == first.size == second.size:
+        raise ValueError(f"time axis and waveforms have {time.size}, {first.size} and {second.size} samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time axis is not increasing")
+    level = _number("level", level)
+
+    # Time both waveforms together by the lower of the two
+    both = np.minimum(first, second)
+    try:
+        starts = crossings(time, both, level, "rise")
+        ends = crossings(time, both, level, "fall")
+    except ValueError:
+        raise ValueError(f"the waveforms are never both above {level:g} for a whole interval") from None
+
+    # Pair each start with the first end after it
+    index = np.searchsorted(ends, starts)
+    whole = index < ends.size
+    if not np.any(whole):
+        raise ValueError(f"the waveforms are never both above {level:g} for a whole interval")
+    return ends[index[whole]] - starts[whole]
+
+
+def largest_step_pct(values):
+    """Largest step from one value to the next, in percent of the lower, for values that must rise."""
+    array = _array("values", values, 2)
+    if np.any(array <= 0):
+        raise ValueError("values must be positive")
+    steps = np.diff(array)
+    if np.any(steps <= 0):
+        index = int(np.flatnonzero(steps <= 0)[0])
+        raise ValueError(f"value {index + 1} ({array[index + 1]:g}) does not rise above value {index} ({array[index]:g})")
+    return float(np.max(steps / array[:-1]) * 100.0)
+
+
+def tone_amplitude(t, y, frequency, start, stop):
+    """Peak amplitude of the FREQUENCY component of Y between START and STOP, straight-line drift removed."""
+    time = _array("time axis", t, 2)
+    wave = _array("waveform", y, 2)
+    if time.size != wave.size:
+        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time axis is not increasing")
+    frequency, start, stop = _number("frequency", frequency), _number("start", start), _number("stop", stop)
+    if frequency <= 0:
+        raise ValueError(f"frequency must be positive, not {frequency:g}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run")
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-3:
+        raise ValueError(f"window holds {periods:.4f} periods, a whole number is needed")
+
+    # Resample evenly and fit an offset, a ramp and the tone together
+    grid = np.linspace(start, stop, 64 * int(round(periods)), endpoint=False)
+    values = np.interp(grid, time, wave)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), (grid - start) / (stop - start), np.cos(phase), np.sin(phase)])
+    fit = np.linalg.lstsq(basis, values, rcond=None)[0]
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def reference_spur_dbc(kvco, ripple_dm, kcm, ripple_cm, fref):
+    """Reference spur 20 log10(beta / 2), beta = (|Kvco| Vdm + |Kcm| Vcm) / fref, from peak ripples."""
+    kvco, kcm = _number("kvco", kvco), _number("kcm", kcm)
+    ripple_dm, ripple_cm = _number("ripple_dm", ripple_dm), _number("ripple_cm", ripple_cm)
+    fref = _number("fref", fref)
+    if fref <= 0 or ripple_dm < 0 or ripple_cm < 0:
+        raise ValueError("fref must be positive and the ripples at least zero")
+    beta = (abs(kvco) * ripple_dm + abs(kcm) * ripple_cm) / fref
+    if beta <= 0:
+        raise ValueError("no ripple and no gain give no spur")
+    return float(20 * np.log10(beta / 2))
+
+
+def largest_deviation(t, y, reference, start, stop):
+    """Largest |Y - REFERENCE| between START and STOP; REFERENCE is a number or a waveform."""
+    time = _array("time axis", t, 2)
+    wave = _array("waveform", y, 2)
+    if np.ndim(reference) == 0:
+        target = np.full(time.size, _number("reference", reference))
+    else:
+        target = _array("reference", reference, 2)
+    if not time.size == wave.size == target.size:
+        raise ValueError(f"time axis, waveform and reference have {time.size}, {wave.size} and {target.size} samples")
+    start, stop = _number("start", start), _number("stop", stop)
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.max(np.abs(wave[inside] - target[inside])))
+
+
+def cycle_slope(values, first, last):
+    """Least-squares change per cycle of VALUES over cycles FIRST to LAST, at least three of them."""
+    array = _array("values", values, 3)
+    for name, value in (("first", first), ("last", last)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral):
+            raise ValueError(f"{name} must be an integer, not {value!r}")
+    if first < 0 or last >= array.size or last - first < 2:
+        raise ValueError(f"cycles {first} to {last} are not three or more of the {array.size} given")
+    cycles = np.arange(first, last + 1)
+    return float(np.polyfit(cycles, array[first:last + 1], 1)[0])
+
+
+def zero_crossing(x_low, y_low, x_high, y_high):
+    """X at which the straight line through two points crosses zero."""
+    gradient = slope(x_low, y_low, x_high, y_high)
+    if gradient == 0:
+        raise ValueError("the line is flat, so it never crosses zero")
+    return float(x_low - y_low / gradient)
+
+
+def edges_per_period(clock_edges, output_edges):
+    """Clock edges in each output period, counted over (start, end] of every pair of successive output edges."""
+    clock = _edges("clock edges", clock_edges)
+    output = _edges("output edges", output_edges, 2)
+    low = np.searchsorted(clock, output[:-1], side="right")
+    high = np.searchsorted(clock, output[1:], side="right")
+    return [int(count) for count in high - low]
+
+
+def divides_by(clock_edges, output_edges, ratio, periods):
+    """1 when each of the last PERIODS output periods is RATIO clock periods, within half a clock period, else 0.
+
+    Periods are compared rather than edges counted, so an output edge that lands on a clock edge
+    cannot turn a good division into a miscount.
+    """
+    for name, value in (("ratio", ratio), ("periods", periods)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral) or value < 1:
+            raise ValueError(f"{name} must be a positive integer, not {value!r}")
+    clock = _edges("clock edges", clock_edges, 2)
+    output = _edges("output edges", output_edges, 1)
+    if output.size < periods + 1:
+        return 0
+    recent = output[-(periods + 1):]
+    inside = clock[(clock >= recent[0]) & (clock <= recent[-1])]
+    if inside.size < 2:
+        return 0
+    clock_period = float(np.median(np.diff(inside)))
+    error = np.abs(np.diff(recent) - ratio * clock_period)
+    return int(np.all(error < 0.5 * clock_period))
+
+
+def _outcomes(values, passed):
+    """VALUES as floats and PASSED as booleans, equal in length and without repeats."""
+    values = _array("values", values, 1)
+    if passed is None or isinstance(passed, (str, bytes)):
+        raise ValueError(f"passed must be a sequence, not {passed!r}")
+    flags = list(passed)
+    if len(flags) != values.size:
+        raise ValueError(f"{values.size} values and {len(flags)} outcomes")
+    if any(flag not in (0, 1) or isinstance(flag, float) for flag in flags):
+        raise ValueError(f"outcomes must be 0, 1, True or False, not {flags!r}")
+    if np.unique(values).size != values.size:
+        raise ValueError("a value is repeated")
+    return values, np.array(flags, dtype=bool)
+
+
+def smallest_passing(levels, passed):
+    """Smallest level that passed with every larger level passing too; ValueError when the largest failed."""
+    values, flags = _outcomes(levels, passed)
+    order = np.argsort(values)[::-1]
+    if not flags[order[0]]:
+        raise ValueError(f"the largest level, {values[order[0]]:g}, failed")
+    smallest = values[order[0]]
+    for index in order[1:]:
+        if not flags[index]:
+            break
+        smallest = values[index]
+    return float(smallest)
+
+
+def passing_span(values, passed, anchor):
+    """Lowest and highest value of the unbroken run of passes that holds ANCHOR."""
+    values, flags = _outcomes(values, passed)
+    anchor = _number("anchor", anchor)
+    order = np.argsort(values)
+    values, flags = values[order], flags[order]
+    where = np.flatnonzero(values == anchor)
+    if where.size == 0:
+        raise ValueError(f"anchor {anchor:g} is not among the values")
+    if not flags[where[0]]:
+        raise ValueError(f"the anchor, {anchor:g}, failed")
+    low = high = where[0]
+    while low > 0 and flags[low - 1]:
+        low -= 1
+    while high < values.size - 1 and flags[high + 1]:
+        high += 1
+    return float(values[low]), float(values[high])
+
+
+def fundamental_phasor(t, y, frequency, start, cycles):
+    """Complex peak amplitude of the FREQUENCY component of Y over CYCLES whole periods from START."""
+    time = _array("time axis", t, 2)
+    wave = _array("waveform", y, 2)
+    if time.size != wave.size:
+        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time axis is not increasing")
+    frequency, start = _number("frequency", frequency), _number("start", start)
+    if frequency <= 0:
+        raise ValueError(f"frequency must be positive, not {frequency:g}")
+    if isinstance(cycles, (bool, np.bool_)) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, not {cycles!r}")
+    grid = start + np.arange(cycles * 64) / 64 / frequency
+    if start < time[0] or grid[-1] > time[-1]:
+        raise ValueError(f"{cycles} cycles from {start:g} s do not fit in the run")
+    sampled = np.interp(grid, time, wave)
+    return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * (grid - start))))
+
+
+def subckt_devices(text, cell):
+    """Instances in subcircuit CELL of a SPICE netlist, counted as mos, res, cap and total."""
+    if not isinstance(text, str) or not isinstance(cell, str) or not cell:
+        raise ValueError("a netlist text and a cell name are needed")
+    counts, inside, found = {"mos": 0, "res": 0, "cap": 0, "total": 0}, False, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            if found:
+                raise ValueError(f"subcircuit {cell} is defined twice")
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xmrc":
+            model = " ".join(words).lower()
+            kind = "mos" if "fet" in model else "res" if "res" in model else "cap" if "cap" in model else None
+            if kind is None:
+                raise ValueError(f"instance {words[0]} of {cell} is neither a transistor, a resistor nor a capacitor")
+            counts[kind] += 1
+            counts["total"] += 1
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    if counts["total"] == 0:
+        raise ValueError(f"subcircuit {cell} is empty")
+    return counts
+
+
+def swing(t, v, start, stop):
+    """Peak-to-peak swing of V between START and STOP."""
+    time = _array("time axis", t, 2)
+    wave = _array("waveform", v, 2)
+    if time.size != wave.size:
+        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
+    start, stop = _number("start", start), _number("stop", stop)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.max(wave[inside]) - np.min(wave[inside]))
+
+
+def period_ratios(clock_edges, output_edges):
+    """Each output period in whole clock periods, the clock period taken as the median over the output span."""
+    clock = _edges("clock edges", clock_edges, 2)
+    output = _edges("output edges", output_edges, 2)
+    inside = clock[(clock >= output[0]) & (clock <= output[-1])]
+    if inside.size < 2:
+        raise ValueError("fewer than two clock edges inside the output edges")
+    clock_period = float(np.median(np.diff(inside)))
+    return [int(round(period / clock_period)) for period in np.diff(output)]
+
+
+def peak_to_peak(t, y, start, stop):
+    """Largest minus smallest sample of Y between START and STOP, the ends interpolated."""
+    time = _array("time axis", t, 2)
+    values = _array("waveform", y, 2)
+    if time.size != values.size:
+        raise ValueError(f"time axis has {time.size} samples and waveform {values.size}")
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if np.any(np.diff(time) < 0) or not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run")
+    inside = values[(time > start) & (time < stop)]
+    span = np.concatenate((np.interp([start, stop], time, values), inside))
+    return float(span.max() - span.min())

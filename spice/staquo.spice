@@ -1,7 +1,8 @@
 * Staquo analog IP
 
 .subckt staquo_analog vdd vss ref ck_ip ck_qp ck_in ck_qn
-+ b3 b2 b1 b0 trim3 trim2 trim1 trim0 sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip
++ b3 b2 b1 b0 trim4 trim3 trim2 trim1 trim0
++ sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip
 + win lead fb q3 q2 q1 q0
 
 * bias
@@ -17,7 +18,7 @@ xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd vss div16_tspc
 
 * detector, pump and filter
 xpfd ref fb up up_b dn dn_b win lead en vdd vss pfd
-xcp up up_b dn dn_b vtp vtn trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss cp
+xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss cp
 xlpf vtp vtn pre_dm pre_cm cal_p cal_n vcal_p vcal_n vcm vdd vss lpf
 
 * output buffers
@@ -25,5 +26,66 @@ xbuf_ip ip ck_ip en vdd vss clk_buf
 xbuf_qp qp ck_qp en vdd vss clk_buf
 xbuf_in in ck_in en vdd vss clk_buf
 xbuf_qn qn ck_qn en vdd vss clk_buf
+
+* Wire estimates, plain capacitors until the blocks are drawn. The tank nodes carry theirs in qvco.
+
+* buffer outputs to the switch gates
+cwire_ck_ip ck_ip vss 20f
+cwire_ck_qp ck_qp vss 20f
+cwire_ck_in ck_in vss 20f
+cwire_ck_qn ck_qn vss 20f
+
+* clock and logic nets between cells
+cwire_half_p half_p vss 5f
+cwire_half_n half_n vss 5f
+cwire_ck_half ck_half vss 5f
+cwire_fb fb vss 5f
+cwire_ref ref vss 5f
+cwire_q3 q3 vss 5f
+cwire_q2 q2 vss 5f
+cwire_q1 q1 vss 5f
+cwire_q0 q0 vss 5f
+cwire_up up vss 5f
+cwire_up_b up_b vss 5f
+cwire_dn dn vss 5f
+cwire_dn_b dn_b vss 5f
+cwire_win win vss 5f
+cwire_lead lead vss 5f
+
+* tuning
+cwire_vtp vtp vss 10f
+cwire_vtn vtn vss 10f
+
+* bias nets
+cwire_ib_cml ib_cml vss 5f
+cwire_ib_cmlq ib_cmlq vss 5f
+cwire_icp_ref icp_ref vss 5f
+cwire_vcm vcm vss 5f
+cwire_vcal_p vcal_p vss 5f
+cwire_vcal_n vcal_n vss 5f
+cwire_vgn vgn vss 5f
+cwire_vgp vgp vss 5f
+cwire_vpl vpl vss 5f
+
+* static controls
+cwire_b3 b3 vss 5f
+cwire_b2 b2 vss 5f
+cwire_b1 b1 vss 5f
+cwire_b0 b0 vss 5f
+cwire_trim4 trim4 vss 5f
+cwire_trim3 trim3 vss 5f
+cwire_trim2 trim2 vss 5f
+cwire_trim1 trim1 vss 5f
+cwire_trim0 trim0 vss 5f
+cwire_sw_b sw_b vss 5f
+cwire_en en vss 5f
+cwire_hold hold vss 5f
+cwire_pre_dm pre_dm vss 5f
+cwire_pre_cm pre_cm vss 5f
+cwire_cal_p cal_p vss 5f
+cwire_cal_n cal_n vss 5f
+cwire_ck_en ck_en vss 5f
+cwire_preset preset vss 5f
+cwire_slip slip vss 5f
 
 .ends staquo_analog

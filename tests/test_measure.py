@@ -311,26 +311,31 @@ def test_worst_refuses_bad_key():
 
 # lock_figures
 
+STOP = 40 * REF_PERIOD
+
+
 def feedback(count=40, offset=0.0, ppm=0.0, align=None):
     """fb edges at 125 MHz times (1 + ppm), crossing the ref edge ALIGN with OFFSET."""
     period = REF_PERIOD / (1 + ppm * 1e-6)
     align = count - 9 if align is None else align
-    return align * REF_PERIOD + offset + (np.arange(count + 2) - align) * period
+    edges = align * REF_PERIOD + offset + (np.arange(count + 2) - align) * period
+    return edges[edges < STOP]
 
 
 def test_lock_figures_locked():
     ref = np.arange(40) * REF_PERIOD
-    result = measure.lock_figures(ref, feedback(offset=20 * PS))
+    result = measure.lock_figures(ref, feedback(offset=20 * PS), STOP)
     assert result["locked"] == 1
-    assert result["skews"].size == 17
-    assert result["skews"] == pytest.approx(np.full(17, 20 * PS), abs=1e-3 * PS)
+    assert result["skews"].size == 16
+    assert result["skews"] == pytest.approx(np.full(16, 20 * PS), abs=1e-3 * PS)
     assert result["ppm"] == pytest.approx(0.0, abs=0.01)
+    assert result["start"] == pytest.approx(ref[-16])
 
 
 def test_lock_figures_skew_outside_window():
     ref = np.arange(40) * REF_PERIOD
-    late = measure.lock_figures(ref, feedback(offset=150 * PS))
-    early = measure.lock_figures(ref, feedback(offset=-150 * PS))
+    late = measure.lock_figures(ref, feedback(offset=150 * PS), STOP)
+    early = measure.lock_figures(ref, feedback(offset=-150 * PS), STOP)
     assert late["locked"] == 0 and early["locked"] == 0
     assert late["skews"][-1] == pytest.approx(150 * PS, abs=1e-3 * PS)
     assert early["skews"][-1] == pytest.approx(-150 * PS, abs=1e-3 * PS)
@@ -338,8 +343,8 @@ def test_lock_figures_skew_outside_window():
 
 def test_lock_figures_frequency_sign():
     ref = np.arange(40) * REF_PERIOD
-    fast = measure.lock_figures(ref, feedback(ppm=50))
-    slow = measure.lock_figures(ref, feedback(ppm=-50))
+    fast = measure.lock_figures(ref, feedback(ppm=50), STOP)
+    slow = measure.lock_figures(ref, feedback(ppm=-50), STOP)
     assert fast["locked"] == 1 and slow["locked"] == 1
     assert fast["ppm"] == pytest.approx(50, abs=0.5)
     assert slow["ppm"] == pytest.approx(-50, abs=0.5)
@@ -348,7 +353,7 @@ def test_lock_figures_frequency_sign():
 
 def test_lock_figures_frequency_outside_ppm():
     ref = np.arange(40) * REF_PERIOD
-    result = measure.lock_figures(ref, feedback(ppm=200))
+    result = measure.lock_figures(ref, feedback(ppm=200), STOP)
     assert np.all(np.abs(result["skews"]) < 100 * PS)
     assert result["ppm"] == pytest.approx(200, abs=1)
     assert result["locked"] == 0
@@ -357,41 +362,56 @@ def test_lock_figures_frequency_outside_ppm():
 def test_lock_figures_fb_at_twice_the_rate():
     ref = np.arange(40) * REF_PERIOD
     fb = np.arange(80) * REF_PERIOD / 2 + 10 * PS
-    result = measure.lock_figures(ref, fb)
+    result = measure.lock_figures(ref, fb, STOP)
     assert result["ppm"] == pytest.approx(1e6, rel=1e-3)
     assert result["locked"] == 0
 
 
 def test_lock_figures_fb_stalled():
     ref = np.arange(40) * REF_PERIOD
-    result = measure.lock_figures(ref, [0.0, 400e-9])
+    result = measure.lock_figures(ref, [0.0, 400e-9], 400e-9)
     assert result["ppm"] == pytest.approx(-0.98e6, rel=1e-6)
     assert result["locked"] == 0
 
 
-def test_lock_figures_ignore_ref_past_fb():
+def test_lock_figures_fb_that_stops_early_gives_0():
     ref = np.arange(40) * REF_PERIOD
     fb = ref[:30] + 40 * PS
-    result = measure.lock_figures(ref, fb)
+    result = measure.lock_figures(ref, fb, STOP)
+    assert result["locked"] == 0
+    assert result["skews"][-1] == pytest.approx(fb[-1] - ref[-1], abs=1e-3 * PS)
+    result = measure.lock_figures(ref, [0.0, 1e-9], STOP)
+    assert result["locked"] == 0
+    assert result["frequency"] == 0.0
+
+
+def test_lock_figures_leave_out_ref_edges_at_the_end():
+    ref = np.arange(40) * REF_PERIOD
+    fb = ref[:-1] + 40 * PS
+    result = measure.lock_figures(ref, fb, ref[-1] + 50 * PS)
     assert result["locked"] == 1
-    assert result["skews"] == pytest.approx(np.full(17, 40 * PS), abs=1e-3 * PS)
+    assert result["skews"].size == 16
+    assert result["start"] == pytest.approx(ref[-17])
 
 
-@pytest.mark.parametrize("ref, fb, options", [
-    (None, np.arange(40) * REF_PERIOD, {}),
-    (np.arange(40) * REF_PERIOD, None, {}),
-    ([], np.arange(40) * REF_PERIOD, {}),
-    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, {}),
-    (np.arange(40) * REF_PERIOD, np.arange(40)[::-1] * REF_PERIOD, {}),
-    (np.append(np.arange(39) * REF_PERIOD, np.nan), np.arange(40) * REF_PERIOD, {}),
-    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, {"n": 0}),
-    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, {"ratio": float("nan")}),
-    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, {"window_ps": -100}),
-    (np.arange(40) * REF_PERIOD, [0.0, 1e-9], {}),
+@pytest.mark.parametrize("ref, fb, stop, options", [
+    (None, np.arange(40) * REF_PERIOD, STOP, {}),
+    (np.arange(40) * REF_PERIOD, None, STOP, {}),
+    ([], np.arange(40) * REF_PERIOD, STOP, {}),
+    (np.arange(40) * REF_PERIOD, [], STOP, {}),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, STOP, {}),
+    (np.arange(40) * REF_PERIOD, np.arange(40)[::-1] * REF_PERIOD, STOP, {}),
+    (np.append(np.arange(39) * REF_PERIOD, np.nan), np.arange(40) * REF_PERIOD, STOP, {}),
+    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, STOP, {"n": 0}),
+    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, STOP, {"n": 1}),
+    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, STOP, {"ratio": float("nan")}),
+    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, STOP, {"window_ps": -100}),
+    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, None, {}),
+    (np.arange(40) * REF_PERIOD, np.arange(40) * REF_PERIOD, 20 * REF_PERIOD, {}),
 ])
-def test_lock_figures_refuse(ref, fb, options):
+def test_lock_figures_refuse(ref, fb, stop, options):
     with pytest.raises(ValueError):
-        measure.lock_figures(ref, fb, **options)
+        measure.lock_figures(ref, fb, stop, **options)
 
 
 # sim.read_wrdata
