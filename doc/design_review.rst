@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
-through it by hand and reported only faults they could show. A second reading of the plan later added cases
-R1 to R4. The plan carries every fix below, and no limit was eased. The last column names the bench or run
+through it by reading and arithmetic and reported only faults they could show. A second reading of the plan
+later added cases R1 to R4. The first transistor loop was then reviewed by reading its netlists, benches and
+measurement code and by short runs of its own decks, which added cases L1 to L16, and a reading of the plan
+revised after it added P1 to P5. The plan carries every fix below, and no limit was eased. The last column names the bench or run
 that covers each case, or says that the part is not built yet, in which case the case stands in
 ``signoff/pending``.
 
@@ -101,3 +103,131 @@ that covers each case, or says that the part is not built yet, in which case the
      - A start from an established Q-leads-I oscillation, which must turn into I leading Q.
      - ``quad`` bench start from an established Q-leads-I oscillation at every corner and seed (row 4). The
        case holds at ff, where the wrong order persists in every seed, so the coupling lag must still grow.
+   * - L1
+     - The oscillator does not start on the slow corner at -40 °C and 1.71 V. The tank decays to 2.5 mV
+       at code 0, because Vtn + \|Vtp\| of cold slow devices leaves a no-tail core no start-up gain.
+     - Blocks rows 1 and 4 and lock
+     - Cross-coupled pairs on nfet_01v8_lvt and pfet_01v8_lvt, sized for a start-up gain of at least 2 at
+       code 0 with the coil at Q 10.
+     - ``osc`` bench prints ``startup_gain`` and ``amp_min_v`` at every corner, and ``make crossings`` runs it
+       at the crossings. Every code oscillates steadily at every corner and crossing run, but the start-up gain
+       is 1.36 to 2.32 against 2, so the case stands in ``signoff/pending`` (``osc_startup_gain``).
+   * - L2
+     - The ``osc`` bench met row 1 at that crossing by timing the zero crossings of a dying tank.
+     - Risks row 1
+     - A code counts only when its tank amplitude is steady within 5 % over the last half of the run and
+       above the swing that the dividers and buffers need. Otherwise the bench fails.
+     - ``measure.steady_amplitude`` with decaying and growing sines that must be refused (unit tests). The
+       ``osc``, ``quad`` and ``loop`` benches fail on a tank that is not steady.
+   * - L3
+     - At ss, code 0, the CML ÷2 output collapses after 7 edges and fb never rises, so the loop cannot lock.
+     - Blocks lock at ss
+     - ÷2 sensitive with 2x margin down to the smallest tank swing. The replica is biased from an identical
+       branch.
+     - ``div`` bench rows ``div_sensitivity``, ``div_range_low`` and ``div_range_high`` at every corner, and
+       the crossings. The ``loop`` bench checks that the ÷2 runs at exactly half the tank frequency.
+   * - L4
+     - Buffer mismatch of 1.28 ps rms a buffer gives 1.1 to 7.4° of quadrature error at tt, and at ss the
+       Q buffers stop toggling.
+     - Blocks row 4
+     - AC coupling and self-bias at every stage before the taper, equal L in those stages.
+     - ``buf`` bench rows ``buf_sigma`` and ``buf_toggle`` (16 buffers, two mismatch samples at every corner)
+       and row 4. ``buf_sigma`` is not met and stands in ``signoff/pending``.
+   * - L5
+     - A coupling lag of 21.5° at ff lets a start with Q leading I persist.
+     - Blocks row 4
+     - A lag of about 45°, at least 40° at ff, set by res_high_po and cap_mim_m3_1. The bank is recentred.
+     - ``quad`` bench start from an established Q-leading-I oscillation at every corner and seed (row 4,
+       ``r4_sequence``). Scratch runs measured 50° of lag at tt and 44° at ff.
+   * - L6
+     - The coil's series loss gives Q proportional to frequency and no corner.
+     - Risks rows 1 and 2
+     - Q held across the band by a series and a parallel loss, 10 at ss, 11 at tt and 12 at ff.
+     - ``spice/coil_pi.spice``; the ``osc`` bench prints ``coil_q``.
+   * - L7
+     - No wire load on any tank, buffer or output net, and wire loads in the pump cells drawn as MIM devices.
+     - Risks rows 1 and 4
+     - Plain capacitors named as wire estimates on every net that leaves a cell, in the SPICE levels above.
+     - Wire estimates in ``spice/qvco.spice``, ``spice/staquo.spice`` and each bench deck that wires blocks;
+       ``osc`` bench prints the margins of row 1 (``margin_low_pct``, ``margin_high_pct``).
+   * - L8
+     - The CMFB saturates once \|vd\|/2 exceeds 70 mV, so the common mode drifts to 0.58 V at the tuning edges.
+     - Blocks row 6
+     - A CMFB that senses the average of ``vtp`` and ``vtn`` and stays linear over ``vd`` = ±0.8 V.
+     - ``pump`` bench row ``pump_cm_hold`` (200 µs in hold at ``vd`` = ±0.6 V) at every corner, and the fault
+       ``cmfb_sign``, which must fail it.
+   * - L9
+     - Trim steps of 14 %, an extra mirror on one side, and varactor load added to C2.
+     - Risks row 5
+     - A 5-bit trim in steps of 4 % or less, both sides from one diode, C2 drawn less the varactors' load.
+     - ``pump`` bench rows ``pump_trim_step`` and ``pump_side_mismatch``, and the filter's shunt capacitance it
+       prints. Bandwidth after trim needs the model (not built yet).
+   * - L10
+     - PFD reset overlap of 159, 211 and 124 ps, and a PFD of 197 devices that sets the loop run's time.
+     - Risks rows 2 and 7
+     - A smaller PFD with an overlap of at most 110 ps at ss.
+     - ``pump`` bench row ``pfd_overlap`` at every corner. The jitter budget at the measured overlap needs the
+       noise budget (not built yet).
+   * - L11
+     - ``locked`` read 1 when fb stopped 56 cycles before the end of the run.
+     - Risks lock rows
+     - Judge the last 16 reference edges of the run, each with an fb edge within ±100 ps.
+     - ``measure.lock_figures`` unit tests with fb that stops early or inside the window; the ``loop`` bench.
+   * - L12
+     - Mutations of the measurement code survived its tests, and several figures were computed in the
+       benches with no test.
+     - Risks every row
+     - Each computation in the measurement module with a known-answer test. Power as a time average.
+     - Unit tests in ``tests/``, one for each listed mutation (for example
+       ``test_quadrature_error_in_any_spacing``, ``test_lock_figures_one_bad_skew_unlocks``,
+       ``test_run_refuses_a_non_zero_exit``).
+   * - L13
+     - CI installed packages into the system Python, rewrote ``doc/`` plots and took 42 minutes.
+     - Risks CI
+     - A virtual environment, plots copied by ``make plots``, CI within 30 minutes and 200 core-minutes.
+     - ``.ci/run`` on a clean clone with an empty HOME; bench times in the README.
+   * - L14
+     - The leaf schematics were written by a generator library, and few devices carried a reason.
+     - Risks review
+     - Each ``.sch`` is the source, with the reason for each size beside its device.
+     - Reading. The generators were removed, their schematics reproduced byte for byte and netlisted the same
+       before and after.
+   * - L15
+     - The bank's open plates sat at vdd, so an off switch saw about 2.5 V from drain to gate.
+     - Risks reliability
+     - Open plates biased near 1.1 V from ``vpl``.
+     - ``osc`` bench prints ``bank_vdg_max_v`` (1.42 to 1.76 V).
+   * - L16
+     - Varactor gates biased from vdd, so supply pushing was about 50 MHz/V.
+     - Risks rows 1 and 5
+     - Gate references in the bias cell that track the varactors' threshold.
+     - ``osc`` bench prints ``pushing_mhz_v``. The replicas in the bias cell do not track a threshold yet
+       (``vgn`` sits near vdd and ``vgp`` at vss), and pushing is -126 to -242 MHz/V, so the case stands in
+       ``signoff/pending`` (``varactor_bias``).
+   * - P1
+     - Relock at ss took 2.25 µs from a 5-bit search and 125 ps steps.
+     - Blocks row 6
+     - An 8-bit ``vdac`` and a clocked comparator, and 62.5 ps alignment steps.
+     - Not built yet (logic, ``vdac``, ``vcomp`` and model).
+   * - P2
+     - A wake during the standby-entry search found a half-built code.
+     - Risks row 6
+     - The search runs with the loop closed, and VD_CODE has a valid bit.
+     - Not built yet (logic).
+   * - P3
+     - Unretimed ``phase`` and ``slip`` could give the counter a runt edge.
+     - Risks row 6
+     - Both retimed to the 2 GHz clock; fb preset early; at most 24 steps.
+     - Not built yet (phase select and wake).
+   * - P4
+     - Trim, ``vdac`` and pump ranges did not close at the ends.
+     - Risks rows 5 and 6
+     - A 5-bit trim in steps of 4 % or less, an 8-bit ``vdac`` referred to ``vcm``, a pump range of 0.45 to
+       1.35 V.
+     - ``pump`` bench equilibrium at ``vd`` = -0.8, 0 and +0.8 V and its trim sweep. The ``vdac`` is not built
+       yet.
+   * - P5
+     - A 54 MHz band step needed more varactor range than a C-V step centred at ``vd = 0`` gives.
+     - Risks row 1 and lock over temperature
+     - A bank of about 3.65 to 4.35 GHz, 47 MHz a code, and a varactor range of at least three steps.
+     - ``osc`` bench prints ``range_steps_min`` (3.9 to 5.0 band steps).

@@ -14,7 +14,21 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | The coupling lag measured 48° against the 20° planned. | The coupling gates loaded the lag resistor about three times more than estimated. | The resistor was cut from 2.2 to 0.7 kohm, giving 19.7°. |
 | The oscillator barely started at code 0 at the slow corner (0.05 V after 9 ns). | Bank switches with a Q of about 12 and a small core. | 8 µm bank switches, a larger core and a 60 µm power switch. |
 | The varactor range was 2.6 to 2.9 band steps. | Varactors too small for the bank step. | Larger varactors. Kvco at `vd = 0` rose to 108 MHz/V. |
-| Quadrature error under mismatch of 2.1 to 4.3° over three seeds at typical, against 2.5°. | Buffer delay mismatch of about 0.9 ps σ against the 0.28 ps budget, spread over four stages. | Open. It needs fewer, larger buffer stages with more first-stage gain. |
+| Quadrature error under mismatch of 2.1 to 4.3° over three seeds at typical, against 2.5°. | Buffer delay mismatch of about 0.9 ps σ against the 0.28 ps budget, spread over four stages. | Fewer stages, AC-coupled and self-biased, with larger first stages (below). |
+| With the cross pairs swapped to LVT at their old sizes, the start-up gain at code 0 at ss, -40 °C and 1.71 V was 1.17, and the QVCO drew 13.8 mW at tt. | The 60 µm standard-Vt power switch dropped 90 to 200 mV at the slow cold corner, and the tank loss was twice the coil's. | An LVT power switch and wider LVT pairs. The gain is now 1.36 to 2.32. Reaching 2 everywhere costs about 20 mW at tt without a tail source, so it is open. |
+| The coupling lag network took about 1 mS of differential tank loss. | A 45° RC lag draws ωC/2 from each tank node, and the LVT pMOS coupling gates made up most of C. | Coupling gm moved mostly to the nMOS pair. A 72 fF MIM and 340 Ω give 50° at tt and 44° at ff. |
+| The band fell to 3.27 to 3.88 GHz at tt. | The LVT pMOS at 0.35 µm and the wider devices added about 0.2 pF differential. | The fixed MIM pair was cut to 8.3 µm square and the bank units to 4.07 µm square. |
+| The pMOS varactor reference sat at 0 V. | The \|Vt\| of pfet_01v8 at `vcm` is near 0.9 V, so a centred C-V step needs a gate bias below ground. | The varactor wells were moved to `vtp`. `vgp` is still 0.02 V, so the pMOS step sits near `vd` = +0.1 V. Partly open. |
+| The bench read `vgn` as 1.56 V against 1.68 V at DC. | The eight 20 kΩ gate resistors load the weak reference while the tank's mean settles at start-up. | The bench takes the references from an operating point. This also matters at wake. |
+| An off bank switch saw 1.81 V from drain to gate at tt. | `vpl` was at 2/3 of vdd. | `vpl` moved to 10/18 of vdd: 1.61 V at tt and 1.76 V at ff. |
+| The osc bench failed at ss, code 0, after 3.2 ns, with the amplitude still rising by 5.3 %. | The Q tank builds up only through the coupling. | A code still settling at 3.2 ns is run again for 6.4 ns, and the bench fails if it is still not steady. |
+| A self-biased buffer stage drew 2 µA at ss, 1.71 V and -40 °C. | Vtn + \|Vtp\| is about vdd at slow and cold. | pfet_01v8_lvt in the self-biased stages (83 µA there). |
+| One device at the DC-coupled interface after the self-biased stages gave 0.3 to 0.43 ps of delay spread. | A trip offset divided by the slope of a small-swing 4 GHz edge. | Three AC-coupled stages, with only the driver DC-coupled. |
+| A scratch buffer deck showed a false 1.4x mismatch gain. | `mult` alone on a kit device scales only its mismatch term, and xschem writes both `mult` and `m`. | Both are set in hand-written decks. |
+| The buffer σ estimated from A_vt/√(WL) was 0.29 ps, and mismatch runs gave 0.37 to 0.45 ps. | The nfet_01v8 mismatch carries the kit's length and width factors (1.67 times at W 3, L 0.15). | L 0.2 nMOS in the AC-coupled stages. |
+| The gate spacings settled 3 to 4 ns after the tanks, 2.4° off. | The self-bias time constant with 20 kΩ feedback. | 10 kΩ feedback. |
+| The reverse forcing of the quad bench held only 147° of lead at ff and 204° at tt. | 3 mA was too weak for the redesigned cores and coupling. | 10 mA, which holds 260 to 271°. |
+| The ss reverse start measured 19 to 34° of error. | The wrong order flips only 9 to 11 ns after its release at ss. | A 21 ns reverse run. |
 
 ## Dividers
 
@@ -28,6 +42,14 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | Slip steps alternated between 496 and 504 ps. | The request flops loaded the clock differently with their stored data. | The request flops run on their own buffered clock. |
 | At the slow corner each slip swallowed two edges. | The swallow signal changed just as the gate latch closed. | Stronger clock buffers and a registered swallow. |
 | The divider bench counted 9 edges from preset to fb. | The ripple through four stages is longer than one input period. | The bench traces the first fb edge back through the stages. |
+| The ÷2 fell to a balanced state at 300 mV peak differential at tt, ss and ff, and failed at every amplitude at ff, 1.71 V and 125 °C. | W 5 clock pairs on 700 µA tails steered little of the tail from 0.11 to 0.14 V at their gates, and the hold gain fell below 1 with hot devices and low resistors. | 200 µA tails, W 8 clock and hold pairs, W 4 sense pairs and 2 kΩ loads. It now divides from 50 to 100 mV peak differential. |
+| The series enable switch of the ÷2 left its bias branch at 87 µA at tt. | The switch's source sits at the 0.8 V diode, which raises its threshold, so it pushed the bias pMOS out of saturation. | An nfet_01v8_lvt of W 10. The pin sits at 0.83 to 1.04 V. |
+| The new converter's first stage stayed below mid-rail at ss and -40 °C. | A narrower replica of the same W ratio tripped higher than the stage, and standard devices have about 0.1 V of overdrive there. | An LVT first stage with an equal replica. |
+| The old converter gave no output at ss, 125 °C and low R, at 2.3 GHz. | Its `ck_en` retiming flops ran from its own partial-swing clock, so `en` never reached the gate. | A new converter. |
+| The latch-only clock gate passed an 86 ps runt at ff with high R. | `en` rose within a few ps of the latch closing. | A flop on the falling edge of the internal clock before the NAND. |
+| One slip in three was lost at ss, and the edge after each swallowed edge came 65 to 74 ps late. | The unregistered XOR of TSPC flops settled 250 to 300 ps after the edge, so it straddled the gating window. | The XNOR is registered and then latched. |
+| The div bench judged good divisions as failures at 4.3 GHz at ss, and printed a ratio of 33 at ff and 125 °C. | Counting clock edges between output edges that land on clock edges. | The ratio is taken from fb periods. |
+| At ss, 1.71 V and -40 °C the div bench found no output at any amplitude. | The bias cell gave 2.7 µA on `ib_cml` against 100 µA. | See the bias cell below. |
 
 ## Detector, pump and filter
 
@@ -40,6 +62,13 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | After a 0.5 µs preset, `vd` was still 50 mV and calibration fell 4 % short. | Filter switches of W 0.42 µm, L 0.5 µm. | W 2/4 µm, L 0.3 µm transmission gates. |
 | UP peaked at 1.17 V and the gain rose to 4.6 times the DC current. | Wire estimates of 15 fF on UP and DN. | 4 fF estimates and stronger drivers. |
 | Restarting the pump after hold would take about 100 ns. | Hold cut the pump's bias. | Hold gates the switch drives and leaves the bias on. |
+| The pump's differential gain was 6 times its DC current (313 µA against 52 µA a side at tt). | Output devices of W 20 and 48 µm at L 1 put 0.2 to 0.4 pF on the switched source nodes, and the NOR drivers made runts of 85 ps pulses. | Outputs at L 0.5, NOR pMOS of W 10 and an `up_b` inverter of W 5/2.5. The gain is now 1.6 to 2.4 times the DC current. |
+| `vd` moved 420 mV in 200 µs of hold (35 nA). | The CMFB's sources and bleeds sat at unequal drain voltages on `vtp` and `vtn`. | Cascodes with their gates on `vcm`: 24 mV (about 2 nA). |
+| The pump's sides differed by 14 % at code 0. | The pMOS side has one more mirror, at unequal drain voltages. | A pMOS diode of W 4.7 against the outputs' 4: 6 % at tt. It is still 13.5 % at ff, 1.71 V and 125 °C (open). |
+| The trim was not monotonic at ss and -40 °C (code 19 to 20 fell 2.6 %). | The fine-trim nMOS switches were nearly off, with `nbias` near 0.8 V. | LVT switches of W 2. |
+| The reset overlap was 113 ps at ss. | Pump and reset load on `up`. | Output inverter W 8/6, reset NAND W 12, reset pull-up W 10: 103 ps at ss. |
+| `win` stayed high with fb 1 ns late. | Minimum-size stacked pMOS could not flip the latch during the 100 ps reset. | A clocked inverter of W 1.5. |
+| The `win` threshold was about 290 ps. | Delay inverters at L 0.5. | L 0.2: 140 to 190 ps at tt. |
 
 ## Bias and closed loop
 
@@ -53,7 +82,12 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | ngspice's `bypass` option ran 2.3 times faster but moved the oscillator by 340 to 780 ppm. | Device evaluations skipped at the tank's fast swings. | Not used. |
 | The loop started with a 1463 ps skew instead of 1000 ps. | The fb latency was predicted from an oscillator run alone, and the start-up kick moved the phase so that the divider caught another 2 GHz edge after its preset. | A short run of the whole deck with ref held low gives the first fb edge. The initial skew is now 997.5 ps. |
 | The loop bench's band search went the wrong way. | The bank's polarity changed while the cells were designed. | The bench measures codes 0 and 15 first and interpolates between them. |
-| One closed-loop run at a corner takes about 50 minutes. | About 690 devices at 5 ps steps, 70 % of them in the PFD, the counter and the two converters. | Open. It stands in the pending list. |
+| The whole-deck transient hung at t = 0 with no error message. | Trap integration rang on the inconsistent start made by a ±0.2 V tank kick together with the `vtp` and `vtn` presets. | A ±50 mV kick. |
+| Within 4 ns of its start the oscillator moved `vd` by -49 to -152 mV, and that charge then leaked into C1 over tens of ns. | The growing swing shifts the varactors' charge onto `vtp` and `vtn`. | A 12 ns run of the whole deck measures the shift, and `vtp`, `vtn` and C1 are preset against it. |
+| At ss the whole deck ran 756 ppm below the oscillator runs at the same `vd`. | Not isolated. The oscillator runs hold `vtp` and `vtn` with ideal sources. | The target `vd` comes from the whole deck's own frequency. |
+| At ss the loop bench's characterisation stopped at code 0. | The search started at code 0, where the old ÷2 collapsed. | The bench starts from codes 7 and 8 and interpolates. |
+| Started 1 ns late, the loop stays near 100 ppm for about 1.25 µs, which is 60 to 70 minutes a corner on transistors. | The slow tail of the filter zero. | The closed loop starts 200 ps late and runs 0.45 µs. |
+| One closed-loop run at a corner takes about 50 minutes. | About 690 devices at 5 ps steps, 70 % of them in the PFD, the counter and the two converters. | A PFD of 100 devices, a counter of 138 and a converter of 29, with a 0.45 µs run from a 200 ps error: 24 to 26 minutes a corner. |
 
 ## Corners (open)
 
