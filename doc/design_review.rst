@@ -101,8 +101,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - Kicks on single nodes excite both phase orders, so a stable Q-leads-I state would never show.
      - Risks row 4
      - A start from an established Q-leads-I oscillation, which must turn into I leading Q.
-     - ``quad`` bench start from an established Q-leads-I oscillation at every corner and seed (row 4). The
-       case holds at ff, where the wrong order persists in every seed, so the coupling lag must still grow.
+     - ``quad`` bench start from an established Q-leads-I oscillation at every corner and seed (row 4,
+       ``r4_sequence``). With the lag of L5 the wrong order dies in every seed at tt, ss and ff.
    * - L1
      - The oscillator does not start on the slow corner at -40 °C and 1.71 V. The tank decays to 2.5 mV
        at code 0, because Vtn + \|Vtp\| of cold slow devices leaves a no-tail core no start-up gain.

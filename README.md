@@ -4,97 +4,180 @@ Staquo is a four-phase 4.000 GHz sampling clock for the I/Q track-and-hold of a 
 
 ```
  ref ──► pfd ──up/dn──► cp ══vtp/vtn══► lpf ══► qvco: core I + core Q, couple, bank, coil ══► 4 × clk_buf ──► T/H gates
-          ▲ win, lead     ▲ trim, hold    ▲ pre_dm, pre_cm, cal_p, cal_n   │ b[3:0]    │ I tank        │ Q tank
+          ▲ win, lead     ▲ trim[4:0], hold ▲ pre_dm, pre_cm, cal_p, cal_n │ b[3:0]    │ I tank        │ Q tank
           │               │               │                                │           ▼               ▼
           └──── fb ◄── div16_tspc ◄── cml2cmos ◄── div2_cml            replica div2_cml + cml2cmos on the Q tank
                         q[3:0], slip, preset    ck_en
- bias: beta multiplier, ib_cml, ib_buf, icp_ref = k·vdd/R_P, vcm, vcal_p, vcal_n
+ bias: beta multiplier, ib_cml, ib_cmlq, icp_ref = k·vdd/R_P, vcm, vcal_p, vcal_n, vgn, vgp, vpl
 ```
 
 Raising `vd` lowers the frequency. UP (ref leads fb) sinks pump current from `vtp` and sources it into `vtn`, so `vd` falls and the frequency rises.
 
+The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 50° at tt and 44° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The pump has a 5-bit trim from 32 to 89 µA at tt in steps of at most 3.9 %, both sides mirrored from one diode, and a CMFB that senses the average of `vtp` and `vtn` through capacitors. Code 15 gives 52 µA at tt. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `make test` on a clean clone of commit 1b50739, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `make test` on a clean clone of commit 63abe7e, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 | row | limit | worst figure, corner | from | status |
 |---|---|---|---|---|
-| 1 range, lowest frequency | at most 3.90 GHz | 3.806 GHz, ff | schematic, `osc` | met on the schematic; the oscillator is not drawn yet |
-| 1 range, highest frequency | at least 4.10 GHz | 4.163 GHz, ss | schematic, `osc` | met on the schematic |
-| 1 overlap of adjacent codes | at least 0 MHz | 77.8 MHz, ss | schematic, `osc` | met on the schematic |
+| 1 range, lowest frequency | at most 3.90 GHz | 3.750 GHz, ff (3.63 at tt, 3.49 at ss) | schematic, `osc` | met on the schematic, with 3.8 % to spare; the oscillator is not drawn yet |
+| 1 range, highest frequency | at least 4.10 GHz | 4.235 GHz, ss (4.33 at tt, 4.40 at ff) | schematic, `osc` | met on the schematic, with 3.3 % to spare |
+| 1 overlap of adjacent codes | at least 0 MHz | 102.5 MHz, ff | schematic, `osc` | met on the schematic |
 | 2 random jitter at ss (estimate) | at most 1.5 ps rms | none | model, not built | open |
-| 3 reference spur | at most -42 dBc | -72.5 dBc, ss | schematic, `pump` | met |
-| 4 quadrature error, 10 seeds | at most 2.5° | 7.4° at tt; no value at ss; 184.3° at ff | schematic, `quad` | open |
-| 4 I leads Q, 10 seeds | 1 | 1 at tt; 0 at ff; no value at ss | schematic, `quad` | open |
+| 3 reference spur | at most -42 dBc | -59.1 dBc, ff | schematic, `pump` | met |
+| 4 quadrature error, 10 seeds | at most 2.5° | 3.46° at tt, 4.18° at ss, 2.62° at ff, all in seed 10; the other 27 samples give 0.33 to 2.04° | schematic, `quad` | open |
+| 4 I leads Q, 10 seeds | 1 | 1 in every sample at tt, ss and ff | schematic, `quad` | met on the schematic |
 | 5 bandwidth after trim | 1.5 to 2.5 MHz | none | model, not built | open |
 | 5 phase margin after trim | at least 55° | none | model, not built | open |
 | 6 relock from standby | at most 2 µs | none | model, not built | open |
-| 7 static phase error | at most 50 ps | 20.8 ps, ss | schematic, `pump` | met |
-| 8 power at tt, with switch loads | at most 40 mW | 22.4 mW | schematic, `loop` | met |
+| 7 static phase error | at most 50 ps | 19.7 ps, ss | schematic, `pump` | met |
+| 8 power at tt, with switch loads | at most 40 mW | 28.7 mW | schematic, `loop` | met |
 | lock at typical | 1 | 1 | schematic, `loop` | met |
-| lock at every corner | 1 | 1 at tt and ff; no value at ss | schematic, `loop` | open |
+| lock at every corner | 1 | 1 at tt, ss and ff | schematic, `loop` | met |
 | model against transistors | at most 20 % | none | not built | open |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, no negative slack, 0 violations | none | logic not built | open |
 | stretch: jitter at tt, cold start | 1.0 ps rms, 15 µs | none | model, not built | not built |
 
-Rows of the project's own, from the design review, were added after that run and met on the schematic at every corner in a `signoff sim signoff/staquo.toml div pump` run of the same netlists: the divider gives exactly 32 edges a reference period, its preset latency is the same from any count state (4.37 ns at tt), one slip moves fb by 499.9 to 500.1 ps, the counter still divides by 16 at 2.6 GHz (4.0 GHz is its highest at ss), and the pump's charge follows the sign of a 5 ps offset.
+The project's own rows, from the design review, were met at every corner in the same run, except the buffer's σ.
 
-Other figures of the same run at tt: Kvco at `vd` = -0.4, 0 and +0.4 V is 98.6, 107.8 and 90.9 MHz/V at band code 9, Kcm is -2.4 MHz/V, the QVCO draws 12.1 mW and the four buffers 6.3 mW, the pump's equilibrium offset is 17.4, 11.2 and 4.8 ps at `vd` = -0.6, 0 and +0.6 V, and the filter droops 0.08 mV in 100 µs of standby. In the closed loop at tt the bench picked band code 9 and a locked `vd` of -80 mV from its own oscillator runs (Kvco -106 MHz/V). Started with fb 997.9 ps late, the first ten reference cycles cut the skew to 584.9 ps, so the correction has the right sign. Over the last 16 cycles of the 1.25 µs run the worst skew is -18.7 ps and the mean frequency is 41 ppm below 4.000 GHz. At ff the loop also locks (band code 4, worst skew -7.5 ps, -29 ppm, 27.5 mW). At ss the bench stops while characterising the oscillator (see `doc/failures.md`).
+| row | limit | worst figure, corner | from |
+|---|---|---|---|
+| `div_ratio`, `div_counter_speed` | 32 input edges an fb period; ÷16 at 2.6 GHz | 32 and 16 at every corner | `div` |
+| `div_preset_repeat`, `div_slip_step` | same first fb edge from any count state; 490 to 510 ps | 0; 499.97 to 500.01 ps | `div` |
+| `div_sensitivity` | at most 150 mV peak differential at 4 GHz | 50 mV at every corner | `div` |
+| `div_range_low`, `div_range_high` | divides from 3.3 to 4.6 GHz at 300 mV | 3.0 to 5.0 GHz at every corner | `div` |
+| `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 20.7 mV, ss | `pump` |
+| `pump_side_mismatch` | at most 8 % | 7.1 %, ff | `pump` |
+| `pump_trim_step` | at most 4 % | 3.82 %, ss | `pump` |
+| `pfd_overlap` | at most 110 ps | 102.7 ps, ss (79.9 at tt, 56.7 at ff) | `pump` |
+| `pump_dead_zone` | charge follows the sign of a 5 ps offset | 1 at every corner | `pump` |
+| `buf_toggle` | all 16 buffers toggle at 0.15 V peak, 2 samples | 1 at every corner | `buf` |
+| `buf_sigma` | at most 0.28 ps, 2 samples | 0.46 ps at ss, 0.38 ps at tt, 0.32 ps at ff (open) | `buf` |
 
-Random jitter and phase noise are not estimated yet. The closed-loop runs above have no device noise, so their skew is not random jitter.
+Other figures of the same run:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band code of the loop, Kvco there (MHz/V) | 10, -134 | 13, -139 | 6, -111 |
+| Kvco at `vd` = -0.4, 0 and +0.4 V, band code nearest 4 GHz (MHz/V) | 114, 135, 106 | 141, 149, 98 | 93, 100, 98 |
+| varactor range, fewest band steps over the codes | 4.5 | 3.9 | 4.6 |
+| smallest steady tank amplitude (V peak a node) | 0.58 | 0.40 | 0.71 |
+| start-up gain at code 0 (plan: at least 2) | 1.94 | 1.36 | 2.32 |
+| supply pushing (MHz/V) | -211 | -155 | -142 |
+| largest drain-to-gate voltage on a bank switch (V) | 1.61 | 1.42 | 1.76 |
+| QVCO power with the replica ÷2 (mW) | 12.9 | 9.4 | 17.4 |
+| four buffers with their switch loads, in `quad` (mW) | 13.2 | 10.3 | 15.7 |
+| ÷2, converter and counter (mW) | 0.91, 0.45, 0.45 | 0.84, 0.35, 0.41 | 1.00, 0.62, 0.49 |
+| pump current at code 15 and its range over the codes (µA a side) | 52.4 (32.2 to 89.0) | 41.8 (25.7 to 71.1) | 65.8 (40.5 to 111.7) |
+| pump charge a pulse as an incremental current (µA a side) | 84.2 | 85.5 | 132.3 |
+| filter droop in 100 µs of standby (mV) | 0.10 | 7.39 | 0.11 |
+| closed loop: skew over the last 16 cycles, mean frequency error | -14.0 ps, -17.8 ppm | -24.8 ps, +34.2 ppm | -3.4 ps, +3.8 ppm |
+| closed loop: `vd` at lock and its ripple (mV) | 85.6, 33.0 | 92.8, 13.1 | -127.7, 77.3 |
+| closed-loop power with the switch loads (mW) | 28.7 | 22.1 | 36.2 |
+
+The fault `cmfb_sign` (the CMFB's sense inputs swapped, `tests/faults/cmfb_sign.patch`) turned `pump_cm_hold` into a failure at every corner in the same run. In an earlier run of the patched copy the common mode ended 866 to 965 mV from `vcm`.
+
+Random jitter and phase noise are not estimated yet. The closed-loop runs have no device noise, so their skew is not random jitter.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the operating range with `make crossings` (`benches/crossings.toml`), outside CI, on the netlists of commit 4687edf and 63abe7e. ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones.
+
+| bench, figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| `osc` f_low, f_high (GHz) | 3.584, 4.402 | 3.726, 4.352 | 3.818, 4.489 | 3.443, 4.140 |
+| `osc` smallest steady amplitude (V), start-up gain | 0.49, 1.59 | 0.50, 1.69 | 0.42, 1.49 | 0.70, 2.22 |
+| `div` sensitivity (mV peak differential), ratio, slip (ps) | 75, 32, 499.96 | 100, 32, 500.00 | 100, 32, 499.98 | 50, 32, 499.95 |
+| `div` tail current from the bias (µA) | 66.6 | 151.5 | 157.9 | 67.6 |
+| `pump` static phase (ps), spur (dBc) | 25.1, -60.3 | 16.1, -60.3 | 19.2, -57.8 | 13.0, -62.5 |
+| `pump` overlap (ps), hold common mode (mV), side mismatch (%) | 100.7, 11.3, 7.3 | 83.1, 15.0, **13.5** | 102.7, 26.6, 5.2 | 56.6, 13.8, **10.5** |
+| `quad` error (°), I leads Q, 2 seeds | 0.84 to 1.17, 1 | 0.92 to 0.94, 1 | 1.11 to 1.37, 1 | 0.66 to 0.78, 1 |
+| `buf` σ (ps), all toggle at 0.15 V, 2 samples | 0.47 to 0.57, **0** | 0.31 to 0.39, 1 | 0.40 to 0.49, 1 | 0.25 to 0.30, 1 |
+
+Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.98 % above 4.10 GHz against the 2 % planned. The pump's sides differ by more than 8 % at ff_hot and ff_highrc, and some buffers skip cycles at 0.15 V input at ss_cold (they toggle at 0.3 V, and the smallest tank swing there is 0.49 V). The first crossing runs also found the bias cell's start-up locked at 2.7 µA at ss_cold, because Vtp + Vtn exceeds the supply there. Its start-up device now feeds `nbias` from vdd, and the bias gives 66.6 µA there, against 100 µA. Each miss stands in `signoff/pending`. The osc, div and pump crossing runs used the netlists of commit 4687edf less the bias start-up repair at ss_cold, which moved no value at tt, ss or ff, and the quad and buf runs those of commit 63abe7e.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool this project needs but does not contain. `signoff run signoff/staquo.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/staquo.limits.toml`, a locked copy that is never edited here. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason, which is the state of this release.
+The project is judged by `signoff`, a tool this project needs but does not contain. `signoff run signoff/staquo.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/staquo.limits.toml`, a locked copy that is never edited here. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason, which is the state of this release. `signoff/qvco.limits.toml` holds the limits of the drawn oscillator cells, which no configuration uses until they are drawn.
 
 ## Running it
 
-The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, `signoff` and Python 3 with the packages in `requirements.txt`.
+The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, `signoff` and Python 3 with the `venv` module. The Python packages in `requirements.txt` are installed into `.venv` in the clone, which every make target puts first on PATH.
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the schematics and runs the closed loop on transistors at typical, writing `doc/lock_transient.png` |
 | `make test` | builds everything from source (xschem netlists included), runs the unit tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
-| `make schematics` | rewrites each leaf schematic from its generator in `cells/gen/` |
+| `make sim` | netlists the schematics and runs the closed loop on transistors at typical |
+| `make plots` | copies the tuning and lock plots of the last sign-off run into `doc/` |
+| `make crossings` | runs the osc, div, pump, quad and buf benches once at each crossing corner, four at a time, into `build/crossings/` |
 | `signoff sim signoff/staquo.toml BENCH --corner tt` | one bench at one corner, while you work |
 
-Both `make sim` and `make test` first install the Python packages in `requirements.txt` with pip. `.ci/run` checks for the EDA tools and calls `make test`.
+`.ci/run` checks for the EDA tools, makes the virtual environment and calls `make test`.
+
+## Ports
+
+The leaf cells are xschem schematics in `cells/`, and the levels above them are hand-written SPICE in `spice/`.
+
+| cell | ports |
+|---|---|
+| osc_core | tp tn vtp vtn vgn vgp sw_b vddo vdd vss |
+| osc_couple | tp tn gp gn vddo vss |
+| cap_bank | tp tn b3 b2 b1 b0 vpl vdd vss |
+| coil_pi (SPICE model, never drawn) | a b |
+| qvco (SPICE) | ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd vss |
+| bias | en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd vss |
+| pfd | ref fb up up_b dn dn_b win lead en vdd vss |
+| cp | up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss |
+| lpf | vtp vtn pre_dm pre_cm cal_p cal_n vcal_p vcal_n vcm vdd vss |
+| div2_cml | ckp ckn qp qn ib en vdd vss |
+| cml2cmos | qp qn out en vdd vss |
+| div16_tspc | ck fb q3 q2 q1 q0 preset slip vdd vss |
+| clk_buf | in out en vdd vss |
+| staquo_analog (SPICE) | vdd vss ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 trim4 trim3 trim2 trim1 trim0 sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip win lead fb q3 q2 q1 q0 |
+
+Wire loads are estimated as plain capacitors on every net that leaves a cell, equal on I and Q: 20 fF on each tank node and each switch gate, 10 fF on `vtp` and `vtn`, and 5 fF on each clock, logic, bias and control net. They sit in `spice/qvco.spice`, `spice/staquo.spice` and the bench decks, never in a leaf schematic.
 
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` | QVCO with both ÷2 loads, the counter, four buffers and their switch loads, every band code at `vd` = -0.8, 0 and +0.8 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, Kvco at `vd` = -0.4, 0 and +0.4 V, Kcm, I/Q tank difference, QVCO power |
-| `quad` | the same oscillator with its buffers, started from kicks on I+, I-, Q+ and Q- and from an established Q-leads-I oscillation, 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg` |
-| `pump` | PFD, pump and filter at equilibrium for `vd` = -0.6, 0 and +0.6 V, with Kvco and Kcm from the oscillator in the same run; a late fb must raise the frequency | `static_phase_ps`, `spur_dbc`, `sign_ok`, `deadzone_ok`, `droop_mv_100us` |
-| `div` | ÷2, converter and counter from a 4 GHz source, preset and slip | `ratio`, `preset_latency_ps`, `slip_step_ps`, `max_toggle_ghz` |
-| `loop` | characterises the oscillator, then runs the whole transistor deck from the chosen band and locked `vd` with fb 1 ns late for 1.45 µs | `locked`, `power_mw`, `skew_initial_ps`, `skew_final_ps` |
+| `osc` | QVCO with both ÷2 loads, the counter, four buffers and their switch loads, every band code at `vd` = -0.8, 0 and +0.8 V; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `qvco_mw` |
+| `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
+| `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_fall_ps`, `buf_mw` |
+| `pump` | PFD, pump and filter loaded by both cores' varactors: 200 µs in hold at `vd` = ±0.6 V, the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, a dead-zone case and a late fb, with Kvco and Kcm from the oscillator | `static_phase_ps`, `spur_dbc`, `cm_hold_mv`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
+| `div` | ÷2, converter and counter from a differential sine through resistors, its amplitude swept down to 50 mV peak differential and its frequency over 3.0 to 5.0 GHz at 300 mV; preset and slip | `ratio`, `sens_min_mv`, `f_min_ghz`, `f_max_ghz`, `preset_edges_spread`, `slip_step_ps`, `ratio_2p6`, `ib_ua` |
+| `loop` | measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
 
-Run times in the sign-off run of commit 1b50739, with eight runs in parallel on eight cores:
+The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
+
+Run times of the sign-off run of commit 63abe7e on eight cores, with eight runs at a time:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `osc` | 9.7 min | 9.1 min | 12.0 min |
-| `pump` | 2.7 min | 2.6 min | 3.0 min |
-| `quad`, each of 10 samples | 3.4 to 3.7 min | stops after 0.6 min | 3.3 to 3.7 min |
-| `loop` | 27.7 min (closed loop 25.3 min) | stops after 9 s | 28.9 min (closed loop 26.3 min) |
-| `div` (from `signoff sim` runs while designing) | 3.0 min | 2.3 min | 2.5 min |
+| `loop` | 27.8 min (closed loop 23.9 min) | 26.3 min (22.4 min) | 28.2 min (23.9 min) |
+| `quad`, each of 10 samples | 3.2 to 3.8 min | 3.3 to 3.7 min | 3.0 to 4.0 min |
+| `osc` | 11.6 min | 15.3 min | 13.1 min |
+| `pump` | 4.2 min | 4.4 min | 4.8 min |
+| `div` | 4.4 min | 4.0 min | 4.1 min |
+| `buf`, each of 2 samples | 0.8 min | 0.7 to 0.8 min | 0.7 to 0.8 min |
+| fault `cmfb_sign` (pump at three corners) | 3.9 min in all, three at a time | | |
 
-The whole `make test` took 42 minutes. A second clean-clone run of commit 1cef7aa, which adds the project's own rows, gave the same figures and ended SIGNOFF OPEN in 41 minutes, with every failed item in `signoff/pending`. Note that the closed loop on transistors is close to the 30 minutes a corner past which the specification lets two shorter runs stand in for it, and it ran for about 55 minutes on a machine loaded by other simulations.
+The whole `make test` took 51 minutes and about 270 core-minutes, against the 30 minutes and 200 core-minutes that CI must meet, so a machine with two cores would need about 135 minutes. signoff started the closed loop last, after every other bench. The loop is now listed first in `signoff/staquo.toml` so that it starts first, which should bring the run near 30 minutes on eight cores; that order has not been timed in a whole run yet. The core-minutes stand in `signoff/pending`.
 
 ## Plots
 
-- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical).
-- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical).
+- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit 63abe7e).
+- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit 63abe7e).
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics, each written by its script in `cells/gen/` |
+| `cells/` | leaf cells as xschem schematics, edited by hand |
 | `spice/` | the levels above the leaf cells (`qvco.spice`, `staquo.spice`), the coil model and the switch load |
-| `benches/` | the command benches and the shared measurement code |
-| `model/` | the loop on behavioural blocks, used to bring the transistor loop up |
+| `benches/` | the command benches, the shared measurement code and the crossing corners |
+| `model/` | the loop on behavioural blocks, used to bring the first transistor loop up |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | design review, design failures and plots |
-| `tests/` | unit tests of the measurement code and the schematic generators |
+| `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |

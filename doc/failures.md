@@ -89,12 +89,31 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | Started 1 ns late, the loop stays near 100 ppm for about 1.25 µs, which is 60 to 70 minutes a corner on transistors. | The slow tail of the filter zero. | The closed loop starts 200 ps late and runs 0.45 µs. |
 | One closed-loop run at a corner takes about 50 minutes. | About 690 devices at 5 ps steps, 70 % of them in the PFD, the counter and the two converters. | A PFD of 100 devices, a counter of 138 and a converter of 29, with a 0.45 µs run from a 200 ps error: 24 to 26 minutes a corner. |
 
-## Corners (open)
+## Corners
 
-These were met in the sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C) and are not mended yet.
+These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
 
 | symptom | cause | fix |
 |---|---|---|
-| The quadrature bench finds no falling edge on the Q- switch gate after 7.5 ns, in every mismatch sample. The Q+ gate stops toggling after two edges. | Not known yet. The Q tank swings 0.25 to 1.26 V, so the self-biased Q buffers lose their bias point while the I buffers keep toggling. | Open. |
-| The loop bench stops while characterising: at band code 0 no fb edge comes within 6 ns of the divider's preset release. | The oscillator starts slowly at code 0 at ss, so the divider has no full-swing clock in the 12 ns run. | Open. |
-| At ff, an oscillation started with Q leading I stays in that order in every mismatch sample (gate error 180.5 to 184.3°). Starts from kicks settle with I leading Q. | Likely the coupling lag. ff takes the kit's low resistors, which shorten the RC lag at the coupling gates, and the second reading of the plan predicted that the wrong order stays stable below about 20° of lag. The lag at ff was not measured. | Open. The coupling lag must grow until the wrong order decays at every corner. |
+| The quadrature bench found no falling edge on the Q- switch gate at ss, in every mismatch sample. | The buffers' DC-coupled second and third stages multiplied offsets, and their standard-Vt self-biased stages starve at slow corners. | Three AC-coupled, self-biased stages with pfet_01v8_lvt, and one DC-coupled driver. Every gate toggles at every corner in the quad bench. |
+| The loop bench stopped while characterising at ss: at band code 0 no fb edge came within 6 ns of the preset release. | The ÷2 collapsed at the tank swing of code 0, and the search started at code 0. | A ÷2 that divides from 50 to 100 mV peak differential, and a search from codes 7 and 8. The loop locks at ss. |
+| At ff an oscillation started with Q leading I stayed in that order in every mismatch sample. | A coupling lag of 21.5° at ff, set by gate capacitance and the kit's low resistors. | A res_high_po and cap_mim_m3_1 lag of 44° at ff. The wrong order dies in every seed at every corner. |
+| At ss, 1.71 V and -40 °C the oscillator did not start, and the osc bench still printed a band. | Vtn + \|Vtp\| of cold slow devices left the no-tail cores no gain, and the bench timed the zero crossings of a dying tank. | LVT cross pairs and switch, and a bench that counts only steady tanks. Every code oscillates there. |
+
+## Row 4 attempts
+
+Row 4 asks for at most 2.5° of quadrature error at the switch gates in every one of 10 mismatch seeds at every corner.
+
+| attempt | design | best figure (schematic, quad bench) |
+|---|---|---|
+| 1 | Standard-Vt cores with a 20° coupling lag set by gate capacitance, and buffers with one self-biased stage followed by DC-coupled stages. | 1.1 to 7.4° over 10 seeds at tt. At ss the Q gates stopped toggling, and at ff a start with Q leading I persisted. |
+| 2 | LVT cores with a 50° RC lag, and buffers with three AC-coupled, self-biased stages (σ of 0.28 to 0.46 ps a buffer). | 0.43 to 3.46° at tt, 0.63 to 4.18° at ss and 0.33 to 2.62° at ff over 10 seeds (sign-off run). Only seed 10 misses, where the tanks alone are 1.6° (tt) and 2.3° (ss) out of quadrature and the buffers add about 1.8°. I leads Q in every start. |
+
+The next attempt must halve both shares: the tank error through a larger coupling ratio or better matched tank devices, and the buffer's σ through more area in its third stage and driver.
+
+## Sign-off time
+
+| symptom | cause | fix |
+|---|---|---|
+| The clean-clone CI run took 51 minutes on 8 cores and about 270 core-minutes, against 30 minutes and 200. | The 30 quadrature samples take 3.0 to 4.0 minutes each (104 core-minutes), the closed loop 26 to 28 minutes a corner, and signoff started the loop last, after every other bench. | The loop is now listed first in the configuration so that it starts first (not yet timed in a whole run). The core-minutes stay open in `signoff/pending`. |
+
