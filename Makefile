@@ -73,7 +73,7 @@ crossings: deps netlist
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; done | \
 	xargs -P $(CROSSING_JOBS) -L 1 bash -c 'out=build/crossings/$$0.$$1; echo "start $$0 at $$1"; \
-	    if signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 -j 1 --out $$out.run > $$out.log 2>&1; \
+	    if signoff sim benches/crossings.toml $$0 --corner $$1 --samples 2 -j 1 --out $$out.run > $$out.log 2>&1; \
 	    then echo "done $$0 at $$1"; else echo "FAILED $$0 at $$1, see $$out.log"; exit 1; fi' || status=1; \
 	echo "Crossing runs are in build/crossings/"; exit $$status
 

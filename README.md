@@ -82,7 +82,7 @@ Random jitter and phase noise are not estimated yet. The closed-loop runs have n
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the operating range with `make crossings` (`benches/crossings.toml`), outside CI, on the netlists of commit 4687edf and 63abe7e. ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones.
+Each block's shortest bench was run once at the crossings of the operating range (`benches/crossings.toml`), outside CI: osc, div and pump by `make crossings`, and quad and buf by the same `signoff sim` command with two mismatch samples. ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones.
 
 | bench, figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, `signof
 | `make test` | builds everything from source (xschem netlists included), runs the unit tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 | `make sim` | netlists the schematics and runs the closed loop on transistors at typical |
 | `make plots` | copies the tuning and lock plots of the last sign-off run into `doc/` |
-| `make crossings` | runs the osc, div, pump, quad and buf benches once at each crossing corner, four at a time, into `build/crossings/` |
+| `make crossings` | runs the osc, div, pump, quad and buf benches once at each crossing corner (quad and buf with two mismatch samples), four at a time, into `build/crossings/` |
 | `signoff sim signoff/staquo.toml BENCH --corner tt` | one bench at one corner, while you work |
 
 `.ci/run` checks for the EDA tools, makes the virtual environment and calls `make test`.
@@ -163,7 +163,7 @@ Run times of the sign-off run of commit 63abe7e on eight cores, with eight runs 
 | `buf`, each of 2 samples | 0.8 min | 0.7 to 0.8 min | 0.7 to 0.8 min |
 | fault `cmfb_sign` (pump at three corners) | 3.9 min in all, three at a time | | |
 
-The whole `make test` took 51 minutes and about 270 core-minutes, against the 30 minutes and 200 core-minutes that CI must meet, so a machine with two cores would need about 135 minutes. signoff started the closed loop last, after every other bench. The loop is now listed first in `signoff/staquo.toml` so that it starts first, which should bring the run near 30 minutes on eight cores; that order has not been timed in a whole run yet. The core-minutes stand in `signoff/pending`.
+The whole `make test` took 51 minutes and about 270 core-minutes, against the 30 minutes and 200 core-minutes that CI must meet, so a machine with two cores would need about 135 minutes. signoff started the closed loop only after the osc, pump and quad runs, and listing the loop first in `signoff/staquo.toml` did not change that order in a second run. Both misses stand in `signoff/pending`.
 
 ## Plots
 

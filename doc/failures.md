@@ -115,5 +115,5 @@ The next attempt must halve both shares: the tank error through a larger couplin
 
 | symptom | cause | fix |
 |---|---|---|
-| The clean-clone CI run took 51 minutes on 8 cores and about 270 core-minutes, against 30 minutes and 200. | The 30 quadrature samples take 3.0 to 4.0 minutes each (104 core-minutes), the closed loop 26 to 28 minutes a corner, and signoff started the loop last, after every other bench. | The loop is now listed first in the configuration so that it starts first (not yet timed in a whole run). The core-minutes stay open in `signoff/pending`. |
+| The clean-clone CI run took 51 minutes on 8 cores and about 270 core-minutes, against 30 minutes and 200. | The 30 quadrature samples take 3.0 to 4.0 minutes each (104 core-minutes), the closed loop 26 to 28 minutes a corner, and signoff started the loop last, after every other bench. | Open in `signoff/pending`. Listing the loop first in the configuration did not make signoff start it first, so the quad and osc benches must get cheaper. |
 
