@@ -95,7 +95,7 @@ Each block's shortest bench was run once at the crossings of the operating range
 | `quad` error (°), I leads Q, 2 seeds | 0.84 to 1.17, 1 | 0.92 to 0.94, 1 | 1.11 to 1.37, 1 | 0.66 to 0.78, 1 |
 | `buf` σ (ps), all toggle at 0.15 V, 2 samples | 0.47 to 0.57, **0** | 0.31 to 0.39, 1 | 0.40 to 0.49, 1 | 0.25 to 0.30, 1 |
 
-Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.98 % above 4.10 GHz against the 2 % planned. The pump's sides differ by more than 8 % at ff_hot and ff_highrc, and some buffers skip cycles at 0.15 V input at ss_cold (they toggle at 0.3 V, and the smallest tank swing there is 0.49 V). The first crossing runs also found the bias cell's start-up locked at 2.7 µA at ss_cold, because Vtp + Vtn exceeds the supply there. Its start-up device now feeds `nbias` from vdd, and the bias gives 66.6 µA there, against 100 µA. Each miss stands in `signoff/pending`. The osc, div and pump crossing runs used the netlists of commit 4687edf less the bias start-up repair at ss_cold, which moved no value at tt, ss or ff, and the quad and buf runs those of commit 63abe7e.
+Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.98 % above 4.10 GHz against the 2 % planned. The pump's sides differ by more than 8 % at ff_hot and ff_highrc, and some buffers skip cycles at 0.15 V input at ss_cold (they toggle at 0.3 V, and the smallest tank swing there is 0.49 V). The first crossing runs also found the bias cell's start-up locked at 2.7 µA at ss_cold, because Vtp + Vtn exceeds the supply there. Its start-up device now feeds `nbias` from vdd, and the bias gives 66.6 µA there, against 100 µA. Each miss stands in `signoff/pending`. The osc, div and pump crossing runs used the cells of commit 4687edf, bias start-up repair included, and the quad and buf runs those of commit 63abe7e.
 
 ## Sign-off
 
