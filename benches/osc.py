@@ -53,10 +53,11 @@ vb1 b1 0 0
 vb0 b0 0 0
 
 * oscillator, main divider and converter
+* The counter is left off: it sits behind the converter, so it does not load the tank, and it was
+* a third of the deck's devices.
 xq ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 0 ib_cmlq vdd vdd_osc 0 qvco
 xdiv ip in div_p div_n ib_cml vdd vdd 0 div2_cml
 xconv div_p div_n div_out vdd vdd 0 cml2cmos
-xcount div_out fb q3 q2 q1 q0 0 0 vdd 0 div16_tspc
 
 * output buffers into their switch loads
 vsample vsample 0 0.6
@@ -75,7 +76,6 @@ cwire_vtn vtn 0 10f
 cwire_div_p div_p 0 5f
 cwire_div_n div_n 0 5f
 cwire_div_out div_out 0 5f
-cwire_fb fb 0 5f
 cwire_ck_ip ck_ip 0 20f
 cwire_ck_qp ck_qp 0 20f
 cwire_ck_in ck_in 0 20f

@@ -34,8 +34,7 @@ OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
 LEVELS = ["spice/coil_pi.spice"]
-CELLS = ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos", "div16_tspc",
-         "clk_buf")
+CELLS = ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos", "clk_buf")
 
 
 def clock(name, offsets, edge, vdd):

@@ -14,7 +14,9 @@ INDUCTANCE = 2.0e-9
 TANK_MEAN = 0.8
 MEAN_GUESS = 0.65
 KICK = 0.05
+# The error needs 200 steps a cycle; the probe and the kicks give a frequency and an order, for which 50 do
 STEP = 1.25e-12
+ORDER_STEP = 5e-12
 PROBE_STOP = 3.5e-9
 PROBE_WINDOW = 1.5e-9
 KICK_STOP = 4.25e-9
@@ -124,12 +126,12 @@ def bank_capacitance(vdd):
     return np.array(capacitances), references
 
 
-def run_start(name, vdd, code, stop, window, cycles, initial="", force=""):
+def run_start(name, vdd, code, stop, step, window, cycles, initial="", force=""):
     """Run one start and return its quadrature at the gates over its last WINDOW, its frequency and powers."""
     body = "\n".join([circuit(vdd, code), initial, force, ".options method=trap", ".control",
                       "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "save " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " vosc#branch vbuf#branch",
-                      f"tran {STEP} {stop} 0 {STEP}",
+                      f"tran {step} {stop} 0 {step}",
                       f"wrdata {name}.txt " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " i(vosc) i(vbuf)",
                       ".endc"])
     sim.run(name, body, includes=["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"])
@@ -158,6 +160,7 @@ def run_start(name, vdd, code, stop, window, cycles, initial="", force=""):
         # Refuse an order that is still turning inside the window
         halves = [tank_spacing(name, waves, begin, end, cycles // 2 - 2)["lead_deg"]
                   for begin, end in ((start, (start + stop) / 2), ((start + stop) / 2, stop))]
+        print(f"  {name}: tank lead {halves[0]:.2f} deg in the window's first half, {halves[1]:.2f} deg in its second", flush=True)
         if abs(halves[1] - halves[0]) > SETTLED_DEG:
             raise sim.SimulationError(f"{name}: the tank lead moves from {halves[0]:.2f} to {halves[1]:.2f} deg "
                                       f"across the window, so the reverse start has not settled")
@@ -234,7 +237,7 @@ def probe(vdd, code, levels):
     name = f"quad_probe_code{code}"
     sim.run(name, "\n".join([circuit(vdd, code), kick("ip", levels), ".options method=trap", ".control",
                              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn)",
-                             f"tran {STEP} {PROBE_STOP} 0 {STEP}", f"wrdata {name}.txt v(ip) v(in) v(qp) v(qn)", ".endc"]),
+                             f"tran {ORDER_STEP} {PROBE_STOP} 0 {ORDER_STEP}", f"wrdata {name}.txt v(ip) v(in) v(qp) v(qn)", ".endc"]),
             includes=["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"])
     waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
     time = waves["time"]
@@ -268,11 +271,11 @@ def bench():
     # Start from a kick on each tank node; these runs judge the order only
     results = {}
     for phase in PHASES:
-        results[f"kick_{phase}"] = run_start(f"quad_kick_{phase}", vdd, code, KICK_STOP, ORDER_WINDOW, ORDER_CYCLES,
+        results[f"kick_{phase}"] = run_start(f"quad_kick_{phase}", vdd, code, KICK_STOP, ORDER_STEP, ORDER_WINDOW, ORDER_CYCLES,
                                              initial=kick(phase, levels))
 
     # Start from an established oscillation in the wrong order, and take the error once it has settled
-    reverse = run_start("quad_reverse", vdd, code, REVERSE_STOP, WINDOW, CYCLES, initial=kick("ip", levels), force=reverse_force())
+    reverse = run_start("quad_reverse", vdd, code, REVERSE_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels), force=reverse_force())
     results["reverse"] = reverse
 
     # Refuse a code that misses 4 GHz by more than a band step
