@@ -42,8 +42,7 @@ def bench():
 
     # Run every buffer from one source
     gates = " ".join(f"v(gate_{index})" for index in range(INSTANCES))
-    body = "\n".join([circuit(vdd), ".options method=trap", ".control", "set num_threads=1",
-                      "set wr_singlescale", "set wr_vecnames", f"save v(tank) {gates} vbuf#branch",
+    body = "\n".join([circuit(vdd), ".options method=trap", sim.CONTROL, f"save v(tank) {gates} vbuf#branch",
                       f"tran {STEP} {STOP} 0 {STEP}", f"wrdata buf.txt v(tank) {gates} i(vbuf)", ".endc"])
     sim.run("buf", body, includes=["spice/th_load.spice"])
     waves = sim.read_wrdata(sim.folder() / "buf.txt")

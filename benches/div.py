@@ -119,11 +119,8 @@ ven en 0 {enable}
 xtspc ck2 fb q3 q2 q1 q0 preset slip vdd_tspc 0 div16_tspc
 {loads}{wires(["fb", "q3", "q2", "q1", "q0", "preset", "slip"])}
 .options method=trap
-.control
-set num_threads=1
+{sim.CONTROL}
 tran 1p {stop:.4e} 0 {STEP:.1e}
-set wr_singlescale
-set wr_vecnames
 wrdata {name}.dat v(ckp) v(ckn) i(vtank_p) i(vtank_n) v(div_p) v(div_n) v(ck2) v(fb) v(xtspc.ckg) v(xtspc.o0) v(xtspc.o1) v(xtspc.o2) v(xtspc.o3) v(preset) v(ck_en) i(vdiv2) i(vib) i(vconv) i(vtspc) v(ib_cml)
 .endc
 """
@@ -152,10 +149,7 @@ ven en 0 {vdd}
 vck_en ck_en 0 {vdd}
 {gate_load("ck2", "tspc_a")}{gate_load("ck2", "tspc_b")}
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{sim.CONTROL}
 {"".join(runs)}.endc
 """
 
@@ -182,10 +176,7 @@ xdrv_n ck clk 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 xtspc ck fb q3 q2 q1 q0 preset slip vdd 0 div16_tspc
 {gate_load("fb", "pfd")}{wires(["ck", "fb", "q3", "q2", "q1", "q0"])}
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{sim.CONTROL}
 {"".join(runs)}.endc
 """
 

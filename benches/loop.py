@@ -120,11 +120,8 @@ xload_qn ck_qn vsample 0 th_load
 {estimates}
 .ic v(ip)={{vdd/2 + {KICK}}} v(in)={{vdd/2 - {KICK}}}
 .options method=trap klu
-.control
-set num_threads=1
+{sim.CONTROL}
 tran {STEP} {CHARACTERISE_STOP} 0 {STEP}
-set wr_singlescale
-set wr_vecnames
 wrdata {name}.txt v(ip) v(in) v(half_p) v(half_n) v(fb) v(vcm) v(vcal_p) v(vcal_n) v(vgn) v(vgp) v(vpl)
 .endc
 """
@@ -253,11 +250,8 @@ xload_qn ck_qn vsample 0 th_load
 .ic v(xip.ip)={vdd / 2 + KICK:.6f} v(xip.in)={vdd / 2 - KICK:.6f}
 .options method=trap klu
 .save {saved}
-.control
-set num_threads=1
+{sim.CONTROL}
 tran {STEP} {stop} 0 {STEP}
-set wr_singlescale
-set wr_vecnames
 wrdata {name}.txt {saved}
 .endc
 """

@@ -48,6 +48,17 @@ def _edge(edge):
     return edge
 
 
+def _waveform(t, y, minimum=2):
+    """Time axis and waveform as arrays of one length, the time never running backwards, or ValueError."""
+    time = _array("time axis", t, minimum)
+    wave = _array("waveform", y, minimum)
+    if time.size != wave.size:
+        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise ValueError("time axis is not increasing")
+    return time, wave
+
+
 def crossings(t, v, level, edge="rise", after=0.0):
     """Times at which V crosses LEVEL in the direction EDGE, at or after AFTER.
 
@@ -56,16 +67,9 @@ def crossings(t, v, level, edge="rise", after=0.0):
     cannot pass as a measurement.
     """
     _edge(edge)
-    time = _array("time axis", t, 2)
-    wave = _array("waveform", v, 2)
+    time, wave = _waveform(t, v)
     level = _number("level", level)
     after = _number("after", after)
-    if time.size != wave.size:
-        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
-
-    # Reject a time axis that runs backwards
-    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise ValueError("time axis is not increasing")
 
     # Find the sample pairs that straddle the level
     above = wave >= level
@@ -236,12 +240,7 @@ def lock_figures(ref_edges, fb_edges, stop, n=16, f_target=4e9, ratio=32, window
 
 def time_average(t, y, start=None, stop=None):
     """Mean of Y over time between START and STOP, weighting each sample by the time it stands for."""
-    time = _array("time axis", t, 2)
-    values = _array("waveform", y, 2)
-    if time.size != values.size:
-        raise ValueError(f"time axis has {time.size} samples and waveform {values.size}")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time axis is not increasing")
+    time, values = _waveform(t, y)
     start = time[0] if start is None else _number("start", start)
     stop = time[-1] if stop is None else _number("stop", stop)
     if not time[0] <= start < stop <= time[-1]:
@@ -263,10 +262,7 @@ def steady_amplitude(t, v, start, stop, tolerance=0.05, minimum=0.0):
     of the larger, and each holds at least two swings through its mean. Raises ValueError when it
     is not steady or its amplitude is below MINIMUM, so a decaying or growing tank cannot pass.
     """
-    time = _array("time axis", t, 8)
-    wave = _array("waveform", v, 8)
-    if time.size != wave.size:
-        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
+    time, wave = _waveform(t, v, 8)
     start = _number("start", start)
     stop = _number("stop", stop)
     tolerance = _number("tolerance", tolerance)
@@ -698,12 +694,9 @@ def largest_step_pct(values):
 
 def tone_amplitude(t, y, frequency, start, stop):
     """Peak amplitude of the FREQUENCY component of Y between START and STOP, straight-line drift removed."""
-    time = _array("time axis", t, 2)
-    wave = _array("waveform", y, 2)
-    if time.size != wave.size:
-        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time axis is not increasing")
+    time, wave = _waveform(t, y)
+    if np.any(np.diff(time) == 0):
+        raise ValueError("time axis repeats a sample")
     frequency, start, stop = _number("frequency", frequency), _number("start", start), _number("stop", stop)
     if frequency <= 0:
         raise ValueError(f"frequency must be positive, not {frequency:g}")
@@ -853,12 +846,9 @@ def passing_span(values, passed, anchor):
 
 def fundamental_phasor(t, y, frequency, start, cycles):
     """Complex peak amplitude of the FREQUENCY component of Y over CYCLES whole periods from START."""
-    time = _array("time axis", t, 2)
-    wave = _array("waveform", y, 2)
-    if time.size != wave.size:
-        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time axis is not increasing")
+    time, wave = _waveform(t, y)
+    if np.any(np.diff(time) == 0):
+        raise ValueError("time axis repeats a sample")
     frequency, start = _number("frequency", frequency), _number("start", start)
     if frequency <= 0:
         raise ValueError(f"frequency must be positive, not {frequency:g}")
@@ -903,10 +893,7 @@ def subckt_devices(text, cell):
 
 def swing(t, v, start, stop):
     """Peak-to-peak swing of V between START and STOP."""
-    time = _array("time axis", t, 2)
-    wave = _array("waveform", v, 2)
-    if time.size != wave.size:
-        raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
+    time, wave = _waveform(t, v)
     start, stop = _number("start", start), _number("stop", stop)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
@@ -927,13 +914,10 @@ def period_ratios(clock_edges, output_edges):
 
 def peak_to_peak(t, y, start, stop):
     """Largest minus smallest sample of Y between START and STOP, the ends interpolated."""
-    time = _array("time axis", t, 2)
-    values = _array("waveform", y, 2)
-    if time.size != values.size:
-        raise ValueError(f"time axis has {time.size} samples and waveform {values.size}")
+    time, values = _waveform(t, y)
     start = _number("start", start)
     stop = _number("stop", stop)
-    if np.any(np.diff(time) < 0) or not time[0] <= start < stop <= time[-1]:
+    if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run")
     inside = values[(time > start) & (time < stop)]
     span = np.concatenate((np.interp([start, stop], time, values), inside))

@@ -25,6 +25,7 @@ KICK = 0.02
 COIL_REACTANCE = 50.27
 COIL_SERIES = 25.133
 BANK_NODES = [(f"xq.xbank_i.x{bit}{side}", f"xq.xbank_i.b{bit}_b") for bit in range(4) for side in "pn"]
+COUPLE_GATES = ("xq.xcouple_i.glp", "xq.xcouple_i.gln")
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"]
 
 
@@ -113,7 +114,7 @@ def running_levels(vdd, coil_q):
     # The references come from the operating point: during a start the gate resistors pull them away.
     start_stop = 2 * STOP
     body = "\n".join([circuit(vdd), f".ic v(ip)={TANK_MEAN + KICK} v(in)={TANK_MEAN - KICK} v(qp)={TANK_MEAN} v(qn)={TANK_MEAN}",
-                      ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      ".options method=trap", sim.CONTROL,
                       *code_lines(8, vdd), "op", "let vgn_dc = v(vgn)", "let vgp_dc = v(vgp)", "echo vgn_dc $&vgn_dc", "echo vgp_dc $&vgp_dc", "destroy all",
                       f"tran {TSTEP} {start_stop} 0 {TSTEP}", "wrdata start.txt v(ip) v(in) v(qp) v(qn)", ".endc"])
     log = sim.run("osc_start", body, includes=LEVELS)
@@ -149,7 +150,8 @@ def sweep(name, cases, vdd, levels, stop=STOP):
     the second half of that run; a case that is not steady then fails the bench.
     """
     bank = " ".join(f"v({node})" for node in dict.fromkeys(name for pair in BANK_NODES for name in pair))
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save v(ip) v(in) v(qp) v(qn) vosc#branch {bank}"]
+    bank += " " + " ".join(f"v({node})" for node in COUPLE_GATES)
+    control = [f"save v(ip) v(in) v(qp) v(qn) vosc#branch {bank}"]
     for label, code, vd, shift, supply in cases:
         vcm = vdd / 2 + shift
         control += [f"echo case {label}"]
@@ -158,7 +160,7 @@ def sweep(name, cases, vdd, levels, stop=STOP):
         control += [f"alter vctl_p dc = {vcm + vd / 2:.6f}", f"alter vctl_n dc = {vcm - vd / 2:.6f}"]
         control += [f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn) i(vosc) {bank}", "destroy all"]
     body = "\n".join([circuit(vdd), kick(levels), ".options method=trap",
-                      ".control", *control, ".endc"])
+                      sim.CONTROL, *control, ".endc"])
     sim.run(name, body, includes=LEVELS)
 
     # Measure each case over the second half of its run, once its tanks are steady
@@ -183,9 +185,11 @@ def sweep(name, cases, vdd, levels, stop=STOP):
             power = -measure.time_average(time, waves["i(vosc)"], settle, stop) * (vdd + supply)
             vdg = max(measure.largest_difference(time, waves[f"v({node})"], waves[f"v({gate})"], settle, stop)
                       for node, gate in BANK_NODES)
+            gates = waves[f"v({COUPLE_GATES[0]})"] - waves[f"v({COUPLE_GATES[1]})"]
+            lag = measure.phase_lag(time, waves["v(qp)"] - waves["v(qn)"], gates, frequency, settle, stop)
         except ValueError as error:
             raise sim.SimulationError(f"{label}: {error}") from None
-        results[label] = {"frequency": frequency, "power": power, "amplitude": amplitude, "vdg": vdg}
+        results[label] = {"frequency": frequency, "power": power, "amplitude": amplitude, "vdg": vdg, "lag": lag}
         print(f"  {label}: {frequency / 1e9:.4f} GHz, {amplitude:.3f} V peak a node, {power * 1e3:.2f} mW", flush=True)
     if settling:
         results.update(sweep(f"{name}_long", settling, vdd, levels, stop=2 * STOP))
@@ -202,10 +206,7 @@ def startup(vdd):
     body = f"""{text}
 iinj in ip dc 0 ac 1
 cquiet qp qn 1u
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{sim.CONTROL}
 op
 let gm_n = {devices["gm_n"]}
 let gm_p = {devices["gm_p"]}
@@ -247,10 +248,7 @@ rmean_qp qp mean 100k
 rmean_qn qn mean 100k
 iinj_i in ip dc 0 ac 1m
 iinj_q qn qp dc 0 ac 0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{sim.CONTROL}
 ac lin 2001 3e9 5e9
 let phase_i = ph(v(ip)-v(in))
 wrdata tank_i.txt phase_i
@@ -327,6 +325,8 @@ def bench():
     kcm = measure.slope(0.0, frequency["centre"], STEP_VCM, frequency["kcm"])
     pushing = measure.slope(0.0, frequency["centre"], STEP_VDD, frequency["push"])
     power = gain["centre"]["power"]
+    lag = gain["centre"]["lag"]
+    print(f"  coupling gates lag the Q tank by {lag:.1f} deg at code {band}", flush=True)
     everything = list(results.values()) + list(gain.values())
     amplitude = min(value["amplitude"] for value in everything)
     vdg = max(value["vdg"] for value in everything)
@@ -355,6 +355,7 @@ def bench():
     sim.figure("pushing_mhz_v", pushing / 1e6)
     sim.figure("bank_vdg_max_v", vdg)
     sim.figure("startup_gain", startup_gain)
+    sim.figure("couple_lag_deg", lag)
     sim.figure("iq_diff_mhz", iq_diff / 1e6)
     sim.figure("qvco_mw", power * 1e3)
 

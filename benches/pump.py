@@ -126,10 +126,7 @@ def hold_case(vdd, vd, shift):
         circuit(vdd, [], [], hold=True),
         preset(vd, vdd, shift),
         ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        sim.CONTROL,
         f"tran 200n {HOLD:.6e} 0 500n",
         f"wrdata {name}.txt v(vtp) v(vtn) v(vcm)",
         ".endc",
@@ -162,13 +159,13 @@ def trim_sweep(vdd):
         "vup up 0 0", f"vup_b up_b 0 {vdd}", "vdn dn 0 0", f"vdn_b dn_b 0 {vdd}", f"vhold hold 0 {vdd}",
         *trim_lines(0, vdd),
     ]
-    control = ["set num_threads=1", "op", "echo trim hold 0 $&i(vout_p) $&i(vout_n)", "alter vhold dc = 0"]
+    control = ["op", "echo trim hold 0 $&i(vout_p) $&i(vout_n)", "alter vhold dc = 0"]
     for side, on, off in (("up", "up", "dn"), ("dn", "dn", "up")):
         control += [f"alter v{on} dc = {vdd}", f"alter v{on}_b dc = 0", f"alter v{off} dc = 0", f"alter v{off}_b dc = {vdd}"]
         for code in range(2 ** TRIM_BITS):
             control += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
             control += ["op", f"echo trim {side} {code} $&i(vout_p) $&i(vout_n)"]
-    body = "\n".join([*lines, ".control", *control, ".endc"])
+    body = "\n".join([*lines, sim.CONTROL, *control, ".endc"])
     log = sim.run("pump_trim", body)
 
     # Take each side's current against the held pump
@@ -205,10 +202,7 @@ def transient(name, vdd, vd, offsets, step=50e-12, nodes=()):
         circuit(vdd, zeros, offsets),
         preset(vd, vdd),
         ".options method=trap reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        sim.CONTROL,
         f"tran 10p {stop:.6e} 0 {step:.3g}",
         f"wrdata {name}.txt v(ref) v(fb) v(vtp) v(vtn) v(xlpf.xp) v(xlpf.xn) i(vcore) {saved}",
         ".endc",
@@ -321,10 +315,7 @@ def standby(vdd, vd):
         circuit(vdd, [], [], pump_on=False),
         preset(vd, vdd),
         ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        sim.CONTROL,
         f"tran 100n {STANDBY + 1e-6:.6e} 0 200n",
         "wrdata pump_standby.txt v(vtp) v(vtn)",
         ".endc",
@@ -349,8 +340,7 @@ def capacitance(vdd):
         "rbias_n vtn bias 1g",
         "itest_p 0 vtp dc 0 ac 1",
         "itest_n 0 vtn dc 0 ac 0",
-        ".control",
-        "set num_threads=1",
+        sim.CONTROL,
         "ac lin 1 1k 1k",
         "let ctotal = imag(1 / v(vtp))",
         "echo capacitance_total $&ctotal",
@@ -383,13 +373,13 @@ def oscillator_gain(vdd):
     import osc
     levels = osc.running_levels(vdd, sim.corner()["coil_q"])
     cases = [("pump_kvco_m", -OSC_STEP_VD, 0.0), ("pump_kvco_p", OSC_STEP_VD, 0.0), ("pump_kcm_p", 0.0, OSC_STEP_VCM)]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn)"]
+    control = ["save v(ip) v(in) v(qp) v(qn)"]
     control += osc.code_lines(OSC_CODE, vdd)
     for label, vd, shift in cases:
         vcm = vdd / 2 + shift
         control += [f"alter vctl_p dc = {vcm + vd / 2:.6f}", f"alter vctl_n dc = {vcm - vd / 2:.6f}",
                     f"tran {osc.TSTEP} {osc.STOP} 0 {osc.TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn)", "destroy all"]
-    body = "\n".join([osc.circuit(vdd), osc.kick(levels), ".options method=trap", ".control", *control, ".endc"])
+    body = "\n".join([osc.circuit(vdd), osc.kick(levels), ".options method=trap", sim.CONTROL, *control, ".endc"])
     sim.run("pump_osc", body, includes=osc.LEVELS)
 
     # Time each tank only once it swings steadily

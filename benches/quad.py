@@ -94,7 +94,7 @@ def bank_capacitance(vdd):
              f"vtank_p tank_p 0 dc {TANK_MEAN} ac 0.5",
              f"vtank_n tank_n 0 dc {TANK_MEAN} ac 0.5 180",
              "xbank tank_p tank_n b3 b2 b1 b0 vpl vdd 0 cap_bank",
-             ".control", "set num_threads=1", "op", "let vgn_dc = v(vgn)", "let vgp_dc = v(vgp)",
+             sim.CONTROL, "op", "let vgn_dc = v(vgn)", "let vgp_dc = v(vgp)",
              "echo vgn_dc $&vgn_dc", "echo vgp_dc $&vgp_dc"]
     for code in range(CODES):
         lines += [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
@@ -128,8 +128,7 @@ def bank_capacitance(vdd):
 
 def run_start(name, vdd, code, stop, step, window, cycles, initial="", force=""):
     """Run one start and return its quadrature at the gates over its last WINDOW, its frequency and powers."""
-    body = "\n".join([circuit(vdd, code), initial, force, ".options method=trap", ".control",
-                      "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    body = "\n".join([circuit(vdd, code), initial, force, ".options method=trap", sim.CONTROL,
                       "save " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " vosc#branch vbuf#branch",
                       f"tran {step} {stop} 0 {step}",
                       f"wrdata {name}.txt " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " i(vosc) i(vbuf)",
@@ -235,8 +234,8 @@ def reverse_force():
 def probe(vdd, code, levels):
     """Steady frequency and tank mean at CODE, from a short run after a kick."""
     name = f"quad_probe_code{code}"
-    sim.run(name, "\n".join([circuit(vdd, code), kick("ip", levels), ".options method=trap", ".control",
-                             "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ip) v(in) v(qp) v(qn)",
+    sim.run(name, "\n".join([circuit(vdd, code), kick("ip", levels), ".options method=trap", sim.CONTROL,
+                             "save v(ip) v(in) v(qp) v(qn)",
                              f"tran {ORDER_STEP} {PROBE_STOP} 0 {ORDER_STEP}", f"wrdata {name}.txt v(ip) v(in) v(qp) v(qn)", ".endc"]),
             includes=["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"])
     waves = sim.read_wrdata(sim.folder() / f"{name}.txt")

@@ -16,6 +16,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Opening of every control block: one thread a run, and wrdata files that read_wrdata reads
+CONTROL = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+
+
 # Coil Q by process corner, held across the band by the coil model
 COIL_Q = {"ss": 10.0, "tt": 11.0, "ff": 12.0}
 CORNER_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")

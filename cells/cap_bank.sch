@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {Tank capacitor bank} -400 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=8.26 L=8.26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=tp}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=tn}
-T {fixed part of the tank, drawn as a pair for symmetry} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=8.3 L=8.3 MF=1 spiceprefix=X}
+T {fixed part of the tank, drawn as a pair for symmetry; less the lag resistors' 6 fF a node} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=8.26 L=8.26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=tn}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=tp}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -5,22 +5,22 @@ V {}
 S {}
 E {}
 T {Quadrature coupling pair} -400 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2.85 L=1.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=10 L=9.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=glp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {lag resistor, about 340 ohm: 41 deg at ff} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=2.85 L=1.9 model=res_high_po spiceprefix=X mult=1}
+T {lag resistor, 360 ohm, 10 um wide for 0.27 % sigma: 1 % between the I and Q lags costs 0.3 deg} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=10 L=9.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l4 lab=gn}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l5 lab=gln}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1 L=0.15 W=20 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M1 L=0.15 W=30 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=tp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 lab=glp}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l10 lab=vss}
-T {lvt as in the core, a third of its gm, mostly nMOS for less gate load} 640 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.15 W=20 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, 30 um for coupling ratio and Vt match; mostly nMOS for less gate load} 640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 L=0.15 W=30 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l11 lab=tn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l12 lab=gln}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=vss}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1520 0 0 1 {name=l22 lab=vddo}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l23 lab=glp}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l24 lab=vss}
-T {lag cap, 72 fF, above the gate load: 50 deg at 4 GHz, tt} 40 190 0 0 0.2 0.2 {}
+T {lag cap, 72 fF, above the gate load: 54 deg at 4 GHz, tt, 46 at ff} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l25 lab=gln}
 C {devices/lab_pin.sym} 300 290 0 1 {name=l26 lab=vss}

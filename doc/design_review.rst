@@ -138,7 +138,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - Blocks row 4
      - A lag of about 45°, at least 40° at ff, set by res_high_po and cap_mim_m3_1. The bank is recentred.
      - ``quad`` bench start from an established Q-leading-I oscillation at every corner and seed (row 4,
-       ``r4_sequence``). Scratch runs measured 50° of lag at tt and 44° at ff.
+       ``r4_sequence``), and the ``osc`` bench's ``couple_lag`` row (at least 40° at every corner). The
+       schematic lag is 53.3° at tt, 59.4° at ss and 46.4° at ff (``osc`` bench, one run a corner).
    * - L6
      - The coil's series loss gives Q proportional to frequency and no corner.
      - Risks rows 1 and 2

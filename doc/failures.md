@@ -27,6 +27,8 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | A scratch buffer deck showed a false 1.4x mismatch gain. | `mult` alone on a kit device scales only its mismatch term, and xschem writes both `mult` and `m`. | Both are set in hand-written decks. |
 | The buffer σ estimated from A_vt/√(WL) was 0.29 ps, and mismatch runs gave 0.37 to 0.45 ps. | The nfet_01v8 mismatch carries the kit's length and width factors (1.67 times at W 3, L 0.15). | L 0.2 nMOS in the AC-coupled stages. |
 | The gate spacings settled 3 to 4 ns after the tanks, 2.4° off. | The self-bias time constant with 20 kΩ feedback. | 10 kΩ feedback. |
+| Seed 10 held its tanks 1.6° out of quadrature at tt and 2.3° at ss, while the other seeds stayed below 0.6°. | Mismatch between the I and Q lag resistors. The res_high_po of W 2.85 and L 1.9 µm has about 1.34 % σ a resistor, and swapping only its mismatch out of that seed removed 1.27° of its 1.74° at tt (scratch runs). | Lag resistors of W 10 and L 9.75 µm (360 Ω, 0.27 % σ) and coupling nMOS of W 30 µm. The fixed MIM pair was cut from 8.3 to 8.26 µm square for the resistors' 6 fF a node. The tanks of seed 10 are now 0.53°, 0.91° and 0.47° out at tt, ss and ff. |
+| With the wider coupling pair, the start-up gain at code 0 fell from 1.36 to 1.27 at ss and from 1.94 to 1.79 at tt. | The start-up bench counts the coupling nMOS output conductance on the I tank and their gate load on the lag network as tank loss, and both grew with W. | Open, in `signoff/pending` as `osc_startup_gain`. |
 | The reverse forcing of the quad bench held only 147° of lead at ff and 204° at tt. | 3 mA was too weak for the redesigned cores and coupling. | 10 mA, which holds 260 to 271°. |
 | The ss reverse start measured 19 to 34° of error. | The wrong order flips only 9 to 11 ns after its release at ss. | A 21 ns reverse run. |
 
@@ -116,4 +118,6 @@ The next attempt must halve both shares: the tank error through a larger couplin
 | symptom | cause | fix |
 |---|---|---|
 | The clean-clone CI run took 51 minutes on 8 cores and about 270 core-minutes, against 30 minutes and 200. | The 30 quadrature samples take 3.0 to 4.0 minutes each (104 core-minutes), the closed loop 26 to 28 minutes a corner, and signoff started the loop last, after every other bench. | Open in `signoff/pending`. Listing the loop first in the configuration did not make signoff start it first, so the quad and osc benches must get cheaper. |
+| signoff starts the closed loop only once the osc, pump and quad runs have all started, so the loop's 27 minutes come on top of their share of the cores. | signoff queues the benches in the order of the rows they serve, and rows 1, 3 and 4 come before row 8. | The benches ahead of the loop were made cheaper. The quad probe and kick runs give a frequency and an order, so they take 5 ps steps (50 a cycle) and only the reverse run that gives the error keeps 1.25 ps (a sample at tt, seed 10: 2.7 to 1.9 minutes on an idle machine, the error unchanged at 3.457°). The counter was taken off the osc and pump decks, since it sits behind the converter and does not load the tank, and it was a third of their devices (osc at tt: 3.9 minutes on an idle machine, every figure unchanged). |
+| A closed-loop step costs about 14 ms, so 0.45 µs takes 24 minutes a corner. | The whole deck holds about 590 transistors, all evaluated at every 5 ps step. Scratch runs of the 12 ns start deck without one block at a time took 20 % less time without the counter and about 10 % less without the PFD or the pump. Device bypass saved 20 % but moved the frequency by 0.9 %, and a 10 ps step moved it by 0.4 %. | The step stays at 5 ps (50 a cycle) and bypass stays off. The run cannot be shorter: at ss the frequency over the last 16 reference edges is still 166 ppm off at 0.375 µs and 73 ppm at 0.40 µs, against the 100 ppm of `locked`. |
 
