@@ -13,7 +13,7 @@ Staquo is a four-phase 4.000 GHz sampling clock for the I/Q track-and-hold of a 
 
 Raising `vd` lowers the frequency. UP (ref leads fb) sinks pump current from `vtp` and sources it into `vtn`, so `vd` falls and the frequency rises.
 
-The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 50° at tt and 44° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The pump has a 5-bit trim from 32 to 89 µA at tt in steps of at most 3.9 %, both sides mirrored from one diode, and a CMFB that senses the average of `vtp` and `vtn` through capacitors. Code 15 gives 52 µA at tt. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The pump has a 5-bit trim from 32 to 89 µA at tt in steps of at most 3.9 %, both sides mirrored from one diode, and a CMFB that senses the average of `vtp` and `vtn` through capacitors. Code 15 gives 52 µA at tt. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
 
 ## Results
 
@@ -142,7 +142,7 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` | QVCO with both ÷2 loads, the counter, four buffers and their switch loads, every band code at `vd` = -0.8, 0 and +0.8 V; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `qvco_mw` |
+| `osc` | QVCO with both ÷2 loads and converters, four buffers and their switch loads, every band code at `vd` = -0.8, 0 and +0.8 V; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
 | `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
 | `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_fall_ps`, `buf_mw` |
 | `pump` | PFD, pump and filter loaded by both cores' varactors: 200 µs in hold at `vd` = ±0.6 V, the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, a dead-zone case and a late fb, with Kvco and Kcm from the oscillator | `static_phase_ps`, `spur_dbc`, `cm_hold_mv`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |

@@ -26,6 +26,10 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | One device at the DC-coupled interface after the self-biased stages gave 0.3 to 0.43 ps of delay spread. | A trip offset divided by the slope of a small-swing 4 GHz edge. | Three AC-coupled stages, with only the driver DC-coupled. |
 | A scratch buffer deck showed a false 1.4x mismatch gain. | `mult` alone on a kit device scales only its mismatch term, and xschem writes both `mult` and `m`. | Both are set in hand-written decks. |
 | The buffer σ estimated from A_vt/√(WL) was 0.29 ps, and mismatch runs gave 0.37 to 0.45 ps. | The nfet_01v8 mismatch carries the kit's length and width factors (1.67 times at W 3, L 0.15). | L 0.2 nMOS in the AC-coupled stages. |
+| At ss, 1.71 V and -40 °C some buffers skipped cycles at 0.15 V peak, and σ of the falling edge was 0.39 to 0.46 ps at ss. | The lvt pMOS needs L 0.35 µm, which left each self-biased stage a gain of about 2 at 4 GHz and a total delay of 173 ps at tt. The narrow feedback resistors (W 0.35 µm) added 0.06 to 0.10 ps each, and the 10 µm driver nMOS was the largest single share (0.175 ps at tt). | Every stage at L 0.15 µm with a standard pMOS and a low-Vt nMOS, 32 µm footers, feedback resistors of W 0.69 and L 20 µm, and a 14 µm driver nMOS with a 12 µm pMOS. The delay is 112 ps at tt, every buffer toggles at ss -40 °C, and σ is 0.25 to 0.28 ps at tt and 0.31 to 0.34 ps at ss, at the same power. |
+| Coupling caps of 18 µm square gave a buffer σ of 0.21 to 0.23 ps at tt, but the quad error at tt rose to 1.5 to 3.0° over 10 seeds. | Not found. Slower bias settling inside the reverse start's window is suspected. | The caps stay at 9 and 10 µm square. |
+| An AC-coupled driver input, with a switched feedback resistor, raised σ at ss to 0.54 and 0.57 ps in the earlier cell. | Not found. | The driver stays DC-coupled after three full-swing stages. |
+| With the standard pMOS, σ at ss, 1.71 V and -40 °C rose from 0.47 to 0.57 ps to 0.70 to 0.88 ps. | The first stage's standard pMOS has little overdrive there. | Open, in `signoff/pending` as `buf_sigma_cold`. The quad error there is 1.9° for seed 10 and 2.0° for seed 8. |
 | The gate spacings settled 3 to 4 ns after the tanks, 2.4° off. | The self-bias time constant with 20 kΩ feedback. | 10 kΩ feedback. |
 | Seed 10 held its tanks 1.6° out of quadrature at tt and 2.3° at ss, while the other seeds stayed below 0.6°. | Mismatch between the I and Q lag resistors. The res_high_po of W 2.85 and L 1.9 µm has about 1.34 % σ a resistor, and swapping only its mismatch out of that seed removed 1.27° of its 1.74° at tt (scratch runs). | Lag resistors of W 10 and L 9.75 µm (360 Ω, 0.27 % σ) and coupling nMOS of W 30 µm. The fixed MIM pair was cut from 8.3 to 8.26 µm square for the resistors' 6 fF a node. The tanks of seed 10 are now 0.53°, 0.91° and 0.47° out at tt, ss and ff. |
 | With the wider coupling pair, the start-up gain at code 0 fell from 1.36 to 1.27 at ss and from 1.94 to 1.79 at tt. | The start-up bench counts the coupling nMOS output conductance on the I tank and their gate load on the lag network as tank loss, and both grew with W. | Open, in `signoff/pending` as `osc_startup_gain`. |
@@ -110,8 +114,9 @@ Row 4 asks for at most 2.5° of quadrature error at the switch gates in every on
 |---|---|---|
 | 1 | Standard-Vt cores with a 20° coupling lag set by gate capacitance, and buffers with one self-biased stage followed by DC-coupled stages. | 1.1 to 7.4° over 10 seeds at tt. At ss the Q gates stopped toggling, and at ff a start with Q leading I persisted. |
 | 2 | LVT cores with a 50° RC lag, and buffers with three AC-coupled, self-biased stages (σ of 0.28 to 0.46 ps a buffer). | 0.43 to 3.46° at tt, 0.63 to 4.18° at ss and 0.33 to 2.62° at ff over 10 seeds (sign-off run). Only seed 10 misses, where the tanks alone are 1.6° (tt) and 2.3° (ss) out of quadrature and the buffers add about 1.8°. I leads Q in every start. |
+| 3 | Lag resistors of W 10 and L 9.75 µm (0.27 % σ) and coupling nMOS of W 30 µm, and buffers at L 0.15 µm with low-Vt nMOS, wider feedback resistors and a stronger driver nMOS (σ of 0.17 to 0.34 ps a buffer). | Seed 10 gives 1.08° at tt, 1.56° at ss and 0.80° at ff, with the tanks alone 0.57°, 0.96° and 0.48° out. Seeds 1 to 10 give at most 1.25° at tt, 1.63° at ss and 0.91° at ff (schematic, quad bench, one run a seed before the sign-off run). I leads Q in every start. |
 
-The next attempt must halve both shares: the tank error through a larger coupling ratio or better matched tank devices, and the buffer's σ through more area in its third stage and driver.
+Attempt 2 left two shares to halve: the tank error, through better matched lag resistors, and the buffer's σ. Attempt 3 did both.
 
 ## Sign-off time
 
