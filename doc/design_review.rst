@@ -111,7 +111,7 @@ that covers each case, or says that the part is not built yet, in which case the
        code 0 with the coil at Q 10.
      - ``osc`` bench prints ``startup_gain`` and ``amp_min_v`` at every corner, and ``make crossings`` runs it
        at the crossings. Every code oscillates steadily at every corner and crossing run, but the start-up gain
-       is 1.36 to 2.32 against 2, so the case stands in ``signoff/pending`` (``osc_startup_gain``).
+       is 1.23 to 2.12 against 2, so the case stands in ``signoff/pending`` (``osc_startup_gain``).
    * - L2
      - The ``osc`` bench met row 1 at that crossing by timing the zero crossings of a dying tank.
      - Risks row 1
@@ -132,7 +132,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - Blocks row 4
      - AC coupling and self-bias at every stage before the taper, equal L in those stages.
      - ``buf`` bench rows ``buf_sigma`` and ``buf_toggle`` (16 buffers, two mismatch samples at every corner)
-       and row 4. ``buf_sigma`` is not met and stands in ``signoff/pending``.
+       and row 4. ``buf_sigma`` is met at tt and ff but not at ss, and stands in ``signoff/pending``. The
+       crossing runs check toggling at ss -40 °C.
    * - L5
      - A coupling lag of 21.5° at ff lets a start with Q leading I persist.
      - Blocks row 4
@@ -203,7 +204,7 @@ that covers each case, or says that the part is not built yet, in which case the
      - Risks rows 1 and 5
      - Gate references in the bias cell that track the varactors' threshold.
      - ``osc`` bench prints ``pushing_mhz_v``. The replicas in the bias cell do not track a threshold yet
-       (``vgn`` sits near vdd and ``vgp`` at vss), and pushing is -126 to -242 MHz/V, so the case stands in
+       (``vgn`` sits near vdd and ``vgp`` at vss), and pushing is -106 to -239 MHz/V, so the case stands in
        ``signoff/pending`` (``varactor_bias``).
    * - P1
      - Relock at ss took 2.25 µs from a 5-bit search and 125 ps steps.

@@ -17,32 +17,43 @@ The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `make test` on a clean clone of commit 63abe7e, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit 810cffa with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 | row | limit | worst figure, corner | from | status |
 |---|---|---|---|---|
-| 1 range, lowest frequency | at most 3.90 GHz | 3.750 GHz, ff (3.63 at tt, 3.49 at ss) | schematic, `osc` | met on the schematic, with 3.8 % to spare; the oscillator is not drawn yet |
-| 1 range, highest frequency | at least 4.10 GHz | 4.235 GHz, ss (4.33 at tt, 4.40 at ff) | schematic, `osc` | met on the schematic, with 3.3 % to spare |
-| 1 overlap of adjacent codes | at least 0 MHz | 102.5 MHz, ff | schematic, `osc` | met on the schematic |
+| 1 range, lowest frequency | at most 3.90 GHz | 3.749 GHz, ff (3.628 at tt, 3.485 at ss) | schematic, `osc` | met on the schematic, with 3.9 % to spare; the oscillator is not drawn yet |
+| 1 range, highest frequency | at least 4.10 GHz | 4.230 GHz, ss (4.327 at tt, 4.405 at ff) | schematic, `osc` | met on the schematic, with 3.2 % to spare |
+| 1 overlap of adjacent codes | at least 0 MHz | 104.3 MHz, ss | schematic, `osc` | met on the schematic |
 | 2 random jitter at ss (estimate) | at most 1.5 ps rms | none | model, not built | open |
-| 3 reference spur | at most -42 dBc | -59.1 dBc, ff | schematic, `pump` | met |
-| 4 quadrature error, 10 seeds | at most 2.5° | 3.46° at tt, 4.18° at ss, 2.62° at ff, all in seed 10; the other 27 samples give 0.33 to 2.04° | schematic, `quad` | open |
+| 3 reference spur | at most -42 dBc | -59.0 dBc, ff | schematic, `pump` | met |
+| 4 quadrature error, 10 seeds | at most 2.5° | 1.63° at ss (seed 8); 1.25° at tt and 0.91° at ff | schematic, `quad` | met on the schematic |
 | 4 I leads Q, 10 seeds | 1 | 1 in every sample at tt, ss and ff | schematic, `quad` | met on the schematic |
 | 5 bandwidth after trim | 1.5 to 2.5 MHz | none | model, not built | open |
 | 5 phase margin after trim | at least 55° | none | model, not built | open |
 | 6 relock from standby | at most 2 µs | none | model, not built | open |
 | 7 static phase error | at most 50 ps | 19.7 ps, ss | schematic, `pump` | met |
-| 8 power at tt, with switch loads | at most 40 mW | 28.7 mW | schematic, `loop` | met |
+| 8 power at tt, with switch loads | at most 40 mW | 27.8 mW | schematic, `loop` | met |
 | lock at typical | 1 | 1 | schematic, `loop` | met |
 | lock at every corner | 1 | 1 at tt, ss and ff | schematic, `loop` | met |
 | model against transistors | at most 20 % | none | not built | open |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, no negative slack, 0 violations | none | logic not built | open |
 | stretch: jitter at tt, cold start | 1.0 ps rms, 15 µs | none | model, not built | not built |
 
-The project's own rows, from the design review, were met at every corner in the same run, except the buffer's σ.
+Row 4's error by seed, in degrees (schematic, `quad` bench, same run):
+
+| corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.48 | 1.12 | 0.38 | 0.45 | 0.68 | 0.36 | 0.74 | 1.25 | 0.96 | 1.08 |
+| ss | 0.64 | 1.30 | 0.62 | 0.73 | 0.97 | 0.52 | 1.04 | 1.63 | 1.30 | 1.56 |
+| ff | 0.22 | 0.76 | 0.28 | 0.27 | 0.22 | 0.32 | 0.38 | 0.91 | 0.53 | 0.80 |
+
+The tanks alone are at most 0.96° out of quadrature (seed 10 at ss), and the buffers set the rest.
+
+The project's own rows, from the design review, were met at every corner in the same run, except the buffer's σ at ss.
 
 | row | limit | worst figure, corner | from |
 |---|---|---|---|
+| `couple_lag` | at least 40° at the band code nearest 4 GHz | 46.4°, ff (53.2 at tt, 59.4 at ss) | `osc` |
 | `div_ratio`, `div_counter_speed` | 32 input edges an fb period; ÷16 at 2.6 GHz | 32 and 16 at every corner | `div` |
 | `div_preset_repeat`, `div_slip_step` | same first fb edge from any count state; 490 to 510 ps | 0; 499.97 to 500.01 ps | `div` |
 | `div_sensitivity` | at most 150 mV peak differential at 4 GHz | 50 mV at every corner | `div` |
@@ -53,28 +64,29 @@ The project's own rows, from the design review, were met at every corner in the 
 | `pfd_overlap` | at most 110 ps | 102.7 ps, ss (79.9 at tt, 56.7 at ff) | `pump` |
 | `pump_dead_zone` | charge follows the sign of a 5 ps offset | 1 at every corner | `pump` |
 | `buf_toggle` | all 16 buffers toggle at 0.15 V peak, 2 samples | 1 at every corner | `buf` |
-| `buf_sigma` | at most 0.28 ps, 2 samples | 0.46 ps at ss, 0.38 ps at tt, 0.32 ps at ff (open) | `buf` |
+| `buf_sigma` | at most 0.28 ps, 2 samples | 0.338 ps at ss (open), 0.276 ps at tt, 0.175 ps at ff | `buf` |
 
 Other figures of the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band code of the loop, Kvco there (MHz/V) | 10, -134 | 13, -139 | 6, -111 |
-| Kvco at `vd` = -0.4, 0 and +0.4 V, band code nearest 4 GHz (MHz/V) | 114, 135, 106 | 141, 149, 98 | 93, 100, 98 |
-| varactor range, fewest band steps over the codes | 4.5 | 3.9 | 4.6 |
-| smallest steady tank amplitude (V peak a node) | 0.58 | 0.40 | 0.71 |
-| start-up gain at code 0 (plan: at least 2) | 1.94 | 1.36 | 2.32 |
-| supply pushing (MHz/V) | -211 | -155 | -142 |
-| largest drain-to-gate voltage on a bank switch (V) | 1.61 | 1.42 | 1.76 |
-| QVCO power with the replica ÷2 (mW) | 12.9 | 9.4 | 17.4 |
-| four buffers with their switch loads, in `quad` (mW) | 13.2 | 10.3 | 15.7 |
+| band code of the loop, Kvco there (MHz/V) | 10, -124 | 13, -136 | 6, -103 |
+| Kvco at `vd` = -0.4, 0 and +0.4 V, band code nearest 4 GHz (MHz/V) | 115, 135, 105 | 143, 151, 98 | 95, 115, 98 |
+| varactor range, fewest band steps over the codes | 4.5 | 3.9 | 4.7 |
+| smallest steady tank amplitude (V peak a node) | 0.57 | 0.38 | 0.70 |
+| start-up gain at code 0 (plan: at least 2) | 1.74 | 1.23 | 2.12 |
+| supply pushing (MHz/V) | -202 | -171 | -141 |
+| largest drain-to-gate voltage on a bank switch (V) | 1.60 | 1.40 | 1.75 |
+| QVCO power with the replica ÷2 (mW) | 13.0 | 9.5 | 17.7 |
+| four buffers with their switch loads, in `quad`, seed 10 (mW) | 12.2 | 10.6 | 14.2 |
+| buffer delay and σ of its falling edge, `buf`, 2 samples (ps) | 111.8, 0.249 and 0.276 | 137.9, 0.306 and 0.338 | 82.2, 0.174 and 0.175 |
 | ÷2, converter and counter (mW) | 0.91, 0.45, 0.45 | 0.84, 0.35, 0.41 | 1.00, 0.62, 0.49 |
 | pump current at code 15 and its range over the codes (µA a side) | 52.4 (32.2 to 89.0) | 41.8 (25.7 to 71.1) | 65.8 (40.5 to 111.7) |
 | pump charge a pulse as an incremental current (µA a side) | 84.2 | 85.5 | 132.3 |
 | filter droop in 100 µs of standby (mV) | 0.10 | 7.39 | 0.11 |
-| closed loop: skew over the last 16 cycles, mean frequency error | -14.0 ps, -17.8 ppm | -24.8 ps, +34.2 ppm | -3.4 ps, +3.8 ppm |
-| closed loop: `vd` at lock and its ripple (mV) | 85.6, 33.0 | 92.8, 13.1 | -127.7, 77.3 |
-| closed-loop power with the switch loads (mW) | 28.7 | 22.1 | 36.2 |
+| closed loop: worst skew over the last 16 cycles, frequency error | -8.2 ps, +5.8 ppm | -19.8 ps, +43.9 ppm | -3.5 ps, +5.8 ppm |
+| closed loop: `vd` at lock and its ripple (mV) | 56.8, 32.2 | 65.4, 11.7 | -109.4, 75.5 |
+| closed-loop power with the switch loads (mW) | 27.8 | 22.3 | 35.0 |
 
 The fault `cmfb_sign` (the CMFB's sense inputs swapped, `tests/faults/cmfb_sign.patch`) turned `pump_cm_hold` into a failure at every corner in the same run. In an earlier run of the patched copy the common mode ended 866 to 965 mV from `vcm`.
 
@@ -82,20 +94,20 @@ Random jitter and phase noise are not estimated yet. The closed-loop runs have n
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the operating range (`benches/crossings.toml`), outside CI: osc, div and pump by `make crossings`, and quad and buf by the same `signoff sim` command with two mismatch samples. ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones.
+Each block's shortest bench was run once at the crossings of the operating range (`benches/crossings.toml`), outside CI, with `make crossings` or the same `signoff sim` command (quad and buf with two mismatch samples). ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones.
 
 | bench, figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
-| `osc` f_low, f_high (GHz) | 3.584, 4.402 | 3.726, 4.352 | 3.818, 4.489 | 3.443, 4.140 |
-| `osc` smallest steady amplitude (V), start-up gain | 0.49, 1.59 | 0.50, 1.69 | 0.42, 1.49 | 0.70, 2.22 |
+| `osc` f_low, f_high (GHz) | 3.575, 4.392 | 3.722, 4.353 | 3.813, 4.486 | 3.439, 4.136 |
+| `osc` smallest steady amplitude (V), start-up gain, coupling lag (°) | 0.47, 1.45, 55.7 | 0.49, 1.52, 49.5 | 0.41, 1.32, 47.7 | 0.70, 2.04, 59.0 |
 | `div` sensitivity (mV peak differential), ratio, slip (ps) | 75, 32, 499.96 | 100, 32, 500.00 | 100, 32, 499.98 | 50, 32, 499.95 |
 | `div` tail current from the bias (µA) | 66.6 | 151.5 | 157.9 | 67.6 |
 | `pump` static phase (ps), spur (dBc) | 25.1, -60.3 | 16.1, -60.3 | 19.2, -57.8 | 13.0, -62.5 |
 | `pump` overlap (ps), hold common mode (mV), side mismatch (%) | 100.7, 11.3, 7.3 | 83.1, 15.0, **13.5** | 102.7, 26.6, 5.2 | 56.6, 13.8, **10.5** |
-| `quad` error (°), I leads Q, 2 seeds | 0.84 to 1.17, 1 | 0.92 to 0.94, 1 | 1.11 to 1.37, 1 | 0.66 to 0.78, 1 |
-| `buf` σ (ps), all toggle at 0.15 V, 2 samples | 0.47 to 0.57, **0** | 0.31 to 0.39, 1 | 0.40 to 0.49, 1 | 0.25 to 0.30, 1 |
+| `quad` error (°), I leads Q, 2 seeds | 1.08 and 2.03, 1 | 0.28 and 0.75, 1 | 0.53 and 1.34, 1 | 0.25 and 0.77, 1 |
+| `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, 1 | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
 
-Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.98 % above 4.10 GHz against the 2 % planned. The pump's sides differ by more than 8 % at ff_hot and ff_highrc, and some buffers skip cycles at 0.15 V input at ss_cold (they toggle at 0.3 V, and the smallest tank swing there is 0.49 V). The first crossing runs also found the bias cell's start-up locked at 2.7 µA at ss_cold, because Vtp + Vtn exceeds the supply there. Its start-up device now feeds `nbias` from vdd, and the bias gives 66.6 µA there, against 100 µA. Each miss stands in `signoff/pending`. The osc, div and pump crossing runs used the cells of commit 4687edf, bias start-up repair included, and the quad and buf runs those of commit 63abe7e.
+Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump's sides differ by more than 8 % at ff_hot and ff_highrc. The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there, but every buffer toggles at 0.15 V. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc, quad and buf crossing runs used the cells of commit 810cffa. The div and pump runs used those of commit 4687edf, whose divider, PFD, pump, filter and bias cells are unchanged since.
 
 ## Sign-off
 
@@ -142,33 +154,33 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` | QVCO with both ÷2 loads and converters, four buffers and their switch loads, every band code at `vd` = -0.8, 0 and +0.8 V; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
+| `osc` | QVCO with both ÷2 loads and converters, four buffers and their switch loads, every band code at `vd` = -0.8 and +0.8 V, and the band code nearest 4 GHz again for its Kvco, common-mode and supply steps; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
 | `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
-| `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_fall_ps`, `buf_mw` |
+| `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_small_swing_v`, `buf_sigma_small_ps`, `buf_delay_ps`, `buf_fall_ps`, `buf_mw` |
 | `pump` | PFD, pump and filter loaded by both cores' varactors: 200 µs in hold at `vd` = ±0.6 V, the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, a dead-zone case and a late fb, with Kvco and Kcm from the oscillator | `static_phase_ps`, `spur_dbc`, `cm_hold_mv`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
 | `div` | ÷2, converter and counter from a differential sine through resistors, its amplitude swept down to 50 mV peak differential and its frequency over 3.0 to 5.0 GHz at 300 mV; preset and slip | `ratio`, `sens_min_mv`, `f_min_ghz`, `f_max_ghz`, `preset_edges_spread`, `slip_step_ps`, `ratio_2p6`, `ib_ua` |
 | `loop` | measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
 
 The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
 
-Run times of the sign-off run of commit 63abe7e on eight cores, with eight runs at a time:
+Run times of the sign-off run of commit 810cffa on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 27.8 min (closed loop 23.9 min) | 26.3 min (22.4 min) | 28.2 min (23.9 min) |
-| `quad`, each of 10 samples | 3.2 to 3.8 min | 3.3 to 3.7 min | 3.0 to 4.0 min |
-| `osc` | 11.6 min | 15.3 min | 13.1 min |
-| `pump` | 4.2 min | 4.4 min | 4.8 min |
-| `div` | 4.4 min | 4.0 min | 4.1 min |
-| `buf`, each of 2 samples | 0.8 min | 0.7 to 0.8 min | 0.7 to 0.8 min |
-| fault `cmfb_sign` (pump at three corners) | 3.9 min in all, three at a time | | |
+| `loop` | 8.7 min (closed loop 7.5 min) | 8.8 min (7.6 min) | 9.2 min (7.9 min) |
+| `quad`, each of 10 samples | 0.7 min | 0.6 min | 0.7 to 1.0 min |
+| `osc` | 1.7 min | 2.1 min | 2.2 min |
+| `pump` | 1.1 min | 1.1 min | 1.4 min |
+| `div` | 1.5 min | 1.5 min | 1.7 min |
+| `buf`, each of 2 samples | 0.2 min | 0.2 min | 0.2 min |
+| fault `cmfb_sign` (pump at three corners) | 1.1 min in all, three at a time | | |
 
-The whole `make test` took 51 minutes and about 270 core-minutes, against the 30 minutes and 200 core-minutes that CI must meet, so a machine with two cores would need about 135 minutes. signoff started the closed loop only after the osc, pump and quad runs, and listing the loop first in `signoff/staquo.toml` did not change that order in a second run. Both misses stand in `signoff/pending`.
+The whole `.ci/run` took 14.1 minutes and about 67 core-minutes (loop 27, quad 20, osc 6, div 5, pump 4, fault 3, buf 1), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 35 minutes. The earlier sign-off run took 51 minutes and about 270 core-minutes on another machine, and most of the gain is this machine's: the closed loop at ss with the earlier buffer took 7.5 minutes here against 22.4 minutes there. signoff starts the closed loop only once the osc, pump and quad runs have started, so the loop sets the end of the run.
 
 ## Plots
 
-- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit 63abe7e).
-- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit 63abe7e).
+- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit 810cffa).
+- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit 810cffa).
 
 ## Repository
 

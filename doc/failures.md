@@ -114,7 +114,7 @@ Row 4 asks for at most 2.5° of quadrature error at the switch gates in every on
 |---|---|---|
 | 1 | Standard-Vt cores with a 20° coupling lag set by gate capacitance, and buffers with one self-biased stage followed by DC-coupled stages. | 1.1 to 7.4° over 10 seeds at tt. At ss the Q gates stopped toggling, and at ff a start with Q leading I persisted. |
 | 2 | LVT cores with a 50° RC lag, and buffers with three AC-coupled, self-biased stages (σ of 0.28 to 0.46 ps a buffer). | 0.43 to 3.46° at tt, 0.63 to 4.18° at ss and 0.33 to 2.62° at ff over 10 seeds (sign-off run). Only seed 10 misses, where the tanks alone are 1.6° (tt) and 2.3° (ss) out of quadrature and the buffers add about 1.8°. I leads Q in every start. |
-| 3 | Lag resistors of W 10 and L 9.75 µm (0.27 % σ) and coupling nMOS of W 30 µm, and buffers at L 0.15 µm with low-Vt nMOS, wider feedback resistors and a stronger driver nMOS (σ of 0.17 to 0.34 ps a buffer). | Seed 10 gives 1.08° at tt, 1.56° at ss and 0.80° at ff, with the tanks alone 0.57°, 0.96° and 0.48° out. Seeds 1 to 10 give at most 1.25° at tt, 1.63° at ss and 0.91° at ff (schematic, quad bench, one run a seed before the sign-off run). I leads Q in every start. |
+| 3 | Lag resistors of W 10 and L 9.75 µm (0.27 % σ) and coupling nMOS of W 30 µm, and buffers at L 0.15 µm with low-Vt nMOS, wider feedback resistors and a stronger driver nMOS (σ of 0.17 to 0.34 ps a buffer). | Seed 10 gives 1.08° at tt, 1.56° at ss and 0.80° at ff, with the tanks alone 0.57°, 0.96° and 0.48° out. Seeds 1 to 10 give at most 1.25° at tt, 1.63° at ss and 0.91° at ff (sign-off run of commit 810cffa). I leads Q in every start. Row 4 is met. |
 
 Attempt 2 left two shares to halve: the tank error, through better matched lag resistors, and the buffer's σ. Attempt 3 did both.
 
@@ -122,7 +122,7 @@ Attempt 2 left two shares to halve: the tank error, through better matched lag r
 
 | symptom | cause | fix |
 |---|---|---|
-| The clean-clone CI run took 51 minutes on 8 cores and about 270 core-minutes, against 30 minutes and 200. | The 30 quadrature samples take 3.0 to 4.0 minutes each (104 core-minutes), the closed loop 26 to 28 minutes a corner, and signoff started the loop last, after every other bench. | Open in `signoff/pending`. Listing the loop first in the configuration did not make signoff start it first, so the quad and osc benches must get cheaper. |
+| The clean-clone CI run took 51 minutes on 8 cores and about 270 core-minutes, against 30 minutes and 200. | The 30 quadrature samples take 3.0 to 4.0 minutes each (104 core-minutes), the closed loop 26 to 28 minutes a corner, and signoff started the loop last, after every other bench. | Listing the loop first in the configuration did not make signoff start it first, so the quad and osc benches were made cheaper (below). The sign-off run of commit 810cffa, on a faster machine, took 14.1 minutes and about 67 core-minutes. Most of that gain is the machine's: the closed loop at ss with the earlier buffer took 7.5 minutes there against 22.4 minutes before. |
 | signoff starts the closed loop only once the osc, pump and quad runs have all started, so the loop's 27 minutes come on top of their share of the cores. | signoff queues the benches in the order of the rows they serve, and rows 1, 3 and 4 come before row 8. | The benches ahead of the loop were made cheaper. The quad probe and kick runs give a frequency and an order, so they take 5 ps steps (50 a cycle) and only the reverse run that gives the error keeps 1.25 ps (a sample at tt, seed 10: 2.7 to 1.9 minutes on an idle machine, the error unchanged at 3.457°). The counter was taken off the osc and pump decks, since it sits behind the converter and does not load the tank, and it was a third of their devices (osc at tt: 3.9 minutes on an idle machine, every figure unchanged). |
 | A closed-loop step costs about 14 ms, so 0.45 µs takes 24 minutes a corner. | The whole deck holds about 590 transistors, all evaluated at every 5 ps step. Scratch runs of the 12 ns start deck without one block at a time took 20 % less time without the counter and about 10 % less without the PFD or the pump. Device bypass saved 20 % but moved the frequency by 0.9 %, and a 10 ps step moved it by 0.4 %. | The step stays at 5 ps (50 a cycle) and bypass stays off. The run cannot be shorter: at ss the frequency over the last 16 reference edges is still 166 ppm off at 0.375 µs and 73 ppm at 0.40 µs, against the 100 ppm of `locked`. |
 
