@@ -13,11 +13,11 @@ Staquo is a four-phase 4.000 GHz sampling clock for the I/Q track-and-hold of a 
 
 Raising `vd` lowers the frequency. UP (ref leads fb) sinks pump current from `vtp` and sources it into `vtn`, so `vd` falls and the frequency rises.
 
-The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The pump has a 5-bit trim from 32 to 89 µA at tt in steps of at most 3.9 %, both sides mirrored from one diode, and a CMFB that senses the average of `vtp` and `vtn` through capacitors. Code 15 gives 52 µA at tt. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The pump has a 5-bit trim from 31 to 90 µA at tt in steps of at most 3.9 %, both sides mirrored from one diode, and a CMFB that senses the average of `vtp` and `vtn` through capacitors. Code 15 gives 52 µA at tt. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit 810cffa with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit b253b15 with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 | row | limit | worst figure, corner | from | status |
 |---|---|---|---|---|
@@ -25,13 +25,13 @@ Every figure below comes from a schematic simulation in ngspice, because no bloc
 | 1 range, highest frequency | at least 4.10 GHz | 4.230 GHz, ss (4.327 at tt, 4.405 at ff) | schematic, `osc` | met on the schematic, with 3.2 % to spare |
 | 1 overlap of adjacent codes | at least 0 MHz | 104.3 MHz, ss | schematic, `osc` | met on the schematic |
 | 2 random jitter at ss (estimate) | at most 1.5 ps rms | none | model, not built | open |
-| 3 reference spur | at most -42 dBc | -59.0 dBc, ff | schematic, `pump` | met |
+| 3 reference spur | at most -42 dBc | -55.7 dBc, ff | schematic, `pump` | met |
 | 4 quadrature error, 10 seeds | at most 2.5° | 1.63° at ss (seed 8); 1.25° at tt and 0.91° at ff | schematic, `quad` | met on the schematic |
 | 4 I leads Q, 10 seeds | 1 | 1 in every sample at tt, ss and ff | schematic, `quad` | met on the schematic |
 | 5 bandwidth after trim | 1.5 to 2.5 MHz | none | model, not built | open |
 | 5 phase margin after trim | at least 55° | none | model, not built | open |
 | 6 relock from standby | at most 2 µs | none | model, not built | open |
-| 7 static phase error | at most 50 ps | 19.7 ps, ss | schematic, `pump` | met |
+| 7 static phase error | at most 50 ps | 19.2 ps, ss | schematic, `pump` | met |
 | 8 power at tt, with switch loads | at most 40 mW | 27.8 mW | schematic, `loop` | met |
 | lock at typical | 1 | 1 | schematic, `loop` | met |
 | lock at every corner | 1 | 1 at tt, ss and ff | schematic, `loop` | met |
@@ -59,9 +59,9 @@ The project's own rows, from the design review, were met at every corner in the 
 | `div_sensitivity` | at most 150 mV peak differential at 4 GHz | 50 mV at every corner | `div` |
 | `div_range_low`, `div_range_high` | divides from 3.3 to 4.6 GHz at 300 mV | 3.0 to 5.0 GHz at every corner | `div` |
 | `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 20.7 mV, ss | `pump` |
-| `pump_side_mismatch` | at most 8 % | 7.1 %, ff | `pump` |
-| `pump_trim_step` | at most 4 % | 3.82 %, ss | `pump` |
-| `pfd_overlap` | at most 110 ps | 102.7 ps, ss (79.9 at tt, 56.7 at ff) | `pump` |
+| `pump_side_mismatch` | at most 8 % | 2.1 %, ss | `pump` |
+| `pump_trim_step` | at most 4 % | 3.91 %, tt | `pump` |
+| `pfd_overlap` | at most 110 ps | 102.3 ps, ss (79.6 at tt, 56.2 at ff) | `pump` |
 | `pump_dead_zone` | charge follows the sign of a 5 ps offset | 1 at every corner | `pump` |
 | `buf_toggle` | all 16 buffers toggle at 0.15 V peak, 2 samples | 1 at every corner | `buf` |
 | `buf_sigma` | at most 0.28 ps, 2 samples | 0.338 ps at ss (open), 0.276 ps at tt, 0.175 ps at ff | `buf` |
@@ -81,11 +81,11 @@ Other figures of the same run:
 | four buffers with their switch loads, in `quad`, seed 10 (mW) | 12.2 | 10.6 | 14.2 |
 | buffer delay and σ of its falling edge, `buf`, 2 samples (ps) | 111.8, 0.249 and 0.276 | 137.9, 0.306 and 0.338 | 82.2, 0.174 and 0.175 |
 | ÷2, converter and counter (mW) | 0.91, 0.45, 0.45 | 0.84, 0.35, 0.41 | 1.00, 0.62, 0.49 |
-| pump current at code 15 and its range over the codes (µA a side) | 52.4 (32.2 to 89.0) | 41.8 (25.7 to 71.1) | 65.8 (40.5 to 111.7) |
-| pump charge a pulse as an incremental current (µA a side) | 84.2 | 85.5 | 132.3 |
-| filter droop in 100 µs of standby (mV) | 0.10 | 7.39 | 0.11 |
-| closed loop: worst skew over the last 16 cycles, frequency error | -8.2 ps, +5.8 ppm | -19.8 ps, +43.9 ppm | -3.5 ps, +5.8 ppm |
-| closed loop: `vd` at lock and its ripple (mV) | 56.8, 32.2 | 65.4, 11.7 | -109.4, 75.5 |
+| pump current at code 15 and its range over the codes (µA a side) | 52.0 (31.4 to 89.6) | 41.6 (25.1 to 71.6) | 65.2 (39.4 to 112.3) |
+| pump charge a pulse as an incremental current (µA a side) | 120.4 | 126.0 | 174.7 |
+| filter droop in 100 µs of standby (mV) | 0.10 | 7.45 | 0.11 |
+| closed loop: worst skew over the last 16 cycles, frequency error | -10.4 ps, +11.4 ppm | -24.5 ps, -6.4 ppm | -5.3 ps, +5.9 ppm |
+| closed loop: `vd` at lock and its ripple (mV) | 61.5, 35.7 | 75.7, 17.7 | -102.9, 78.0 |
 | closed-loop power with the switch loads (mW) | 27.8 | 22.3 | 35.0 |
 
 The fault `cmfb_sign` (the CMFB's sense inputs swapped, `tests/faults/cmfb_sign.patch`) turned `pump_cm_hold` into a failure at every corner in the same run. In an earlier run of the patched copy the common mode ended 866 to 965 mV from `vcm`.
@@ -102,12 +102,12 @@ Each block's shortest bench was run once at the crossings of the operating range
 | `osc` smallest steady amplitude (V), start-up gain, coupling lag (°) | 0.47, 1.45, 55.7 | 0.49, 1.52, 49.5 | 0.41, 1.32, 47.7 | 0.70, 2.04, 59.0 |
 | `div` sensitivity (mV peak differential), ratio, slip (ps) | 75, 32, 499.96 | 100, 32, 500.00 | 100, 32, 499.98 | 50, 32, 499.95 |
 | `div` tail current from the bias (µA) | 66.6 | 151.5 | 157.9 | 67.6 |
-| `pump` static phase (ps), spur (dBc) | 25.1, -60.3 | 16.1, -60.3 | 19.2, -57.8 | 13.0, -62.5 |
-| `pump` overlap (ps), hold common mode (mV), side mismatch (%) | 100.7, 11.3, 7.3 | 83.1, 15.0, **13.5** | 102.7, 26.6, 5.2 | 56.6, 13.8, **10.5** |
+| `pump` static phase (ps), spur (dBc) | 24.0, -55.9 | 14.2, -56.1 | 17.9, -53.6 | 12.6, -59.3 |
+| `pump` overlap (ps), hold common mode (mV), side mismatch (%), largest trim step (%) | 100.2, 11.3, 3.8, 3.96 | 82.9, 15.4, 4.2, 3.88 | 102.3, 26.6, 2.7, 3.92 | 56.1, 13.9, 2.9, 3.90 |
 | `quad` error (°), I leads Q, 2 seeds | 1.08 and 2.03, 1 | 0.28 and 0.75, 1 | 0.53 and 1.34, 1 | 0.25 and 0.77, 1 |
 | `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, 1 | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
 
-Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump's sides differ by more than 8 % at ff_hot and ff_highrc. The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there, but every buffer toggles at 0.15 V. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc, quad and buf crossing runs used the cells of commit 810cffa. The div and pump runs used those of commit 4687edf, whose divider, PFD, pump, filter and bias cells are unchanged since.
+Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump's sides now differ by at most 4.2 % (13.5 % at ff_hot before its pMOS mirror went to L 1 µm), and its largest trim step is 3.96 % at ss_cold, close to the 4 % limit. The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there, but every buffer toggles at 0.15 V. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc, quad and buf crossing runs used the cells of commit 810cffa, the pump runs the pump of commit b253b15, and the div runs the cells of commit 4687edf, whose divider and bias cells are unchanged since.
 
 ## Sign-off
 
@@ -163,24 +163,24 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
 
-Run times of the sign-off run of commit 810cffa on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
+Run times of the sign-off run of commit b253b15 on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 8.7 min (closed loop 7.5 min) | 8.8 min (7.6 min) | 9.2 min (7.9 min) |
-| `quad`, each of 10 samples | 0.7 min | 0.6 min | 0.7 to 1.0 min |
+| `loop` | 8.5 min (closed loop 7.1 min) | 8.1 min (6.9 min) | 8.6 min (7.3 min) |
+| `quad`, each of 10 samples | 0.7 to 0.8 min | 0.6 to 0.7 min | 0.7 to 1.0 min |
 | `osc` | 1.7 min | 2.1 min | 2.2 min |
-| `pump` | 1.1 min | 1.1 min | 1.4 min |
-| `div` | 1.5 min | 1.5 min | 1.7 min |
+| `pump` | 1.2 min | 1.1 min | 1.4 min |
+| `div` | 1.4 min | 1.4 min | 1.6 min |
 | `buf`, each of 2 samples | 0.2 min | 0.2 min | 0.2 min |
-| fault `cmfb_sign` (pump at three corners) | 1.1 min in all, three at a time | | |
+| fault `cmfb_sign` (pump at three corners) | 1.3 min in all, three at a time | | |
 
-The whole `.ci/run` took 14.1 minutes and about 67 core-minutes (loop 27, quad 20, osc 6, div 5, pump 4, fault 3, buf 1), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 35 minutes. The earlier sign-off run took 51 minutes and about 270 core-minutes on another machine, and most of the gain is this machine's: the closed loop at ss with the earlier buffer took 7.5 minutes here against 22.4 minutes there. signoff starts the closed loop only once the osc, pump and quad runs have started, so the loop sets the end of the run.
+The whole `.ci/run` took 13.7 minutes and about 66 core-minutes (loop 25, quad 21, osc 6, div 5, pump 4, fault 4, buf 1), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 35 minutes. The earlier sign-off run took 51 minutes and about 270 core-minutes on another machine, and most of the gain is this machine's: the closed loop at ss with the earlier buffer took 7.5 minutes here against 22.4 minutes there. signoff starts the closed loop only once the osc, pump and quad runs have started, so the loop sets the end of the run. The run of commit 810cffa, before the pump change, took 14.1 minutes.
 
 ## Plots
 
-- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit 810cffa).
-- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit 810cffa).
+- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit b253b15).
+- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit b253b15).
 
 ## Repository
 

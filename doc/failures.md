@@ -75,7 +75,7 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | The reset overlap was 113 ps at ss. | Pump and reset load on `up`. | Output inverter W 8/6, reset NAND W 12, reset pull-up W 10: 103 ps at ss. |
 | `win` stayed high with fb 1 ns late. | Minimum-size stacked pMOS could not flip the latch during the 100 ps reset. | A clocked inverter of W 1.5. |
 | The `win` threshold was about 290 ps. | Delay inverters at L 0.5. | L 0.2: 140 to 190 ps at tt. |
-| The pump's sources exceeded its sinks by 13.5 % at ff, 1.71 V and 125 °C and by 10.5 % at ff with high passives, most at code 0. | The lvt pMOS diode at L 0.5 µm ran at about 0.30 V source-to-drain, in weak inversion there, while the sources ran at about 0.83 V, so channel-length modulation and DIBL moved the ratio. W 4.7 against 4 only centred tt. | The pMOS diode and sources at L 1 µm, W 10.75 against 10: at most 4.2 % over every corner and crossing. The reference spur rose by about 4 dB, to -53.6 dBc at worst, for a cause not found. |
+| The pump's sources exceeded its sinks by 13.5 % at ff, 1.71 V and 125 °C and by 10.5 % at ff with high passives, most at code 0. | The lvt pMOS diode at L 0.5 µm ran at about 0.30 V source-to-drain, in weak inversion there, while the sources ran at about 0.83 V, so channel-length modulation and DIBL moved the ratio. W 4.7 against 4 only centred tt. | The pMOS diode and sources at L 1 µm, W 10.75 against 10: at most 4.2 % over every corner and crossing. The reference spur rose by about 4 dB, to -53.6 dBc at worst, and the charge a pulse, as an incremental current, rose from 84 to 120 µA at tt (sign-off run of commit b253b15), for a cause not found. The model must take the new charge up for row 5. |
 | A cascode on the pMOS diode could not mend that mismatch. | A cascode in the diode's path only lowers its source-to-drain voltage further, and a cascode on the outputs does not fit in the 0.33 V left at `vtp` = 1.35 V and 1.71 V. | Longer pMOS diode and sources instead (above). |
 | The pMOS sources were at the edge of saturation at `vtp` = 1.35 V, 1.71 V and 125 °C (0.307 V across them against 0.331 V needed, the current 17 % below its value at `vcm`). | W 4 at L 0.5 µm needs too much overdrive at 90 µA and high temperature. | W 10 at L 1 µm: 0.304 V against 0.281 V needed, and 8 % below its value at `vcm`. |
 
