@@ -48,14 +48,19 @@ def _edge(edge):
     return edge
 
 
-def _waveform(t, y, minimum=2):
-    """Time axis and waveform as arrays of one length, the time never running backwards, or ValueError."""
+def _waveform(t, y, minimum=2, distinct=False):
+    """Time axis and waveform as arrays of one length, the time never running backwards, or ValueError.
+
+    DISTINCT also refuses a time axis that repeats a sample, for projections that divide by a time step.
+    """
     time = _array("time axis", t, minimum)
     wave = _array("waveform", y, minimum)
     if time.size != wave.size:
         raise ValueError(f"time axis has {time.size} samples and waveform {wave.size}")
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise ValueError("time axis is not increasing")
+    if distinct and np.any(np.diff(time) == 0):
+        raise ValueError("time axis repeats a sample")
     return time, wave
 
 
@@ -694,9 +699,7 @@ def largest_step_pct(values):
 
 def tone_amplitude(t, y, frequency, start, stop):
     """Peak amplitude of the FREQUENCY component of Y between START and STOP, straight-line drift removed."""
-    time, wave = _waveform(t, y)
-    if np.any(np.diff(time) == 0):
-        raise ValueError("time axis repeats a sample")
+    time, wave = _waveform(t, y, distinct=True)
     frequency, start, stop = _number("frequency", frequency), _number("start", start), _number("stop", stop)
     if frequency <= 0:
         raise ValueError(f"frequency must be positive, not {frequency:g}")
@@ -846,9 +849,7 @@ def passing_span(values, passed, anchor):
 
 def fundamental_phasor(t, y, frequency, start, cycles):
     """Complex peak amplitude of the FREQUENCY component of Y over CYCLES whole periods from START."""
-    time, wave = _waveform(t, y)
-    if np.any(np.diff(time) == 0):
-        raise ValueError("time axis repeats a sample")
+    time, wave = _waveform(t, y, distinct=True)
     frequency, start = _number("frequency", frequency), _number("start", start)
     if frequency <= 0:
         raise ValueError(f"frequency must be positive, not {frequency:g}")

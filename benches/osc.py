@@ -149,16 +149,16 @@ def sweep(name, cases, vdd, levels, stop=STOP):
     A case whose tanks are still settling is run once more for twice as long and measured over
     the second half of that run; a case that is not steady then fails the bench.
     """
-    bank = " ".join(f"v({node})" for node in dict.fromkeys(name for pair in BANK_NODES for name in pair))
-    bank += " " + " ".join(f"v({node})" for node in COUPLE_GATES)
-    control = [f"save v(ip) v(in) v(qp) v(qn) vosc#branch {bank}"]
+    nodes = list(dict.fromkeys(name for pair in BANK_NODES for name in pair)) + list(COUPLE_GATES)
+    probes = " ".join(f"v({node})" for node in nodes)
+    control = [f"save v(ip) v(in) v(qp) v(qn) vosc#branch {probes}"]
     for label, code, vd, shift, supply in cases:
         vcm = vdd / 2 + shift
         control += [f"echo case {label}"]
         control += code_lines(code, vdd + supply)
         control += [f"alter vsup dc = {vdd + supply:.6f}", f"alter vosc dc = {vdd + supply:.6f}"]
         control += [f"alter vctl_p dc = {vcm + vd / 2:.6f}", f"alter vctl_n dc = {vcm - vd / 2:.6f}"]
-        control += [f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn) i(vosc) {bank}", "destroy all"]
+        control += [f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn) i(vosc) {probes}", "destroy all"]
     body = "\n".join([circuit(vdd), kick(levels), ".options method=trap",
                       sim.CONTROL, *control, ".endc"])
     sim.run(name, body, includes=LEVELS)
