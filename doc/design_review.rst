@@ -163,7 +163,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - Risks row 5
      - A 5-bit trim in steps of 4 % or less, both sides from one diode, C2 drawn less the varactors' load.
      - ``pump`` bench rows ``pump_trim_step`` and ``pump_side_mismatch``, and the filter's shunt capacitance it
-       prints. Bandwidth after trim needs the model (not built yet).
+       prints. The crossing runs give at most 4.2 % of side mismatch and a largest trim step of 3.96 %. Bandwidth
+       after trim needs the model (not built yet).
    * - L10
      - PFD reset overlap of 159, 211 and 124 ps, and a PFD of 197 devices that sets the loop run's time.
      - Risks rows 2 and 7

@@ -90,6 +90,8 @@ Other figures of the same run:
 
 The fault `cmfb_sign` (the CMFB's sense inputs swapped, `tests/faults/cmfb_sign.patch`) turned `pump_cm_hold` into a failure at every corner in the same run. In an earlier run of the patched copy the common mode ended 866 to 965 mV from `vcm`.
 
+Since the previous sign-off run (commit 63abe7e) these figures moved, each for a change recorded in `doc/failures.md`. Row 4 fell from 4.18° to 1.63° at worst, because the coupling's lag resistors are better matched and the buffers have less delay and mismatch. The start-up gain at ss fell from 1.36 to 1.23, because of the wider coupling nMOS and the new buffers' load on the tank. The pump's side mismatch fell from 7.1 to 2.1 % at worst, and its spur rose from -59.1 to -55.7 dBc and its charge a pulse from 84 to 120 µA at tt, because its pMOS mirror went to L 1 µm. The buffers' power fell from 13.2 to 12.2 mW at tt.
+
 Random jitter and phase noise are not estimated yet. The closed-loop runs have no device noise, so their skew is not random jitter.
 
 ## Crossings
