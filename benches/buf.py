@@ -18,6 +18,7 @@ STOP = 10.5e-9
 NOMINAL_WINDOW = (2.5e-9, SWITCH)
 SMALLEST_WINDOW = (8e-9, STOP)
 TOGGLE_CYCLES = 8
+TOGGLE_SWING = 0.8
 
 
 def circuit(vdd):
@@ -54,7 +55,9 @@ def bench():
         inside = time <= stop
         try:
             reference = measure.crossings(time[inside], waves["v(tank)"][inside], TANK_MEAN, "fall", after=start - 0.5 / FREQUENCY)
-            toggled = [measure.toggles(time[inside], waves[f"v(gate_{index})"][inside], vdd / 2, start, TOGGLE_CYCLES)
+            cycles = reference[reference >= start]
+            toggled = [measure.toggles_every_cycle(time[inside], waves[f"v(gate_{index})"][inside], vdd / 2,
+                                                   TOGGLE_SWING * vdd, cycles, TOGGLE_CYCLES)
                        for index in range(INSTANCES)]
             least = min(measure.swing(time, waves[f"v(gate_{index})"], start, stop) for index in range(INSTANCES))
             print(f"  {amplitude:.2f} V peak: smallest gate swing {least:.3f} V", flush=True)

@@ -41,6 +41,8 @@ SWEEP_PERIODS = 8
 
 COUNTER_GHZ = (2.0, 2.6, 3.2, 4.0)
 COUNTER_FB_PERIODS = 4
+COUNTER_RATIO = 16
+COUNTER_START = 0.6e-9
 
 
 def pwl(points, vdd):
@@ -347,23 +349,36 @@ def check_chain(vdd):
     sim.figure("cin_mismatch_ff", abs(loads[0] - loads[1]) * 1e15)
 
 
+def counter_counts(t, ck, fb, vdd):
+    """Clock edges in each fb period of a counter run, from the clock and fb waveforms.
+
+    fb edges of a counter that runs lie 16 clock periods apart, so at most 16 clock edges follow
+    the last one before the run ends, whatever the counter's delay. More edges than that count as
+    one more period, so a counter that stops early never reads as a clean count.
+    """
+    try:
+        clock = measure.crossings(t, ck, vdd / 2, "rise", after=COUNTER_START)
+        output = measure.crossings(t, fb, vdd / 2, "rise", after=COUNTER_START)
+        counts = measure.edges_per_period(clock, output)
+    except ValueError:
+        return []
+
+    # Count the edges that have gone by since the last fb edge
+    tail = int(np.count_nonzero(clock > output[-1]))
+    return counts + [tail] if tail > COUNTER_RATIO else counts
+
+
 def check_counter(vdd):
     """Highest clock at which the counter still divides by exactly 16."""
     sim.run("sweep", counter_deck(vdd))
     best = 0.0
     for index, ghz in enumerate(COUNTER_GHZ):
         wave = sim.read_wrdata(sim.folder() / f"sweep{index}.dat")
-        t = wave["time"]
-        try:
-            ck = measure.crossings(t, wave["v(ck)"], vdd / 2, "rise", after=0.6e-9)
-            fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise", after=0.6e-9)
-            counts = measure.edges_per_period(ck, fb)
-        except ValueError:
-            counts = []
-        good = len(counts) >= COUNTER_FB_PERIODS - 1 and all(count == 16 for count in counts)
+        counts = counter_counts(wave["time"], wave["v(ck)"], wave["v(fb)"], vdd)
+        good = len(counts) >= COUNTER_FB_PERIODS - 1 and all(count == COUNTER_RATIO for count in counts)
         print(f"counter at {ghz:.1f} GHz: ck edges per fb period {counts} ({'divides' if good else 'fails'})", flush=True)
         if ghz == 2.6:
-            sim.figure("ratio_2p6", measure.worst(counts or [0], key=lambda count: abs(count - 16)))
+            sim.figure("ratio_2p6", measure.worst(counts or [0], key=lambda count: abs(count - COUNTER_RATIO)))
         if not good:
             break
         best = ghz

@@ -285,7 +285,10 @@ def steady_amplitude(t, v, start, stop, tolerance=0.05, minimum=0.0):
         if part.size < 4:
             raise ValueError(f"{part.size} samples between {low:g} and {high:g} s")
         mean = 0.5 * (part.max() + part.min())
-        swings = np.count_nonzero(np.diff(np.sign(part - mean)) != 0)
+
+        # Count a sample on the mean as above it, so a crossing through a sample counts once
+        above = part >= mean
+        swings = np.count_nonzero(above[1:] != above[:-1])
         if swings < 4:
             raise ValueError(f"no oscillation between {low:g} and {high:g} s ({swings} crossings of its mean)")
         halves.append(0.5 * (part.max() - part.min()))
@@ -636,6 +639,46 @@ def toggles(t, v, level, start, cycles):
                 raise
             counts.append(0)
     return int(min(counts) >= cycles)
+
+
+def toggles_every_cycle(t, v, level, swing, source_edges, cycles):
+    """1 when V falls through LEVEL once in every cycle of SOURCE_EDGES with a swing of at least SWING, else 0.
+
+    Successive falls must lie half to one and a half source periods apart, and the first and last
+    falls less than one and a half periods from the first and last source edge, so a skipped
+    cycle, an extra edge or a wave that stops gives 0. V must swing at least SWING from each fall
+    to the next, so a small swing about LEVEL gives 0 as well. A rise lies between any two falls,
+    so it needs no count of its own. At least CYCLES periods of V must be judged.
+    """
+    if isinstance(cycles, (bool, np.bool_)) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, not {cycles!r}")
+    time, wave = _waveform(t, v)
+    level, swing = _number("level", level), _number("swing", swing)
+    if swing <= 0:
+        raise ValueError(f"swing must be positive, not {swing:g}")
+    source = _edges("source edges", source_edges, cycles + 1)
+    if source[0] < time[0] or source[-1] > time[-1]:
+        raise ValueError(f"source edges from {source[0]:g} to {source[-1]:g} s lie outside the run")
+    period = float(np.median(np.diff(source)))
+
+    # Take the falls inside the source cycles
+    try:
+        falls = crossings(time, wave, level, "fall", after=source[0])
+    except ValueError as error:
+        if "no " not in str(error):
+            raise
+        return 0
+    falls = falls[falls <= source[-1]]
+    if falls.size < cycles + 1:
+        return 0
+
+    # Hold every gap between falls to one source period
+    gaps = np.diff(np.concatenate(([source[0]], falls, [source[-1]])))
+    if np.any(gaps[1:-1] < 0.5 * period) or np.any(gaps >= 1.5 * period):
+        return 0
+
+    # Require the full swing in every period of V
+    return int(all(peak_to_peak(time, wave, low, high) >= swing for low, high in zip(falls[:-1], falls[1:])))
 
 
 def fall_time(t, v, high, low, after=0.0):

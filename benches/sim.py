@@ -9,7 +9,22 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-ERRORS = re.compile(r"(?im)^(error\b.*|.*(?<!non-)\bfatal\b.*|.*singular matrix.*|.*timestep too small.*|.*could not find a valid modelname.*|.*unknown subckt.*)$")
+
+# Log lines of a failed run. ngspice can exit 0 after the last five, so a dropped .ic preset or
+# deck line would otherwise pass unseen.
+ERRORS = re.compile(r"(?im)^(" + "|".join([
+    r"error\b.*",
+    r".*(?<!non-)\bfatal\b.*",
+    r".*singular matrix.*",
+    r".*timestep too small.*",
+    r".*could not find a valid modelname.*",
+    r".*unknown subckt.*",
+    r".*\bIC on non-existent node\b.*",
+    r".*\bsimulation\(s\) aborted.*",
+    r".*\bundefined parameter\b.*",
+    r".*\bno such command\b.*",
+    r".*\bis not a valid\b.*\bline, ignored.*",
+]) + r")$")
 
 
 class SimulationError(RuntimeError):

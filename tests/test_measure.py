@@ -174,6 +174,15 @@ def test_skew_ngspice_case():
     assert measure.skew(lagged, source)[-3:] == pytest.approx(np.full(3, -lag), abs=0.5 * PS)
 
 
+def test_nearest_takes_the_earlier_edge_on_an_exact_tie():
+    print("ref edges halfway between two fb edges")
+    edges = np.array([2.0, 6.0, 10.0])
+    assert measure._nearest(np.array([4.0, 8.0]), edges).tolist() == [0, 1]
+    assert measure._nearest(np.array([4.5, 7.5, 0.0, 12.0]), edges).tolist() == [1, 1, 0, 2]
+    assert measure.skew([4.0, 8.0], edges) == pytest.approx([-2.0, -2.0], rel=1e-12)
+    assert measure.skew([4.0, 8.5], edges) == pytest.approx([-2.0, 1.5], rel=1e-12)
+
+
 @pytest.mark.parametrize("ref, fb", [
     (None, [1.0]),
     ([1.0], None),
@@ -329,7 +338,7 @@ def test_lock_figures_locked():
     assert result["skews"].size == 16
     assert result["skews"] == pytest.approx(np.full(16, 20 * PS), abs=1e-3 * PS)
     assert result["ppm"] == pytest.approx(0.0, abs=0.01)
-    assert result["start"] == pytest.approx(ref[-16])
+    assert result["start"] * 1e9 == pytest.approx(ref[-16] * 1e9)
 
 
 def test_lock_figures_skew_outside_window():
@@ -391,7 +400,7 @@ def test_lock_figures_leave_out_ref_edges_at_the_end():
     result = measure.lock_figures(ref, fb, ref[-1] + 50 * PS)
     assert result["locked"] == 1
     assert result["skews"].size == 16
-    assert result["start"] == pytest.approx(ref[-17])
+    assert result["start"] * 1e9 == pytest.approx(ref[-17] * 1e9)
 
 
 @pytest.mark.parametrize("ref, fb, stop, options", [
@@ -425,7 +434,7 @@ def test_read_wrdata(tmp_path):
     ))
     data = sim.read_wrdata(path)
     assert list(data) == ["time", "v(a)", "v(b)"]
-    assert data["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert data["time"] * 1e12 == pytest.approx([0.0, 1.0, 2.0], rel=1e-9)
     assert data["v(b)"] == pytest.approx([1.8, 1.7, 1.6])
 
 
@@ -475,6 +484,52 @@ def test_figure_refuses(value, capsys):
     with pytest.raises(sim.SimulationError):
         sim.figure("err_deg", value)
     assert capsys.readouterr().out == ""
+
+
+# sim.ERRORS, with ngspice 45's own wording of each failure
+
+CLEAN_LOG = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * chain
+
+option SCALE: Scale is set to 1e-06 for instance and model parameters
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xbias.en_b                         7.41367e-07
+
+
+No. of Data Rows : 28003
+Note: Simulation executed from .control section
+"""
+
+
+def test_errors_pass_a_clean_log():
+    print("a clean run's log holds no error line")
+    assert sim.ERRORS.findall(CLEAN_LOG) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Warning : IC on non-existent node - nosuch, ignored",
+    "tran simulation(s) aborted",
+    "Undefined parameter [rval]",
+    "frobnicate: no such command available in ngspice",
+    "Warning: 'r2 a' is not a valid resistor instance line, ignored!",
+    "Error: TSTART is invalid, must be less than TSTOP.",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22: trouble with node \"a\"",
+])
+def test_errors_catch_each_failure_line(line):
+    print(f"error line: {line}")
+    assert sim.ERRORS.findall(CLEAN_LOG + line + "\n") == [line]
 
 
 def test_netlist_cells_names_every_subcircuit(tmp_path, monkeypatch):

@@ -193,3 +193,63 @@ def test_period_ratios_refuses_bad_input():
         measure.period_ratios(clock(), [3e-9, 1e-9])
     with pytest.raises(ValueError):
         measure.period_ratios([0.0, 1e-12], [5e-9, 6e-9])
+
+
+def test_edges_per_period_counts_a_clock_edge_on_the_end_but_not_on_the_start():
+    ck = np.arange(12.0)
+    assert measure.edges_per_period(ck, [2.0, 4.0, 6.0]) == [2, 2]
+    assert measure.edges_per_period(ck, [1.5, 4.0, 6.5]) == [3, 2]
+
+
+def test_period_ratios_ignores_a_missing_and_an_extra_clock_edge():
+    ck = clock(200)
+    fb = ck[3::32] + 1e-12
+    print("a clock edge lost inside the second fb period, and a glitch in the fourth")
+    assert measure.period_ratios(np.delete(ck, 50), fb) == [32] * (fb.size - 1)
+    assert measure.period_ratios(np.sort(np.append(ck, ck[120] + PERIOD / 2)), fb) == [32] * (fb.size - 1)
+
+
+def counter_run(ghz, fb_edges=None, vdd=1.8, step=2e-12, stop=None):
+    """Clock and fb of the counter sweep at GHZ: fb rises 60 ps after every 16th clock edge, or only FB_EDGES times."""
+    period = 1e-9 / ghz
+    first = 3 * period + 60e-12
+    t = np.arange(0, 1e-9 + 5.5 * 16 * period if stop is None else stop, step)
+    ck = np.where(np.mod(t, period) < period / 2, vdd, 0.0)
+    since = t - first
+    fb = np.where((since >= 0) & (np.mod(since, 16 * period) < 8 * period), vdd, 0.0)
+    if fb_edges is not None:
+        fb[since >= (fb_edges - 0.5) * 16 * period] = 0.0
+    return t, ck, fb
+
+
+def test_counter_counts_of_a_running_counter():
+    import div
+    for ghz in div.COUNTER_GHZ:
+        counts = div.counter_counts(*counter_run(ghz), 1.8)
+        print(f"counter at {ghz} GHz: {counts}")
+        assert counts == [16] * 5
+
+    # A run that ends just before the next fb edge shows all 16 clock edges after the last one
+    period = 1e-9 / 2.6
+    counts = div.counter_counts(*counter_run(2.6, stop=3 * period + 60e-12 + 5 * 16 * period - 10e-12), 1.8)
+    assert counts == [16] * 4
+
+
+def test_counter_that_stops_after_two_fb_edges_does_not_read_16():
+    import div
+    counts = div.counter_counts(*counter_run(2.6, fb_edges=2), 1.8)
+    print(f"counter stopping after two fb edges: {counts}")
+    assert counts[0] == 16 and counts[-1] > 16
+    assert measure.worst(counts, key=lambda count: abs(count - 16)) != 16
+
+    # Stopping one period before the end shows too
+    counts = div.counter_counts(*counter_run(2.6, fb_edges=5), 1.8)
+    assert counts[:-1] == [16] * 4 and counts[-1] > 16
+
+
+def test_counter_counts_of_a_dead_counter_are_empty():
+    import div
+    t, ck, fb = counter_run(2.6)
+    assert div.counter_counts(t, ck, np.zeros_like(t), 1.8) == []
+    assert div.counter_counts(*counter_run(2.6, fb_edges=1), 1.8) == []
+    assert div.counter_counts(t, np.zeros_like(t), fb, 1.8) == []

@@ -91,7 +91,7 @@ def test_skew_window_selects_and_signs():
     ref = np.arange(20) * REF_PERIOD
     fb = ref + np.linspace(500, -100, 20) * PS
     edges, skews = measure.skew_window(ref, fb, 4.5 * REF_PERIOD, 10 * REF_PERIOD)
-    assert edges == pytest.approx(ref[5:11])
+    assert edges * 1e9 == pytest.approx(ref[5:11] * 1e9)
     assert skews == pytest.approx((fb - ref)[5:11], abs=1e-3 * PS)
     assert skews[0] > 0 and skews[-1] < skews[0]
 
@@ -130,8 +130,8 @@ def correction_case(skew_start, skew_end, vd_start, vd_end, cycles=12):
 def test_first_correction_sign(case, right):
     result = measure.first_correction(*correction_case(*case))
     assert result["right_sign"] == right
-    assert result["skew_start"] == pytest.approx(case[0])
-    assert result["skew_end"] == pytest.approx(case[1])
+    assert result["skew_start"] / PS == pytest.approx(case[0] / PS, rel=1e-9)
+    assert result["skew_end"] / PS == pytest.approx(case[1] / PS, rel=1e-9)
     assert result["vd_start"] == pytest.approx(case[2])
     assert result["vd_end"] == pytest.approx(case[3])
 
@@ -139,7 +139,7 @@ def test_first_correction_sign(case, right):
 def test_first_correction_takes_the_tenth_cycle():
     ref, skews, t, vd = correction_case(1000 * PS, 600 * PS, 0.10, 0.08)
     skews[11] = 1200 * PS
-    assert measure.first_correction(ref, skews, t, vd)["skew_end"] == pytest.approx(600 * PS)
+    assert measure.first_correction(ref, skews, t, vd)["skew_end"] / PS == pytest.approx(600, rel=1e-9)
     assert measure.first_correction(ref, skews, t, vd, cycles=11)["right_sign"] == 0
 
 
@@ -269,7 +269,7 @@ def fake_ngspice(tmp_path, monkeypatch):
 
     def install(output, status):
         script = tools / "ngspice"
-        script.write_text(f"#!/bin/sh\necho '{output}'\nexit {status}\n")
+        script.write_text(f"#!/bin/sh\ncat <<'LOG'\n{output}\nLOG\nexit {status}\n")
         script.chmod(script.stat().st_mode | stat.S_IXUSR)
 
     return install
@@ -290,6 +290,19 @@ def test_run_refuses_an_error_line(fake_ngspice):
     fake_ngspice("Error: unknown subckt: xdut", 0)
     with pytest.raises(sim.SimulationError):
         sim.run("broken", "r1 a 0 1k")
+
+
+@pytest.mark.parametrize("line", [
+    "Warning : IC on non-existent node - xbias.start, ignored",
+    "tran simulation(s) aborted",
+    "Undefined parameter [coil_q]",
+    "wrdata2: no such command available in ngspice",
+    "Warning: 'r2 a' is not a valid resistor instance line, ignored!",
+])
+def test_run_refuses_a_warning_that_ngspice_exits_0_after(fake_ngspice, line):
+    fake_ngspice(f"Circuit: * dropped\n{line}\nNote: Simulation executed from .control section", 0)
+    with pytest.raises(sim.SimulationError, match="dropped failed"):
+        sim.run("dropped", "r1 a 0 1k")
 
 
 # the loop bench's judgement of a closed-loop run

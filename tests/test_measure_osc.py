@@ -23,6 +23,16 @@ def test_phase_lag_known_lag_and_sign():
     assert measure.phase_lag(t, late, reference, F0, 1e-9, 5e-9) == pytest.approx(-45.0, abs=0.05)
 
 
+@pytest.mark.parametrize("periods", [2.3, 2.5, 2.75, 15.6])
+def test_phase_lag_cuts_a_ragged_window_to_whole_periods(periods):
+    print(f"window of {periods} periods")
+    t, reference = wave(0.0)
+    _, late = wave(45.0, amplitude=0.3, offset=0.9)
+    stop = 1e-9 + periods / F0
+    assert measure.phase_lag(t, reference, late, F0, 1e-9, stop) == pytest.approx(45.0, abs=0.05)
+    assert measure.phase_lag(t, late, reference, F0, 1e-9, stop) == pytest.approx(-45.0, abs=0.05)
+
+
 def test_phase_lag_wraps():
     t, reference = wave(0.0)
     _, far = wave(200.0)

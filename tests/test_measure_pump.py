@@ -145,6 +145,18 @@ def test_largest_deviation_against_a_number_and_a_wave():
     assert measure.largest_deviation(time, 1.8 - common, 0.9, 0, 200e-6) == pytest.approx(0.1)
 
 
+def test_largest_deviation_holds_samples_on_both_window_bounds():
+    print("deviations on the window's bounds count, those past them do not")
+    time = np.arange(11.0)
+    wave = np.zeros(11)
+    wave[[2, 6, 8]] = [2.0, 1.0, 3.0]
+    assert measure.largest_deviation(time, wave, 0.0, 3, 6) == pytest.approx(1.0)
+    assert measure.largest_deviation(time, wave, 0.0, 3, 5.5) == 0.0
+    assert measure.largest_deviation(time, wave, 0.0, 6, 7) == pytest.approx(1.0)
+    assert measure.largest_deviation(time, wave, 0.0, 2, 6) == pytest.approx(2.0)
+    assert measure.largest_deviation(time, wave, 0.0, 6.5, 10) == pytest.approx(3.0)
+
+
 def test_largest_deviation_refuses_empty_window_and_garbled_input():
     print("an empty window or a garbled wave is refused")
     time = np.linspace(0, 1, 11)
@@ -180,8 +192,8 @@ def test_cycle_slope_refuses_short_or_outside_ranges():
 
 def test_zero_crossing_between_and_beyond_the_points():
     print("equilibrium offset from two charges")
-    assert measure.zero_crossing(-20e-12, 3e-15, 20e-12, -1e-15) == pytest.approx(10e-12)
-    assert measure.zero_crossing(20e-12, -1e-15, -20e-12, 3e-15) == pytest.approx(10e-12)
+    assert measure.zero_crossing(-20e-12, 3e-15, 20e-12, -1e-15) * 1e12 == pytest.approx(10.0, rel=1e-9)
+    assert measure.zero_crossing(20e-12, -1e-15, -20e-12, 3e-15) * 1e12 == pytest.approx(10.0, rel=1e-9)
     assert measure.zero_crossing(0.0, 1.0, 1.0, 2.0) == pytest.approx(-1.0)
 
 

@@ -21,9 +21,9 @@ def frequency(capacitance):
 def test_node_capacitance_known_answer():
     # 100 fF at 4 GHz draws 2.513 mA from 1 V
     current = 2 * np.pi * 4e9 * 100e-15
-    assert measure.node_capacitance(4e9, current, 1.0) == pytest.approx(100e-15)
-    assert measure.node_capacitance(4e9, current, 0.5) == pytest.approx(200e-15)
-    assert measure.node_capacitance(4e9, -current, 1.0) == pytest.approx(-100e-15)
+    assert measure.node_capacitance(4e9, current, 1.0) * 1e15 == pytest.approx(100.0, rel=1e-9)
+    assert measure.node_capacitance(4e9, current, 0.5) * 1e15 == pytest.approx(200.0, rel=1e-9)
+    assert measure.node_capacitance(4e9, -current, 1.0) * 1e15 == pytest.approx(-100.0, rel=1e-9)
 
 
 def test_node_capacitance_refuses_bad_input():
@@ -97,7 +97,7 @@ def test_edge_delays_refuses_bad_input():
 def test_spread_known_answer():
     assert measure.spread([1.0, 2.0, 3.0, 4.0]) == pytest.approx(1.2909944)
     assert measure.spread(np.array([0.5, 0.5, 0.5])) == 0.0
-    assert measure.spread([10e-12, 10.6e-12, 9.4e-12]) == pytest.approx(0.6e-12)
+    assert measure.spread([10e-12, 10.6e-12, 9.4e-12]) * 1e12 == pytest.approx(0.6, rel=1e-9)
     for values in (None, [1.0, 2.0], [1.0, np.nan, 2.0], ["a", "b", "c"]):
         with pytest.raises(ValueError):
             measure.spread(values)
@@ -120,6 +120,18 @@ def test_toggles_known_answer():
     assert measure.toggles(t, v, 0.9, 0.0, 1) == 0
 
 
+@pytest.mark.parametrize("sign, rises, falls", [(-1, 10, 9), (1, 9, 10)])
+def test_toggles_takes_the_smaller_count(sign, rises, falls):
+    # 9.5 periods of a clock that starts low has one rise more than falls, one that starts high the reverse
+    print(f"{rises} rises and {falls} falls")
+    t = np.arange(0, 9.5 * 250e-12, 0.5e-12)
+    v = 0.9 + sign * 0.9 * np.cos(2 * np.pi * 4e9 * t)
+    assert measure.crossings(t, v, 0.9, "rise").size == rises
+    assert measure.crossings(t, v, 0.9, "fall").size == falls
+    assert measure.toggles(t, v, 0.9, 0.0, 10) == 0
+    assert measure.toggles(t, v, 0.9, 0.0, 9) == 1
+
+
 def test_toggles_refuses_bad_input():
     t, v = clock(0.9)
     with pytest.raises(ValueError):
@@ -130,6 +142,71 @@ def test_toggles_refuses_bad_input():
         measure.toggles(None, v, 0.9, 0.0, 1)
     with pytest.raises(ValueError):
         measure.toggles(t, np.full_like(t, np.nan), 0.9, 0.0, 1)
+
+
+SOURCE = 1e-9 + np.arange(11) * 250e-12
+
+
+def gate(falls, low=0.0, high=1.8, width=125e-12, ramp=20e-12, stop=5e-9):
+    """A gate that falls at each of FALLS and rises WIDTH later, with straight edges of RAMP."""
+    t = np.arange(0, stop, 1e-12)
+    v = np.full(t.size, high)
+    for fall in falls:
+        v = np.minimum(v, np.interp(t, [fall - ramp, fall, fall + width, fall + width + ramp], [high, low, low, high]))
+    return t, v
+
+
+def test_toggles_every_cycle_known_answer():
+    print("a full-swing gate 110 ps after each source edge")
+    falls = SOURCE + 110e-12
+    assert measure.toggles_every_cycle(*gate(falls), 0.9, 1.44, SOURCE, 8) == 1
+    assert measure.toggles_every_cycle(*gate(falls), 0.9, 1.44, SOURCE, 10) == 0
+
+    # Edges that wander across the source edges still count once a cycle
+    wander = SOURCE + np.where(np.arange(SOURCE.size) % 2, 251e-12, 249e-12)
+    assert measure.toggles_every_cycle(*gate(wander), 0.9, 1.44, SOURCE, 8) == 1
+
+
+def test_toggles_every_cycle_needs_the_swing():
+    falls = SOURCE + 110e-12
+    print("swings of 1.6, 1.4 and 0.2 V against 1.44 V")
+    assert measure.toggles_every_cycle(*gate(falls, low=0.1, high=1.7), 0.9, 1.44, SOURCE, 8) == 1
+    assert measure.toggles_every_cycle(*gate(falls, low=0.2, high=1.6), 0.9, 1.44, SOURCE, 8) == 0
+    t = np.arange(0, 5e-9, 1e-12)
+    small = 0.9 + 0.1 * np.sin(2 * np.pi * 4e9 * t)
+    assert measure.toggles(t, small, 0.9, 1e-9, 8) == 1
+    assert measure.toggles_every_cycle(t, small, 0.9, 1.44, SOURCE, 8) == 0
+
+
+@pytest.mark.parametrize("cycles", [4, 8])
+def test_toggles_every_cycle_sees_skipped_cycles(cycles):
+    print(f"2 of 10 cycles skipped, {cycles} cycles needed")
+    falls = np.delete(SOURCE + 110e-12, [3, 7])
+    t, v = gate(falls)
+    assert measure.toggles(t, v, 0.9, 1e-9, 8) == 1
+    assert measure.toggles_every_cycle(t, v, 0.9, 1.44, SOURCE, cycles) == 0
+
+
+def test_toggles_every_cycle_sees_a_stop_and_an_extra_edge():
+    falls = SOURCE + 110e-12
+    print("a gate that stops after six cycles, and one with an extra fall")
+    assert measure.toggles_every_cycle(*gate(falls[:6]), 0.9, 1.44, SOURCE, 4) == 0
+    extra = np.sort(np.append(falls, falls[4] + 100e-12))
+    assert measure.toggles_every_cycle(*gate(extra, width=60e-12), 0.9, 1.44, SOURCE, 8) == 0
+    assert measure.toggles_every_cycle(*gate(falls, width=60e-12), 0.9, 1.44, SOURCE, 8) == 1
+    t = np.arange(0, 5e-9, 1e-12)
+    assert measure.toggles_every_cycle(t, np.zeros_like(t), 0.9, 1.44, SOURCE, 8) == 0
+
+
+def test_toggles_every_cycle_refuses_bad_input():
+    t, v = gate(SOURCE + 110e-12)
+    for arguments in ((t, v[:-1], 0.9, 1.44, SOURCE, 8), (None, v, 0.9, 1.44, SOURCE, 8),
+                      (t, v, 0.9, 1.44, SOURCE, 0), (t, v, 0.9, 1.44, SOURCE, True),
+                      (t, v, 0.9, 0.0, SOURCE, 8), (t, v, float("nan"), 1.44, SOURCE, 8),
+                      (t, v, 0.9, 1.44, SOURCE[::-1], 8), (t, v, 0.9, 1.44, SOURCE[:5], 8),
+                      (t, v, 0.9, 1.44, SOURCE + 4e-9, 8), (t, v, 0.9, 1.44, None, 8)):
+        with pytest.raises(ValueError):
+            measure.toggles_every_cycle(*arguments)
 
 
 def ramp_clock(fall, rise=20e-12, period=250e-12, cycles=12, step=0.25e-12):
@@ -144,16 +221,16 @@ def ramp_clock(fall, rise=20e-12, period=250e-12, cycles=12, step=0.25e-12):
 def test_fall_time_known_answer():
     # 10 % to 90 % of a straight 40 ps fall is 32 ps; the 20 ps rise must not be taken
     t, v = ramp_clock(40e-12)
-    assert measure.fall_time(t, v, 1.62, 0.18) == pytest.approx(32e-12, rel=1e-3)
+    assert measure.fall_time(t, v, 1.62, 0.18) * 1e12 == pytest.approx(32.0, rel=1e-3)
     t, v = ramp_clock(80e-12)
-    assert measure.fall_time(t, v, 1.62, 0.18, after=1e-9) == pytest.approx(64e-12, rel=1e-3)
+    assert measure.fall_time(t, v, 1.62, 0.18, after=1e-9) * 1e12 == pytest.approx(64.0, rel=1e-3)
 
 
 def test_fall_time_skips_a_fall_that_stops_short():
     t, v = ramp_clock(40e-12)
     shallow = (t > 1e-9) & (t < 1.26e-9)
     v = np.where(shallow, np.maximum(v, 0.9), v)
-    assert measure.fall_time(t, v, 1.62, 0.18) == pytest.approx(32e-12, rel=1e-3)
+    assert measure.fall_time(t, v, 1.62, 0.18) * 1e12 == pytest.approx(32.0, rel=1e-3)
 
 
 def test_fall_time_refuses_bad_input():
