@@ -408,6 +408,21 @@ def bench():
     sim.figure("loop_minutes", elapsed / 60)
     sim.figure("bench_minutes", minutes)
 
+    # Judge the step: static skew, first zero crossing and overshoot, fb after ref positive as in the pump bench
+    try:
+        static = measure.static_skew(result["skews"], LOCK_EDGES)
+        crossing, cycles = measure.first_zero_crossing(result["ref"], result["skews"])
+        overshoot = measure.overshoot_pct(result["skews"])
+    except ValueError as error:
+        raise sim.SimulationError(f"the step cannot be judged: {error}") from None
+    print(f"step from {result['skews'][0] * 1e12:+.1f} ps at the ref edge at {result['ref'][0] * 1e9:.2f} ns: "
+          f"first zero crossing {crossing * 1e9:.2f} ns ({cycles:.2f} cycles) later, overshoot {overshoot:.1f} %, "
+          f"static skew {static * 1e12:+.2f} ps over the last {LOCK_EDGES} edges", flush=True)
+    sim.figure("static_skew_ps", static * 1e12)
+    sim.figure("step_zero_cross_ns", crossing * 1e9)
+    sim.figure("step_zero_cross_cycle", cycles)
+    sim.figure("step_overshoot_pct", overshoot)
+
 
 if __name__ == "__main__":
     sim.main(bench)

@@ -923,3 +923,91 @@ def peak_to_peak(t, y, start, stop):
     inside = values[(time > start) & (time < stop)]
     span = np.concatenate((np.interp([start, stop], time, values), inside))
     return float(span.max() - span.min())
+
+
+def logic_samples(t, v, times, vdd):
+    """Logic value (0 or 1) of V at each of TIMES, refused where a sample is not within a quarter of vdd of a rail."""
+    time, wave = _waveform(t, v)
+    vdd = _number("vdd", vdd)
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, not {vdd:g}")
+    moments = _array("sample times", times, 1)
+    if moments[0] < time[0] or moments[-1] > time[-1] or np.any(np.diff(moments) <= 0):
+        raise ValueError("sample times must increase and lie inside the run")
+    values = np.interp(moments, time, wave)
+    undecided = (values > 0.25 * vdd) & (values < 0.75 * vdd)
+    if np.any(undecided):
+        index = int(np.flatnonzero(undecided)[0])
+        raise ValueError(f"sample {index} at {moments[index]:g} s reads {values[index]:.3f} V, not a logic level")
+    return (values >= 0.75 * vdd).astype(int)
+
+
+def decision_threshold(skews, decisions):
+    """Skew at which a sweep of SKEWS in one direction last changes its DECISIONS (0 or 1).
+
+    A rising sweep must start at 0 and end at 1, a falling one start at 1 and end at 0. The threshold
+    is the midpoint between the last sample on the starting side and the one after it, so every
+    sample beyond it in the sweep's direction gave the final decision.
+    """
+    values = _array("skews", skews, 2)
+    flags = _array("decisions", decisions, 2)
+    if flags.size != values.size:
+        raise ValueError(f"{values.size} skews and {flags.size} decisions")
+    if not np.all((flags == 0) | (flags == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    steps = np.diff(values)
+    if np.all(steps > 0):
+        first, last = 0, 1
+    elif np.all(steps < 0):
+        first, last = 1, 0
+    else:
+        raise ValueError("skews must rise or fall throughout the sweep")
+    if flags[0] != first or flags[-1] != last:
+        raise ValueError(f"the sweep from {values[0]:g} to {values[-1]:g} s does not take the decision "
+                         f"from {first} to {last}")
+    index = int(np.flatnonzero(flags == first)[-1])
+    return float(0.5 * (values[index] + values[index + 1]))
+
+
+def threshold_figures(rising, falling):
+    """Larger magnitude of two signed thresholds, and the hysteresis (RISING - FALLING)."""
+    rising = _number("rising", rising)
+    falling = _number("falling", falling)
+    return max(abs(rising), abs(falling)), rising - falling
+
+
+def static_skew(skews, count=16):
+    """Mean of the last COUNT skews."""
+    if isinstance(count, (bool, np.bool_)) or not isinstance(count, numbers.Integral) or count < 1:
+        raise ValueError(f"count must be a positive integer, not {count!r}")
+    values = _array("skews", skews, count)
+    return float(np.mean(values[-count:]))
+
+
+def _first_sign_change(skews):
+    """Index k of the first skew whose successor has the other sign or is zero, for a series that starts off zero."""
+    values = _array("skews", skews, 2)
+    if values[0] == 0:
+        raise ValueError("the first skew is zero, so the step has no sign")
+    changed = np.flatnonzero(np.sign(values[1:]) != np.sign(values[0]))
+    if changed.size == 0:
+        raise ValueError(f"the skew keeps its sign over all {values.size} cycles")
+    return int(changed[0]), values
+
+
+def first_zero_crossing(edges, skews):
+    """Time after the first edge, and cycles after it, at which SKEWS first change sign, interpolated between cycles."""
+    times = _edges("edges", edges, 2)
+    index, values = _first_sign_change(skews)
+    if values.size != times.size:
+        raise ValueError(f"{times.size} edges and {values.size} skews")
+    fraction = values[index] / (values[index] - values[index + 1])
+    time = times[index] + fraction * (times[index + 1] - times[index])
+    return float(time - times[0]), float(index + fraction)
+
+
+def overshoot_pct(skews):
+    """Largest skew of the opposite sign after the first sign change, in percent of the first skew."""
+    index, values = _first_sign_change(skews)
+    after = -np.sign(values[0]) * values[index + 1:]
+    return float(max(np.max(after), 0.0) / abs(values[0]) * 100)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Detector, pump and filter bench"""
 
+import functools
 import re
 
 import numpy as np
@@ -8,14 +9,19 @@ import numpy as np
 import measure
 import sim
 
+# Skews are fb minus ref at vdd/2 on the detector's pins, positive when fb is late, as in the loop bench
 FREF = 125e6
 PERIOD = 1 / FREF
-FIRST_EDGE = 1e-9
-REF_EDGE = 100e-12
-FB_EDGE = 50e-12
+FIRST_EDGE = 6.5e-9
+REF_EDGE = 50e-12
 REF_SOURCE = 50
-REF_PAD = 0.2e-12
-FB_SOURCE = 300
+DIVIDER_PERIOD = 0.5e-9
+DIVIDER_EDGE = 30e-12
+DIVIDER_CLOCK = 0.25e-9
+PRESET_RELEASE = 0.475e-9
+# The detector is enabled and the pump released from hold just before the first edges, so whatever state
+# the detector starts in never charges the filter
+DETECTOR_WAKE = 1e-9
 C1 = 16e-12
 C2 = 0.6e-12
 VD_POINTS = (-0.8, 0.0, 0.8)
@@ -34,18 +40,19 @@ OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
 LEVELS = ["spice/coil_pi.spice"]
-CELLS = ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos", "clk_buf")
+CELLS = ("pfd", "cp", "lpf", "bias", "osc_core", "osc_couple", "cap_bank", "div2_cml", "cml2cmos", "clk_buf",
+         "div16_tspc")
 
 
-def clock(name, offsets, edge, vdd):
-    """PWL text of a 50 % clock whose rising edge in cycle k is delayed by offsets[k]; low when there are none."""
-    if not offsets:
+def clock(name, rises, edge, vdd):
+    """PWL text of a 50 % clock whose rising edges cross vdd/2 at the times RISES; low when there are none."""
+    if not rises:
         return f"v{name} {name}_src 0 0"
     points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
-        rise = FIRST_EDGE + cycle * PERIOD + offset
-        fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    for rise in rises:
+        start = rise - edge / 2
+        fall = start + PERIOD / 2
+        points += [(start, 0.0), (start + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
     return f"v{name} {name}_src 0 pwl({text})"
 
@@ -55,23 +62,38 @@ def trim_lines(code, vdd):
 
 
 def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
-    """Detector, pump and filter loaded by both oscillator cores, clocks through their source impedances."""
+    """Detector, pump and filter loaded by both oscillator cores, ref through its source and fb from the divider.
+
+    Cycle k's ref edge comes fb_offsets[k] - ref_offsets[k] before fb's. The divider runs whenever
+    FB_OFFSETS is not empty; ref stays low when REF_OFFSETS is empty.
+    """
     on = vdd if pump_on else 0
+    rises = []
+    detector = f"vpfd_en pfd_en 0 {on}"
+    held = f"vhold hold 0 {vdd if hold else 0}"
+    if ref_offsets and fb_offsets:
+        start = feedback_start(vdd)
+        rises = [start + cycle * PERIOD - (fb - ref) for cycle, (ref, fb) in enumerate(zip(ref_offsets, fb_offsets))]
+        enable = start - DETECTOR_WAKE
+        detector = f"vpfd_en pfd_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {on})"
+        if not hold:
+            held = f"vhold hold 0 pwl(0 {vdd} {enable:.6e} {vdd} {enable + 50e-12:.6e} 0)"
     lines = [
         "* supplies, the detector and pump on their own",
         f"vsup vdd 0 {vdd}",
         f"vcore vdd_core 0 {vdd}",
+        f"vdiv vdd_div 0 {vdd}",
         "",
-        "* clocks: ref from off chip, fb from the divider",
-        clock("ref", ref_offsets, REF_EDGE, vdd),
+        "* ref through the loop's own source",
+        clock("ref", rises, REF_EDGE, vdd),
         f"rref ref_src ref {REF_SOURCE}",
-        f"cref ref 0 {REF_PAD}",
-        clock("fb", fb_offsets, FB_EDGE, vdd),
-        f"rfb fb_src fb {FB_SOURCE}",
+        "",
+        *divider(vdd, bool(fb_offsets)),
         "",
         f"* controls, pump trim at code {TRIM_CODE}",
         f"ven en 0 {on}",
-        f"vhold hold 0 {vdd if hold else 0}",
+        detector,
+        held,
         *trim_lines(TRIM_CODE, vdd),
         "vlow low 0 0",
         "",
@@ -81,7 +103,7 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
         "rib_cmlq ib_cmlq 0 4.7k",
         "",
         "* detector, pump and filter",
-        "xpfd ref fb up up_b dn dn_b win lead en vdd_core 0 pfd",
+        "xpfd ref fb up up_b dn dn_b win lead pfd_en vdd_core 0 pfd",
         "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
         "xlpf vtp vtn low low low low vcal_p vcal_n vcm vdd 0 lpf",
         "",
@@ -95,9 +117,61 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
         *[f"cwire_{net} {net} 0 20f" for net in ("ip", "in", "qp", "qn")],
         *[f"cwire_{net} {net} 0 10f" for net in ("vtp", "vtn")],
         *[f"cwire_{net} {net} 0 5f" for net in ("ref", "fb", "up", "up_b", "dn", "dn_b", "win", "lead")],
+        *[f"cwire_{net} {net} 0 5f" for net in ("ck_half", "q3", "q2", "q1", "q0", "preset", "pfd_en")],
         *[f"cwire_{net} {net} 0 5f" for net in ("icp_ref", "vcm", "vgn", "vgp", "vcal_p", "vcal_n")],
     ]
     return "\n".join(lines)
+
+
+def divider(vdd, running):
+    """The divide-by-16 driving fb, clocked at 2 GHz through a copy of the converter's output stage.
+
+    When it is not RUNNING its clock stays low and its preset held, so fb stays low.
+    """
+    if running:
+        high = DIVIDER_PERIOD / 2 - DIVIDER_EDGE
+        source = f"vck ck_src 0 pulse({vdd} 0 {DIVIDER_CLOCK - DIVIDER_EDGE / 2:.6e} {DIVIDER_EDGE:.3e} " \
+                 f"{DIVIDER_EDGE:.3e} {high:.4e} {DIVIDER_PERIOD:.4e})"
+        preset = f"vpreset preset_src 0 pwl(0 {vdd} {PRESET_RELEASE:.6e} {vdd} {PRESET_RELEASE + 50e-12:.6e} 0)"
+    else:
+        source = f"vck ck_src 0 {vdd}"
+        preset = f"vpreset preset_src 0 {vdd}"
+    return [
+        "* fb from the divide-by-16, as in the loop",
+        source,
+        "xck_p ck_half ck_src vdd_div vdd_div sky130_fd_pr__pfet_01v8 W=2 L=0.15",
+        "xck_n ck_half ck_src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15",
+        preset,
+        "rpreset preset_src preset 1k",
+        "vslip slip 0 0",
+        "xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd_div 0 div16_tspc",
+    ]
+
+
+@functools.cache
+def feedback_start(vdd):
+    """Time at which fb first rises after the divider's preset release, from a run with ref held low."""
+    cycles = 3
+    stop = FIRST_EDGE + cycles * PERIOD
+    body = "\n".join([
+        circuit(vdd, [], [0.0] * cycles, pump_on=False),
+        ".options method=trap",
+        sim.CONTROL,
+        f"tran 10p {stop:.6e} 0 10p",
+        "wrdata pump_divider.txt v(fb) v(ck_half)",
+        ".endc",
+    ])
+    sim.run("pump_divider", body, includes=LEVELS)
+    waves = sim.read_wrdata(sim.folder() / "pump_divider.txt")
+    edges = checked("fb", measure.crossings, waves["time"], waves["v(fb)"], vdd / 2, "rise", PRESET_RELEASE)
+    periods = np.diff(edges)
+    if edges.size < cycles or np.any(np.abs(periods - PERIOD) > DIVIDER_PERIOD / 4):
+        raise sim.SimulationError(f"the divider gave {edges.size} fb edges, {cycles} were due, periods "
+                                  f"{', '.join(f'{period * 1e9:.3f}' for period in periods)} ns")
+    if abs(edges[0] - FIRST_EDGE) > PERIOD / 4:
+        raise sim.SimulationError(f"fb first rises at {edges[0] * 1e9:.3f} ns, not near {FIRST_EDGE * 1e9:.3f} ns")
+    print(f"  fb rises at {edges[0] * 1e9:.4f} ns and every {np.mean(periods) * 1e9:.4f} ns after", flush=True)
+    return float(edges[0])
 
 
 def preset(vd, vdd, shift=0.0):
@@ -237,7 +311,7 @@ def ripple(waves, ref, first, last):
 
 def equilibrium(vd, vdd):
     """Offset at which the net differential charge per cycle is zero, from a sweep either side."""
-    centre = (REF_EDGE - FB_EDGE) / 2 + REF_SOURCE * REF_PAD
+    centre = 0.0
     offsets = [centre - SWEEP] * (SETTLE + CYCLES) + [centre + SWEEP] * (CYCLES + 1)
     waves = transient(f"pump_sweep_{index_name(vd)}", vdd, vd, offsets)
     ref, skew, samples = cycle_charge(waves, vdd, len(offsets))
@@ -307,6 +381,36 @@ def hold_point(vd, vdd, programmed, gain, dead_zone):
         print(f"  win {int(win[0])} at equilibrium, {int(win[1])} with fb 1 ns late; lead {int(lead)} with fb late",
               flush=True)
     return result
+
+
+# Lead sweep: skew steps, and the read time before each next ref edge
+LEAD_SPAN = 25e-12
+LEAD_STEP = 2.5e-12
+LEAD_READ = 0.3e-9
+
+
+def lead_sweep(vdd):
+    """Skew swept up and back down through lead's thresholds at vd = 0, lead read just before each next ref edge."""
+    steps = int(round(2 * LEAD_SPAN / LEAD_STEP))
+    upward = [-LEAD_SPAN + index * LEAD_STEP for index in range(steps + 1)]
+    offsets = [upward[0]] * SETTLE + upward + upward[::-1] + [upward[0]]
+    waves = transient("pump_lead", vdd, 0.0, offsets, nodes=("lead",))
+    ref, skew, _ = cycle_charge(waves, vdd, len(offsets))
+    decisions = checked("lead", measure.logic_samples, waves["time"], waves["v(lead)"], ref[1:] - LEAD_READ, vdd)
+
+    # Split the sweep into its rising and falling halves
+    rising = slice(SETTLE, SETTLE + steps + 1)
+    falling = slice(SETTLE + steps + 1, SETTLE + 2 * steps + 2)
+    print("  skew (ps): lead, rising sweep then falling", flush=True)
+    for part in (rising, falling):
+        print("  " + ", ".join(f"{value * 1e12:+.1f}: {flag}" for value, flag in zip(skew[part], decisions[part])),
+              flush=True)
+    up = checked("lead rising", measure.decision_threshold, skew[rising], decisions[rising])
+    down = checked("lead falling", measure.decision_threshold, skew[falling], decisions[falling])
+    worst, hysteresis = measure.threshold_figures(up, down)
+    print(f"  lead sets above {up * 1e12:+.2f} ps and clears below {down * 1e12:+.2f} ps "
+          f"(fb after ref is positive)", flush=True)
+    return dict(rise=up, fall=down, threshold=worst, hysteresis=hysteresis)
 
 
 def standby(vdd, vd):
@@ -426,6 +530,10 @@ def bench():
     print("ripple, overlap, dead zone and sign", flush=True)
     held = {vd: hold_point(vd, vdd, points[vd][1], points[vd][2], vd == 0.0) for vd in VD_POINTS}
 
+    # Sweep the skew through lead's thresholds, both ways
+    print("lead thresholds", flush=True)
+    lead = lead_sweep(vdd)
+
     # Take the oscillator gains from its netlist
     print("oscillator gain from spice/qvco.spice", flush=True)
     kvco, kcm = oscillator_gain(vdd)
@@ -467,6 +575,10 @@ def bench():
     sim.figure("window_ok", 1 if centre["window_ok"] else 0)
     sim.figure("droop_mv_100us", abs(droop) * 1e3)
     sim.figure("pfd_cp_mw", centre["power"] * 1e3)
+    sim.figure("lead_threshold_ps", lead["threshold"] * 1e12)
+    sim.figure("lead_rise_ps", lead["rise"] * 1e12)
+    sim.figure("lead_fall_ps", lead["fall"] * 1e12)
+    sim.figure("lead_hysteresis_ps", lead["hysteresis"] * 1e12)
     if not sign_ok:
         raise sim.SimulationError("a late fb does not raise the oscillator frequency")
 
