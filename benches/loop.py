@@ -28,9 +28,9 @@ SKEW0 = 200e-12
 CODES = 16
 FIRST_CODES = (7, 8)
 TUNE_VD = (0.3, 0.7)
-# Pump trim for 52 uA a side at tt
-TRIM_CODE = 15
-TRIM_BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+# Pump trim for 52 uA a side at tt (the nominal code)
+TRIM_CODE = 34
+TRIM_BITS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 # Oscillator runs: kick, preset release, window for frequency and amplitude
 KICK = 0.05

@@ -28,8 +28,8 @@ STANDBY = 100e-6
 HOLD = 200e-6
 HOLD_CASES = ((0.6, 0.1), (-0.6, -0.1))
 HOLD_TAIL = 20e-6
-TRIM_CODE = 15
-TRIM_BITS = 5
+TRIM_CODE = 34
+TRIM_BITS = 6
 OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
@@ -82,7 +82,7 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
         "",
         "* detector, pump and filter",
         "xpfd ref fb up up_b dn dn_b win lead en vdd_core 0 pfd",
-        "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
+        "xcp up up_b dn dn_b vtp vtn trim5 trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
         "xlpf vtp vtn low low low low vcal_p vcal_n vcm vdd 0 lpf",
         "",
         "* the next stage: varactors of both cores, cores switched off, on their coils",
@@ -153,7 +153,7 @@ def trim_sweep(vdd):
         "xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias",
         "rib_cml ib_cml 0 4.7k",
         "rib_cmlq ib_cmlq 0 4.7k",
-        "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold vdd icp_ref vcm vdd 0 cp",
+        "xcp up up_b dn dn_b vtp vtn trim5 trim4 trim3 trim2 trim1 trim0 hold vdd icp_ref vcm vdd 0 cp",
         f"vout_p vtp 0 {vcm}",
         f"vout_n vtn 0 {vcm}",
         "vup up 0 0", f"vup_b up_b 0 {vdd}", "vdn dn 0 0", f"vdn_b dn_b 0 {vdd}", f"vhold hold 0 {vdd}",
@@ -452,7 +452,7 @@ def bench():
     sim.figure("trim_step_max_pct", step)
     sim.figure("icp_code0_ua", current[0] * 1e6)
     sim.figure("icp_ua", current[TRIM_CODE] * 1e6)
-    sim.figure("icp_code31_ua", current[-1] * 1e6)
+    sim.figure("icp_code63_ua", current[-1] * 1e6)
     sim.figure("side_mismatch_pct", mismatch)
     sim.figure("kvco_mhz_v", kvco / 1e6)
     sim.figure("kcm_mhz_v", kcm / 1e6)

@@ -1,7 +1,7 @@
 * Staquo analog IP
 
 .subckt staquo_analog vdd vss ref ck_ip ck_qp ck_in ck_qn
-+ b3 b2 b1 b0 trim4 trim3 trim2 trim1 trim0
++ b3 b2 b1 b0 trim5 trim4 trim3 trim2 trim1 trim0
 + sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip
 + win lead fb q3 q2 q1 q0
 
@@ -18,7 +18,7 @@ xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd vss div16_tspc
 
 * detector, pump and filter
 xpfd ref fb up up_b dn dn_b win lead en vdd vss pfd
-xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss cp
+xcp up up_b dn dn_b vtp vtn trim5 trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss cp
 xlpf vtp vtn pre_dm pre_cm cal_p cal_n vcal_p vcal_n vcm vdd vss lpf
 
 * output buffers
@@ -72,6 +72,7 @@ cwire_b3 b3 vss 5f
 cwire_b2 b2 vss 5f
 cwire_b1 b1 vss 5f
 cwire_b0 b0 vss 5f
+cwire_trim5 trim5 vss 5f
 cwire_trim4 trim4 vss 5f
 cwire_trim3 trim3 vss 5f
 cwire_trim2 trim2 vss 5f
