@@ -923,3 +923,92 @@ def peak_to_peak(t, y, start, stop):
     inside = values[(time > start) & (time < stop)]
     span = np.concatenate((np.interp([start, stop], time, values), inside))
     return float(span.max() - span.min())
+
+
+def _positive(name, value):
+    """One finite number above zero, or ValueError."""
+    value = _number(name, value)
+    if value <= 0:
+        raise ValueError(f"{name} must be above zero, not {value:g}")
+    return value
+
+
+def branch_resistance(frequency, conductance, c1):
+    """R of a filter side whose R and C1 in series sit across C2, from the real part of the side's admittance.
+
+    Re(Y) = R / (R^2 + X^2) with X = 1 / (2 pi f C1), so R is the larger root of G R^2 - R + G X^2 = 0;
+    C2 adds nothing to the real part.
+    """
+    frequency, conductance, c1 = _positive("frequency", frequency), _positive("conductance", conductance), \
+        _positive("c1", c1)
+    reactance = 1 / (2 * np.pi * frequency * c1)
+    discriminant = 1 - (2 * conductance * reactance) ** 2
+    if discriminant < 0:
+        raise ValueError(f"a conductance of {conductance:g} S is out of reach of C1 = {c1:g} F at {frequency:g} Hz")
+    return float((1 + np.sqrt(discriminant)) / (2 * conductance))
+
+
+def _loop_parts(current, kvco, ratio, resistance, c1, c2, delay):
+    """The loop's numbers checked; Kvco counts by its size, since the loop's sign is set elsewhere."""
+    gain = abs(_number("kvco", kvco))
+    if gain == 0:
+        raise ValueError("kvco must not be zero")
+    return (_positive("current", current), gain, _positive("ratio", ratio), _positive("resistance", resistance),
+            _positive("c1", c1), _positive("c2", c2), _number("delay", delay))
+
+
+def loop_gain(frequency, current, kvco, ratio, resistance, c1, c2, delay):
+    """Open-loop gain of the differential type-2 loop at FREQUENCY (Hz, a number or an array).
+
+    Each side is R in series with C1, across C2: Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))).
+    The detector's average current a side is I * phase / (2 pi), and UP sinks it from vtp while it sources it
+    into vtn, so vd = vtp - vtn moves by twice one side's charge over one side's capacitance: 2 Z(s).
+    The oscillator integrates 2 pi |Kvco| vd (Kvco in Hz/V) and the divider takes 1/N of its phase, and the
+    detector acts once a reference period T, a delay of T / 2. Hence G(s) = 2 I |Kvco| Z(s) e^(-s DELAY) / (N s).
+    """
+    current, kvco, ratio, resistance, c1, c2, delay = _loop_parts(current, kvco, ratio, resistance, c1, c2, delay)
+    if delay < 0:
+        raise ValueError(f"delay must be at least zero, not {delay:g}")
+    frequencies = np.asarray(frequency, dtype=float)
+    if np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("frequencies must be finite and above zero")
+    s = 2j * np.pi * frequencies
+    impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
+    return 2 * current * kvco * impedance * np.exp(-s * delay) / (ratio * s)
+
+
+def linear_loop(current, kvco, ratio, resistance, c1, c2, delay):
+    """Crossover (Hz), phase margin (deg) and closed-loop -3 dB bandwidth (Hz) of the loop of loop_gain."""
+    parts = _loop_parts(current, kvco, ratio, resistance, c1, c2, delay)
+    arguments = (*parts[:6], delay)
+
+    # Bisect the crossover on a log scale; |G| falls at every frequency
+    low, high = 1.0, 1e12
+    if not abs(loop_gain(low, *arguments)) > 1 > abs(loop_gain(high, *arguments)):
+        raise ValueError("the loop gain does not cross 1 between 1 Hz and 1 THz")
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(middle, *arguments)) > 1 else (low, middle)
+    crossover = float(np.sqrt(low * high))
+
+    # Phase from its parts, so that it never wraps: two integrators, the zero, the pole and the delay
+    omega = 2 * np.pi * crossover
+    resistance, c1, c2 = parts[3], parts[4], parts[5]
+    margin = np.degrees(np.arctan(omega * resistance * c1) - np.arctan(omega * resistance * c1 * c2 / (c1 + c2))
+                        - omega * parts[6])
+    if margin <= 0:
+        raise ValueError(f"the loop is unstable, phase margin {margin:.1f} deg")
+
+    # Find the last fall of |G / (1 + G)| through -3 dB
+    grid = np.geomspace(crossover / 1e3, crossover * 1e3, 6001)
+    gain = loop_gain(grid, *arguments)
+    above = np.abs(gain / (1 + gain)) >= 1 / np.sqrt(2)
+    if above[-1] or not np.any(above):
+        raise ValueError("the closed loop does not fall through -3 dB within 60 dB of the crossover")
+    index = int(np.flatnonzero(above)[-1])
+    low, high = grid[index], grid[index + 1]
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        value = loop_gain(middle, *arguments)
+        low, high = (middle, high) if abs(value / (1 + value)) >= 1 / np.sqrt(2) else (low, middle)
+    return crossover, float(margin), float(np.sqrt(low * high))

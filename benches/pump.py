@@ -30,6 +30,9 @@ HOLD_CASES = ((0.6, 0.1), (-0.6, -0.1))
 HOLD_TAIL = 20e-6
 TRIM_CODE = 34
 TRIM_BITS = 6
+CHARGE_CODES = (("code0", 0), ("nominal", TRIM_CODE), ("code63", 63))
+RATIO = 32
+RESISTANCE_FREQUENCY = 1e6
 OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
@@ -398,6 +401,100 @@ def oscillator_gain(vdd):
     return kvco, kcm
 
 
+def charge_sweep(vdd, code):
+    """Charge per pulse at trim CODE and vd = 0, as an incremental current a side (before the capacitance
+    correction), from the same sweep either side of equilibrium as the equilibrium offset."""
+    name = f"pump_charge_{code:02d}"
+    centre = (REF_EDGE - FB_EDGE) / 2 + REF_SOURCE * REF_PAD
+    offsets = [centre - SWEEP] * (SETTLE + CYCLES) + [centre + SWEEP] * (CYCLES + 1)
+    stop = FIRST_EDGE + len(offsets) * PERIOD - 0.5e-9
+    body = "\n".join([
+        circuit(vdd, [0.0] * len(offsets), offsets),
+        preset(0.0, vdd),
+        ".options method=trap reltol=1e-4",
+        sim.CONTROL,
+        *[f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)],
+        f"tran 10p {stop:.6e} 0 50p",
+        f"wrdata {name}.txt v(ref) v(fb) v(vtp) v(vtn) v(xlpf.xp) v(xlpf.xn)",
+        ".endc",
+    ])
+    sim.run(name, body, includes=LEVELS)
+    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
+    if waves["time"][-1] < stop - 1e-12:
+        raise sim.SimulationError(f"{name} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    ref, skew, samples = cycle_charge(waves, vdd, len(offsets))
+    early = checked("charge", measure.cycle_slope, samples, SETTLE, SETTLE + CYCLES - 1)
+    late = checked("charge", measure.cycle_slope, samples, SETTLE + CYCLES + 1, SETTLE + 2 * CYCLES)
+    skew_early = float(np.mean(skew[SETTLE:SETTLE + CYCLES]))
+    skew_late = float(np.mean(skew[SETTLE + CYCLES + 1:SETTLE + 2 * CYCLES]))
+    if not early > late or not skew_late > skew_early:
+        raise sim.SimulationError(f"code {code}: the charge does not fall as fb moves later "
+                                  f"({early * 1e15:+.2f} fC at {skew_early * 1e12:+.1f} ps, {late * 1e15:+.2f} fC "
+                                  f"at {skew_late * 1e12:+.1f} ps)")
+    return (early - late) / (skew_late - skew_early) / 2
+
+
+def filter_resistance(vdd, c1):
+    """R of each filter side from the real part of its admittance, pump off, vd = 0.
+
+    Taken at 1 MHz, because the loss of the varactors behind their gate resistors rises with the square of
+    frequency: at 50 MHz it read 18 kohm for 28, and at 1 MHz the two sides, whose varactor loads differ by
+    half, agree within 1 %.
+    """
+    body = "\n".join([
+        circuit(vdd, [], [], pump_on=False),
+        f"vbias bias 0 {vdd / 2}",
+        "rbias_p vtp bias 1g",
+        "rbias_n vtn bias 1g",
+        "itest_p 0 vtp dc 0 ac 1",
+        "itest_n 0 vtn dc 0 ac 0",
+        sim.CONTROL,
+        f"ac lin 1 {RESISTANCE_FREQUENCY:g} {RESISTANCE_FREQUENCY:g}",
+        "let conductance_vtp = real(1 / v(vtp))",
+        "echo conductance_vtp $&conductance_vtp",
+        "alter @itest_p[acmag] = 0",
+        "alter @itest_n[acmag] = 1",
+        f"ac lin 1 {RESISTANCE_FREQUENCY:g} {RESISTANCE_FREQUENCY:g}",
+        "let conductance_vtn = real(1 / v(vtn))",
+        "echo conductance_vtn $&conductance_vtn",
+        ".endc",
+    ])
+    log = sim.run("pump_resistance", body, includes=LEVELS)
+    values = []
+    for side in ("vtp", "vtn"):
+        found = re.search(rf"^conductance_{side}\s+(\S+)", log, re.M)
+        if not found:
+            raise sim.SimulationError(f"no conductance of {side} in the log")
+        values.append(checked(side, measure.branch_resistance, RESISTANCE_FREQUENCY, float(found.group(1)), c1))
+    if not 15e3 < min(values) <= max(values) < 60e3:
+        raise sim.SimulationError(f"filter resistance {values[0] / 1e3:.1f} and {values[1] / 1e3:.1f} kohm is out of range")
+    print(f"  R {values[0] / 1e3:.2f} kohm on vtp, {values[1] / 1e3:.2f} kohm on vtn", flush=True)
+    return values
+
+
+def charge_and_loop(vdd, current, nominal_gain, shunt, kvco):
+    """Charge per pulse against DC current at codes 0, nominal and 63, and the linear loop at each."""
+    c2 = 0.5 * (shunt["vtp"] + shunt["vtn"])
+    c1 = shunt["total"] - c2
+    resistance = float(np.mean(filter_resistance(vdd, c1)))
+    scale = shunt["total"] / (C1 + C2)
+    results = {}
+    for label, code in CHARGE_CODES:
+        gain = nominal_gain / 2 if code == TRIM_CODE else charge_sweep(vdd, code)
+        incremental = gain * scale
+        ratio = incremental / current[code]
+        crossover, margin, bandwidth = checked(f"loop at code {code}", measure.linear_loop, incremental, kvco, RATIO,
+                                               resistance, c1, c2, PERIOD / 2)
+        results[label] = dict(code=code, incremental=incremental, ratio=ratio, crossover=crossover, margin=margin,
+                              bandwidth=bandwidth)
+        print(f"  code {code:2d}: {incremental * 1e6:6.2f} uA a pulse against {current[code] * 1e6:6.2f} uA DC, "
+              f"ratio {ratio:.3f}; crossover {crossover / 1e6:.2f} MHz, margin {margin:.1f} deg, "
+              f"bandwidth {bandwidth / 1e6:.2f} MHz", flush=True)
+    print(f"  linear loop from R {resistance / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e15:.0f} fF a side, "
+          f"Kvco {kvco / 1e6:+.1f} MHz/V, N {RATIO}, delay {PERIOD / 2 * 1e9:.1f} ns", flush=True)
+    return results, resistance, c1
+
+
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
@@ -435,6 +532,10 @@ def bench():
     droop = standby(vdd, VD_POINTS[-1])
     shunt = capacitance(vdd)
 
+    # Take the charge per pulse at three trim codes and the linear loop it gives
+    print("charge per pulse and linear loop", flush=True)
+    charge, resistance, c1_side = charge_and_loop(vdd, current, points[0.0][2], shunt, kvco)
+
     # Print the figures
     static = measure.worst([held[vd]["zero"] for vd in VD_POINTS])
     spur = max(checked("spur", measure.reference_spur_dbc, kvco, held[vd]["vdm"], kcm, held[vd]["vcm"], FREF)
@@ -467,6 +568,18 @@ def bench():
     sim.figure("window_ok", 1 if centre["window_ok"] else 0)
     sim.figure("droop_mv_100us", abs(droop) * 1e3)
     sim.figure("pfd_cp_mw", centre["power"] * 1e3)
+    for label, _ in CHARGE_CODES:
+        sim.figure(f"charge_ratio_{label}", charge[label]["ratio"])
+    sim.figure("charge_ratio_min", min(charge[label]["ratio"] for label, _ in CHARGE_CODES))
+    sim.figure("charge_ratio_max", max(charge[label]["ratio"] for label, _ in CHARGE_CODES))
+    for label, _ in CHARGE_CODES:
+        sim.figure(f"icp_charge_{label}_ua", charge[label]["incremental"] * 1e6)
+    sim.figure("r_filter_kohm", resistance / 1e3)
+    sim.figure("c1_filter_pf", c1_side * 1e12)
+    for label, _ in CHARGE_CODES:
+        sim.figure(f"fc_{label}_mhz", charge[label]["crossover"] / 1e6)
+        sim.figure(f"bw_{label}_mhz", charge[label]["bandwidth"] / 1e6)
+        sim.figure(f"pm_{label}_deg", charge[label]["margin"])
     if not sign_ok:
         raise sim.SimulationError("a late fb does not raise the oscillator frequency")
 
