@@ -34,8 +34,11 @@ STANDBY = 100e-6
 HOLD = 200e-6
 HOLD_CASES = ((0.6, 0.1), (-0.6, -0.1))
 HOLD_TAIL = 20e-6
-TRIM_CODE = 15
-TRIM_BITS = 5
+TRIM_CODE = 34
+TRIM_BITS = 6
+CHARGE_CODES = (("code0", 0), ("nominal", TRIM_CODE), ("code63", 63))
+RATIO = 32
+RESISTANCE_FREQUENCY = 1e6
 OSC_CODE = 8
 OSC_STEP_VD = 0.05
 OSC_STEP_VCM = 0.1
@@ -61,7 +64,7 @@ def trim_lines(code, vdd):
     return [f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in reversed(range(TRIM_BITS))]
 
 
-def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
+def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False, code=TRIM_CODE):
     """Detector, pump and filter loaded by both oscillator cores, ref through its source and fb from the divider.
 
     Cycle k's ref edge comes fb_offsets[k] - ref_offsets[k] before fb's. The divider runs whenever
@@ -90,11 +93,11 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
         "",
         *divider(vdd, bool(fb_offsets)),
         "",
-        f"* controls, pump trim at code {TRIM_CODE}",
+        f"* controls, pump trim at code {code}",
         f"ven en 0 {on}",
         detector,
         held,
-        *trim_lines(TRIM_CODE, vdd),
+        *trim_lines(code, vdd),
         "vlow low 0 0",
         "",
         "* bias cell, divider currents into bench loads",
@@ -104,7 +107,7 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
         "",
         "* detector, pump and filter",
         "xpfd ref fb up up_b dn dn_b win lead pfd_en vdd_core 0 pfd",
-        "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
+        "xcp up up_b dn dn_b vtp vtn trim5 trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
         "xlpf vtp vtn low low low low vcal_p vcal_n vcm vdd 0 lpf",
         "",
         "* the next stage: varactors of both cores, cores switched off, on their coils",
@@ -227,7 +230,7 @@ def trim_sweep(vdd):
         "xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias",
         "rib_cml ib_cml 0 4.7k",
         "rib_cmlq ib_cmlq 0 4.7k",
-        "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold vdd icp_ref vcm vdd 0 cp",
+        "xcp up up_b dn dn_b vtp vtn trim5 trim4 trim3 trim2 trim1 trim0 hold vdd icp_ref vcm vdd 0 cp",
         f"vout_p vtp 0 {vcm}",
         f"vout_n vtn 0 {vcm}",
         "vup up 0 0", f"vup_b up_b 0 {vdd}", "vdn dn 0 0", f"vdn_b dn_b 0 {vdd}", f"vhold hold 0 {vdd}",
@@ -267,13 +270,13 @@ def trim_sweep(vdd):
     return current, step, mismatch
 
 
-def transient(name, vdd, vd, offsets, step=50e-12, nodes=()):
-    """Run one transient with fb offset per cycle and return its waveforms."""
+def transient(name, vdd, vd, offsets, step=50e-12, nodes=(), code=TRIM_CODE):
+    """Run one transient with fb offset per cycle at trim CODE and return its waveforms."""
     stop = FIRST_EDGE + len(offsets) * PERIOD - 0.5e-9
     zeros = [0.0] * len(offsets)
     saved = " ".join(f"v({node})" for node in nodes)
     body = "\n".join([
-        circuit(vdd, zeros, offsets),
+        circuit(vdd, zeros, offsets, code=code),
         preset(vd, vdd),
         ".options method=trap reltol=1e-4",
         sim.CONTROL,
@@ -309,18 +312,19 @@ def ripple(waves, ref, first, last):
     return [checked("ripple", measure.tone_amplitude, time, wave, FREF, ref[first], ref[last]) for wave in (vd, common)]
 
 
-def equilibrium(vd, vdd):
+def equilibrium(vd, vdd, code=TRIM_CODE):
     """Offset at which the net differential charge per cycle is zero, from a sweep either side."""
     centre = 0.0
     offsets = [centre - SWEEP] * (SETTLE + CYCLES) + [centre + SWEEP] * (CYCLES + 1)
-    waves = transient(f"pump_sweep_{index_name(vd)}", vdd, vd, offsets)
+    name = f"pump_sweep_{index_name(vd)}" + ("" if code == TRIM_CODE else f"_code{code:02d}")
+    waves = transient(name, vdd, vd, offsets, code=code)
     ref, skew, samples = cycle_charge(waves, vdd, len(offsets))
     early = checked("charge", measure.cycle_slope, samples, SETTLE, SETTLE + CYCLES - 1)
     late = checked("charge", measure.cycle_slope, samples, SETTLE + CYCLES + 1, SETTLE + 2 * CYCLES)
     skew_early = float(np.mean(skew[SETTLE:SETTLE + CYCLES]))
     skew_late = float(np.mean(skew[SETTLE + CYCLES + 1:SETTLE + 2 * CYCLES]))
-    if not early > late:
-        raise sim.SimulationError(f"vd = {vd:+.1f} V: the charge does not fall as fb moves later "
+    if not early > late or not skew_late > skew_early:
+        raise sim.SimulationError(f"vd = {vd:+.1f} V, code {code}: the charge does not fall as fb moves later "
                                   f"({early * 1e15:+.2f} fC at {skew_early * 1e12:+.1f} ps, {late * 1e15:+.2f} fC "
                                   f"at {skew_late * 1e12:+.1f} ps)")
     gain = (early - late) / (skew_late - skew_early)
@@ -502,6 +506,73 @@ def oscillator_gain(vdd):
     return kvco, kcm
 
 
+def charge_sweep(vdd, code):
+    """Charge per pulse at trim CODE and vd = 0, as an incremental current a side (before the capacitance
+    correction), from the same sweep either side of equilibrium as the equilibrium offset."""
+    return equilibrium(0.0, vdd, code)[2] / 2
+
+
+def filter_resistance(vdd, c1):
+    """R of each filter side from the real part of its admittance, pump off, vd = 0.
+
+    Taken at 1 MHz, because the loss of the varactors behind their gate resistors rises with the square of
+    frequency: at 50 MHz it read 18 kohm for 28, and at 1 MHz the two sides, whose varactor loads differ by
+    half, agree within 1 %.
+    """
+    body = "\n".join([
+        circuit(vdd, [], [], pump_on=False),
+        f"vbias bias 0 {vdd / 2}",
+        "rbias_p vtp bias 1g",
+        "rbias_n vtn bias 1g",
+        "itest_p 0 vtp dc 0 ac 1",
+        "itest_n 0 vtn dc 0 ac 0",
+        sim.CONTROL,
+        f"ac lin 1 {RESISTANCE_FREQUENCY:g} {RESISTANCE_FREQUENCY:g}",
+        "let conductance_vtp = real(1 / v(vtp))",
+        "echo conductance_vtp $&conductance_vtp",
+        "alter @itest_p[acmag] = 0",
+        "alter @itest_n[acmag] = 1",
+        f"ac lin 1 {RESISTANCE_FREQUENCY:g} {RESISTANCE_FREQUENCY:g}",
+        "let conductance_vtn = real(1 / v(vtn))",
+        "echo conductance_vtn $&conductance_vtn",
+        ".endc",
+    ])
+    log = sim.run("pump_resistance", body, includes=LEVELS)
+    values = []
+    for side in ("vtp", "vtn"):
+        found = re.search(rf"^conductance_{side}\s+(\S+)", log, re.M)
+        if not found:
+            raise sim.SimulationError(f"no conductance of {side} in the log")
+        values.append(checked(side, measure.branch_resistance, RESISTANCE_FREQUENCY, float(found.group(1)), c1))
+    if not 15e3 < min(values) <= max(values) < 60e3:
+        raise sim.SimulationError(f"filter resistance {values[0] / 1e3:.1f} and {values[1] / 1e3:.1f} kohm is out of range")
+    print(f"  R {values[0] / 1e3:.2f} kohm on vtp, {values[1] / 1e3:.2f} kohm on vtn", flush=True)
+    return values
+
+
+def charge_and_loop(vdd, current, nominal_gain, shunt, kvco):
+    """Charge per pulse against DC current at codes 0, nominal and 63, and the linear loop at each."""
+    c2 = 0.5 * (shunt["vtp"] + shunt["vtn"])
+    c1 = shunt["total"] - c2
+    resistance = float(np.mean(filter_resistance(vdd, c1)))
+    scale = shunt["total"] / (C1 + C2)
+    results = {}
+    for label, code in CHARGE_CODES:
+        gain = nominal_gain / 2 if code == TRIM_CODE else charge_sweep(vdd, code)
+        incremental = gain * scale
+        ratio = incremental / current[code]
+        crossover, margin, bandwidth = checked(f"loop at code {code}", measure.linear_loop, incremental, kvco, RATIO,
+                                               resistance, c1, c2, PERIOD / 2)
+        results[label] = dict(code=code, incremental=incremental, ratio=ratio, crossover=crossover, margin=margin,
+                              bandwidth=bandwidth)
+        print(f"  code {code:2d}: {incremental * 1e6:6.2f} uA a pulse against {current[code] * 1e6:6.2f} uA DC, "
+              f"ratio {ratio:.3f}; crossover {crossover / 1e6:.2f} MHz, margin {margin:.1f} deg, "
+              f"bandwidth {bandwidth / 1e6:.2f} MHz", flush=True)
+    print(f"  linear loop from R {resistance / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e15:.0f} fF a side, "
+          f"Kvco {kvco / 1e6:+.1f} MHz/V, N {RATIO}, delay {PERIOD / 2 * 1e9:.1f} ns", flush=True)
+    return results, resistance, c1
+
+
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
@@ -543,6 +614,10 @@ def bench():
     droop = standby(vdd, VD_POINTS[-1])
     shunt = capacitance(vdd)
 
+    # Take the charge per pulse at three trim codes and the linear loop it gives
+    print("charge per pulse and linear loop", flush=True)
+    charge, resistance, c1_side = charge_and_loop(vdd, current, points[0.0][2], shunt, kvco)
+
     # Print the figures
     static = measure.worst([held[vd]["zero"] for vd in VD_POINTS])
     spur = max(checked("spur", measure.reference_spur_dbc, kvco, held[vd]["vdm"], kcm, held[vd]["vcm"], FREF)
@@ -560,7 +635,7 @@ def bench():
     sim.figure("trim_step_max_pct", step)
     sim.figure("icp_code0_ua", current[0] * 1e6)
     sim.figure("icp_ua", current[TRIM_CODE] * 1e6)
-    sim.figure("icp_code31_ua", current[-1] * 1e6)
+    sim.figure("icp_code63_ua", current[-1] * 1e6)
     sim.figure("side_mismatch_pct", mismatch)
     sim.figure("kvco_mhz_v", kvco / 1e6)
     sim.figure("kcm_mhz_v", kcm / 1e6)
@@ -579,6 +654,18 @@ def bench():
     sim.figure("lead_rise_ps", lead["rise"] * 1e12)
     sim.figure("lead_fall_ps", lead["fall"] * 1e12)
     sim.figure("lead_hysteresis_ps", lead["hysteresis"] * 1e12)
+    for label, _ in CHARGE_CODES:
+        sim.figure(f"charge_ratio_{label}", charge[label]["ratio"])
+    sim.figure("charge_ratio_min", min(charge[label]["ratio"] for label, _ in CHARGE_CODES))
+    sim.figure("charge_ratio_max", max(charge[label]["ratio"] for label, _ in CHARGE_CODES))
+    for label, _ in CHARGE_CODES:
+        sim.figure(f"icp_charge_{label}_ua", charge[label]["incremental"] * 1e6)
+    sim.figure("r_filter_kohm", resistance / 1e3)
+    sim.figure("c1_filter_pf", c1_side * 1e12)
+    for label, _ in CHARGE_CODES:
+        sim.figure(f"fc_{label}_mhz", charge[label]["crossover"] / 1e6)
+        sim.figure(f"bw_{label}_mhz", charge[label]["bandwidth"] / 1e6)
+        sim.figure(f"pm_{label}_deg", charge[label]["margin"])
     if not sign_ok:
         raise sim.SimulationError("a late fb does not raise the oscillator frequency")
 
