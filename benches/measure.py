@@ -923,3 +923,70 @@ def peak_to_peak(t, y, start, stop):
     inside = values[(time > start) & (time < stop)]
     span = np.concatenate((np.interp([start, stop], time, values), inside))
     return float(span.max() - span.min())
+
+
+def logic_levels(values, vdd, margin=0.2):
+    """Logic values of sampled outputs: 1 above (1 - MARGIN) VDD, 0 below MARGIN VDD, ValueError in between."""
+    samples = _array("samples", values, 1)
+    vdd = _number("vdd", vdd)
+    if vdd <= 0 or not 0 < margin < 0.5:
+        raise ValueError(f"vdd {vdd:g} V or margin {margin:g} is not usable")
+    undecided = (samples > margin * vdd) & (samples < (1 - margin) * vdd)
+    if np.any(undecided):
+        raise ValueError(f"output at {samples[undecided][0]:.3f} V is neither 0 nor 1")
+    return [int(sample >= vdd / 2) for sample in samples]
+
+
+def flip_point(values, decisions):
+    """Input midway between the highest value decided 0 and the lowest decided 1; ValueError if they disagree in order."""
+    values, flags = _outcomes(values, decisions)
+    if flags.all() or not flags.any():
+        raise ValueError(f"every trial decided {int(flags[0])}, so the flip point is outside {values.min():g} to {values.max():g}")
+    highest_low = values[~flags].max()
+    lowest_high = values[flags].min()
+    if highest_low > lowest_high:
+        raise ValueError(f"{highest_low:g} decided 0 above {lowest_high:g} decided 1")
+    return float((highest_low + lowest_high) / 2)
+
+
+def offset_and_hysteresis(from_above, from_below):
+    """Offset as the mean of the two flip points, and the hysteresis as the first less the second."""
+    above = _number("flip from above", from_above)
+    below = _number("flip from below", from_below)
+    return (above + below) / 2, above - below
+
+
+def deviation_at(t, y, reference, instants):
+    """Largest |Y - REFERENCE| at the given instants, interpolated; each must lie inside the run."""
+    time, wave = _waveform(t, y)
+    reference = _number("reference", reference)
+    moments = _edges("instants", instants)
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise ValueError(f"instants {moments[0]:g} to {moments[-1]:g} s lie outside the run")
+    return float(np.max(np.abs(np.interp(moments, time, wave) - reference)))
+
+
+def decision_delay(t, out, level, clock_edges):
+    """Longest time from a clock edge to the output's first crossing of LEVEL before the next edge.
+
+    Edges after which the output holds its level are skipped; ValueError when it never crosses at all.
+    """
+    time, out_wave = _waveform(t, out)
+    edges = _edges("clock edges", clock_edges)
+    level = _number("level", level)
+    if edges[-1] >= time[-1]:
+        raise ValueError("the last clock edge is at the end of the run")
+    delays = []
+    for index, edge in enumerate(edges):
+        stop = edges[index + 1] if index + 1 < edges.size else time[-1]
+        found = []
+        for direction in EDGES:
+            try:
+                found.append(crossings(time, out_wave, level, direction, after=edge)[0])
+            except ValueError:
+                continue
+        if found and min(found) < stop:
+            delays.append(min(found) - edge)
+    if not delays:
+        raise ValueError("the output never crosses after any clock edge")
+    return float(max(delays))

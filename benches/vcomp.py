@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Comparator bench"""
+
+import re
+
+import numpy as np
+
+import measure
+import sim
+
+PERIOD = 8e-9
+FIRST_EDGE = 4e-9
+CLOCK_EDGE = 100e-12
+CLOCK_SOURCE = 200
+LOGIC_LOAD = 5e-15
+ENABLE_SOURCE = 1e3
+C1 = 16e-12
+C2 = 0.6e-12
+R1 = 30e3
+HOLD = 1e6
+DAC_SOURCE = 3e3
+DAC_LOAD = 0.2e-12
+DAC_DELAY = 0.5e-9
+DAC_EDGE = 0.2e-9
+VD_POINTS = (0.0, 0.75, -0.75)
+BITS = 8
+SPAN = 1.6
+SEARCH = 0.02
+STEPS = 10
+PRE = 0.03
+TRIAL_STOP = 20e-9
+READ = 19e-9
+SAR_CYCLES = BITS + 1
+SETTLED = 10e-3
+DECISION_MARGIN = 0.01
+
+
+def sar_levels(vd):
+    """DAC differential values of an ideal successive approximation of VD: the trial of each bit, then the result."""
+    lsb = SPAN / 2 ** BITS
+    code = 0
+    levels = []
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        level = (trial - 2 ** (BITS - 1)) * lsb
+        levels.append(level)
+        if vd > level:
+            code = trial
+    levels.append((code - 2 ** (BITS - 1)) * lsb)
+    return levels
+
+
+def sar_source(name, levels):
+    """PWL of the DAC value: level k from just after clock edge k - 1, with the DAC's own edge."""
+    points = [(0.0, levels[0])]
+    for cycle, level in enumerate(levels[1:]):
+        start = FIRST_EDGE + cycle * PERIOD + DAC_DELAY
+        points += [(start, levels[cycle]), (start + DAC_EDGE, level)]
+    text = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    return f"v{name} {name} 0 pwl({text})"
+
+
+def circuit(vdd, points):
+    """Comparator on the filter's held outputs and a DAC through its source resistance, clocked from a logic gate."""
+    vcm = vdd / 2
+    lines = ["* supply, enable and clock through gate-like sources",
+             f"vsup vdd 0 {vdd}",
+             f"ven en_src 0 dc {vdd}",
+             f"ren en_src en {ENABLE_SOURCE:g}",
+             f"cen en 0 {LOGIC_LOAD:g}",
+             f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
+             f"rclk clk_src clk {CLOCK_SOURCE}",
+             f"cclk clk 0 {LOGIC_LOAD:g}",
+             "", "* held vd: C1 through R, C2 on the comparator's input",
+             "vvd nvd 0 dc 0",
+             f"bheldp heldp 0 v = {vcm} + v(nvd) / 2",
+             f"bheldn heldn 0 v = {vcm} - v(nvd) / 2"]
+    for side in ("p", "n"):
+        lines += [f"rhold{side} held{side} c1{side} {HOLD:g}", f"c1{side} c1{side} 0 {C1:g}",
+                  f"r1{side} c1{side} in{side} {R1:g}", f"c2{side} in{side} 0 {C2:g}"]
+    lines += ["", "* DAC: a trial residue after one cycle at a preset residue, or a successive approximation",
+              "vmode nmode 0 dc 0", "vtrial ntrial 0 dc 0", "vpre npre 0 dc 0",
+              f"vwindow nwindow 0 pulse(1 0 {FIRST_EDGE + DAC_DELAY:g} {DAC_EDGE:g} {DAC_EDGE:g} 1 2)"]
+    sar = []
+    for index, vd in enumerate(points):
+        lines += [sar_source(f"sar{index}", sar_levels(vd)), f"vweight{index} weight{index} 0 dc 0"]
+        sar.append(f"v(sar{index}) * v(weight{index})")
+    trial = "v(nvd) - v(ntrial) * (1 - v(nwindow)) - v(npre) * v(nwindow)"
+    lines += [f"bdac ndac 0 v = v(nmode) * ({' + '.join(sar)}) + (1 - v(nmode)) * ({trial})",
+              f"bdacp dacp 0 v = {vcm} + v(ndac) / 2",
+              f"bdacn dacn 0 v = {vcm} - v(ndac) / 2"]
+    for side in ("p", "n"):
+        lines += [f"rdac{side} dac{side} ref{side} {DAC_SOURCE:g}", f"cdac{side} ref{side} 0 {DAC_LOAD:g}"]
+    lines += ["", "* comparator and its logic load",
+              "xdut clk inp inn refp refn out en vdd 0 vcomp",
+              f"cout out 0 {LOGIC_LOAD:g}"]
+    return "\n".join(lines)
+
+
+def bisection(vdd):
+    """Control lines: for each point and each side of approach, bisect the residue at which out flips."""
+    lines = []
+    for index, vd in enumerate(VD_POINTS):
+        for direction, pre in (("above", PRE), ("below", -PRE)):
+            lines += [f"alter vvd dc = {vd}", f"alter vpre dc = {pre}",
+                      f"let low = {-SEARCH}", f"let high = {SEARCH}", "let step = 0",
+                      f"repeat {STEPS + 2}",
+                      "  if step = 0", "    let value = low", "  else",
+                      "    if step = 1", "      let value = high", "    else",
+                      "      let value = (low + high) / 2", "    end", "  end",
+                      "  alter vtrial dc = value",
+                      f"  tran 10p {TRIAL_STOP:g} 0 20p",
+                      f"  meas tran decided find v(out) at={READ:g}",
+                      f"  echo trial point={index} direction={direction} value=$&value out=$&decided",
+                      "  if step > 1",
+                      f"    if decided > {vdd / 2}", "      let high = value", "    else", "      let low = value", "    end",
+                      "  end",
+                      "  let step = step + 1",
+                      "  destroy all",
+                      "end"]
+    return lines
+
+
+def sar_runs(vdd):
+    """Control lines: one successive approximation per point, with every waveform written out."""
+    stop = FIRST_EDGE + (SAR_CYCLES - 1) * PERIOD + 2e-9
+    lines = ["alter vmode dc = 1", "alter vpre dc = 0", "alter vtrial dc = 0"]
+    for index, vd in enumerate(VD_POINTS):
+        weights = [f"alter vweight{other} dc = {int(other == index)}" for other in range(len(VD_POINTS))]
+        lines += [f"alter vvd dc = {vd}", *weights,
+                  f"tran 10p {stop:g} 0 20p",
+                  f"wrdata sar{index}.txt v(clk) v(out) v(inp) v(inn) v(refp) v(refn) i(vsup)",
+                  "destroy all"]
+    return lines
+
+
+def trials(text):
+    """Trial lines of the log as {(point, direction): (values, decisions)}."""
+    found = {}
+    for point, direction, value, out in re.findall(
+            r"(?m)^trial point=(\d+) direction=(\w+) value=(\S+) out=(\S+)\s*$", text):
+        values, outs = found.setdefault((int(point), direction), ([], []))
+        values.append(float(value))
+        outs.append(float(out))
+    return found
+
+
+def bench():
+    corner = sim.corner()
+    vdd = corner["vdd"]
+    print(f"comparator at {corner['name']}, seed {corner['seed'] or 'none'}", flush=True)
+
+    # Bisect the flip point from both sides, run a search at each point, then read the standby current
+    control = [sim.CONTROL, ".options method=trap", *bisection(vdd), *sar_runs(vdd),
+               "alter vmode dc = 0", "alter ven dc = 0", "op", "print i(vsup)", ".endc"]
+    body = "\n".join([circuit(vdd, VD_POINTS), *control])
+    text = sim.run("vcomp", body)
+
+    # Offset at each point: the mean of the flips approached from above and from below
+    found = trials(text)
+    offsets, hysteresis = [], []
+    for index, vd in enumerate(VD_POINTS):
+        flips = {}
+        for direction in ("above", "below"):
+            if (index, direction) not in found:
+                raise sim.SimulationError(f"vcomp: no trials at vd = {vd} V from {direction}")
+            values, outs = found[(index, direction)]
+            if len(values) != STEPS + 2:
+                raise sim.SimulationError(f"vcomp: {len(values)} trials at vd = {vd} V from {direction}, {STEPS + 2} expected")
+            try:
+                decisions = measure.logic_levels(outs, vdd)
+                flips[direction] = measure.flip_point(values, decisions)
+            except ValueError as error:
+                raise sim.SimulationError(f"vcomp at vd = {vd} V from {direction}: {error}") from None
+        offset, width = measure.offset_and_hysteresis(flips["above"], flips["below"])
+        offsets.append(offset)
+        hysteresis.append(width)
+        print(f"  vd = {vd:+.2f} V: flips {flips['above'] * 1e3:+.3f} mV from above, {flips['below'] * 1e3:+.3f} mV "
+              f"from below, offset {offset * 1e3:+.3f} mV", flush=True)
+
+    # Kick, delay and current from each search
+    kicks, peaks, delays, currents = [], [], [], []
+    for index, vd in enumerate(VD_POINTS):
+        waves = sim.read_wrdata(sim.folder() / f"sar{index}.txt")
+        time = waves["time"]
+        levels = sar_levels(vd)
+        edges = [FIRST_EDGE + cycle * PERIOD for cycle in range(BITS)]
+        try:
+            seen = waves["v(inp)"] - waves["v(inn)"]
+            kick = measure.deviation_at(time, seen, vd, [edge - 20e-12 for edge in edges])
+            peak = measure.largest_deviation(time, seen, vd, FIRST_EDGE - 0.5e-9, time[-1])
+            clock_edges = measure.crossings(time, waves["v(clk)"], vdd / 2, "rise")
+            outs = measure.logic_levels([np.interp(edge + PERIOD - 1e-9, time, waves["v(out)"]) for edge in edges], vdd)
+            for cycle, (level, out) in enumerate(zip(levels[:BITS], outs)):
+                if abs(vd - level) > DECISION_MARGIN and out != (vd > level):
+                    raise sim.SimulationError(f"vcomp: wrong decision at vd = {vd} V, bit {BITS - 1 - cycle}, "
+                                              f"residue {(vd - level) * 1e3:.1f} mV")
+            delay = measure.decision_delay(time, waves["v(out)"], vdd / 2, clock_edges[:BITS])
+            current = -measure.time_average(time, waves["i(vsup)"], edges[0], edges[-1])
+        except ValueError as error:
+            raise sim.SimulationError(f"vcomp search at vd = {vd} V: {error}") from None
+        kicks.append(kick)
+        peaks.append(peak)
+        delays.append(delay)
+        currents.append(current)
+        print(f"  search at vd = {vd:+.2f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
+              f"delay {delay * 1e9:.3f} ns, {current * 1e6:.1f} uA", flush=True)
+
+    # Standby current from the operating point with en low
+    match = re.search(r"(?m)^i\(vsup\)\s*=\s*(\S+)", text)
+    if not match:
+        raise sim.SimulationError("vcomp: no standby current in the log")
+    standby = -float(match[1])
+
+    print("figures from the schematic", flush=True)
+    sim.figure("offset_mv", measure.worst(offsets) * 1e3)
+    sim.figure("hysteresis_mv", measure.worst(hysteresis) * 1e3)
+    sim.figure("kick_mv", max(kicks) * 1e3)
+    sim.figure("kick_peak_mv", max(peaks) * 1e3)
+    sim.figure("delay_ns", max(delays) * 1e9)
+    sim.figure("vcomp_ua", max(currents) * 1e6)
+    sim.figure("vcomp_off_na", standby * 1e9)
+
+
+if __name__ == "__main__":
+    sim.main(bench)
