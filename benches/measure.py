@@ -966,19 +966,20 @@ def deviation_at(t, y, reference, instants):
     return float(np.max(np.abs(np.interp(moments, time, wave) - reference)))
 
 
-def decision_delay(t, out, level, clock_edges):
-    """Longest time from a clock edge to the output's first crossing of LEVEL before the next edge.
+def decision_delay(t, out, level, clock_edges, window):
+    """Longest time from a clock edge to the output's first crossing of LEVEL within WINDOW and before the next edge.
 
-    Edges after which the output holds its level are skipped; ValueError when it never crosses at all.
+    Edges after which the output holds its level are skipped; ValueError when it never crosses in time.
     """
     time, out_wave = _waveform(t, out)
     edges = _edges("clock edges", clock_edges)
     level = _number("level", level)
-    if edges[-1] >= time[-1]:
-        raise ValueError("the last clock edge is at the end of the run")
+    window = _number("window", window)
+    if window <= 0 or edges[-1] >= time[-1]:
+        raise ValueError("the window is empty or the last clock edge is at the end of the run")
     delays = []
     for index, edge in enumerate(edges):
-        stop = edges[index + 1] if index + 1 < edges.size else time[-1]
+        stop = min(edge + window, edges[index + 1] if index + 1 < edges.size else np.inf)
         found = []
         for direction in EDGES:
             try:
@@ -988,5 +989,5 @@ def decision_delay(t, out, level, clock_edges):
         if found and min(found) < stop:
             delays.append(min(found) - edge)
     if not delays:
-        raise ValueError("the output never crosses after any clock edge")
+        raise ValueError("the output never crosses within a window after a clock edge")
     return float(max(delays))

@@ -195,7 +195,7 @@ def bench():
                 if abs(vd - level) > DECISION_MARGIN and out != (vd > level):
                     raise sim.SimulationError(f"vcomp: wrong decision at vd = {vd} V, bit {BITS - 1 - cycle}, "
                                               f"residue {(vd - level) * 1e3:.1f} mV")
-            delay = measure.decision_delay(time, waves["v(out)"], vdd / 2, clock_edges[:BITS])
+            delay = measure.decision_delay(time, waves["v(out)"], vdd / 2, clock_edges[:BITS], PERIOD)
             current = -measure.time_average(time, waves["i(vsup)"], edges[0], edges[-1])
         except ValueError as error:
             raise sim.SimulationError(f"vcomp search at vd = {vd} V: {error}") from None

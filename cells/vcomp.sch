@@ -7,7 +7,7 @@ E {}
 T {Clocked comparator with two differential inputs} -400 -300 0 0 0.4 0.4 {}
 T {out is high when inp - inn > refp - refn. It decides on the rising edge of clk and holds until the next one.} -400 -240 0 0 0.25 0.25 {}
 T {The input pairs compare inp with refp and inn with refn, so near the decision each pair sees only a few mV whatever vd is.} -400 -200 0 0 0.25 0.25 {}
-T {Native nMOS pairs work from 0.45 V to 1.35 V of common mode. Two resistor-loaded stages keep the latch's kick off the inputs.} -400 -160 0 0 0.25 0.25 {}
+T {Native nMOS followers and pairs work from 0.45 V to 1.35 V of input. Two resistor-loaded stages keep the latch's kick off the inputs.} -400 -160 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -400 300 0 0 {name=p2 lab=inp}
 C {devices/ipin.sym} -400 330 0 0 {name=p3 lab=inn}
@@ -59,15 +59,15 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=nbias}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l27 lab=vss}
 T {tail X, 20 uA; saturated down to sx = 0.35 V} 40 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 300 0 0 {name=MXA L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 300 0 0 {name=MXA L=0.9 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l28 lab=d1m}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l29 lab=inp}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l29 lab=fip}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l30 lab=sx}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l31 lab=vss}
-T {native: Vgs near 0, so the pair works with its gates at 0.45 V; W 40 for offset} 340 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 300 0 0 {name=MXB L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {native: Vgs near 0, so the pair works down to 0.45 V of input; W 20 keeps d1 settling within 1 ns} 340 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 300 0 0 {name=MXB L=0.9 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l32 lab=d1p}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l33 lab=refp}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l33 lab=frp}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l34 lab=sx}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l35 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MTY L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -76,14 +76,14 @@ C {devices/lab_pin.sym} 880 300 0 0 {name=l37 lab=nbias}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l39 lab=vss}
 T {tail Y} 940 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 300 0 0 {name=MYA L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 300 0 0 {name=MYA L=0.9 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l40 lab=d1p}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l41 lab=inn}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l41 lab=fin}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l42 lab=sy}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l43 lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1500 300 0 0 {name=MYB L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1500 300 0 0 {name=MYB L=0.9 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l44 lab=d1m}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l45 lab=refn}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l45 lab=frn}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l46 lab=sy}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l47 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=RL1M W=1 L=75 model=res_high_po spiceprefix=X mult=1}
@@ -95,6 +95,51 @@ C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=RL1P W=1 L=75 model=res_high
 C {devices/lab_pin.sym} 2100 270 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 2100 330 0 1 {name=l52 lab=d1p}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l53 lab=vss}
+T {Input followers: each pair's source moves with the DAC, so the filter's nodes reach the pairs only through followers} 0 2080 0 0 0.3 0.3 {}
+T {A follower's source is held by its own sink, so it returns after each step and the charge it drew goes back to C2.} 0 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2200 0 0 {name=MFIP L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l205 lab=inp}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l206 lab=fip}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l207 lab=vss}
+T {native, about 0.1 V down at most: the pairs still have headroom at 0.45 V} 40 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 2200 0 0 {name=MFRP L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l209 lab=refp}
+C {devices/lab_pin.sym} 320 2230 0 1 {name=l210 lab=frp}
+C {devices/lab_pin.sym} 320 2200 0 1 {name=l211 lab=vss}
+T {same shift on the DAC side} 340 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 2200 0 0 {name=MFIN L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l212 lab=vdd}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l213 lab=inn}
+C {devices/lab_pin.sym} 620 2230 0 1 {name=l214 lab=fin}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l215 lab=vss}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 2200 0 0 {name=MFRN L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 2170 0 1 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l217 lab=refn}
+C {devices/lab_pin.sym} 920 2230 0 1 {name=l218 lab=frn}
+C {devices/lab_pin.sym} 920 2200 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MSIP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2470 0 1 {name=l220 lab=fip}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l221 lab=nbias}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 20 2500 0 1 {name=l223 lab=vss}
+T {20 uA sinks: a follower settles from a DAC step in about 1 ns} 40 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2500 0 0 {name=MSRP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2470 0 1 {name=l224 lab=frp}
+C {devices/lab_pin.sym} 280 2500 0 0 {name=l225 lab=nbias}
+C {devices/lab_pin.sym} 320 2530 0 1 {name=l226 lab=vss}
+C {devices/lab_pin.sym} 320 2500 0 1 {name=l227 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=MSIN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2470 0 1 {name=l228 lab=fin}
+C {devices/lab_pin.sym} 580 2500 0 0 {name=l229 lab=nbias}
+C {devices/lab_pin.sym} 620 2530 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 620 2500 0 1 {name=l231 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2500 0 0 {name=MSRN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 2470 0 1 {name=l232 lab=frn}
+C {devices/lab_pin.sym} 880 2500 0 0 {name=l233 lab=nbias}
+C {devices/lab_pin.sym} 920 2530 0 1 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 920 2500 0 1 {name=l235 lab=vss}
 T {Gain stage: isolates the input pairs from the latch and adds gain over the latch's offset} 0 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l54 lab=s2}
@@ -240,11 +285,21 @@ C {devices/lab_pin.sym} 580 1500 0 0 {name=l153 lab=op}
 C {devices/lab_pin.sym} 620 1530 0 1 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 620 1500 0 1 {name=l155 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MQ1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l156 lab=qe}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l157 lab=r}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l158 lab=qa}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l159 lab=vdd}
-T {q = NOR(r, qb)} 840 1430 0 0 0.2 0.2 {}
+T {q = NOR(en_b, r, qb): out is low in standby} 840 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MQ0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=l236 lab=vdd}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l237 lab=en_b}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=l238 lab=qe}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=l239 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MQ5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l240 lab=q}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l241 lab=en_b}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l243 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1500 0 0 {name=MQ2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1470 0 1 {name=l160 lab=qa}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l161 lab=qb}
