@@ -991,3 +991,8 @@ def decision_delay(t, out, level, clock_edges, window):
     if not delays:
         raise ValueError("the output never crosses within a window after a clock edge")
     return float(max(delays))
+
+
+def residual_offset(normal, swapped):
+    """Offset left when a search and its repeat with the inputs swapped are averaged: the mean of their offsets."""
+    return (_number("offset", normal) + _number("swapped offset", swapped)) / 2

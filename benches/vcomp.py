@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Comparator bench"""
 
+import itertools
 import re
 
 import numpy as np
@@ -9,7 +10,7 @@ import measure
 import sim
 
 PERIOD = 8e-9
-FIRST_EDGE = 4e-9
+FIRST_EDGE = 1e-9
 CLOCK_EDGE = 100e-12
 CLOCK_SOURCE = 200
 LOGIC_LOAD = 5e-15
@@ -23,13 +24,18 @@ DAC_LOAD = 0.2e-12
 DAC_DELAY = 0.5e-9
 DAC_EDGE = 0.2e-9
 VD_POINTS = (0.0, 0.75, -0.75)
+CM_POINT = 0.75
+CM_SHIFT = 0.02
 BITS = 8
 SPAN = 1.6
-SEARCH = 0.02
-STEPS = 10
+SEARCH = 0.025
+SKEW = 1.01
+STEPS = 9
 PRE = 0.03
-TRIAL_STOP = 20e-9
-READ = 19e-9
+TRIAL_STOP = 12.5e-9
+READ = 12e-9
+SWAP_EDGE = 2e-9
+SWAP_STOP = 20e-9
 SAR_CYCLES = BITS + 1
 SETTLED = 10e-3
 DECISION_MARGIN = 0.01
@@ -71,10 +77,15 @@ def circuit(vdd, points):
              f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
              f"rclk clk_src clk {CLOCK_SOURCE}",
              f"cclk clk 0 {LOGIC_LOAD:g}",
+             "vswapdc nswapdc 0 dc 0", "vswaptoggle nswaptoggle 0 dc 0",
+             f"vswapstep nswapstep 0 pulse(0 1 {SWAP_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} 1 2)",
+             f"bswap swap_src 0 v = {vdd} * (v(nswapdc) + v(nswaptoggle) * v(nswapstep))",
+             f"rswap swap_src swap {ENABLE_SOURCE:g}",
+             f"cswap swap 0 {LOGIC_LOAD:g}",
              "", "* held vd: C1 through R, C2 on the comparator's input",
-             "vvd nvd 0 dc 0",
-             f"bheldp heldp 0 v = {vcm} + v(nvd) / 2",
-             f"bheldn heldn 0 v = {vcm} - v(nvd) / 2"]
+             "vvd nvd 0 dc 0", "vcmshift ncmshift 0 dc 0",
+             f"bheldp heldp 0 v = {vcm} + v(ncmshift) + v(nvd) / 2",
+             f"bheldn heldn 0 v = {vcm} + v(ncmshift) - v(nvd) / 2"]
     for side in ("p", "n"):
         lines += [f"rhold{side} held{side} c1{side} {HOLD:g}", f"c1{side} c1{side} 0 {C1:g}",
                   f"r1{side} c1{side} in{side} {R1:g}", f"c2{side} in{side} 0 {C2:g}"]
@@ -92,39 +103,49 @@ def circuit(vdd, points):
     for side in ("p", "n"):
         lines += [f"rdac{side} dac{side} ref{side} {DAC_SOURCE:g}", f"cdac{side} ref{side} 0 {DAC_LOAD:g}"]
     lines += ["", "* comparator and its logic load",
-              "xdut clk inp inn refp refn out en vdd 0 vcomp",
+              "xdut clk inp inn refp refn swap out en vdd 0 vcomp",
               f"cout out 0 {LOGIC_LOAD:g}"]
     return "\n".join(lines)
 
 
+def cases():
+    """Bisections as (name, vd, swap, common-mode shift of vtp and vtn): every point in both swap states, then one shifted."""
+    found = [(f"{index}", vd, swap, 0.0) for (index, vd), swap in itertools.product(enumerate(VD_POINTS), (0, 1))]
+    return found + [("cm", CM_POINT, 0, CM_SHIFT)]
+
+
 def bisection(vdd):
-    """Control lines: for each point and each side of approach, bisect the residue at which out flips."""
+    """Control lines: for each case and side of approach, bisect the residue at which out flips.
+
+    The bracket is a little skewed so that no trial lands on a residue of exactly zero, where a noiseless latch
+    in a symmetric circuit can stay balanced for as long as the run lasts.
+    """
     lines = []
-    for index, vd in enumerate(VD_POINTS):
-        for direction, pre in (("above", PRE), ("below", -PRE)):
-            lines += [f"alter vvd dc = {vd}", f"alter vpre dc = {pre}",
-                      f"let low = {-SEARCH}", f"let high = {SEARCH}", "let step = 0",
-                      f"repeat {STEPS + 2}",
-                      "  if step = 0", "    let value = low", "  else",
-                      "    if step = 1", "      let value = high", "    else",
-                      "      let value = (low + high) / 2", "    end", "  end",
-                      "  alter vtrial dc = value",
-                      f"  tran 10p {TRIAL_STOP:g} 0 20p",
-                      f"  meas tran decided find v(out) at={READ:g}",
-                      f"  echo trial point={index} direction={direction} value=$&value out=$&decided",
-                      "  if step > 1",
-                      f"    if decided > {vdd / 2}", "      let high = value", "    else", "      let low = value", "    end",
-                      "  end",
-                      "  let step = step + 1",
-                      "  destroy all",
-                      "end"]
-    return lines
+    sides = (("above", PRE), ("below", -PRE))
+    for (name, vd, swap, shift), (direction, pre) in itertools.product(cases(), sides):
+        lines += [f"alter vvd dc = {vd}", f"alter vpre dc = {pre}", f"alter vswapdc dc = {swap}", f"alter vcmshift dc = {shift}",
+                  f"let low = {-SEARCH}", f"let high = {SEARCH * SKEW}", "let step = 0",
+                  f"repeat {STEPS + 2}",
+                  "  if step = 0", "    let value = low", "  else",
+                  "    if step = 1", "      let value = high", "    else",
+                  "      let value = (low + high) / 2", "    end", "  end",
+                  "  alter vtrial dc = value",
+                  f"  tran 10p {TRIAL_STOP:g} 0 20p",
+                  f"  meas tran decided find v(out) at={READ:g}",
+                  f"  echo trial case={name} swap={swap} direction={direction} value=$&value out=$&decided",
+                  "  if step > 1",
+                  f"    if decided > {vdd / 2}", "      let high = value", "    else", "      let low = value", "    end",
+                  "  end",
+                  "  let step = step + 1",
+                  "  destroy all",
+                  "end"]
+    return lines + ["alter vcmshift dc = 0"]
 
 
 def sar_runs(vdd):
     """Control lines: one successive approximation per point, with every waveform written out."""
     stop = FIRST_EDGE + (SAR_CYCLES - 1) * PERIOD + 2e-9
-    lines = ["alter vmode dc = 1", "alter vpre dc = 0", "alter vtrial dc = 0"]
+    lines = ["alter vmode dc = 1", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0"]
     for index, vd in enumerate(VD_POINTS):
         weights = [f"alter vweight{other} dc = {int(other == index)}" for other in range(len(VD_POINTS))]
         lines += [f"alter vvd dc = {vd}", *weights,
@@ -134,12 +155,21 @@ def sar_runs(vdd):
     return lines
 
 
+def swap_runs():
+    """Control lines: swap toggled while the DAC holds vd, at each point, with every waveform written out."""
+    lines = ["alter vmode dc = 0", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0", "alter vswaptoggle dc = 1"]
+    for index, vd in enumerate(VD_POINTS):
+        lines += [f"alter vvd dc = {vd}", f"tran 10p {SWAP_STOP:g} 0 20p",
+                  f"wrdata swap{index}.txt v(inp) v(inn) v(swap)", "destroy all"]
+    return lines + ["alter vswaptoggle dc = 0"]
+
+
 def trials(text):
-    """Trial lines of the log as {(point, direction): (values, decisions)}."""
+    """Trial lines of the log as {(case, swap, direction): (values, decisions)}."""
     found = {}
-    for point, direction, value, out in re.findall(
-            r"(?m)^trial point=(\d+) direction=(\w+) value=(\S+) out=(\S+)\s*$", text):
-        values, outs = found.setdefault((int(point), direction), ([], []))
+    for name, swap, direction, value, out in re.findall(
+            r"(?m)^trial case=(\w+) swap=(\d) direction=(\w+) value=(\S+) out=(\S+)\s*$", text):
+        values, outs = found.setdefault((name, int(swap), direction), ([], []))
         values.append(float(value))
         outs.append(float(out))
     return found
@@ -151,32 +181,36 @@ def bench():
     print(f"comparator at {corner['name']}, seed {corner['seed'] or 'none'}", flush=True)
 
     # Bisect the flip point from both sides, run a search at each point, then read the standby current
-    control = [sim.CONTROL, ".options method=trap", *bisection(vdd), *sar_runs(vdd),
+    control = [sim.CONTROL, ".options method=trap", *bisection(vdd), *sar_runs(vdd), *swap_runs(),
                "alter vmode dc = 0", "alter ven dc = 0", "op", "print i(vsup)", ".endc"]
     body = "\n".join([circuit(vdd, VD_POINTS), *control])
     text = sim.run("vcomp", body)
 
-    # Offset at each point: the mean of the flips approached from above and from below
+    # Offset of each case: the mean of the flips approached from above and from below
     found = trials(text)
-    offsets, hysteresis = [], []
-    for index, vd in enumerate(VD_POINTS):
+    offsets, hysteresis = {}, []
+    for name, vd, swap, shift in cases():
         flips = {}
         for direction in ("above", "below"):
-            if (index, direction) not in found:
-                raise sim.SimulationError(f"vcomp: no trials at vd = {vd} V from {direction}")
-            values, outs = found[(index, direction)]
+            values, outs = found.get((name, swap, direction), ([], []))
             if len(values) != STEPS + 2:
-                raise sim.SimulationError(f"vcomp: {len(values)} trials at vd = {vd} V from {direction}, {STEPS + 2} expected")
+                raise sim.SimulationError(f"vcomp: {len(values)} trials at vd = {vd} V, swap {swap}, from {direction}, "
+                                          f"{STEPS + 2} expected")
             try:
-                decisions = measure.logic_levels(outs, vdd)
-                flips[direction] = measure.flip_point(values, decisions)
+                flips[direction] = measure.flip_point(values, measure.logic_levels(outs, vdd))
             except ValueError as error:
-                raise sim.SimulationError(f"vcomp at vd = {vd} V from {direction}: {error}") from None
-        offset, width = measure.offset_and_hysteresis(flips["above"], flips["below"])
-        offsets.append(offset)
+                raise sim.SimulationError(f"vcomp at vd = {vd} V, swap {swap}, from {direction}: {error}") from None
+        offsets[(name, swap)], width = measure.offset_and_hysteresis(flips["above"], flips["below"])
         hysteresis.append(width)
-        print(f"  vd = {vd:+.2f} V: flips {flips['above'] * 1e3:+.3f} mV from above, {flips['below'] * 1e3:+.3f} mV "
-              f"from below, offset {offset * 1e3:+.3f} mV", flush=True)
+        print(f"  vd = {vd:+.2f} V, swap {swap}, common mode {shift * 1e3:+.0f} mV: flips {flips['above'] * 1e3:+.3f} mV "
+              f"from above, {flips['below'] * 1e3:+.3f} mV from below, offset {offsets[(name, swap)] * 1e3:+.3f} mV", flush=True)
+
+    # Offset left over a search and its swapped repeat, and the offset's shift with the filter's common mode
+    raw = [offsets[(f"{index}", 0)] for index in range(len(VD_POINTS))]
+    residual = [measure.residual_offset(offsets[(f"{index}", 0)], offsets[(f"{index}", 1)]) for index in range(len(VD_POINTS))]
+    for vd, offset in zip(VD_POINTS, residual):
+        print(f"  vd = {vd:+.2f} V: offset {offset * 1e3:+.3f} mV over a search and its swapped repeat", flush=True)
+    cm_shift = offsets[("cm", 0)] - offsets[(f"{VD_POINTS.index(CM_POINT)}", 0)]
 
     # Kick, delay and current from each search
     kicks, peaks, delays, currents = [], [], [], []
@@ -206,6 +240,19 @@ def bench():
         print(f"  search at vd = {vd:+.2f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
               f"delay {delay * 1e9:.3f} ns, {current * 1e6:.1f} uA", flush=True)
 
+    # Change of the held vd when swap toggles between two searches
+    toggles = []
+    for index, vd in enumerate(VD_POINTS):
+        waves = sim.read_wrdata(sim.folder() / f"swap{index}.txt")
+        time = waves["time"]
+        try:
+            measure.crossings(time, waves["v(swap)"], vdd / 2, "rise", after=SWAP_EDGE - CLOCK_EDGE)
+            toggles.append(measure.deviation_at(time, waves["v(inp)"] - waves["v(inn)"], vd,
+                                                [FIRST_EDGE + PERIOD - 20e-12, SWAP_STOP - 20e-12]))
+        except ValueError as error:
+            raise sim.SimulationError(f"vcomp swap at vd = {vd} V: {error}") from None
+        print(f"  swap toggled at vd = {vd:+.2f} V: held vd moves {toggles[-1] * 1e3:.3f} mV", flush=True)
+
     # Standby current from the operating point with en low
     match = re.search(r"(?m)^i\(vsup\)\s*=\s*(\S+)", text)
     if not match:
@@ -213,10 +260,13 @@ def bench():
     standby = -float(match[1])
 
     print("figures from the schematic", flush=True)
-    sim.figure("offset_mv", measure.worst(offsets) * 1e3)
+    sim.figure("offset_mv", measure.worst(residual) * 1e3)
+    sim.figure("offset_raw_mv", measure.worst(raw) * 1e3)
     sim.figure("hysteresis_mv", measure.worst(hysteresis) * 1e3)
+    sim.figure("cm_offset_mv", cm_shift * 1e3)
     sim.figure("kick_mv", max(kicks) * 1e3)
     sim.figure("kick_peak_mv", max(peaks) * 1e3)
+    sim.figure("swap_kick_mv", max(toggles) * 1e3)
     sim.figure("delay_ns", max(delays) * 1e9)
     sim.figure("vcomp_ua", max(currents) * 1e6)
     sim.figure("vcomp_off_na", standby * 1e9)

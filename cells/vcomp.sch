@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Clocked comparator with two differential inputs} -400 -300 0 0 0.4 0.4 {}
-T {out is high when inp - inn > refp - refn. It decides on the rising edge of clk and holds until the next one.} -400 -240 0 0 0.25 0.25 {}
+T {out is high when inp - inn > refp - refn, whatever swap is. It decides on the rising edge of clk and holds until the next one.} -400 -240 0 0 0.25 0.25 {}
 T {The input pairs compare inp with refp and inn with refn, so near the decision each pair sees only a few mV whatever vd is.} -400 -200 0 0 0.25 0.25 {}
 T {Native nMOS followers and pairs work from 0.45 V to 1.35 V of input. Two resistor-loaded stages keep the latch's kick off the inputs.} -400 -160 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=clk}
@@ -13,6 +13,7 @@ C {devices/ipin.sym} -400 300 0 0 {name=p2 lab=inp}
 C {devices/ipin.sym} -400 330 0 0 {name=p3 lab=inn}
 C {devices/ipin.sym} -400 360 0 0 {name=p4 lab=refp}
 C {devices/ipin.sym} -400 390 0 0 {name=p5 lab=refn}
+C {devices/ipin.sym} -400 420 0 0 {name=p10 lab=swap}
 C {devices/opin.sym} 3000 1200 0 0 {name=p6 lab=out}
 C {devices/ipin.sym} -400 60 0 0 {name=p7 lab=en}
 C {devices/iopin.sym} -400 -100 0 0 {name=p8 lab=vdd}
@@ -99,24 +100,24 @@ T {Input followers: each pair's source moves with the DAC, so the filter's nodes
 T {A follower's source is held by its own sink, so it returns after each step and the charge it drew goes back to C2.} 0 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 2200 0 0 {name=MFIP L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=l204 lab=vdd}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l205 lab=inp}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l205 lab=gip}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l206 lab=fip}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l207 lab=vss}
 T {native, about 0.1 V down at most: the pairs still have headroom at 0.45 V} 40 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 2200 0 0 {name=MFRP L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 2170 0 1 {name=l208 lab=vdd}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l209 lab=refp}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l209 lab=grp}
 C {devices/lab_pin.sym} 320 2230 0 1 {name=l210 lab=frp}
 C {devices/lab_pin.sym} 320 2200 0 1 {name=l211 lab=vss}
 T {same shift on the DAC side} 340 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 2200 0 0 {name=MFIN L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 2170 0 1 {name=l212 lab=vdd}
-C {devices/lab_pin.sym} 580 2200 0 0 {name=l213 lab=inn}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l213 lab=gin}
 C {devices/lab_pin.sym} 620 2230 0 1 {name=l214 lab=fin}
 C {devices/lab_pin.sym} 620 2200 0 1 {name=l215 lab=vss}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 900 2200 0 0 {name=MFRN L=0.9 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 2170 0 1 {name=l216 lab=vdd}
-C {devices/lab_pin.sym} 880 2200 0 0 {name=l217 lab=refn}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l217 lab=grn}
 C {devices/lab_pin.sym} 920 2230 0 1 {name=l218 lab=frn}
 C {devices/lab_pin.sym} 920 2200 0 1 {name=l219 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MSIP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -336,25 +337,149 @@ C {devices/lab_pin.sym} 2220 1470 0 1 {name=l184 lab=qb}
 C {devices/lab_pin.sym} 2180 1500 0 0 {name=l185 lab=q}
 C {devices/lab_pin.sym} 2220 1530 0 1 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 2220 1500 0 1 {name=l187 lab=vss}
-T {Output: out = not qb, and an equal inverter on q so the latch is loaded alike on both sides} 0 1680 0 0 0.3 0.3 {}
+T {Output: equal inverters on qb and q; out is oa, or ob with the inputs swapped, so out keeps its sense} 0 1680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MO1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l189 lab=qb}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l190 lab=out}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l190 lab=oa}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l191 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MO2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1770 0 1 {name=l192 lab=out}
+C {devices/lab_pin.sym} 220 1770 0 1 {name=l192 lab=oa}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l193 lab=qb}
 C {devices/lab_pin.sym} 220 1830 0 1 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l195 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MO3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 1 {name=l196 lab=vdd}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l197 lab=q}
-C {devices/lab_pin.sym} 420 1830 0 1 {name=l198 lab=out_q}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l198 lab=ob}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l199 lab=vdd}
-T {balance load, output unused} 440 1730 0 0 0.2 0.2 {}
+T {ob = not q, for the swapped inputs} 440 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MO4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1770 0 1 {name=l200 lab=out_q}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l200 lab=ob}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l201 lab=q}
 C {devices/lab_pin.sym} 620 1830 0 1 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 620 1800 0 1 {name=l203 lab=vss}
+T {Input swap: with swap high each follower pair takes its two inputs the other way round, so a second search with swap high cancels the offset} 0 2680 0 0 0.3 0.3 {}
+T {Switch only between searches, while the DAC holds the last code: then each gate moves by a few mV and the filter sees little charge.} 0 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2800 0 0 {name=MNT1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l244 lab=inp}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l245 lab=swap_b}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l246 lab=gip}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l247 lab=vss}
+T {inp to gip: small transmission gates, since no DC current flows} 40 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2800 0 0 {name=MPT1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2770 0 1 {name=l248 lab=inp}
+C {devices/lab_pin.sym} 180 2800 0 0 {name=l249 lab=swap}
+C {devices/lab_pin.sym} 220 2830 0 1 {name=l250 lab=gip}
+C {devices/lab_pin.sym} 220 2800 0 1 {name=l251 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2800 0 0 {name=MNT2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2770 0 1 {name=l252 lab=refp}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l253 lab=swap}
+C {devices/lab_pin.sym} 420 2830 0 1 {name=l254 lab=gip}
+C {devices/lab_pin.sym} 420 2800 0 1 {name=l255 lab=vss}
+T {refp to gip, swapped} 440 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2800 0 0 {name=MPT2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2770 0 1 {name=l256 lab=refp}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l257 lab=swap_b}
+C {devices/lab_pin.sym} 620 2830 0 1 {name=l258 lab=gip}
+C {devices/lab_pin.sym} 620 2800 0 1 {name=l259 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2800 0 0 {name=MNT3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2770 0 1 {name=l260 lab=refp}
+C {devices/lab_pin.sym} 780 2800 0 0 {name=l261 lab=swap_b}
+C {devices/lab_pin.sym} 820 2830 0 1 {name=l262 lab=grp}
+C {devices/lab_pin.sym} 820 2800 0 1 {name=l263 lab=vss}
+T {refp to grp} 840 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2800 0 0 {name=MPT3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2770 0 1 {name=l264 lab=refp}
+C {devices/lab_pin.sym} 980 2800 0 0 {name=l265 lab=swap}
+C {devices/lab_pin.sym} 1020 2830 0 1 {name=l266 lab=grp}
+C {devices/lab_pin.sym} 1020 2800 0 1 {name=l267 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2800 0 0 {name=MNT4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2770 0 1 {name=l268 lab=inp}
+C {devices/lab_pin.sym} 1180 2800 0 0 {name=l269 lab=swap}
+C {devices/lab_pin.sym} 1220 2830 0 1 {name=l270 lab=grp}
+C {devices/lab_pin.sym} 1220 2800 0 1 {name=l271 lab=vss}
+T {inp to grp, swapped} 1240 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2800 0 0 {name=MPT4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2770 0 1 {name=l272 lab=inp}
+C {devices/lab_pin.sym} 1380 2800 0 0 {name=l273 lab=swap_b}
+C {devices/lab_pin.sym} 1420 2830 0 1 {name=l274 lab=grp}
+C {devices/lab_pin.sym} 1420 2800 0 1 {name=l275 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3100 0 0 {name=MNT5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3070 0 1 {name=l276 lab=inn}
+C {devices/lab_pin.sym} -20 3100 0 0 {name=l277 lab=swap_b}
+C {devices/lab_pin.sym} 20 3130 0 1 {name=l278 lab=gin}
+C {devices/lab_pin.sym} 20 3100 0 1 {name=l279 lab=vss}
+T {inn to gin} 40 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3100 0 0 {name=MPT5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3070 0 1 {name=l280 lab=inn}
+C {devices/lab_pin.sym} 180 3100 0 0 {name=l281 lab=swap}
+C {devices/lab_pin.sym} 220 3130 0 1 {name=l282 lab=gin}
+C {devices/lab_pin.sym} 220 3100 0 1 {name=l283 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3100 0 0 {name=MNT6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3070 0 1 {name=l284 lab=refn}
+C {devices/lab_pin.sym} 380 3100 0 0 {name=l285 lab=swap}
+C {devices/lab_pin.sym} 420 3130 0 1 {name=l286 lab=gin}
+C {devices/lab_pin.sym} 420 3100 0 1 {name=l287 lab=vss}
+T {refn to gin, swapped} 440 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3100 0 0 {name=MPT6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3070 0 1 {name=l288 lab=refn}
+C {devices/lab_pin.sym} 580 3100 0 0 {name=l289 lab=swap_b}
+C {devices/lab_pin.sym} 620 3130 0 1 {name=l290 lab=gin}
+C {devices/lab_pin.sym} 620 3100 0 1 {name=l291 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3100 0 0 {name=MNT7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3070 0 1 {name=l292 lab=refn}
+C {devices/lab_pin.sym} 780 3100 0 0 {name=l293 lab=swap_b}
+C {devices/lab_pin.sym} 820 3130 0 1 {name=l294 lab=grn}
+C {devices/lab_pin.sym} 820 3100 0 1 {name=l295 lab=vss}
+T {refn to grn} 840 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3100 0 0 {name=MPT7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3070 0 1 {name=l296 lab=refn}
+C {devices/lab_pin.sym} 980 3100 0 0 {name=l297 lab=swap}
+C {devices/lab_pin.sym} 1020 3130 0 1 {name=l298 lab=grn}
+C {devices/lab_pin.sym} 1020 3100 0 1 {name=l299 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3100 0 0 {name=MNT8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3070 0 1 {name=l300 lab=inn}
+C {devices/lab_pin.sym} 1180 3100 0 0 {name=l301 lab=swap}
+C {devices/lab_pin.sym} 1220 3130 0 1 {name=l302 lab=grn}
+C {devices/lab_pin.sym} 1220 3100 0 1 {name=l303 lab=vss}
+T {inn to grn, swapped} 1240 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3100 0 0 {name=MPT8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 3070 0 1 {name=l304 lab=inn}
+C {devices/lab_pin.sym} 1380 3100 0 0 {name=l305 lab=swap_b}
+C {devices/lab_pin.sym} 1420 3130 0 1 {name=l306 lab=grn}
+C {devices/lab_pin.sym} 1420 3100 0 1 {name=l307 lab=vdd}
+T {Swap control and output select} 0 3280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3400 0 0 {name=MPSW L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l308 lab=vdd}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l309 lab=swap}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l310 lab=swap_b}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l311 lab=vdd}
+T {swap_b} 40 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3400 0 0 {name=MNSW L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3370 0 1 {name=l312 lab=swap_b}
+C {devices/lab_pin.sym} 180 3400 0 0 {name=l313 lab=swap}
+C {devices/lab_pin.sym} 220 3430 0 1 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 220 3400 0 1 {name=l315 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3400 0 0 {name=MNO1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l316 lab=oa}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l317 lab=swap_b}
+C {devices/lab_pin.sym} 420 3430 0 1 {name=l318 lab=out}
+C {devices/lab_pin.sym} 420 3400 0 1 {name=l319 lab=vss}
+T {oa to out} 440 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3400 0 0 {name=MPO1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3370 0 1 {name=l320 lab=oa}
+C {devices/lab_pin.sym} 580 3400 0 0 {name=l321 lab=swap}
+C {devices/lab_pin.sym} 620 3430 0 1 {name=l322 lab=out}
+C {devices/lab_pin.sym} 620 3400 0 1 {name=l323 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3400 0 0 {name=MNO2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3370 0 1 {name=l324 lab=ob}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l325 lab=swap}
+C {devices/lab_pin.sym} 820 3430 0 1 {name=l326 lab=out}
+C {devices/lab_pin.sym} 820 3400 0 1 {name=l327 lab=vss}
+T {ob to out, swapped} 840 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3400 0 0 {name=MPO2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3370 0 1 {name=l328 lab=ob}
+C {devices/lab_pin.sym} 980 3400 0 0 {name=l329 lab=swap_b}
+C {devices/lab_pin.sym} 1020 3430 0 1 {name=l330 lab=out}
+C {devices/lab_pin.sym} 1020 3400 0 1 {name=l331 lab=vdd}

@@ -139,3 +139,12 @@ def test_decision_delay_refuses_an_output_that_never_moves():
         measure.decision_delay(time, late, 0.9, [4e-9, 12e-9], 0.0)
     with pytest.raises(ValueError):
         measure.decision_delay(time, late, 0.9, [12e-9, 4e-9], 8e-9)
+
+
+def test_residual_offset_is_the_mean_of_both_searches():
+    print("offset left over a search and its swapped repeat")
+    assert measure.residual_offset(4.0e-3, -3.5e-3) * 1e3 == pytest.approx(0.25)
+    assert measure.residual_offset(-3.5e-3, 4.0e-3) * 1e3 == pytest.approx(0.25)
+    assert measure.residual_offset(1.0e-3, 2.0e-3) * 1e3 == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        measure.residual_offset(float("nan"), 1e-3)
