@@ -34,10 +34,9 @@ STEPS = 9
 PRE = 0.03
 TRIAL_STOP = 12.5e-9
 READ = 12e-9
-SWAP_EDGE = 2e-9
-SWAP_STOP = 20e-9
+TOGGLE_EDGE = 2e-9
+TOGGLE_STOP = 20e-9
 SAR_CYCLES = BITS + 1
-SETTLED = 10e-3
 DECISION_MARGIN = 0.01
 
 
@@ -71,15 +70,16 @@ def circuit(vdd, points):
     vcm = vdd / 2
     lines = ["* supply, enable and clock through gate-like sources",
              f"vsup vdd 0 {vdd}",
-             f"ven en_src 0 dc {vdd}",
+             "vendc nendc 0 dc 1", "ventoggle nentoggle 0 dc 0",
+             f"bensrc en_src 0 v = {vdd} * v(nendc) * (1 - v(nentoggle) * (1 - v(ntogglestep)))",
              f"ren en_src en {ENABLE_SOURCE:g}",
              f"cen en 0 {LOGIC_LOAD:g}",
              f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {PERIOD / 2 - CLOCK_EDGE:g} {PERIOD:g})",
              f"rclk clk_src clk {CLOCK_SOURCE}",
              f"cclk clk 0 {LOGIC_LOAD:g}",
              "vswapdc nswapdc 0 dc 0", "vswaptoggle nswaptoggle 0 dc 0",
-             f"vswapstep nswapstep 0 pulse(0 1 {SWAP_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} 1 2)",
-             f"bswap swap_src 0 v = {vdd} * (v(nswapdc) + v(nswaptoggle) * v(nswapstep))",
+             f"vtogglestep ntogglestep 0 pulse(0 1 {TOGGLE_EDGE:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} 1 2)",
+             f"bswap swap_src 0 v = {vdd} * (v(nswapdc) + v(nswaptoggle) * v(ntogglestep))",
              f"rswap swap_src swap {ENABLE_SOURCE:g}",
              f"cswap swap 0 {LOGIC_LOAD:g}",
              "", "* held vd: C1 through R, C2 on the comparator's input",
@@ -155,13 +155,16 @@ def sar_runs(vdd):
     return lines
 
 
-def swap_runs():
-    """Control lines: swap toggled while the DAC holds vd, at each point, with every waveform written out."""
-    lines = ["alter vmode dc = 0", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0", "alter vswaptoggle dc = 1"]
-    for index, vd in enumerate(VD_POINTS):
-        lines += [f"alter vvd dc = {vd}", f"tran 10p {SWAP_STOP:g} 0 20p",
-                  f"wrdata swap{index}.txt v(inp) v(inn) v(swap)", "destroy all"]
-    return lines + ["alter vswaptoggle dc = 0"]
+def toggle_runs():
+    """Control lines: swap toggled, then en raised, while the DAC holds vd, at each point, with every waveform written out."""
+    lines = ["alter vmode dc = 0", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0"]
+    for name in ("swap", "en"):
+        lines.append(f"alter v{name}toggle dc = 1")
+        for index, vd in enumerate(VD_POINTS):
+            lines += [f"alter vvd dc = {vd}", f"tran 10p {TOGGLE_STOP:g} 0 20p",
+                      f"wrdata {name}{index}.txt v(inp) v(inn) v({name}) v(out)", "destroy all"]
+        lines.append(f"alter v{name}toggle dc = 0")
+    return lines
 
 
 def trials(text):
@@ -180,13 +183,13 @@ def bench():
     vdd = corner["vdd"]
     print(f"comparator at {corner['name']}, seed {corner['seed'] or 'none'}", flush=True)
 
-    # Bisect the flip point from both sides, run a search at each point, then read the standby current
-    control = [sim.CONTROL, ".options method=trap", *bisection(vdd), *sar_runs(vdd), *swap_runs(),
-               "alter vmode dc = 0", "alter ven dc = 0", "op", "print i(vsup)", ".endc"]
+    # Bisect the flip point from both sides, run a search at each point, toggle swap and en, then read the standby current
+    control = [sim.CONTROL, ".options method=trap", *bisection(vdd), *sar_runs(vdd), *toggle_runs(),
+               "alter vendc dc = 0", "op", "print i(vsup)", ".endc"]
     body = "\n".join([circuit(vdd, VD_POINTS), *control])
     text = sim.run("vcomp", body)
 
-    # Offset of each case: the mean of the flips approached from above and from below
+    # Take each case's offset as the mean of the flips approached from above and from below
     found = trials(text)
     offsets, hysteresis = {}, []
     for name, vd, swap, shift in cases():
@@ -205,14 +208,14 @@ def bench():
         print(f"  vd = {vd:+.2f} V, swap {swap}, common mode {shift * 1e3:+.0f} mV: flips {flips['above'] * 1e3:+.3f} mV "
               f"from above, {flips['below'] * 1e3:+.3f} mV from below, offset {offsets[(name, swap)] * 1e3:+.3f} mV", flush=True)
 
-    # Offset left over a search and its swapped repeat, and the offset's shift with the filter's common mode
+    # Average each search with its swapped repeat, and compare the offset with the common mode shifted
     raw = [offsets[(f"{index}", 0)] for index in range(len(VD_POINTS))]
     residual = [measure.residual_offset(offsets[(f"{index}", 0)], offsets[(f"{index}", 1)]) for index in range(len(VD_POINTS))]
     for vd, offset in zip(VD_POINTS, residual):
         print(f"  vd = {vd:+.2f} V: offset {offset * 1e3:+.3f} mV over a search and its swapped repeat", flush=True)
     cm_shift = offsets[("cm", 0)] - offsets[(f"{VD_POINTS.index(CM_POINT)}", 0)]
 
-    # Kick, delay and current from each search
+    # Read kick, delay and current from each search
     kicks, peaks, delays, currents = [], [], [], []
     for index, vd in enumerate(VD_POINTS):
         waves = sim.read_wrdata(sim.folder() / f"sar{index}.txt")
@@ -240,20 +243,21 @@ def bench():
         print(f"  search at vd = {vd:+.2f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
               f"delay {delay * 1e9:.3f} ns, {current * 1e6:.1f} uA", flush=True)
 
-    # Change of the held vd when swap toggles between two searches
-    toggles = []
-    for index, vd in enumerate(VD_POINTS):
-        waves = sim.read_wrdata(sim.folder() / f"swap{index}.txt")
+    # Measure the held vd at the next two decisions after swap toggles, and after en rises
+    toggles = {"swap": [], "en": []}
+    instants = [FIRST_EDGE + cycle * PERIOD - 20e-12 for cycle in (1, 2)]
+    for (index, vd), name in itertools.product(enumerate(VD_POINTS), toggles):
+        waves = sim.read_wrdata(sim.folder() / f"{name}{index}.txt")
         time = waves["time"]
         try:
-            measure.crossings(time, waves["v(swap)"], vdd / 2, "rise", after=SWAP_EDGE - CLOCK_EDGE)
-            toggles.append(measure.deviation_at(time, waves["v(inp)"] - waves["v(inn)"], vd,
-                                                [FIRST_EDGE + PERIOD - 20e-12, SWAP_STOP - 20e-12]))
+            measure.crossings(time, waves[f"v({name})"], vdd / 2, "rise", after=TOGGLE_EDGE - CLOCK_EDGE)
+            measure.logic_levels([np.interp(instant, time, waves["v(out)"]) for instant in instants], vdd)
+            toggles[name].append(measure.deviation_at(time, waves["v(inp)"] - waves["v(inn)"], vd, instants))
         except ValueError as error:
-            raise sim.SimulationError(f"vcomp swap at vd = {vd} V: {error}") from None
-        print(f"  swap toggled at vd = {vd:+.2f} V: held vd moves {toggles[-1] * 1e3:.3f} mV", flush=True)
+            raise sim.SimulationError(f"vcomp with {name} toggled at vd = {vd} V: {error}") from None
+        print(f"  {name} raised at vd = {vd:+.2f} V: held vd moves {toggles[name][-1] * 1e3:.3f} mV", flush=True)
 
-    # Standby current from the operating point with en low
+    # Read the standby current from the operating point with en low
     match = re.search(r"(?m)^i\(vsup\)\s*=\s*(\S+)", text)
     if not match:
         raise sim.SimulationError("vcomp: no standby current in the log")
@@ -266,7 +270,8 @@ def bench():
     sim.figure("cm_offset_mv", cm_shift * 1e3)
     sim.figure("kick_mv", max(kicks) * 1e3)
     sim.figure("kick_peak_mv", max(peaks) * 1e3)
-    sim.figure("swap_kick_mv", max(toggles) * 1e3)
+    sim.figure("swap_kick_mv", max(toggles["swap"]) * 1e3)
+    sim.figure("enable_kick_mv", max(toggles["en"]) * 1e3)
     sim.figure("delay_ns", max(delays) * 1e9)
     sim.figure("vcomp_ua", max(currents) * 1e6)
     sim.figure("vcomp_off_na", standby * 1e9)
