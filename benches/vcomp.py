@@ -32,8 +32,8 @@ SEARCH = 0.025
 SKEW = 1.01
 STEPS = 9
 PRE = 0.03
-TRIAL_STOP = 12.5e-9
-READ = 12e-9
+TRIAL_STOP = 11.2e-9
+READ = 11e-9
 TOGGLE_EDGE = 2e-9
 TOGGLE_STOP = 20e-9
 SAR_CYCLES = BITS + 1
@@ -109,36 +109,37 @@ def circuit(vdd, points):
 
 
 def cases():
-    """Bisections as (name, vd, swap, common-mode shift of vtp and vtn): every point in both swap states, then one shifted."""
-    found = [(f"{index}", vd, swap, 0.0) for (index, vd), swap in itertools.product(enumerate(VD_POINTS), (0, 1))]
-    return found + [("cm", CM_POINT, 0, CM_SHIFT)]
+    """Bisections as (name, vd, swap, common-mode shift of vtp and vtn, sides of approach).
+
+    Every point is taken in both swap states from both sides, and the point CM_POINT once more, from above only,
+    with vtp and vtn shifted, since a shift compares like with like.
+    """
+    sides = (("above", PRE), ("below", -PRE))
+    found = [(f"{index}", vd, swap, 0.0, sides) for (index, vd), swap in itertools.product(enumerate(VD_POINTS), (0, 1))]
+    return found + [("cm", CM_POINT, swap, CM_SHIFT, sides[:1]) for swap in (0, 1)]
 
 
 def bisection(vdd):
     """Control lines: for each case and side of approach, bisect the residue at which out flips.
 
-    The bracket is a little skewed so that no trial lands on a residue of exactly zero, where a noiseless latch
-    in a symmetric circuit can stay balanced for as long as the run lasts.
+    A flip outside the bracket leaves every trial with one decision, which flip_point refuses. The bracket is a
+    little skewed so that no trial lands on a residue of exactly zero, where a noiseless latch in a symmetric
+    circuit can stay balanced for as long as the run lasts.
     """
     lines = []
-    sides = (("above", PRE), ("below", -PRE))
-    for (name, vd, swap, shift), (direction, pre) in itertools.product(cases(), sides):
-        lines += [f"alter vvd dc = {vd}", f"alter vpre dc = {pre}", f"alter vswapdc dc = {swap}", f"alter vcmshift dc = {shift}",
-                  f"let low = {-SEARCH}", f"let high = {SEARCH * SKEW}", "let step = 0",
-                  f"repeat {STEPS + 2}",
-                  "  if step = 0", "    let value = low", "  else",
-                  "    if step = 1", "      let value = high", "    else",
-                  "      let value = (low + high) / 2", "    end", "  end",
-                  "  alter vtrial dc = value",
-                  f"  tran 10p {TRIAL_STOP:g} 0 20p",
-                  f"  meas tran decided find v(out) at={READ:g}",
-                  f"  echo trial case={name} swap={swap} direction={direction} value=$&value out=$&decided",
-                  "  if step > 1",
-                  f"    if decided > {vdd / 2}", "      let high = value", "    else", "      let low = value", "    end",
-                  "  end",
-                  "  let step = step + 1",
-                  "  destroy all",
-                  "end"]
+    for name, vd, swap, shift, sides in cases():
+        for direction, pre in sides:
+            lines += [f"alter vvd dc = {vd}", f"alter vpre dc = {pre}", f"alter vswapdc dc = {swap}",
+                      f"alter vcmshift dc = {shift}", f"let low = {-SEARCH}", f"let high = {SEARCH * SKEW}",
+                      f"repeat {STEPS}",
+                      "  let value = (low + high) / 2",
+                      "  alter vtrial dc = value",
+                      f"  tran 10p {TRIAL_STOP:g} 0 20p",
+                      f"  meas tran decided find v(out) at={READ:g}",
+                      f"  echo trial case={name} swap={swap} direction={direction} value=$&value out=$&decided",
+                      f"  if decided > {vdd / 2}", "    let high = value", "  else", "    let low = value", "  end",
+                      "  destroy all",
+                      "end"]
     return lines + ["alter vcmshift dc = 0"]
 
 
@@ -189,31 +190,37 @@ def bench():
     body = "\n".join([circuit(vdd, VD_POINTS), *control])
     text = sim.run("vcomp", body)
 
-    # Take each case's offset as the mean of the flips approached from above and from below
+    # Find every flip point, then take each offset as the mean of the flips from above and from below
     found = trials(text)
-    offsets, hysteresis = {}, []
-    for name, vd, swap, shift in cases():
-        flips = {}
-        for direction in ("above", "below"):
+    flips = {}
+    for name, vd, swap, shift, sides in cases():
+        for direction, _ in sides:
             values, outs = found.get((name, swap, direction), ([], []))
-            if len(values) != STEPS + 2:
+            if len(values) != STEPS:
                 raise sim.SimulationError(f"vcomp: {len(values)} trials at vd = {vd} V, swap {swap}, from {direction}, "
-                                          f"{STEPS + 2} expected")
+                                          f"{STEPS} expected")
             try:
-                flips[direction] = measure.flip_point(values, measure.logic_levels(outs, vdd))
+                flips[(name, swap, direction)] = measure.flip_point(values, measure.logic_levels(outs, vdd))
             except ValueError as error:
                 raise sim.SimulationError(f"vcomp at vd = {vd} V, swap {swap}, from {direction}: {error}") from None
-        offsets[(name, swap)], width = measure.offset_and_hysteresis(flips["above"], flips["below"])
+    offsets, hysteresis = {}, []
+    for (index, vd), swap in itertools.product(enumerate(VD_POINTS), (0, 1)):
+        above, below = flips[(f"{index}", swap, "above")], flips[(f"{index}", swap, "below")]
+        offsets[(index, swap)], width = measure.offset_and_hysteresis(above, below)
         hysteresis.append(width)
-        print(f"  vd = {vd:+.2f} V, swap {swap}, common mode {shift * 1e3:+.0f} mV: flips {flips['above'] * 1e3:+.3f} mV "
-              f"from above, {flips['below'] * 1e3:+.3f} mV from below, offset {offsets[(name, swap)] * 1e3:+.3f} mV", flush=True)
+        print(f"  vd = {vd:+.2f} V, swap {swap}: flips {above * 1e3:+.3f} mV from above, {below * 1e3:+.3f} mV "
+              f"from below, offset {offsets[(index, swap)] * 1e3:+.3f} mV", flush=True)
 
-    # Average each search with its swapped repeat, and compare the offset with the common mode shifted
-    raw = [offsets[(f"{index}", 0)] for index in range(len(VD_POINTS))]
-    residual = [measure.residual_offset(offsets[(f"{index}", 0)], offsets[(f"{index}", 1)]) for index in range(len(VD_POINTS))]
+    # Average each search with its swapped repeat, and compare the flips with the common mode shifted
+    raw = [offsets[(index, 0)] for index in range(len(VD_POINTS))]
+    residual = [measure.residual_offset(offsets[(index, 0)], offsets[(index, 1)]) for index in range(len(VD_POINTS))]
     for vd, offset in zip(VD_POINTS, residual):
         print(f"  vd = {vd:+.2f} V: offset {offset * 1e3:+.3f} mV over a search and its swapped repeat", flush=True)
-    cm_shift = offsets[("cm", 0)] - offsets[(f"{VD_POINTS.index(CM_POINT)}", 0)]
+    point = f"{VD_POINTS.index(CM_POINT)}"
+    shifts = [flips[("cm", swap, "above")] - flips[(point, swap, "above")] for swap in (0, 1)]
+    cm_shift = measure.residual_offset(*shifts)
+    print(f"  vd = {CM_POINT:+.2f} V, vtp and vtn {CM_SHIFT * 1e3:.0f} mV up: flips move {shifts[0] * 1e3:+.3f} and "
+          f"{shifts[1] * 1e3:+.3f} mV, {cm_shift * 1e3:+.3f} mV over both searches", flush=True)
 
     # Read kick, delay and current from each search
     kicks, peaks, delays, currents = [], [], [], []
@@ -268,6 +275,7 @@ def bench():
     sim.figure("offset_raw_mv", measure.worst(raw) * 1e3)
     sim.figure("hysteresis_mv", measure.worst(hysteresis) * 1e3)
     sim.figure("cm_offset_mv", cm_shift * 1e3)
+    sim.figure("cm_offset_raw_mv", shifts[0] * 1e3)
     sim.figure("kick_mv", max(kicks) * 1e3)
     sim.figure("kick_peak_mv", max(peaks) * 1e3)
     sim.figure("swap_kick_mv", max(toggles["swap"]) * 1e3)
