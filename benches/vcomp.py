@@ -35,7 +35,7 @@ PRE = 0.03
 TRIAL_STOP = 11.2e-9
 READ = 11e-9
 TOGGLE_EDGE = 2e-9
-TOGGLE_STOP = 20e-9
+TOGGLE_STOP = {"swap": 20e-9, "en": 100e-9}
 SAR_CYCLES = BITS + 1
 DECISION_MARGIN = 0.01
 
@@ -157,12 +157,15 @@ def sar_runs(vdd):
 
 
 def toggle_runs():
-    """Control lines: swap toggled, then en raised, while the DAC holds vd, at each point, with every waveform written out."""
+    """Control lines: swap toggled, then en raised, while the DAC holds vd, at each point, with every waveform written out.
+
+    The run after en rises is long enough for the bias and the followers to settle.
+    """
     lines = ["alter vmode dc = 0", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0"]
     for name in ("swap", "en"):
         lines.append(f"alter v{name}toggle dc = 1")
         for index, vd in enumerate(VD_POINTS):
-            lines += [f"alter vvd dc = {vd}", f"tran 10p {TOGGLE_STOP:g} 0 20p",
+            lines += [f"alter vvd dc = {vd}", f"tran 10p {TOGGLE_STOP[name]:g} 0 20p",
                       f"wrdata {name}{index}.txt v(inp) v(inn) v({name}) v(out)", "destroy all"]
         lines.append(f"alter v{name}toggle dc = 0")
     return lines
@@ -250,10 +253,11 @@ def bench():
         print(f"  search at vd = {vd:+.2f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
               f"delay {delay * 1e9:.3f} ns, {current * 1e6:.1f} uA", flush=True)
 
-    # Measure the held vd at the next two decisions after swap toggles, and after en rises
+    # Measure the held vd at the last two decisions after swap toggles, and after en rises
     toggles = {"swap": [], "en": []}
-    instants = [FIRST_EDGE + cycle * PERIOD - 20e-12 for cycle in (1, 2)]
     for (index, vd), name in itertools.product(enumerate(VD_POINTS), toggles):
+        last = int((TOGGLE_STOP[name] - FIRST_EDGE) // PERIOD)
+        instants = [FIRST_EDGE + cycle * PERIOD - 20e-12 for cycle in (last - 1, last)]
         waves = sim.read_wrdata(sim.folder() / f"{name}{index}.txt")
         time = waves["time"]
         try:

@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l16 lab=nbias}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l17 lab=nbias}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l19 lab=vss}
-T {diode, L 1 like the tails} 1040 -70 0 0 0.2 0.2 {}
+T {diode, L 1 like the sinks; the bias settles within about 0.1 us of en} 1040 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNOFF L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l20 lab=nbias}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l21 lab=en_b}
@@ -54,12 +54,12 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l23 lab=vss}
 T {holds the tails off in standby} 1340 -70 0 0 0.2 0.2 {}
 T {Input stage: pair X compares inp with refp, pair Y inn with refn, and d1m - d1p follows (inp - inn) - (refp - refn)} 0 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MTX L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MTX L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l24 lab=sx}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=nbias}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l27 lab=vss}
-T {tail X, 20 uA; saturated down to sx = 0.35 V} 40 230 0 0 0.2 0.2 {}
+T {tail X, 20 uA. W 16 L 4: the tails of X and Y match, since the pairs see vtp - refp and vtn - refn, so a common-mode step between the filter and the DAC reaches out through the difference of their gains} 40 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 300 0 0 {name=MXA L=0.9 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l28 lab=d1m}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l29 lab=fip}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 620 270 0 1 {name=l32 lab=d1p}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l33 lab=frp}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l34 lab=sx}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l35 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MTY L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MTY L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l36 lab=sy}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l37 lab=nbias}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l38 lab=vss}
