@@ -28,6 +28,7 @@ CM_POINT = 0.75
 CM_SHIFT = 0.02
 BITS = 8
 SPAN = 1.6
+OFF_GRID = SPAN / 2 ** BITS / 3
 SEARCH = 0.025
 SKEW = 1.01
 STEPS = 9
@@ -143,11 +144,16 @@ def bisection(vdd):
     return lines + ["alter vcmshift dc = 0"]
 
 
+def sar_points():
+    """Held vd of each search: a third of an LSB off the DAC's grid, so that no decision rests on the offset's sign."""
+    return [vd + OFF_GRID for vd in VD_POINTS]
+
+
 def sar_runs(vdd):
     """Control lines: one successive approximation per point, with every waveform written out."""
     stop = FIRST_EDGE + (SAR_CYCLES - 1) * PERIOD + 2e-9
     lines = ["alter vmode dc = 1", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0"]
-    for index, vd in enumerate(VD_POINTS):
+    for index, vd in enumerate(sar_points()):
         weights = [f"alter vweight{other} dc = {int(other == index)}" for other in range(len(VD_POINTS))]
         lines += [f"alter vvd dc = {vd}", *weights,
                   f"tran 10p {stop:g} 0 20p",
@@ -190,7 +196,7 @@ def bench():
     # Bisect the flip point from both sides, run a search at each point, toggle swap and en, then read the standby current
     control = [sim.CONTROL, ".options method=trap", *bisection(vdd), *sar_runs(vdd), *toggle_runs(),
                "alter vendc dc = 0", "op", "print i(vsup)", ".endc"]
-    body = "\n".join([circuit(vdd, VD_POINTS), *control])
+    body = "\n".join([circuit(vdd, sar_points()), *control])
     text = sim.run("vcomp", body)
 
     # Find every flip point, then take each offset as the mean of the flips from above and from below
@@ -227,7 +233,7 @@ def bench():
 
     # Read kick, delay and current from each search
     kicks, peaks, delays, currents = [], [], [], []
-    for index, vd in enumerate(VD_POINTS):
+    for index, vd in enumerate(sar_points()):
         waves = sim.read_wrdata(sim.folder() / f"sar{index}.txt")
         time = waves["time"]
         levels = sar_levels(vd)
@@ -250,7 +256,7 @@ def bench():
         peaks.append(peak)
         delays.append(delay)
         currents.append(current)
-        print(f"  search at vd = {vd:+.2f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
+        print(f"  search at vd = {vd:+.4f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
               f"delay {delay * 1e9:.3f} ns, {current * 1e6:.1f} uA", flush=True)
 
     # Measure the held vd at the last two decisions after swap toggles, and after en rises
