@@ -248,16 +248,23 @@ def bench():
                 if abs(vd - level) > DECISION_MARGIN and out != (vd > level):
                     raise sim.SimulationError(f"vcomp: wrong decision at vd = {vd} V, bit {BITS - 1 - cycle}, "
                                               f"residue {(vd - level) * 1e3:.1f} mV")
-            delay = measure.decision_delay(time, waves["v(out)"], vdd / 2, clock_edges[:BITS], PERIOD)
+            try:
+                delays.append(measure.decision_delay(time, waves["v(out)"], vdd / 2, clock_edges[:BITS], PERIOD))
+            except ValueError:
+                print(f"  search at vd = {vd:+.4f} V: out holds one level through the search", flush=True)
             current = -measure.time_average(time, waves["i(vsup)"], edges[0], edges[-1])
         except ValueError as error:
             raise sim.SimulationError(f"vcomp search at vd = {vd} V: {error}") from None
         kicks.append(kick)
         peaks.append(peak)
-        delays.append(delay)
         currents.append(current)
         print(f"  search at vd = {vd:+.4f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
-              f"delay {delay * 1e9:.3f} ns, {current * 1e6:.1f} uA", flush=True)
+              f"{current * 1e6:.1f} uA", flush=True)
+
+    # Take the delay from the searches in which out toggles; a search near vd = 0 may decide one way throughout
+    if not delays:
+        raise sim.SimulationError("vcomp: out never toggles in any search")
+    print(f"  delay {min(delays) * 1e9:.3f} to {max(delays) * 1e9:.3f} ns over {len(delays)} searches", flush=True)
 
     # Measure the held vd at the last two decisions after swap toggles, and after en rises
     toggles = {"swap": [], "en": []}
