@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 1200 550 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 520 0 0 {name=C2N model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 490 0 1 {name=l45 lab=vtn}
 C {devices/lab_pin.sym} 1500 550 0 1 {name=l46 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MPPREDM L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=MPPREDM L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l47 lab=pre_dm_b}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l48 lab=pre_dm}
 C {devices/lab_pin.sym} 1820 490 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1820 520 0 1 {name=l50 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=MNPREDM L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 520 0 0 {name=MNPREDM L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 490 0 1 {name=l51 lab=pre_dm_b}
 C {devices/lab_pin.sym} 2080 520 0 0 {name=l52 lab=pre_dm}
 C {devices/lab_pin.sym} 2120 550 0 1 {name=l53 lab=vss}
@@ -116,27 +116,51 @@ C {devices/lab_pin.sym} 1520 750 0 1 {name=l75 lab=cal_n_b}
 C {devices/lab_pin.sym} 1480 780 0 0 {name=l76 lab=cal_n}
 C {devices/lab_pin.sym} 1520 810 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1520 780 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=MNDMO L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 750 0 1 {name=l79 lab=vtp}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=MNDACXP L=0.3 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=l79 lab=xp}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l80 lab=pre_dm}
-C {devices/lab_pin.sym} 1820 810 0 1 {name=l81 lab=vtn}
+C {devices/lab_pin.sym} 1820 810 0 1 {name=l81 lab=dac_p}
 C {devices/lab_pin.sym} 1820 780 0 1 {name=l82 lab=vss}
-T {32 pF in under 0.1 us; L 0.3 for leakage} 1840 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 780 0 0 {name=MPDMO L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 810 0 1 {name=l83 lab=vtp}
+T {pre_dm: C1 onto dac_p and dac_n. About 0.3 kohm at mid-supply in ss, in series with the vdac's own, for 6 mV within 0.2 us from the far end of the range; L 0.3 for leakage} 1840 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 780 0 0 {name=MPDACXP L=0.3 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 810 0 1 {name=l83 lab=xp}
 C {devices/lab_pin.sym} 2080 780 0 0 {name=l84 lab=pre_dm_b}
-C {devices/lab_pin.sym} 2120 750 0 1 {name=l85 lab=vtn}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=l85 lab=dac_p}
 C {devices/lab_pin.sym} 2120 780 0 1 {name=l86 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNDMC L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=l87 lab=xp}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNDACXN L=0.3 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l87 lab=xn}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l88 lab=pre_dm}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l89 lab=xn}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l89 lab=dac_n}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MPDMC L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1070 0 1 {name=l91 lab=xp}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MPDACXN L=0.3 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l91 lab=xn}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l92 lab=pre_dm_b}
-C {devices/lab_pin.sym} 320 1010 0 1 {name=l93 lab=xn}
+C {devices/lab_pin.sym} 320 1010 0 1 {name=l93 lab=dac_n}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l94 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=MNDACTP L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l159 lab=vtp}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l160 lab=pre_dm}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=l161 lab=dac_p}
+C {devices/lab_pin.sym} 20 1820 0 1 {name=l162 lab=vss}
+T {pre_dm_b drives 88 um of pMOS gate} 1840 450 0 0 0.2 0.2 {}
+T {pre_cm: cold start, all four nodes to vcm, vd = 0} 640 970 0 0 0.2 0.2 {}
+T {cal_p, cal_n: vtp and vtn to +-vcal for the Kvco counts; C1 follows through R, so the counts wait for it} 640 1230 0 0 0.2 0.2 {}
+T {pre_dm: vtp and vtn onto dac_p and dac_n. Only C2 and the varactors hang here, so the switch stays small and adds little to C2} 40 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1820 0 0 {name=MPDACTP L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1850 0 1 {name=l163 lab=vtp}
+C {devices/lab_pin.sym} 280 1820 0 0 {name=l164 lab=pre_dm_b}
+C {devices/lab_pin.sym} 320 1790 0 1 {name=l165 lab=dac_p}
+C {devices/lab_pin.sym} 320 1820 0 1 {name=l166 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1820 0 0 {name=MNDACTN L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1790 0 1 {name=l167 lab=vtn}
+C {devices/lab_pin.sym} 580 1820 0 0 {name=l168 lab=pre_dm}
+C {devices/lab_pin.sym} 620 1850 0 1 {name=l169 lab=dac_n}
+C {devices/lab_pin.sym} 620 1820 0 1 {name=l170 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1820 0 0 {name=MPDACTN L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1850 0 1 {name=l171 lab=vtn}
+C {devices/lab_pin.sym} 880 1820 0 0 {name=l172 lab=pre_dm_b}
+C {devices/lab_pin.sym} 920 1790 0 1 {name=l173 lab=dac_n}
+C {devices/lab_pin.sym} 920 1820 0 1 {name=l174 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MNCMVTP L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l95 lab=vtp}
 C {devices/lab_pin.sym} 580 1040 0 0 {name=l96 lab=pre_cm}
@@ -223,8 +247,10 @@ C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=pre_dm}
 C {devices/ipin.sym} -400 90 0 0 {name=p4 lab=pre_cm}
 C {devices/ipin.sym} -400 120 0 0 {name=p5 lab=cal_p}
 C {devices/ipin.sym} -400 150 0 0 {name=p6 lab=cal_n}
-C {devices/ipin.sym} -400 180 0 0 {name=p7 lab=vcal_p}
-C {devices/ipin.sym} -400 210 0 0 {name=p8 lab=vcal_n}
-C {devices/ipin.sym} -400 240 0 0 {name=p9 lab=vcm}
-C {devices/iopin.sym} -400 270 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} -400 300 0 0 {name=p11 lab=vss}
+C {devices/ipin.sym} -400 180 0 0 {name=p7 lab=dac_p}
+C {devices/ipin.sym} -400 210 0 0 {name=p8 lab=dac_n}
+C {devices/ipin.sym} -400 240 0 0 {name=p9 lab=vcal_p}
+C {devices/ipin.sym} -400 270 0 0 {name=p10 lab=vcal_n}
+C {devices/ipin.sym} -400 300 0 0 {name=p11 lab=vcm}
+C {devices/iopin.sym} -400 330 0 0 {name=p12 lab=vdd}
+C {devices/iopin.sym} -400 360 0 0 {name=p13 lab=vss}
