@@ -83,7 +83,7 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False):
         "* detector, pump and filter",
         "xpfd ref fb up up_b dn dn_b win lead en vdd_core 0 pfd",
         "xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd_core 0 cp",
-        "xlpf vtp vtn low low low low vcal_p vcal_n vcm vdd 0 lpf",
+        "xlpf vtp vtn low low low low vcm vcm vcal_p vcal_n vcm vdd 0 lpf",
         "",
         "* the next stage: varactors of both cores, cores switched off, on their coils",
         "xcore_i ip in vtp vtn vgn vgp vdd vddo_i vdd 0 osc_core",

@@ -4,6 +4,7 @@
 + b3 b2 b1 b0 trim4 trim3 trim2 trim1 trim0
 + sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip
 + win lead fb q3 q2 q1 q0
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en
 
 * bias
 xbias en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd vss bias
@@ -19,7 +20,10 @@ xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd vss div16_tspc
 * detector, pump and filter
 xpfd ref fb up up_b dn dn_b win lead en vdd vss pfd
 xcp up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss cp
-xlpf vtp vtn pre_dm pre_cm cal_p cal_n vcal_p vcal_n vcm vdd vss lpf
+xlpf vtp vtn pre_dm pre_cm cal_p cal_n dac_p dac_n vcal_p vcal_n vcm vdd vss lpf
+
+* filter preset
+xvdac code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en vcm dac_p dac_n vdd vss vdac
 
 * output buffers
 xbuf_ip ip ck_ip en vdd vss clk_buf
@@ -51,6 +55,8 @@ cwire_dn dn vss 5f
 cwire_dn_b dn_b vss 5f
 cwire_win win vss 5f
 cwire_lead lead vss 5f
+cwire_dac_p dac_p vss 5f
+cwire_dac_n dac_n vss 5f
 
 * tuning
 cwire_vtp vtp vss 10f
@@ -87,5 +93,15 @@ cwire_cal_n cal_n vss 5f
 cwire_ck_en ck_en vss 5f
 cwire_preset preset vss 5f
 cwire_slip slip vss 5f
+cwire_code8 code8 vss 5f
+cwire_code7 code7 vss 5f
+cwire_code6 code6 vss 5f
+cwire_code5 code5 vss 5f
+cwire_code4 code4 vss 5f
+cwire_code3 code3 vss 5f
+cwire_code2 code2 vss 5f
+cwire_code1 code1 vss 5f
+cwire_code0 code0 vss 5f
+cwire_dac_en dac_en vss 5f
 
 .ends staquo_analog
