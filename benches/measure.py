@@ -991,3 +991,95 @@ def decision_delay(t, out, level, clock_edges, window):
     if not delays:
         raise ValueError("the output never crosses within a window after a clock edge")
     return float(max(delays))
+
+
+def code_at(t, bits, vdd, instant, margin=0.2):
+    """Binary code read from bit waveforms (most significant first) at INSTANT; ValueError on an undecided bit."""
+    if not bits:
+        raise ValueError("no bit waveforms")
+    instant = _number("instant", instant)
+    samples = []
+    for wave in bits:
+        time, values = _waveform(t, wave)
+        if not time[0] <= instant <= time[-1]:
+            raise ValueError(f"instant {instant:g} s lies outside the run")
+        samples.append(float(np.interp(instant, time, values)))
+    code = 0
+    for level in logic_levels(samples, vdd, margin):
+        code = 2 * code + level
+    return code
+
+
+def sar_code(decisions):
+    """Code of a successive approximation from its decisions, most significant bit first: bit k is kept when decision k is 1."""
+    if decisions is None or len(decisions) == 0:
+        raise ValueError("no decisions")
+    code = 0
+    for decision in decisions:
+        if isinstance(decision, (bool, np.bool_)) or decision not in (0, 1):
+            raise ValueError(f"decision {decision!r} is not 0 or 1")
+        code = 2 * code + int(decision)
+    return code
+
+
+def value_at(t, y, instant):
+    """Y at INSTANT, interpolated; ValueError outside the run."""
+    time, wave = _waveform(t, y)
+    instant = _number("instant", instant)
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError(f"instant {instant:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(instant, time, wave))
+
+
+def dac_table(codes, values):
+    """Codes and their outputs as arrays sorted by code; ValueError on a repeated code or a garbled table."""
+    code_array = _array("codes", codes, 2)
+    value_array = _array("dac values", values, 2)
+    if code_array.size != value_array.size:
+        raise ValueError(f"{code_array.size} codes and {value_array.size} values")
+    if np.any(code_array != np.round(code_array)) or np.any(code_array < 0):
+        raise ValueError("codes must be whole numbers from 0")
+    order = np.argsort(code_array, kind="stable")
+    code_array, value_array = code_array[order].astype(int), value_array[order]
+    if np.any(np.diff(code_array) == 0):
+        raise ValueError("a code is repeated")
+    return code_array, value_array
+
+
+def dac_range(codes, values, top):
+    """Outputs at code 0 and at code TOP; ValueError when either is missing."""
+    code_array, value_array = dac_table(codes, values)
+    found = {int(code): float(value) for code, value in zip(code_array, value_array)}
+    if 0 not in found or top not in found:
+        raise ValueError(f"codes 0 and {top} are both needed")
+    return found[0], found[top]
+
+
+def dac_steps(codes, values, top):
+    """Steps between adjacent codes in the table, and the largest as a step and in LSB less one (DNL), the LSB
+    being the range from code 0 to TOP over TOP codes. Returns (steps, largest step, DNL of the largest by size)."""
+    code_array, value_array = dac_table(codes, values)
+    low, high = dac_range(codes, values, top)
+    lsb = (high - low) / top
+    if lsb == 0:
+        raise ValueError("the DAC does not move from code 0 to the top code")
+    adjacent = np.diff(code_array) == 1
+    if not np.any(adjacent):
+        raise ValueError("the table has no two adjacent codes")
+    steps = np.diff(value_array)[adjacent]
+    dnl = steps / lsb - 1
+    index = int(np.argmax(np.abs(dnl)))
+    return steps, float(steps[index]), float(dnl[index])
+
+
+def mid_code_error(codes, values, mid, top):
+    """Output at code MID, and that output in LSB of the range from code 0 to TOP."""
+    code_array, value_array = dac_table(codes, values)
+    low, high = dac_range(codes, values, top)
+    found = {int(code): float(value) for code, value in zip(code_array, value_array)}
+    if mid not in found:
+        raise ValueError(f"code {mid} is missing")
+    lsb = (high - low) / top
+    if lsb == 0:
+        raise ValueError("the DAC does not move from code 0 to the top code")
+    return found[mid], found[mid] / lsb

@@ -30,132 +30,132 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=cb[8:0]}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=code8,code7,code6,code5,code4,code3,code2,code1,code0}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPGPA[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPGPA[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=code8,code7,code6,code5,code4,code3,code2,code1,code0}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l19 lab=gp[8:0]}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l20 lab=vdd}
 T {NAND of each bit with dac_en, so the legs fall to vss when off} 40 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPGPB[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPGPB[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l22 lab=dac_en}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l23 lab=gp[8:0]}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNGPA[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MNGPA[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l25 lab=gp[8:0]}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l26 lab=code8,code7,code6,code5,code4,code3,code2,code1,code0}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l27 lab=sp[8:0]}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MNGPB[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MNGPB[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l29 lab=sp[8:0]}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l30 lab=dac_en}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPGNA[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPGNA[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l34 lab=cb[8:0]}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l35 lab=gn[8:0]}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPGNB[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPGNB[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l38 lab=dac_en}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l39 lab=gn[8:0]}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MNGNA[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MNGNA[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l41 lab=gn[8:0]}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l42 lab=cb[8:0]}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l43 lab=sn[8:0]}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MNGNB[8:0] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MNGNB[8:0] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 270 0 1 {name=l45 lab=sn[8:0]}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l46 lab=dac_en}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPLP[8:0] L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPLP[8:0] L=0.15 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=gp[8:0]}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=lp[8:0]}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vdd}
-T {Leg drivers. On-resistance near 40 ohm against 2R of 39 kohm: the difference between the pMOS and nMOS sides sets the step at the major carries.} 40 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNLP[8:0] L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Leg drivers. On-resistance near 20 ohm against 2R of 19.6 kohm: the difference between the pMOS and nMOS sides sets the step at the major carries.} 40 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNLP[8:0] L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l53 lab=lp[8:0]}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l54 lab=gp[8:0]}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPLN[8:0] L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPLN[8:0] L=0.15 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l58 lab=gn[8:0]}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l59 lab=ln[8:0]}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MNLN[8:0] L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MNLN[8:0] L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l61 lab=ln[8:0]}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l62 lab=gn[8:0]}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNTP L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNTP L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l65 lab=tp}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l68 lab=vss}
 T {termination of the p ladder, a leg driver held at vss} 1240 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPTN L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPTN L=0.15 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l70 lab=en_b}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l71 lab=tn}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l72 lab=vdd}
 T {termination of the n ladder at vdd while enabled} 1540 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MNTN L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MNTN L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=l73 lab=tn}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l74 lab=en_b}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RLPA[8:0] W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RLPA[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l77 lab=lad_p,ap[7:0]}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l78 lab=mp[8:0]}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l79 lab=vss}
-T {R is one unit of 19.5 kohm, 2R two in series. W 2 for matching, L 120 for a ladder that settles within a reference half cycle.} 40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=RLPB[8:0] W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+T {R is one unit of 9.8 kohm, 2R two in series. W 2 for matching; L 60 settles the ladder to a few mV within 4 ns, since its time constant goes with L squared.} 40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=RLPB[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 870 0 1 {name=l80 lab=mp[8:0]}
 C {devices/lab_pin.sym} 300 930 0 1 {name=l81 lab=lp[8:0]}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RSP[7:0] W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RSP[7:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 870 0 1 {name=l83 lab=lad_p,ap[7:1]}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l84 lab=ap[7:0]}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=RTPA W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=RTPA W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 870 0 1 {name=l86 lab=ap[0]}
 C {devices/lab_pin.sym} 900 930 0 1 {name=l87 lab=mtp}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RTPB W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RTPB W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 870 0 1 {name=l89 lab=mtp}
 C {devices/lab_pin.sym} 1200 930 0 1 {name=l90 lab=tp}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RLNA[8:0] W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RLNA[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l92 lab=lad_n,an[7:0]}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l93 lab=mn[8:0]}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=RLNB[8:0] W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=RLNB[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1170 0 1 {name=l95 lab=mn[8:0]}
 C {devices/lab_pin.sym} 300 1230 0 1 {name=l96 lab=ln[8:0]}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RSN[7:0] W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RSN[7:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1170 0 1 {name=l98 lab=lad_n,an[7:1]}
 C {devices/lab_pin.sym} 600 1230 0 1 {name=l99 lab=an[7:0]}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RTNA W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RTNA W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1170 0 1 {name=l101 lab=an[0]}
 C {devices/lab_pin.sym} 900 1230 0 1 {name=l102 lab=mtn}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RTNB W=2 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RTNB W=2 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l104 lab=mtn}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l105 lab=tn}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RXP W=2 L=140 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RXP W=2 L=70 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 1170 0 1 {name=l107 lab=lad_p}
 C {devices/lab_pin.sym} 1500 1230 0 1 {name=l108 lab=mid}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l109 lab=vss}
 T {Rx halves, 1.17 R each} 1540 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RXN W=2 L=140 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RXN W=2 L=70 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1170 0 1 {name=l110 lab=mid}
 C {devices/lab_pin.sym} 1800 1230 0 1 {name=l111 lab=lad_n}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l112 lab=vss}
@@ -262,10 +262,10 @@ C {devices/lab_pin.sym} 1220 2170 0 1 {name=l184 lab=dac_p,dac_n}
 C {devices/lab_pin.sym} 1180 2200 0 0 {name=l185 lab=ya_p,ya_n}
 C {devices/lab_pin.sym} 1220 2230 0 1 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 1220 2200 0 1 {name=l187 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2200 0 0 {name=CC[1:0] model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2200 0 0 {name=CC[1:0] model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 2170 0 1 {name=l188 lab=dac_p,dac_n}
 C {devices/lab_pin.sym} 1500 2230 0 1 {name=l189 lab=vss}
-T {2 pF holds the unity-gain loop stable with only the comparator on the output} 1540 2110 0 0 0.2 0.2 {}
+T {1 pF: dominant pole with only the comparator on the output, well below the mirror poles near 2 GHz, and settling to 1 mV within 6 ns of a code change} 1540 2110 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=code8}
 C {devices/ipin.sym} -400 30 0 0 {name=p2 lab=code7}
 C {devices/ipin.sym} -400 60 0 0 {name=p3 lab=code6}
