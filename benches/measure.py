@@ -1056,8 +1056,8 @@ def dac_range(codes, values, top):
 
 
 def dac_steps(codes, values, top):
-    """Steps between adjacent codes in the table, and the largest as a step and in LSB less one (DNL), the LSB
-    being the range from code 0 to TOP over TOP codes. Returns (steps, largest step, DNL of the largest by size)."""
+    """Steps between adjacent codes in the table, the largest step, and the DNL (a step in LSB less one) furthest
+    from 0, the LSB being the range from code 0 to TOP over TOP codes. Returns (steps, largest step, that DNL)."""
     code_array, value_array = dac_table(codes, values)
     low, high = dac_range(codes, values, top)
     lsb = (high - low) / top
@@ -1068,8 +1068,7 @@ def dac_steps(codes, values, top):
         raise ValueError("the table has no two adjacent codes")
     steps = np.diff(value_array)[adjacent]
     dnl = steps / lsb - 1
-    index = int(np.argmax(np.abs(dnl)))
-    return steps, float(steps[index]), float(dnl[index])
+    return steps, float(steps.max()), float(dnl[int(np.argmax(np.abs(dnl)))])
 
 
 def mid_code_error(codes, values, mid, top):

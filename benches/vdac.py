@@ -269,7 +269,8 @@ def bench():
     mid, mid_lsb = checked("mid-code", measure.mid_code_error, codes, values, MID, TOP)
     lsb = (high - low) / TOP
     print(f"  vd from {low:+.5f} V at code 0 to {high:+.5f} V at code {TOP}, {lsb * 1e3:.3f} mV a code; "
-          f"code {MID} at {mid * 1e3:+.3f} mV; largest step {largest * 1e3:.3f} mV over {len(codes)} codes", flush=True)
+          f"code {MID} at {mid * 1e3:+.3f} mV; largest step {largest * 1e3:.3f} mV and DNL {dnl:+.2f} at worst over "
+          f"{len(codes)} codes", flush=True)
 
     # Split each preset error into the code's own error and the settling left at 0.2 us
     errors = {}

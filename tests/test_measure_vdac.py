@@ -106,8 +106,14 @@ def test_dac_steps_finds_the_largest_step_either_way():
     narrow[4] -= 0.8 * lsb
     narrow[5] -= 0.8 * lsb
     _, largest, dnl = measure.dac_steps(codes, narrow, 511)
-    assert largest == pytest.approx(0.2 * lsb)
+    assert largest == pytest.approx(lsb)
     assert dnl < -0.7
+    both = list(values)
+    both[1] -= 0.5 * lsb
+    both[3] += 0.3 * lsb
+    _, largest, dnl = measure.dac_steps(codes, both, 511)
+    assert largest == pytest.approx(1.5 * lsb)
+    assert dnl == pytest.approx(0.5, abs=0.01)
 
 
 def test_dac_steps_refuses_a_table_without_adjacent_codes():
