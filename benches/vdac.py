@@ -4,8 +4,6 @@
 import re
 import subprocess
 
-import numpy as np
-
 import measure
 import sim
 
@@ -26,7 +24,6 @@ PRESET_TIME = 0.2e-6
 STOP = PRESET_AT + PRESET_TIME + 2e-9
 FAR_END = 0.8
 FAR_COMMON = 0.2
-LIMIT = 6e-3
 VD_POINTS = {"m078": -0.78, "mid": 0.0021, "p078": 0.78}
 CARRY = 8
 LEVELS = ["spice/coil_pi.spice"]

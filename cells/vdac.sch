@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 1820 1470 0 1 {name=l144 lab=vdd}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l145 lab=dac_en}
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l146 lab=pb}
 C {devices/lab_pin.sym} 1820 1500 0 1 {name=l147 lab=vdd}
-T {Output buffers, one a side: an nMOS-input and a pMOS-input follower OTA share the output, so the input range covers 0.4 to 1.3 V at 1.71 V. About 0.8 mA a tail gives 2 to 4.5 mS, so the output holds 0.3 to 0.5 kohm while the filter's 16.6 pF a side settles.} -400 1720 0 0 0.25 0.25 {}
+T {Output buffers, one a side: an nMOS-input and a pMOS-input follower OTA share the output, so the input range covers 0.4 to 1.3 V at 1.71 V. About 0.8 mA a tail gives 2 to 4.5 mS, so the output holds 0.3 to 0.6 kohm while the filter's 16.6 pF a side settles.} -400 1720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MNT[1:0] L=1 W=2 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1870 0 1 {name=l148 lab=tn_p,tn_n}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l149 lab=nb}
