@@ -1082,3 +1082,8 @@ def mid_code_error(codes, values, mid, top):
     if lsb == 0:
         raise ValueError("the DAC does not move from code 0 to the top code")
     return found[mid], found[mid] / lsb
+
+
+def residual_offset(normal, swapped):
+    """Offset left when a search and its repeat with the inputs swapped are averaged: the mean of their offsets."""
+    return (_number("offset", normal) + _number("swapped offset", swapped)) / 2
