@@ -80,7 +80,7 @@ def controls(code, extra=""):
     """Static controls through 1 kohm, band code as given."""
     levels = {**bits(code, ["b3", "b2", "b1", "b0"]), **bits(TRIM_CODE, TRIM_BITS), "sw_b": 0, "en": 1,
               "ck_en": 1, "slip": 0, "pre_dm": 0, "pre_cm": 0, "cal_p": 0, "cal_n": 0,
-              **{f"code{bit}": 0 for bit in range(9)}, "dac_en": 0, "cmp_clk": 0}
+              **{f"code{bit}": 0 for bit in range(9)}, "dac_en": 0, "cmp_clk": 0, "cmp_swap": 0}
     lines = [f"v{name} {name}_source 0 {{{level}*vdd}}\nr{name} {name}_source {name} 1k" for name, level in levels.items()]
     return "\n".join(lines) + "\n" + extra
 
@@ -242,7 +242,7 @@ rref ref_source ref 50
 {controls(code, preset)}
 xip vdd 0 ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 {' '.join(TRIM_BITS)} sw_b en hold
 + pre_dm pre_cm cal_p cal_n ck_en preset slip win lead fb q3 q2 q1 q0
-+ code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_out staquo_analog
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_swap cmp_out staquo_analog
 xload_ip ck_ip vsample 0 th_load
 xload_qp ck_qp vsample 0 th_load
 xload_in ck_in vsample 0 th_load

@@ -1087,3 +1087,14 @@ def mid_code_error(codes, values, mid, top):
 def residual_offset(normal, swapped):
     """Offset left when a search and its repeat with the inputs swapped are averaged: the mean of their offsets."""
     return (_number("offset", normal) + _number("swapped offset", swapped)) / 2
+
+
+def paired_code(first, second, top):
+    """Code of a search and its repeat with the comparator's inputs swapped: their mean, rounded up, so the
+    comparator's offset cancels; ValueError on a code that is not a whole number from 0 to TOP."""
+    codes = []
+    for name, code in (("first", first), ("second", second)):
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)) or not 0 <= code <= top:
+            raise ValueError(f"{name} code {code!r} is not a whole number from 0 to {top}")
+        codes.append(int(code))
+    return (codes[0] + codes[1] + 1) // 2

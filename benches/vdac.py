@@ -19,7 +19,8 @@ SAMPLE_WIDTH = 150e-12
 BITS = 9
 TOP = 2 ** BITS - 1
 MID = 2 ** (BITS - 1)
-PRESET_AT = FIRST_EDGE + BITS * PERIOD
+DECISIONS = 2 * BITS
+PRESET_AT = FIRST_EDGE + DECISIONS * PERIOD
 PRESET_TIME = 0.2e-6
 STOP = PRESET_AT + PRESET_TIME + 2e-9
 FAR_END = 0.8
@@ -30,23 +31,33 @@ LEVELS = ["spice/coil_pi.spice"]
 CELLS = ("vdac", "vcomp", "lpf", "bias", "osc_core")
 CODE_PINS = [f"code{bit}" for bit in reversed(range(BITS))]
 
-# Successive approximation register of the bench: code 256 in reset, then one bit a sample
+# Successive approximation register of the bench: code 256 in reset, one bit a sample, then the same search
+# with swap high, and the mean of the two codes
 SAR_VERILOG = """`timescale 1ps/1ps
-module vdac_sar(input [2:0] in, output reg [9:0] out);
+module vdac_sar(input [2:0] in, output reg [10:0] out);
   wire sample = in[2];
   wire reset = in[1];
   wire decision = in[0];
   reg [3:0] position;
+  reg [8:0] first;
+  wire [8:0] last = decision ? out[8:0] : out[8:0] & ~(9'd1 << position);
   always @(posedge sample or posedge reset)
     if (reset) begin
-      out <= 10'b0100000000;
+      out <= 11'b00100000000;
       position <= 4'd8;
-    end else if (!out[9]) begin
-      if (!decision) out[position] <= 1'b0;
-      if (position == 4'd0) out[9] <= 1'b1;
-      else begin
-        out[position - 1] <= 1'b1;
+      first <= 9'd0;
+    end else if (!out[10]) begin
+      if (position != 4'd0) begin
+        out[8:0] <= last | (9'd1 << (position - 4'd1));
         position <= position - 4'd1;
+      end else if (!out[9]) begin
+        first <= last;
+        out[9] <= 1'b1;
+        out[8:0] <= 9'b100000000;
+        position <= 4'd8;
+      end else begin
+        out[8:0] <= ({1'b0, first} + {1'b0, last} + 10'd1) >> 1;
+        out[10] <= 1'b1;
       end
     end
 endmodule
@@ -105,19 +116,20 @@ def search_deck(vdd, held, start):
         "",
         "* vdac and comparator: the held filter against dac_p - dac_n",
         f"xvdac {' '.join(CODE_PINS)} dac_en vcm dac_p dac_n vdd_dac 0 vdac",
-        "xvcomp cmp_clk vtp_held vtn_held dac_p dac_n cmp_out cmp_en vdd 0 vcomp",
+        "xvcomp cmp_clk vtp_held vtn_held dac_p dac_n cmp_swap cmp_out cmp_en vdd 0 vcomp",
         "",
         "* register: samples the decision half a cycle after each clock edge",
         f"vsample sample_src 0 {samples}",
         f"vreset reset_src 0 pwl(0 {vdd} {FIRST_EDGE - SAMPLE_DELAY:.6e} {vdd} {FIRST_EDGE - SAMPLE_DELAY + 50e-12:.6e} 0)",
         f"aadc [sample_src reset_src cmp_out] [d_sample d_reset d_decision] logic_in",
         f".model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p",
-        "asar [d_sample d_reset d_decision] [d_done " + " ".join(f"d_{pin}" for pin in CODE_PINS) + "] sar",
+        "asar [d_sample d_reset d_decision] [d_done d_swap " + " ".join(f"d_{pin}" for pin in CODE_PINS) + "] sar",
         '.model sar d_cosim simulation="ivlng" sim_args=["vdac_sar"] delay=100e-12',
-        "adac [d_done " + " ".join(f"d_{pin}" for pin in CODE_PINS) + "] [done "
+        "adac [d_done d_swap " + " ".join(f"d_{pin}" for pin in CODE_PINS) + "] [done swap_src "
         + " ".join(f"{pin}_src" for pin in CODE_PINS) + "] logic_out",
         f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise={LOGIC_EDGE:g} t_fall={LOGIC_EDGE:g}",
         *[f"r{pin} {pin}_src {pin} {LOGIC_SOURCE:g}" for pin in CODE_PINS],
+        f"rswap swap_src cmp_swap {LOGIC_SOURCE:g}",
         "",
         "* held filter, and the filter to preset from the far end",
         filter_with_loads("held", "0", vdd),
@@ -128,7 +140,7 @@ def search_deck(vdd, held, start):
         ic("wake", start, vcm + FAR_COMMON),
         "",
         "* wire estimates on the nets this bench wires",
-        *[f"cwire_{net} {net} 0 {LOGIC_LOAD:g}" for net in (*CODE_PINS, "dac_en", "cmp_en", "cmp_clk", "cmp_out", "pre_dm")],
+        *[f"cwire_{net} {net} 0 {LOGIC_LOAD:g}" for net in (*CODE_PINS, "dac_en", "cmp_en", "cmp_clk", "cmp_swap", "cmp_out", "pre_dm")],
         *[f"cwire_{net} {net} 0 5f" for net in ("dac_p", "dac_n", "vcm", "vcal_p", "vcal_n", "vgn", "vgp", "icp_ref")],
     ]
     return "\n".join(lines)
@@ -137,7 +149,7 @@ def search_deck(vdd, held, start):
 def search_run(vdd, name, held, start):
     """Run the search and the preset for one held vd; return the waveforms."""
     saved = ["v(cmp_clk)", "v(cmp_out)", "v(dac_p)", "v(dac_n)", "v(vtp_held)", "v(vtn_held)", "v(vtp_wake)",
-             "v(vtn_wake)", "v(done)", *[f"v({pin})" for pin in CODE_PINS]]
+             "v(vtn_wake)", "v(done)", "v(cmp_swap)", *[f"v({pin})" for pin in CODE_PINS]]
     body = "\n".join([
         search_deck(vdd, held, start),
         ".options method=trap",
@@ -171,10 +183,14 @@ def search_figures(vdd, name, held, start, waves):
             raise sim.SimulationError(f"{name}: the {label} filter starts at {wave[0]:+.4f} V, not {expected:+.4f} V")
 
     # Read each decision just before the register samples it, and the code once the register is done
-    samples = [FIRST_EDGE + cycle * PERIOD + SAMPLE_DELAY - 0.2e-9 for cycle in range(BITS)]
+    samples = [FIRST_EDGE + cycle * PERIOD + SAMPLE_DELAY - 0.2e-9 for cycle in range(DECISIONS)]
     outs = [checked(f"{name} decision", measure.value_at, time, waves["v(cmp_out)"], instant) for instant in samples]
     decisions = checked(f"{name} decisions", measure.logic_levels, outs, vdd)
-    expected = checked(f"{name} decisions", measure.sar_code, decisions)
+    swaps = [checked(f"{name} swap", measure.value_at, time, waves["v(cmp_swap)"], instant) for instant in samples]
+    if checked(f"{name} swap", measure.logic_levels, swaps, vdd) != [0] * BITS + [1] * BITS:
+        raise sim.SimulationError(f"{name}: swap is not low for the first search and high for the second")
+    searches = [checked(f"{name} decisions", measure.sar_code, part) for part in (decisions[:BITS], decisions[BITS:])]
+    expected = checked(f"{name} codes", measure.paired_code, *searches, TOP)
     read_at = PRESET_AT - 1e-9
     code = checked(f"{name} code", measure.code_at, time, [waves[f"v({pin})"] for pin in CODE_PINS], vdd, read_at)
     done_level = checked(f"{name} done", measure.value_at, time, waves["v(done)"], read_at)
@@ -183,18 +199,19 @@ def search_figures(vdd, name, held, start, waves):
         raise sim.SimulationError(f"{name}: the register holds code {code} (done {done}) against {expected} "
                                   "from the comparator's decisions")
     clock_edges = checked(f"{name} clock", measure.crossings, time, waves["v(cmp_clk)"], vdd / 2, "rise")
-    if clock_edges.size < BITS + 1:
-        raise sim.SimulationError(f"{name}: {clock_edges.size} comparator clock edges, {BITS + 1} needed")
+    if clock_edges.size < DECISIONS + 1:
+        raise sim.SimulationError(f"{name}: {clock_edges.size} comparator clock edges, {DECISIONS + 1} needed")
 
     # Take the held vd as the search saw it at its last decision, since the second filter's preset later
     # disturbs the held one through the comparator, which a single filter never sees
     first = checked(f"{name} held", measure.value_at, time, held_wave, FIRST_EDGE)
-    last = checked(f"{name} held", measure.value_at, time, held_wave, FIRST_EDGE + (BITS - 1) * PERIOD)
+    last = checked(f"{name} held", measure.value_at, time, held_wave, FIRST_EDGE + (DECISIONS - 1) * PERIOD)
     preset = checked(f"{name} preset", measure.value_at, time, wake_wave, PRESET_AT + PRESET_TIME)
     print(f"  {name}: held vd {first:+.5f} V at the first decision and {last:+.5f} V at the last, decisions "
-          f"{''.join(str(bit) for bit in decisions)}, code {code}; preset from {start:+.2f} V reads {preset:+.5f} V "
+          f"{''.join(str(bit) for bit in decisions[:BITS])} and {''.join(str(bit) for bit in decisions[BITS:])} "
+          f"(codes {searches[0]} and {searches[1]}), code {code}; preset from {start:+.2f} V reads {preset:+.5f} V "
           "at 0.2 us", flush=True)
-    return {"code": code, "preset": preset, "held": last, "drift": last - first}
+    return {"code": code, "searches": searches, "preset": preset, "held": last, "drift": last - first}
 
 
 def static_deck(vdd, codes):
@@ -258,7 +275,8 @@ def bench():
 
     # Characterise the vdac at the carries and at the codes found
     print("static characterisation", flush=True)
-    table, standby = static_deck(vdd, static_codes([result["code"] for result in results.values()]))
+    found = [code for result in results.values() for code in (result["code"], *result["searches"])]
+    table, standby = static_deck(vdd, static_codes(found))
     codes = sorted(table)
     values = [table[code][0] for code in codes]
     low, high = checked("range", measure.dac_range, codes, values, TOP)
@@ -284,6 +302,7 @@ def bench():
     print("figures from the schematic", flush=True)
     for name, result in results.items():
         sim.figure(f"sar_code_{name}", result["code"])
+        sim.figure(f"offset_{name}_mv", (table[result["searches"][1]][0] - table[result["searches"][0]][0]) / 2 * 1e3)
         sim.figure(f"preset_err_{name}_mv", abs(result["error"]) * 1e3)
         sim.figure(f"quant_err_{name}_mv", abs(result["quant"]) * 1e3)
         sim.figure(f"settle_err_{name}_mv", abs(result["settle"]) * 1e3)

@@ -4,7 +4,7 @@
 + b3 b2 b1 b0 trim4 trim3 trim2 trim1 trim0
 + sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip
 + win lead fb q3 q2 q1 q0
-+ code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_out
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_swap cmp_out
 
 * bias
 xbias en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd vss bias
@@ -24,7 +24,7 @@ xlpf vtp vtn pre_dm pre_cm cal_p cal_n dac_p dac_n vcal_p vcal_n vcm vdd vss lpf
 
 * filter preset
 xvdac code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en vcm dac_p dac_n vdd vss vdac
-xvcomp cmp_clk vtp vtn dac_p dac_n cmp_out dac_en vdd vss vcomp
+xvcomp cmp_clk vtp vtn dac_p dac_n cmp_swap cmp_out dac_en vdd vss vcomp
 
 * output buffers
 xbuf_ip ip ck_ip en vdd vss clk_buf
@@ -59,6 +59,7 @@ cwire_lead lead vss 5f
 cwire_dac_p dac_p vss 5f
 cwire_dac_n dac_n vss 5f
 cwire_cmp_clk cmp_clk vss 5f
+cwire_cmp_swap cmp_swap vss 5f
 cwire_cmp_out cmp_out vss 5f
 
 * tuning

@@ -134,3 +134,19 @@ def test_mid_code_error_in_volts_and_lsb_with_its_sign():
     assert measure.mid_code_error(codes, values, 256, 511)[1] > 0
     with pytest.raises(ValueError):
         measure.mid_code_error([0, 511], [-0.8, 0.8], 256, 511)
+
+
+# Search and its repeat with the inputs swapped
+
+def test_paired_code_rounds_the_mean_up_in_either_order():
+    assert measure.paired_code(260, 250, 511) == 255
+    assert measure.paired_code(250, 260, 511) == 255
+    assert measure.paired_code(250, 253, 511) == 252
+    assert measure.paired_code(0, 511, 511) == 256
+    assert measure.paired_code(40, 40, 511) == 40
+
+
+def test_paired_code_refuses_codes_out_of_range_or_garbled():
+    for first, second in ((512, 0), (-1, 3), (2.5, 3), (None, 3), (True, 3)):
+        with pytest.raises(ValueError):
+            measure.paired_code(first, second, 511)
