@@ -92,6 +92,16 @@ def ic(name, vd, common):
             f"v(x{name}.xp)={high:.4f} v(x{name}.xn)={low:.4f}")
 
 
+def clock(vdd):
+    """Comparator clock: one pulse a decision and one more, then low, so the preset runs with a quiet comparator."""
+    points = [(0.0, 0.0)]
+    for cycle in range(DECISIONS + 1):
+        rise = FIRST_EDGE + cycle * PERIOD
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (fall, vdd), (fall + CLOCK_EDGE, 0.0)]
+    return f"vclk clk_src 0 pwl({' '.join(f'{time:.6e} {value:g}' for time, value in points)})"
+
+
 def search_deck(vdd, held, start):
     """Held filter on the comparator, the register on the code pins, and a second filter preset at PRESET_AT."""
     vcm = vdd / 2
@@ -110,8 +120,7 @@ def search_deck(vdd, held, start):
         f"ven en_src 0 {vdd}",
         f"ren en_src dac_en {LOGIC_SOURCE:g}",
         f"rcen en_src cmp_en {LOGIC_SOURCE:g}",
-        f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
-        f"{PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})",
+        clock(vdd),
         f"rclk clk_src cmp_clk {CLOCK_SOURCE}",
         "",
         "* vdac and comparator: the held filter against dac_p - dac_n",
