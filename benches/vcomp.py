@@ -28,14 +28,15 @@ CM_POINT = 0.75
 CM_SHIFT = 0.02
 BITS = 8
 SPAN = 1.6
+OFF_GRID = SPAN / 2 ** BITS / 3
 SEARCH = 0.025
 SKEW = 1.01
 STEPS = 9
 PRE = 0.03
-TRIAL_STOP = 12.5e-9
-READ = 12e-9
+TRIAL_STOP = 11.2e-9
+READ = 11e-9
 TOGGLE_EDGE = 2e-9
-TOGGLE_STOP = 20e-9
+TOGGLE_STOP = {"swap": 20e-9, "en": 100e-9}
 SAR_CYCLES = BITS + 1
 DECISION_MARGIN = 0.01
 
@@ -109,44 +110,50 @@ def circuit(vdd, points):
 
 
 def cases():
-    """Bisections as (name, vd, swap, common-mode shift of vtp and vtn): every point in both swap states, then one shifted."""
-    found = [(f"{index}", vd, swap, 0.0) for (index, vd), swap in itertools.product(enumerate(VD_POINTS), (0, 1))]
-    return found + [("cm", CM_POINT, 0, CM_SHIFT)]
+    """Bisections as (name, vd, swap, common-mode shift of vtp and vtn, sides of approach).
+
+    Every point is taken in both swap states from both sides, and the point CM_POINT once more, from above only,
+    with vtp and vtn shifted, since a shift compares like with like.
+    """
+    sides = (("above", PRE), ("below", -PRE))
+    found = [(f"{index}", vd, swap, 0.0, sides) for (index, vd), swap in itertools.product(enumerate(VD_POINTS), (0, 1))]
+    return found + [("cm", CM_POINT, swap, CM_SHIFT, sides[:1]) for swap in (0, 1)]
 
 
 def bisection(vdd):
     """Control lines: for each case and side of approach, bisect the residue at which out flips.
 
-    The bracket is a little skewed so that no trial lands on a residue of exactly zero, where a noiseless latch
-    in a symmetric circuit can stay balanced for as long as the run lasts.
+    A flip outside the bracket leaves every trial with one decision, which flip_point refuses. The bracket is a
+    little skewed so that no trial lands on a residue of exactly zero, where a noiseless latch in a symmetric
+    circuit can stay balanced for as long as the run lasts.
     """
     lines = []
-    sides = (("above", PRE), ("below", -PRE))
-    for (name, vd, swap, shift), (direction, pre) in itertools.product(cases(), sides):
-        lines += [f"alter vvd dc = {vd}", f"alter vpre dc = {pre}", f"alter vswapdc dc = {swap}", f"alter vcmshift dc = {shift}",
-                  f"let low = {-SEARCH}", f"let high = {SEARCH * SKEW}", "let step = 0",
-                  f"repeat {STEPS + 2}",
-                  "  if step = 0", "    let value = low", "  else",
-                  "    if step = 1", "      let value = high", "    else",
-                  "      let value = (low + high) / 2", "    end", "  end",
-                  "  alter vtrial dc = value",
-                  f"  tran 10p {TRIAL_STOP:g} 0 20p",
-                  f"  meas tran decided find v(out) at={READ:g}",
-                  f"  echo trial case={name} swap={swap} direction={direction} value=$&value out=$&decided",
-                  "  if step > 1",
-                  f"    if decided > {vdd / 2}", "      let high = value", "    else", "      let low = value", "    end",
-                  "  end",
-                  "  let step = step + 1",
-                  "  destroy all",
-                  "end"]
+    for name, vd, swap, shift, sides in cases():
+        for direction, pre in sides:
+            lines += [f"alter vvd dc = {vd}", f"alter vpre dc = {pre}", f"alter vswapdc dc = {swap}",
+                      f"alter vcmshift dc = {shift}", f"let low = {-SEARCH}", f"let high = {SEARCH * SKEW}",
+                      f"repeat {STEPS}",
+                      "  let value = (low + high) / 2",
+                      "  alter vtrial dc = value",
+                      f"  tran 10p {TRIAL_STOP:g} 0 20p",
+                      f"  meas tran decided find v(out) at={READ:g}",
+                      f"  echo trial case={name} swap={swap} direction={direction} value=$&value out=$&decided",
+                      f"  if decided > {vdd / 2}", "    let high = value", "  else", "    let low = value", "  end",
+                      "  destroy all",
+                      "end"]
     return lines + ["alter vcmshift dc = 0"]
+
+
+def sar_points():
+    """Held vd of each search: a third of an LSB off the DAC's grid, so that no decision rests on the offset's sign."""
+    return [vd + OFF_GRID for vd in VD_POINTS]
 
 
 def sar_runs(vdd):
     """Control lines: one successive approximation per point, with every waveform written out."""
     stop = FIRST_EDGE + (SAR_CYCLES - 1) * PERIOD + 2e-9
     lines = ["alter vmode dc = 1", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0"]
-    for index, vd in enumerate(VD_POINTS):
+    for index, vd in enumerate(sar_points()):
         weights = [f"alter vweight{other} dc = {int(other == index)}" for other in range(len(VD_POINTS))]
         lines += [f"alter vvd dc = {vd}", *weights,
                   f"tran 10p {stop:g} 0 20p",
@@ -156,12 +163,15 @@ def sar_runs(vdd):
 
 
 def toggle_runs():
-    """Control lines: swap toggled, then en raised, while the DAC holds vd, at each point, with every waveform written out."""
+    """Control lines: swap toggled, then en raised, while the DAC holds vd, at each point, with every waveform written out.
+
+    The run after en rises is long enough for the bias and the followers to settle.
+    """
     lines = ["alter vmode dc = 0", "alter vpre dc = 0", "alter vtrial dc = 0", "alter vswapdc dc = 0"]
     for name in ("swap", "en"):
         lines.append(f"alter v{name}toggle dc = 1")
         for index, vd in enumerate(VD_POINTS):
-            lines += [f"alter vvd dc = {vd}", f"tran 10p {TOGGLE_STOP:g} 0 20p",
+            lines += [f"alter vvd dc = {vd}", f"tran 10p {TOGGLE_STOP[name]:g} 0 20p",
                       f"wrdata {name}{index}.txt v(inp) v(inn) v({name}) v(out)", "destroy all"]
         lines.append(f"alter v{name}toggle dc = 0")
     return lines
@@ -186,38 +196,44 @@ def bench():
     # Bisect the flip point from both sides, run a search at each point, toggle swap and en, then read the standby current
     control = [sim.CONTROL, ".options method=trap", *bisection(vdd), *sar_runs(vdd), *toggle_runs(),
                "alter vendc dc = 0", "op", "print i(vsup)", ".endc"]
-    body = "\n".join([circuit(vdd, VD_POINTS), *control])
+    body = "\n".join([circuit(vdd, sar_points()), *control])
     text = sim.run("vcomp", body)
 
-    # Take each case's offset as the mean of the flips approached from above and from below
+    # Find every flip point, then take each offset as the mean of the flips from above and from below
     found = trials(text)
-    offsets, hysteresis = {}, []
-    for name, vd, swap, shift in cases():
-        flips = {}
-        for direction in ("above", "below"):
+    flips = {}
+    for name, vd, swap, shift, sides in cases():
+        for direction, _ in sides:
             values, outs = found.get((name, swap, direction), ([], []))
-            if len(values) != STEPS + 2:
+            if len(values) != STEPS:
                 raise sim.SimulationError(f"vcomp: {len(values)} trials at vd = {vd} V, swap {swap}, from {direction}, "
-                                          f"{STEPS + 2} expected")
+                                          f"{STEPS} expected")
             try:
-                flips[direction] = measure.flip_point(values, measure.logic_levels(outs, vdd))
+                flips[(name, swap, direction)] = measure.flip_point(values, measure.logic_levels(outs, vdd))
             except ValueError as error:
                 raise sim.SimulationError(f"vcomp at vd = {vd} V, swap {swap}, from {direction}: {error}") from None
-        offsets[(name, swap)], width = measure.offset_and_hysteresis(flips["above"], flips["below"])
+    offsets, hysteresis = {}, []
+    for (index, vd), swap in itertools.product(enumerate(VD_POINTS), (0, 1)):
+        above, below = flips[(f"{index}", swap, "above")], flips[(f"{index}", swap, "below")]
+        offsets[(index, swap)], width = measure.offset_and_hysteresis(above, below)
         hysteresis.append(width)
-        print(f"  vd = {vd:+.2f} V, swap {swap}, common mode {shift * 1e3:+.0f} mV: flips {flips['above'] * 1e3:+.3f} mV "
-              f"from above, {flips['below'] * 1e3:+.3f} mV from below, offset {offsets[(name, swap)] * 1e3:+.3f} mV", flush=True)
+        print(f"  vd = {vd:+.2f} V, swap {swap}: flips {above * 1e3:+.3f} mV from above, {below * 1e3:+.3f} mV "
+              f"from below, offset {offsets[(index, swap)] * 1e3:+.3f} mV", flush=True)
 
-    # Average each search with its swapped repeat, and compare the offset with the common mode shifted
-    raw = [offsets[(f"{index}", 0)] for index in range(len(VD_POINTS))]
-    residual = [measure.residual_offset(offsets[(f"{index}", 0)], offsets[(f"{index}", 1)]) for index in range(len(VD_POINTS))]
+    # Average each search with its swapped repeat, and compare the flips with the common mode shifted
+    raw = [offsets[(index, 0)] for index in range(len(VD_POINTS))]
+    residual = [measure.residual_offset(offsets[(index, 0)], offsets[(index, 1)]) for index in range(len(VD_POINTS))]
     for vd, offset in zip(VD_POINTS, residual):
         print(f"  vd = {vd:+.2f} V: offset {offset * 1e3:+.3f} mV over a search and its swapped repeat", flush=True)
-    cm_shift = offsets[("cm", 0)] - offsets[(f"{VD_POINTS.index(CM_POINT)}", 0)]
+    point = f"{VD_POINTS.index(CM_POINT)}"
+    shifts = [flips[("cm", swap, "above")] - flips[(point, swap, "above")] for swap in (0, 1)]
+    cm_shift = measure.residual_offset(*shifts)
+    print(f"  vd = {CM_POINT:+.2f} V, vtp and vtn {CM_SHIFT * 1e3:.0f} mV up: flips move {shifts[0] * 1e3:+.3f} and "
+          f"{shifts[1] * 1e3:+.3f} mV, {cm_shift * 1e3:+.3f} mV over both searches", flush=True)
 
     # Read kick, delay and current from each search
     kicks, peaks, delays, currents = [], [], [], []
-    for index, vd in enumerate(VD_POINTS):
+    for index, vd in enumerate(sar_points()):
         waves = sim.read_wrdata(sim.folder() / f"sar{index}.txt")
         time = waves["time"]
         levels = sar_levels(vd)
@@ -232,21 +248,29 @@ def bench():
                 if abs(vd - level) > DECISION_MARGIN and out != (vd > level):
                     raise sim.SimulationError(f"vcomp: wrong decision at vd = {vd} V, bit {BITS - 1 - cycle}, "
                                               f"residue {(vd - level) * 1e3:.1f} mV")
-            delay = measure.decision_delay(time, waves["v(out)"], vdd / 2, clock_edges[:BITS], PERIOD)
+            try:
+                delays.append(measure.decision_delay(time, waves["v(out)"], vdd / 2, clock_edges[:BITS], PERIOD))
+            except ValueError:
+                print(f"  search at vd = {vd:+.4f} V: out holds one level through the search", flush=True)
             current = -measure.time_average(time, waves["i(vsup)"], edges[0], edges[-1])
         except ValueError as error:
             raise sim.SimulationError(f"vcomp search at vd = {vd} V: {error}") from None
         kicks.append(kick)
         peaks.append(peak)
-        delays.append(delay)
         currents.append(current)
-        print(f"  search at vd = {vd:+.2f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
-              f"delay {delay * 1e9:.3f} ns, {current * 1e6:.1f} uA", flush=True)
+        print(f"  search at vd = {vd:+.4f} V: kick {kick * 1e3:.3f} mV at the decisions, {peak * 1e3:.3f} mV peak, "
+              f"{current * 1e6:.1f} uA", flush=True)
 
-    # Measure the held vd at the next two decisions after swap toggles, and after en rises
+    # Take the delay from the searches in which out toggles; a search near vd = 0 may decide one way throughout
+    if not delays:
+        raise sim.SimulationError("vcomp: out never toggles in any search")
+    print(f"  delay {min(delays) * 1e9:.3f} to {max(delays) * 1e9:.3f} ns over {len(delays)} searches", flush=True)
+
+    # Measure the held vd at the last two decisions after swap toggles, and after en rises
     toggles = {"swap": [], "en": []}
-    instants = [FIRST_EDGE + cycle * PERIOD - 20e-12 for cycle in (1, 2)]
     for (index, vd), name in itertools.product(enumerate(VD_POINTS), toggles):
+        last = int((TOGGLE_STOP[name] - FIRST_EDGE) // PERIOD)
+        instants = [FIRST_EDGE + cycle * PERIOD - 20e-12 for cycle in (last - 1, last)]
         waves = sim.read_wrdata(sim.folder() / f"{name}{index}.txt")
         time = waves["time"]
         try:
@@ -268,6 +292,7 @@ def bench():
     sim.figure("offset_raw_mv", measure.worst(raw) * 1e3)
     sim.figure("hysteresis_mv", measure.worst(hysteresis) * 1e3)
     sim.figure("cm_offset_mv", cm_shift * 1e3)
+    sim.figure("cm_offset_raw_mv", shifts[0] * 1e3)
     sim.figure("kick_mv", max(kicks) * 1e3)
     sim.figure("kick_peak_mv", max(peaks) * 1e3)
     sim.figure("swap_kick_mv", max(toggles["swap"]) * 1e3)
