@@ -1,6 +1,7 @@
 """Edge and clock measurements for the benches"""
 
 import numbers
+import re
 
 import numpy as np
 
@@ -1143,3 +1144,63 @@ def linear_loop(current, kvco, ratio, resistance, c1, c2, delay):
         value = loop_gain(middle, *arguments)
         low, high = (middle, high) if abs(value / (1 + value)) >= 1 / np.sqrt(2) else (low, middle)
     return crossover, float(margin), float(np.sqrt(low * high))
+
+
+def stage_copy(text, cell, nets, inputs):
+    """Transistor lines of subcircuit CELL that drive NETS (a drain or source on one of them), continuation
+    lines joined, for an exact copy of those stages with their loads.
+
+    Refused when CELL is missing or defined twice, when a net of NETS is driven by none of them, when a
+    transistor left out has its gate on NETS (a load the copy would miss), when another kind of instance
+    touches NETS, or when a copied transistor uses a net that is neither in NETS nor in INPUTS.
+    """
+    if not isinstance(text, str) or not isinstance(cell, str) or not cell:
+        raise ValueError("a netlist text and a cell name are needed")
+    if isinstance(nets, str) or isinstance(inputs, str):
+        raise ValueError("nets and inputs must be collections of names")
+    nets, inputs = set(nets or ()), set(inputs or ())
+    if not nets or not inputs or nets & inputs:
+        raise ValueError("nets and inputs must be given, and apart")
+
+    # Gather the cell's instances, one line each
+    joined = re.sub(r"\n\+", " ", text.replace("\r\n", "\n"))
+    instances, inside, found = [], False, False
+    for line in joined.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            if found:
+                raise ValueError(f"subcircuit {cell} is defined twice")
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith("."):
+            instances.append(words)
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+
+    # Take each transistor with a channel terminal on NETS
+    copied, driven = [], set()
+    for words in instances:
+        transistor = len(words) > 5 and words[0][0] in "xXmM" and "fet" in words[5].lower()
+        if not transistor:
+            if nets & set(words[1:]):
+                raise ValueError(f"instance {words[0]} touches {' '.join(sorted(nets & set(words[1:])))} "
+                                 "and is not a transistor")
+            continue
+        drain, gate, source, body = words[1:5]
+        if {drain, source} & nets:
+            copied.append(words)
+            driven |= {drain, source} & nets
+        elif gate in nets:
+            raise ValueError(f"transistor {words[0]} loads {gate} but drives nothing of the copy")
+    missing = nets - driven
+    if missing:
+        raise ValueError(f"no transistor of {cell} drives {' '.join(sorted(missing))}")
+    used = set().union(*(words[1:5] for words in copied))
+    strange = used - nets - inputs
+    if strange:
+        raise ValueError(f"the copy uses {' '.join(sorted(strange))}, which is neither copied nor an input")
+    return [" ".join(words) for words in copied]

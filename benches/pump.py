@@ -2,6 +2,8 @@
 """Detector, pump and filter bench"""
 
 import functools
+import os
+import pathlib
 import re
 
 import numpy as np
@@ -15,10 +17,18 @@ PERIOD = 1 / FREF
 FIRST_EDGE = 6.5e-9
 REF_EDGE = 50e-12
 REF_SOURCE = 50
-DIVIDER_PERIOD = 0.5e-9
-DIVIDER_EDGE = 30e-12
-DIVIDER_CLOCK = 0.25e-9
+# fb from a copy of the divide-by-16's last two toggle stages and its fb driver, with their loads, clocked on
+# o1 at its own 500 MHz, so that no run carries the 2 GHz clock
+STAGE_NETS = ("t2_x1", "t2_n1", "t2_x2", "t2_n2", "t2_y", "t2_z", "o2", "q2",
+              "t3_x1", "t3_n1", "t3_x2", "t3_n2", "t3_y", "t3_z", "o3", "q3", "fb")
+STAGE_INPUTS = ("o1", "preset", "vdd", "vss")
+STAGE_PERIOD = 2e-9
+STAGE_RISE = 170e-12
+STAGE_FALL = 125e-12
+STAGE_SOURCE = 1e3
+STAGE_CLOCK = 4.15e-9
 PRESET_RELEASE = 0.475e-9
+COUNT_TOLERANCE = 0.125e-9
 # The detector is enabled and the pump released from hold just before the first edges, so whatever state
 # the detector starts in never charges the filter
 DETECTOR_WAKE = 1e-9
@@ -65,7 +75,8 @@ def trim_lines(code, vdd):
 
 
 def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False, code=TRIM_CODE):
-    """Detector, pump and filter loaded by both oscillator cores, ref through its source and fb from the divider.
+    """Detector, pump and filter loaded by both oscillator cores, ref through its source and fb from the divider's
+    output stages.
 
     Cycle k's ref edge comes fb_offsets[k] - ref_offsets[k] before fb's. The divider runs whenever
     FB_OFFSETS is not empty; ref stays low when REF_OFFSETS is empty.
@@ -91,6 +102,7 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False, code=TRIM_CO
         clock("ref", rises, REF_EDGE, vdd),
         f"rref ref_src ref {REF_SOURCE}",
         "",
+        output_stages(),
         *divider(vdd, bool(fb_offsets)),
         "",
         f"* controls, pump trim at code {code}",
@@ -120,35 +132,44 @@ def circuit(vdd, ref_offsets, fb_offsets, pump_on=True, hold=False, code=TRIM_CO
         *[f"cwire_{net} {net} 0 20f" for net in ("ip", "in", "qp", "qn")],
         *[f"cwire_{net} {net} 0 10f" for net in ("vtp", "vtn")],
         *[f"cwire_{net} {net} 0 5f" for net in ("ref", "fb", "up", "up_b", "dn", "dn_b", "win", "lead")],
-        *[f"cwire_{net} {net} 0 5f" for net in ("ck_half", "q3", "q2", "q1", "q0", "preset", "pfd_en")],
+        *[f"cwire_{net} {net} 0 5f" for net in ("q3", "q2", "preset", "pfd_en")],
         *[f"cwire_{net} {net} 0 5f" for net in ("icp_ref", "vcm", "vgn", "vgp", "vcal_p", "vcal_n")],
     ]
     return "\n".join(lines)
 
 
 def divider(vdd, running):
-    """The divide-by-16 driving fb, clocked at 2 GHz through a copy of the converter's output stage.
+    """fb from the copy of the divider's output stages, its o1 driven through a source with real edges.
 
-    When it is not RUNNING its clock stays low and its preset held, so fb stays low.
+    When it is not RUNNING o1 stays low and the preset held, so fb stays low.
     """
     if running:
-        high = DIVIDER_PERIOD / 2 - DIVIDER_EDGE
-        source = f"vck ck_src 0 pulse({vdd} 0 {DIVIDER_CLOCK - DIVIDER_EDGE / 2:.6e} {DIVIDER_EDGE:.3e} " \
-                 f"{DIVIDER_EDGE:.3e} {high:.4e} {DIVIDER_PERIOD:.4e})"
+        high = (STAGE_PERIOD - STAGE_RISE - STAGE_FALL) / 2
+        source = f"vo1 o1_src 0 pulse(0 {vdd} {STAGE_CLOCK - STAGE_RISE / 2:.6e} {STAGE_RISE:.3e} " \
+                 f"{STAGE_FALL:.3e} {high:.4e} {STAGE_PERIOD:.4e})"
         preset = f"vpreset preset_src 0 pwl(0 {vdd} {PRESET_RELEASE:.6e} {vdd} {PRESET_RELEASE + 50e-12:.6e} 0)"
     else:
-        source = f"vck ck_src 0 {vdd}"
+        source = "vo1 o1_src 0 0"
         preset = f"vpreset preset_src 0 {vdd}"
     return [
-        "* fb from the divide-by-16, as in the loop",
+        "* fb from the divide-by-16's output stages, as in the loop",
         source,
-        "xck_p ck_half ck_src vdd_div vdd_div sky130_fd_pr__pfet_01v8 W=2 L=0.15",
-        "xck_n ck_half ck_src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15",
+        f"ro1 o1_src o1 {STAGE_SOURCE:g}",
         preset,
         "rpreset preset_src preset 1k",
-        "vslip slip 0 0",
-        "xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd_div 0 div16_tspc",
+        "xdiv16 o1 fb q3 q2 preset vdd_div 0 div16_output",
     ]
+
+
+@functools.cache
+def output_stages():
+    """Subcircuit div16_output: the divider's transistors that drive fb, q2, q3 and the nets of its last two
+    toggle stages, copied from the netlist under test."""
+    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise sim.SimulationError("SIGNOFF_NETLIST is not set or missing: run the bench through signoff sim")
+    lines = checked("divider copy", measure.stage_copy, netlist.read_text(), "div16_tspc", STAGE_NETS, STAGE_INPUTS)
+    return "\n".join([".subckt div16_output o1 fb q3 q2 preset vdd vss", *lines, ".ends div16_output"])
 
 
 @functools.cache
@@ -161,19 +182,21 @@ def feedback_start(vdd):
         ".options method=trap",
         sim.CONTROL,
         f"tran 10p {stop:.6e} 0 10p",
-        "wrdata pump_divider.txt v(fb) v(ck_half)",
+        "wrdata pump_divider.txt v(fb)",
         ".endc",
     ])
     sim.run("pump_divider", body, includes=LEVELS)
     waves = sim.read_wrdata(sim.folder() / "pump_divider.txt")
     edges = checked("fb", measure.crossings, waves["time"], waves["v(fb)"], vdd / 2, "rise", PRESET_RELEASE)
     periods = np.diff(edges)
-    if edges.size < cycles or np.any(np.abs(periods - PERIOD) > DIVIDER_PERIOD / 4):
+    if edges.size < cycles or np.any(np.abs(periods - PERIOD) > COUNT_TOLERANCE):
         raise sim.SimulationError(f"the divider gave {edges.size} fb edges, {cycles} were due, periods "
                                   f"{', '.join(f'{period * 1e9:.3f}' for period in periods)} ns")
     if abs(edges[0] - FIRST_EDGE) > PERIOD / 4:
         raise sim.SimulationError(f"fb first rises at {edges[0] * 1e9:.3f} ns, not near {FIRST_EDGE * 1e9:.3f} ns")
-    print(f"  fb rises at {edges[0] * 1e9:.4f} ns and every {np.mean(periods) * 1e9:.4f} ns after", flush=True)
+    rise = checked("fb", measure.fall_time, waves["time"], -waves["v(fb)"], -0.1 * vdd, -0.9 * vdd, PRESET_RELEASE)
+    print(f"  fb rises at {edges[0] * 1e9:.4f} ns and every {np.mean(periods) * 1e9:.4f} ns after, "
+          f"{rise * 1e12:.1f} ps from 10 to 90 %", flush=True)
     return float(edges[0])
 
 
@@ -387,9 +410,11 @@ def hold_point(vd, vdd, programmed, gain, dead_zone):
     return result
 
 
-# Lead sweep: skew steps, and the read time before each next ref edge
-LEAD_SPAN = 25e-12
+# Lead sweep: skew span either way and steps, cycles before the sweep, and the read time before each next
+# ref edge. The span reaches a step past the row's 10 ps either way, and a threshold outside it fails the sweep.
+LEAD_SPAN = 12.5e-12
 LEAD_STEP = 2.5e-12
+LEAD_START = 2
 LEAD_READ = 0.3e-9
 
 
@@ -397,14 +422,14 @@ def lead_sweep(vdd):
     """Skew swept up and back down through lead's thresholds at vd = 0, lead read just before each next ref edge."""
     steps = int(round(2 * LEAD_SPAN / LEAD_STEP))
     upward = [-LEAD_SPAN + index * LEAD_STEP for index in range(steps + 1)]
-    offsets = [upward[0]] * SETTLE + upward + upward[::-1] + [upward[0]]
+    offsets = [upward[0]] * LEAD_START + upward + upward[::-1] + [upward[0]]
     waves = transient("pump_lead", vdd, 0.0, offsets, nodes=("lead",))
     ref, skew, _ = cycle_charge(waves, vdd, len(offsets))
     decisions = checked("lead", measure.logic_samples, waves["time"], waves["v(lead)"], ref[1:] - LEAD_READ, vdd)
 
     # Split the sweep into its rising and falling halves
-    rising = slice(SETTLE, SETTLE + steps + 1)
-    falling = slice(SETTLE + steps + 1, SETTLE + 2 * steps + 2)
+    rising = slice(LEAD_START, LEAD_START + steps + 1)
+    falling = slice(LEAD_START + steps + 1, LEAD_START + 2 * steps + 2)
     print("  skew (ps): lead, rising sweep then falling", flush=True)
     for part in (rising, falling):
         print("  " + ", ".join(f"{value * 1e12:+.1f}: {flag}" for value, flag in zip(skew[part], decisions[part])),

@@ -186,3 +186,57 @@ def test_overshoot_refuses():
         measure.overshoot_pct(np.array([100.0, 50.0, 10.0]) * PS)
     with pytest.raises(ValueError):
         measure.overshoot_pct([np.nan, -1.0])
+
+
+CHAIN = """* three inverters and a tap
+.subckt chain a z tap vdd vss
+XP1 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+XN1 b a vss vss sky130_fd_pr__nfet_01v8 L=0.15
++ W=0.42
+XP2 c b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
+XN2 c b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0
+XP3 z c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.0
+XN3 z c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0
+XP4 tap c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XN4 tap c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+"""
+
+
+def test_stage_copy_takes_the_last_stages_and_their_loads():
+    print("the copy holds the drivers of c, z and tap with their continuation lines, and nothing before b")
+    lines = measure.stage_copy(CHAIN, "chain", {"c", "z", "tap"}, {"b", "vdd", "vss"})
+    assert [line.split()[0] for line in lines] == ["XP2", "XN2", "XP3", "XN3", "XP4", "XN4"]
+    assert lines[1].endswith("W=1.0")
+    lines = measure.stage_copy(CHAIN, "chain", {"b", "c", "z", "tap"}, {"a", "vdd", "vss"})
+    assert len(lines) == 8
+    assert "XN1 b a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42" in lines
+
+
+def test_stage_copy_refuses_an_inexact_copy():
+    print("a missed load, an undriven net, a stray input or another kind of device is refused")
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN, "chain", {"c", "z"}, {"b", "vdd", "vss"})
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN, "chain", {"c", "z", "tap", "d"}, {"b", "vdd", "vss"})
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN, "chain", {"c", "z", "tap"}, {"vdd", "vss"})
+    loaded = CHAIN.replace(".ends", "R1 z vss 10k\n.ends")
+    with pytest.raises(ValueError):
+        measure.stage_copy(loaded, "chain", {"c", "z", "tap"}, {"b", "vdd", "vss"})
+
+
+def test_stage_copy_refuses_garbled_input():
+    print("a missing or doubled cell and garbled arguments are refused")
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN, "ring", {"c"}, {"b"})
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN + CHAIN, "chain", {"c", "z", "tap"}, {"b", "vdd", "vss"})
+    with pytest.raises(ValueError):
+        measure.stage_copy(None, "chain", {"c", "z", "tap"}, {"b", "vdd", "vss"})
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN, "chain", "z", {"c", "vdd", "vss"})
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN, "chain", set(), {"b", "vdd", "vss"})
+    with pytest.raises(ValueError):
+        measure.stage_copy(CHAIN, "chain", {"c", "z", "tap"}, {"c", "b", "vdd", "vss"})
