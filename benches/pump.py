@@ -23,6 +23,7 @@ STAGE_NETS = ("t2_x1", "t2_n1", "t2_x2", "t2_n2", "t2_y", "t2_z", "o2", "q2",
               "t3_x1", "t3_n1", "t3_x2", "t3_n2", "t3_y", "t3_z", "o3", "q3", "fb")
 STAGE_INPUTS = ("o1", "preset", "vdd", "vss")
 STAGE_PERIOD = 2e-9
+# Ramps that give o1 the cell's own 10 to 90 % edges at tt, 139 ps rising and 100 ps falling
 STAGE_RISE = 170e-12
 STAGE_FALL = 125e-12
 STAGE_SOURCE = 1e3
@@ -293,7 +294,12 @@ def trim_sweep(vdd):
     return current, step, mismatch
 
 
-def transient(name, vdd, vd, offsets, step=50e-12, nodes=(), code=TRIM_CODE):
+# Largest time step of the cycle runs. At vd = 0 and tt, 50 ps gives the static phase within 0.1 ps and the
+# charge per pulse within 1 % of a run at 10 ps, in a third of its time.
+STEP = 50e-12
+
+
+def transient(name, vdd, vd, offsets, step=STEP, nodes=(), code=TRIM_CODE):
     """Run one transient with fb offset per cycle at trim CODE and return its waveforms."""
     stop = FIRST_EDGE + len(offsets) * PERIOD - 0.5e-9
     zeros = [0.0] * len(offsets)
