@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 through it by reading and arithmetic and reported only faults they could show. A second reading of the plan
 later added cases R1 to R4. The first transistor loop was then reviewed by reading its netlists, benches and
 measurement code and by short runs of its own decks, which added cases L1 to L16, and a reading of the plan
-revised after it added P1 to P5. The plan carries every fix below, and no limit was eased. The last column names the bench or run
+revised after it added P1 to P5. The loop that locked at every corner was reviewed the same way, with short
+reruns of its decks, which added cases C1 to C12, and a reading of the plan revised after it added V1 to V4.
+This table holds the cases that the work so far covers. The plan carries every fix below, and no limit was eased. The last column names the bench or run
 that covers each case, or says that the part is not built yet, in which case the case stands in
 ``signoff/pending``.
 
@@ -225,12 +227,79 @@ that covers each case, or says that the part is not built yet, in which case the
    * - P4
      - Trim, ``vdac`` and pump ranges did not close at the ends.
      - Risks rows 5 and 6
-     - A 5-bit trim in steps of 4 % or less, an 8-bit ``vdac`` referred to ``vcm``, a pump range of 0.45 to
-       1.35 V.
-     - ``pump`` bench equilibrium at ``vd`` = -0.8, 0 and +0.8 V and its trim sweep. The ``vdac`` is not built
-       yet.
+     - A trim in steps of 4 % or less (six bits since V1), a ``vdac`` referred to ``vcm`` (nine bits since
+       V2), a pump range of 0.45 to 1.35 V.
+     - ``pump`` bench equilibrium at ``vd`` = -0.8, 0 and +0.8 V and its trim sweep. ``vdac`` bench range rows
+       at every corner.
    * - P5
      - A 54 MHz band step needed more varactor range than a C-V step centred at ``vd = 0`` gives.
      - Risks row 1 and lock over temperature
      - A bank of about 3.65 to 4.35 GHz, 47 MHz a code, and a varactor range of at least three steps.
      - ``osc`` bench prints ``range_steps_min`` (3.9 to 5.0 band steps).
+   * - C1
+     - The loop gain was 2.3 to 3 times the plan's. The pump's charge a pulse, as an incremental current, was
+       120, 126 and 175 µA at tt, ss and ff against 52, 42 and 65 µA of DC current, so the closed-loop bandwidth
+       was 7 to 8 MHz and no trim code reached row 5.
+     - Blocks row 5
+     - Current sources that never switch off, steered between the output and a dummy node held by a
+       follower. The steered pump alone gives 1.00, 1.10 and 0.96 of its DC current from clean pulses, but
+       with the detector it still gave 1.5 to 2.4, because the detector's reset ended UP and DN before they
+       reached the rail, so the switches saw a pulse that grew about twice as fast as the phase error. The
+       detector's outputs are being made to saturate before the reset.
+     - ``pump`` bench prints the ratio at trim codes 0, 34 and 63 (rows ``pump_charge_low`` and
+       ``pump_charge_high``) and the linear loop's bandwidth and margin there. The rows' state is in the
+       README and ``signoff/pending``.
+   * - C3
+     - Row 7 and the loop disagreed in sign: the pump bench gave +12.6 to +19.2 ps while the loop locked at
+       -5.3 to -21.3 ps, because the bench drove fb as a fast ramp and ref with slow edges.
+     - Risks row 7
+     - The bench takes fb from the divide-by-16 itself and ref through the loop's 50 Ω source with 50 ps
+       edges. Both benches give the skew as fb minus ref, positive when fb is late.
+     - ``pump`` bench ``static_phase_*_ps`` (signed) beside the ``loop`` bench's ``static_skew_ps``.
+   * - C4
+     - The filter could be preset only to ``vd = 0``, and slowly (370 ns at ss to 6 mV).
+     - Blocks row 6
+     - ``pre_dm`` switches from new ``dac_p`` and ``dac_n`` ports onto both C1 nodes and both outputs, sized
+       with the ``vdac``'s output resistance.
+     - ``vdac`` bench presets the filter from the far end at both ends of the range and at mid-scale, at every
+       corner (row ``vdac_preset``).
+   * - C5
+     - ``lead`` had 68 to 92 ps of hysteresis at ss and changed during the reset, so an alignment that steps
+       until ``lead`` changes sign stopped 92 to 155 ps late.
+     - Blocks row 6
+     - ``lead`` from a NAND mutex on ref and fb with a metastability filter, latched during each reset. The
+       synchronisers belong to the logic.
+     - ``pump`` bench sweeps the skew up and down in 2.5 ps steps (row ``pfd_lead_threshold``, at most 10 ps).
+   * - C11
+     - 10 of 83 mutations of the measurement code survived its tests, and ``pytest.approx`` of values below
+       1e-9 tested nothing.
+     - Risks every row
+     - A test for each mutation. Small values are compared in ps, fF or ns, because ``pytest.approx`` keeps its
+       absolute tolerance of 1e-12 even beside ``rel=``.
+     - Unit tests (each fails on its mutation).
+   * - C12
+     - ``div_counter_speed`` read 16 from a counter that stopped, ``buf_toggles`` was 1 for a buffer that
+       skipped cycles or swung 0.1 V, and five ngspice warnings passed the benches' error filter.
+     - Risks rows of the divider and buffer
+     - The counter needs its fb periods up to the run's end. A buffer toggles only when it falls once in
+       every source cycle with 0.8 vdd of swing. The five warnings are errors.
+     - Unit tests with each failing input. The stricter toggle rule fails at ss, 1.71 V and -40 °C
+       (``buf_toggle_cold`` in ``signoff/pending``).
+   * - V1
+     - Row 5 holds only for loop gains of 0.705 to 1.08 of the nominal, and the spreads that the trim cannot
+       see multiplied to 1.67.
+     - Blocks row 5
+     - Charge a pulse within 0.9 to 1.1 of the DC current, the trim aimed at 0.87 of the nominal gain, and a
+       trim from 0.5 to 1.7 of the nominal current. Since 31 steps of 4 % reach only 3.37 of the lowest
+       current, short of 1.7/0.5 = 3.4, the trim has six bits: (32 + trim[4:0]) units doubled by trim5, code 34
+       nominal, 0.49 to 1.81 of it in steps of at most 3 %.
+     - ``pump`` bench trim sweep (row ``pump_trim_step``) and charge rows. Row 5 itself waits for the model.
+   * - V2
+     - Relock at ss took 2.06 to 2.51 µs: slow alignment, and a preset that left out quantisation and
+       offset.
+     - Blocks row 6
+     - A 9-bit ``vdac`` of R-2R ladders with follower amplifiers, a comparator ``vcomp`` with a ``swap`` input
+       whose second search cancels its offset, and the 6 mV preset holding quantisation, offset and settling
+       together. Alignment in one decision from ``q[3:0]`` waits for the logic.
+     - ``vdac`` bench, a search on transistors with the comparator deciding each bit and the preset after it
+       (row ``vdac_preset``). ``vcomp`` bench (rows ``vcomp_offset`` and ``vcomp_kick``).

@@ -4,16 +4,21 @@ Staquo is a four-phase 4.000 GHz sampling clock for the I/Q track-and-hold of a 
 
 ```
  ref ──► pfd ──up/dn──► cp ══vtp/vtn══► lpf ══► qvco: core I + core Q, couple, bank, coil ══► 4 × clk_buf ──► T/H gates
-          ▲ win, lead     ▲ trim[4:0], hold ▲ pre_dm, pre_cm, cal_p, cal_n │ b[3:0]    │ I tank        │ Q tank
+          ▲ win, lead     ▲ trim[5:0], hold ▲ pre_dm, pre_cm, cal_p, cal_n │ b[3:0]    │ I tank        │ Q tank
           │               │               │                                │           ▼               ▼
           └──── fb ◄── div16_tspc ◄── cml2cmos ◄── div2_cml            replica div2_cml + cml2cmos on the Q tank
                         q[3:0], slip, preset    ck_en
  bias: beta multiplier, ib_cml, ib_cmlq, icp_ref = k·vdd/R_P, vcm, vcal_p, vcal_n, vgn, vgp, vpl
+ preset: code[8:0], dac_en ──► vdac ══dac_p/dac_n══► lpf;  vcomp: vd against dac_p - dac_n ──► cmp_out
 ```
 
 Raising `vd` lowers the frequency. UP (ref leads fb) sinks pump current from `vtp` and sources it into `vtn`, so `vd` falls and the frequency rises.
 
-The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The pump has a 5-bit trim from 31 to 90 µA at tt in steps of at most 3.9 %, both sides mirrored from one diode, and a CMFB that senses the average of `vtp` and `vtn` through capacitors. Code 15 gives 52 µA at tt. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+
+The pump keeps its current sources on and steers each of them between its output and a dummy node, which a follower holds at the output's voltage. Both sides are mirrored from one diode, and a quarter-size replica of one output, with an amplifier on the pMOS bias, matches the sources to the sinks. The 6-bit trim gives (32 + trim[4:0]) units, doubled by `trim5`. Code 34 gives 52 µA a side at tt, and the codes reach 0.49 to 1.81 of that in steps of at most 3 %. The CMFB senses the average of `vtp` and `vtn` through capacitors. The detector is a tri-state NAND type whose outputs reach their rails before its reset ends them, and its `lead` output comes from a NAND mutex on `ref` and `fb` with a metastability filter, so that `lead` names the earlier input from a few picoseconds of skew.
+
+On wake the filter is preset from `vdac`, a 9-bit DAC of two res_high_po R-2R ladders referred to `vcm` with a follower amplifier on each output. `pre_dm` connects `dac_p` and `dac_n` to both C1 nodes and both outputs, and `pre_cm` ties them to `vcm` for a cold start. `vcomp` is a clocked comparator that decides the sign of `vd - (dac_p - dac_n)` once a reference cycle while the loop stays closed. Its inputs are native nMOS followers, so a decision moves the held `vd` by about 0.1 mV. Its `swap` input exchanges its inputs, and the logic runs the search twice, once with `swap` high, and presets from the mean of the two codes, which cancels the comparator's offset of up to 6 mV.
 
 ## Results
 
@@ -122,7 +127,7 @@ The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, `signof
 | command | what it does |
 |---|---|
 | `make test` | builds everything from source (xschem netlists included), runs the unit tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
-| `make sim` | netlists the schematics and runs the closed loop on transistors at typical |
+| `make sim` | netlists the schematics and runs the closed loop on transistors at typical into `build/sim/`. It exits 0 when the loop bench ran and printed its figures, and 1 when it did not. The rows that the bench feeds are printed but judged by `make test`, because `signoff sim` exits 1 while `model_agreement`, which the model will feed, is not measured. |
 | `make plots` | copies the tuning and lock plots of the last sign-off run into `doc/` |
 | `make crossings` | runs the osc, div, pump, quad and buf benches once at each crossing corner (quad and buf with two mismatch samples), four at a time, into `build/crossings/` |
 | `signoff sim signoff/staquo.toml BENCH --corner tt` | one bench at one corner, while you work |
@@ -142,13 +147,15 @@ The leaf cells are xschem schematics in `cells/`, and the levels above them are 
 | qvco (SPICE) | ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd vss |
 | bias | en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd vss |
 | pfd | ref fb up up_b dn dn_b win lead en vdd vss |
-| cp | up up_b dn dn_b vtp vtn trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss |
-| lpf | vtp vtn pre_dm pre_cm cal_p cal_n vcal_p vcal_n vcm vdd vss |
+| cp | up up_b dn dn_b vtp vtn trim5 trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss |
+| lpf | vtp vtn pre_dm pre_cm cal_p cal_n dac_p dac_n vcal_p vcal_n vcm vdd vss |
+| vdac | code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en vcm dac_p dac_n vdd vss |
+| vcomp | clk inp inn refp refn swap out en vdd vss |
 | div2_cml | ckp ckn qp qn ib en vdd vss |
 | cml2cmos | qp qn out en vdd vss |
 | div16_tspc | ck fb q3 q2 q1 q0 preset slip vdd vss |
 | clk_buf | in out en vdd vss |
-| staquo_analog (SPICE) | vdd vss ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 trim4 trim3 trim2 trim1 trim0 sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip win lead fb q3 q2 q1 q0 |
+| staquo_analog (SPICE) | vdd vss ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 trim5 trim4 trim3 trim2 trim1 trim0 sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip win lead fb q3 q2 q1 q0 code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_swap cmp_out |
 
 Wire loads are estimated as plain capacitors on every net that leaves a cell, equal on I and Q: 20 fF on each tank node and each switch gate, 10 fF on `vtp` and `vtn`, and 5 fF on each clock, logic, bias and control net. They sit in `spice/qvco.spice`, `spice/staquo.spice` and the bench decks, never in a leaf schematic.
 
@@ -159,9 +166,11 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 | `osc` | QVCO with both ÷2 loads and converters, four buffers and their switch loads, every band code at `vd` = -0.8 and +0.8 V, and the band code nearest 4 GHz again for its Kvco, common-mode and supply steps; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
 | `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
 | `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_small_swing_v`, `buf_sigma_small_ps`, `buf_delay_ps`, `buf_fall_ps`, `buf_mw` |
-| `pump` | PFD, pump and filter loaded by both cores' varactors: 200 µs in hold at `vd` = ±0.6 V, the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, a dead-zone case and a late fb, with Kvco and Kcm from the oscillator | `static_phase_ps`, `spur_dbc`, `cm_hold_mv`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
+| `pump` | PFD, pump and filter loaded by both cores' varactors, with ref through the loop's 50 Ω source and 50 ps edges and fb from an exact copy of the ÷16's last two stages and fb driver, taken from the netlist under test: 200 µs in hold at `vd` = ±0.6 V, the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, the charge a pulse at trim codes 0, 34 and 63 and the linear loop at each, a dead-zone case, a late fb, and a sweep of the skew from -12.5 to +12.5 ps and back in 2.5 ps steps for `lead`, with Kvco and Kcm from the oscillator | `static_phase_ps` (signed figures `static_phase_m08_ps`, `_p00_`, `_p08_`, fb minus ref), `spur_dbc`, `cm_hold_mv`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `charge_ratio_code0`, `_nominal`, `_code63`, `_min`, `_max`, `bw_*_mhz`, `pm_*_deg`, `fc_*_mhz`, `r_filter_kohm`, `lead_threshold_ps`, `lead_rise_ps`, `lead_fall_ps`, `lead_hysteresis_ps`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
 | `div` | ÷2, converter and counter from a differential sine through resistors, its amplitude swept down to 50 mV peak differential and its frequency over 3.0 to 5.0 GHz at 300 mV; preset and slip | `ratio`, `sens_min_mv`, `f_min_ghz`, `f_max_ghz`, `preset_edges_spread`, `slip_step_ps`, `ratio_2p6`, `ib_ua` |
-| `loop` | measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
+| `loop` | measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `static_skew_ps`, `step_zero_cross_ns`, `step_zero_cross_cycle`, `step_overshoot_pct`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
+| `vdac` | a 9-bit search on transistors against a held `vd` on the filter (loaded by both cores' varactors and the comparator), the comparator deciding each bit once a reference cycle and a register in Icarus (d_cosim) driving the code pins through 1 kΩ with 100 ps edges, twice (the second with `swap` high), at `vd` near -0.78 V, +2.1 mV and +0.78 V; then a second filter started at the far end of the range and 0.2 V above `vcm`, preset from the mean code and read 0.2 µs after `pre_dm` closes; then the DAC's static range, steps and currents | `preset_err_mv`, `sar_code_*`, `quant_err_mv`, `settle_err_mv`, `reach_low_v`, `range_high_v`, `mid_lsb`, `vdac_ua`, `vdac_off_na` |
+| `vcomp` | the comparator with its inputs through the filter's and the DAC's source impedances, bisecting its flip point from both sides at `vd` = 0 and ±0.75 V in both `swap` states, a common-mode shift of 20 mV, an 8-bit search at each point for the kick on the held `vd`, and its current with `en` high and low; 5 mismatch samples a corner | `offset_mv` (left over a search and its swapped repeat), `kick_mv`, `delay_ns`, `vcomp_ua`, `vcomp_off_na` |
 
 The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
 
@@ -188,7 +197,7 @@ The whole `.ci/run` took 13.7 minutes and about 66 core-minutes (loop 25, quad 2
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf cells as xschem schematics, edited by hand |
+| `cells/` | leaf cells as xschem schematics, which you edit in xschem |
 | `spice/` | the levels above the leaf cells (`qvco.spice`, `staquo.spice`), the coil model and the switch load |
 | `benches/` | the command benches, the shared measurement code and the crossing corners |
 | `model/` | the loop on behavioural blocks, used to bring the first transistor loop up |

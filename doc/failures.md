@@ -109,6 +109,45 @@ These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V,
 | At ff an oscillation started with Q leading I stayed in that order in every mismatch sample. | A coupling lag of 21.5° at ff, set by gate capacitance and the kit's low resistors. | A res_high_po and cap_mim_m3_1 lag of 44° at ff. The wrong order dies in every seed at every corner. |
 | At ss, 1.71 V and -40 °C the oscillator did not start, and the osc bench still printed a band. | Vtn + \|Vtp\| of cold slow devices left the no-tail cores no gain, and the bench timed the zero crossings of a dying tank. | LVT cross pairs and switch, and a bench that counts only steady tanks. Every code oscillates there. |
 
+## Loop gain, detector and comparator
+
+| symptom | cause | fix |
+|---|---|---|
+| The pump with its sources always on and steered between the output and a dummy node still gave 2.1 to 2.4 times its DC current a pulse at code 34 (115.8 µA against 51.9 µA at tt). | Not the switched source nodes, as design review C1 had it: with ideal pulses of 100 ps and 30 ps edges the same pump gives 1.00. Two things add up at the detector's short pulses. The detector's reset ended UP and DN before they reached the rail, so a wider runt also fell later through the switches' threshold, and the steering pairs commutate too slowly for pulses under about 150 ps. | The detector's outputs now reach their rails (below). The steering is open (charge per pulse attempts). |
+| Three pumps with a latch at their inputs, which turn the detector's pulses into full-swing ones, failed. A latch set on the detector's level with a delayed reset gave 55 to 63 ps of static phase at `vd` = ±0.8 V; a set pulse with a two-inverter reset gave a ratio of 0.98 at tt but 61 ps at ss and 1.7 at ff; a latch held until the full-height output fell gave 0.68 and a dead zone at tt and no pulses at ff. | The long overlap multiplies the output-voltage dependent mismatch, and a latch adds its own delay spread at each corner. A latched pump is also bistable at DC, so its trim sweep would need a transient. | Not used. |
+| The filter's R read 18 kΩ for 30 kΩ from the admittance at 50 MHz. | The varactors behind their gate resistors add a loss that rises with the square of frequency. | R is read at 1 MHz, where both sides agree within 1 %. |
+| `lead` from the arbiter had a threshold of -9.5 ps at ss. | The divider's fb edge is twice as slow as ref's, and a slow edge trips the NAND mutex late. | Request nMOS of W 1.68 against 0.84: -7.3 ps. |
+| Taking the mutex from the detector's input inverters gave a threshold of -19.4 ps at ss. | The inverters' delay grows with the input's slope, which differs between ref and fb. | The mutex takes ref and fb at the pins. |
+| With fb from the divider the pump bench put +8 fC into its first cycle. | The DC solution left DN half on (0.32 V), which moved `vd` by 60 mV before the first edge. | The detector is enabled and the pump released from hold 1 ns before the first edges. |
+| The pump bench's equilibrium was about 4 ps off and the dead-zone check at tt read +0.003 fC. | One settle cycle left the charge a cycle still moving by 0.5 fC. | Four settle cycles. |
+| The first comparator moved the held `vd` by 15 mV at its decisions. | Each input pair's common source follows the DAC's input when the pair is steered, and couples into the filter's input through the device's gate-source capacitance. | Native nMOS followers in front of both pairs: 0.05 mV. |
+| The comparator showed 4.3 mV, then 1.9 mV, of hysteresis. | The input stage settled with a time constant of 1.8 ns, so the previous decision's residue was still worth about 1 mV at the next edge. | Pairs of half the width and followers at twice the current (0.95 ns): 0.1 mV at tt and 0.3 mV at ss. |
+| In a nominal run the latch picked the same side every cycle at ±9 mV. | A NAND hold latch on the regenerative stage's outputs loaded them by its held state. | Equal inverters on both outputs, then a NOR hold latch. |
+| The comparator drew 87 µA with `en` low. | The hold latch sat at its balanced point. | `en_b` clears it: 2.5 nA at tt. |
+| One search of the comparator was 3.9 to 4.3 mV σ off (11.7 to 12.8 mV for 3σ), against 2 mV. | The native devices' mismatch, about 1.1 mV σ at W 40, L 0.9 µm. Meeting 2 mV directly needs about 800 µm² a device and followers too slow at 20 µA. | A `swap` input: a second search with the inputs exchanged and the mean of the two codes leaves at most 0.08 mV. |
+| A common-mode step of 20 mV moved the offset by 0.88 mV. | The two pairs' tails were mismatched. | Tails of W 16, L 4 µm: 0.2 mV at worst. |
+| `buf_toggles` read 1 for a buffer that skipped 2 of 10 cycles or swung 0.1 V about vdd/2, `div_counter_speed` read 16 from a counter that stopped after two fb edges, and `steady_amplitude` counted a sample on the mean as two crossings. | Crossings were counted over the window, only whole fb periods were counted, and a sample on the mean was taken as both sides. | One fall in every source cycle with 0.8 vdd of swing, the clock edges after the last fb edge counted as a period once they pass 16, and a sample on the mean counted as above it. The stricter toggle rule fails at ss, 1.71 V and -40 °C (listed). |
+| A unit test passed 200 fF against 100 fF. | `pytest.approx` keeps its 1e-12 absolute tolerance beside `rel=`. | Small values are compared in ps, fF or ns. |
+| The detector's UP peaked near 1.5 V at equilibrium, and the pump saw pulses that grew about twice as fast as the phase error. | The reset NAND read the loaded outputs, which rose slowly through a three-high stack and one heavily loaded inverter. | The reset runs on light copies of the state nodes, and each output has its own buffer chain: UP and DN peak at 1.83 V at tt and 1.73 V at ss. |
+| The first buffered detector still gave a ratio of about 1.9. | The state node fell slowly and the first buffer was overloaded, so narrow pulses shrank more than wide ones. | A faster set path, with the enable device next to the state node, and a first buffer of W 5/2.5. |
+| With `up_b` taken from `up`, the pump's steering gates crossed at 0 V and 1.3 V, so both nMOS switches of a pair were briefly off on each leading edge. | The pump's NOR on `up_b` is slower than its NAND on `up`. | `up_b` switches one stage ahead of `up`, and the steering nets cross at 0.95 to 1.07 V and 0.38 to 0.57 V. |
+| A 9-bit resistor string with two binary switch trees took over 35 minutes for a 300 ns transient. | About 4000 transistors. | Two R-2R ladders from the rails, one on the code and one on its complement, with follower amplifiers. |
+| The search found codes 3 steps off (10 mV preset errors at tt). | A ladder of L 120 µm units with 2 pF on its outputs settled too slowly for a register that updated half a cycle after each decision. | Units of L 60 µm, drivers twice as wide, 1 pF outputs, and a register that samples 1.5 ns after the comparator's clock edge, which leaves the DAC 6.5 ns. |
+| The DAC reached only ±0.765 V at ss. | Its first buffers had too little gain and headroom. | LVT mirrors, W 32 / L 0.5 pairs, 0.8 mA tails and a span of 0.54 of the rails. |
+| One search put the preset more than 5 mV off. | The comparator's offset of up to 6 mV a sample. | A second search with `swap` high, and the preset from the mean of the two codes. |
+| The steered pump's sides differed by 11.4 % at ss, 1.71 V and -40 °C. | With the replica switches gone, the sources were about 10 % weaker than the sinks at cold, and the error ran from -11.4 % to +6.4 % over the corners, beyond what a width can centre. | A quarter-size replica of one output and an amplifier that trims the pMOS bias until the replica's node sits at `vcm`: 0.2 to 2.1 % over every corner and crossing. |
+
+## Charge per pulse attempts
+
+The rows `pump_charge_low` and `pump_charge_high` ask for the pump's charge a pulse, as an incremental current, within 0.9 to 1.1 of its DC current at trim codes 0, 34 and 63 at every corner, so that the trim can reach row 5.
+
+| attempt | design | best figure (schematic, pump bench) |
+|---|---|---|
+| 1 | Current sources always on, steered between the output and a dummy node held by a complementary follower, with the detector of the first loop. | 1.67 to 2.23 at tt, 1.48 to 2.37 at ss, 1.57 to 2.24 at ff. The same pump gives 1.00 from ideal pulses of 100 ps. |
+| 2 | The detector's outputs reach their rails before the reset. | 1.61 to 2.01 over tt, ss and ff. With ideal pulses of 30 ps edges the pump gives 1.00 at 100 ps of overlap, 1.66 at 60 ps and 1.52 at 40 ps, and about 1.2 at 100 to 120 ps and 1.04 at 140 to 160 ps in another run. The steering itself is too slow for the 65 to 106 ps of overlap that the detector has at equilibrium, which row `pfd_overlap` holds to 110 ps at ss. |
+
+Attempt 2 showed that the cause is not the switched source node that design review C1 named, nor only the detector's runts, but the steering pairs' commutation, whose common node dips while the two gates cross and recovers over hundreds of picoseconds at 52 µA.
+
 ## Row 4 attempts
 
 Row 4 asks for at most 2.5° of quadrature error at the switch gates in every one of 10 mismatch seeds at every corner.
