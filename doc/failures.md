@@ -135,7 +135,7 @@ These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V,
 | The search found codes 3 steps off (10 mV preset errors at tt). | A ladder of L 120 µm units with 2 pF on its outputs settled too slowly for a register that updated half a cycle after each decision. | Units of L 60 µm, drivers twice as wide, 1 pF outputs, and a register that samples 1.5 ns after the comparator's clock edge, which leaves the DAC 6.5 ns. |
 | The DAC reached only ±0.765 V at ss. | Its first buffers had too little gain and headroom. | LVT mirrors, W 32 / L 0.5 pairs, 0.8 mA tails and a span of 0.54 of the rails. |
 | One search put the preset more than 5 mV off. | The comparator's offset of up to 6 mV a sample. | A second search with `swap` high, and the preset from the mean of the two codes. |
-| The steered pump's sides differed by 11.4 % at ss, 1.71 V and -40 °C. | With the replica switches gone, the sources were about 10 % weaker than the sinks at cold, and the error ran from -11.4 % to +6.4 % over the corners, beyond what a width can centre. | A quarter-size replica of one output and an amplifier that trims the pMOS bias until the replica's node sits at `vcm`: 0.2 to 2.1 % over every corner and crossing. |
+| The steered pump's sides differed by 11.4 % at ss, 1.71 V and -40 °C. | With the replica switches gone, the sources were about 10 % weaker than the sinks at cold, and the error ran from -11.4 % to +6.4 % over the corners, beyond what a width can centre. | A quarter-size replica of one output and an amplifier that trims the pMOS bias until the replica's node sits at `vcm` gave 0.2 to 2.1 % over every corner and crossing in DC sweeps. In the pump bench at ss, 1.71 V, -40 °C and `vd` = +0.8 V it put -424 fC into the first cycle and pulled `vtp` from 1.255 to 0.87 V, so the equilibrium sweep failed, and it was taken out again. The miss at ss -40 °C is listed. |
 
 ## Charge per pulse attempts
 
