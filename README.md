@@ -109,12 +109,13 @@ Each block's shortest bench was run once at the crossings of the operating range
 | `osc` smallest steady amplitude (V), start-up gain, coupling lag (°) | 0.47, 1.45, 55.7 | 0.49, 1.52, 49.5 | 0.41, 1.32, 47.7 | 0.70, 2.04, 59.0 |
 | `div` sensitivity (mV peak differential), ratio, slip (ps) | 75, 32, 499.96 | 100, 32, 500.00 | 100, 32, 499.98 | 50, 32, 499.95 |
 | `div` tail current from the bias (µA) | 66.6 | 151.5 | 157.9 | 67.6 |
-| `pump` static phase (ps), spur (dBc) | 24.0, -55.9 | 14.2, -56.1 | 17.9, -53.6 | 12.6, -59.3 |
-| `pump` overlap (ps), hold common mode (mV), side mismatch (%), largest trim step (%) | 100.2, 11.3, 3.8, 3.96 | 82.9, 15.4, 4.2, 3.88 | 102.3, 26.6, 2.7, 3.92 | 56.1, 13.9, 2.9, 3.90 |
+| `pump` static phase (ps, largest of the three `vd`), spur (dBc) | 31.6 at `vd` = +0.8 V, none (the bench stops at its `lead` sweep) | 16.4, -70.6 | 24.8, -62.5 | 10.0, -73.2 |
+| `pump` overlap (ps), hold common mode (mV), side mismatch (%), largest trim step (%) | 101.1, 16.2, **11.4** (trim sweep of the same pump, earlier detector), 3.05 | 86.1, 21.6, 6.2, 2.98 | 105.7, 26.9, 4.6, 3.00 | 65.0, 13.8, 4.5, 3.00 |
+| `pump` `lead` threshold (ps), charge a pulse over DC current | **below -9.3**, outside the sweep | 3.1, **1.62 to 1.92** | 7.9, **1.70 to 1.92** | 2.1, **1.78 to 2.16** |
 | `quad` error (°), I leads Q, 2 seeds | 1.08 and 2.03, 1 | 0.28 and 0.75, 1 | 0.53 and 1.34, 1 | 0.25 and 0.77, 1 |
-| `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, 1 | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
+| `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, **0** (commit 6e004bc; 1 under the earlier rule) | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
 
-Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump's sides now differ by at most 4.2 % (13.5 % at ff_hot before its pMOS mirror went to L 1 µm), and its largest trim step is 3.96 % at ss_cold, close to the 4 % limit. The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there, but every buffer toggles at 0.15 V. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc, quad and buf crossing runs used the cells of commit 810cffa, the pump runs the pump of commit b253b15, and the div runs the cells of commit 4687edf, whose divider and bias cells are unchanged since.
+Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump was run at the crossings with the cells of commit 996990e. Its rows hold at ff_hot, ss_lowrc and ff_highrc except the charge a pulse, which misses at every corner. At ss_cold `lead` still names ref as the earlier input with fb 9.3 ps early, so its threshold lies outside the bench's sweep and the bench stops there, and the pump's sides differ by 11.4 %. The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there. Under the toggle rule of a full 0.8 vdd swing in every cycle, the buffers at ss_cold swing only 1.12 to 1.35 V from one fall to the next at 0.15 V peak (crossing run of commit 6e004bc), so they miss `buf_toggle` there. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc and quad crossing runs used the cells of commit 810cffa, and the div runs the cells of commit 4687edf, whose divider and bias cells are unchanged since.
 
 ## Sign-off
 
