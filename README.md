@@ -18,7 +18,7 @@ The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT 
 
 The pump keeps its current sources on and steers each of them between its output and a dummy node, which a follower holds at the output's voltage. Both sides are mirrored from one diode. The 6-bit trim gives (32 + trim[4:0]) units, doubled by `trim5`. Code 34 gives 52 µA a side at tt, and the codes reach 0.49 to 1.81 of that in steps of at most 3 %. The CMFB senses the average of `vtp` and `vtn` through capacitors. The detector is a tri-state NAND type whose outputs reach their rails before its reset ends them, and its `lead` output comes from a NAND mutex on `ref` and `fb` with a metastability filter, so that `lead` names the earlier input from a few picoseconds of skew.
 
-On wake the filter is preset from `vdac`, a 9-bit DAC of two res_high_po R-2R ladders referred to `vcm` with a follower amplifier on each output. `pre_dm` connects `dac_p` and `dac_n` to both C1 nodes and both outputs, and `pre_cm` ties them to `vcm` for a cold start. `vcomp` is a clocked comparator that decides the sign of `vd - (dac_p - dac_n)` once a reference cycle while the loop stays closed. Its inputs are native nMOS followers, so a decision moves the held `vd` by about 0.1 mV. Its `swap` input exchanges its inputs, and the logic runs the search twice, once with `swap` high, and presets from the mean of the two codes, which cancels the comparator's offset of up to 6 mV.
+On wake the filter is preset from `vdac`, a 9-bit DAC of two res_high_po R-2R ladders referred to `vcm` with a follower amplifier on each output. `pre_dm` connects `dac_p` and `dac_n` to both C1 nodes and both outputs, and `pre_cm` ties them to `vcm` for a cold start. `vcomp` is a clocked comparator that decides the sign of `vd - (dac_p - dac_n)` once a reference cycle while the loop stays closed. Its inputs are native nMOS followers, so a decision moves the held `vd` by about 0.1 mV. Its `swap` input exchanges its inputs, and the logic runs the search twice, once with `swap` high, and presets from the mean of the two codes, which cancels the comparator's offset of up to 6 mV. The logic must put each new code on the pins within 1.5 ns of the comparator's clock edge, which leaves the DAC 6.5 ns to settle, and must make the first decision no sooner than 0.1 µs after `dac_en` rises, while the comparator's bias settles. The vdac draws about 2 mA and the comparator about 0.13 mA while `dac_en` is high, and both draw nA with it low.
 
 ## Results
 
