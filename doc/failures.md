@@ -146,7 +146,9 @@ The rows `pump_charge_low` and `pump_charge_high` ask for the pump's charge a pu
 | 1 | Current sources always on, steered between the output and a dummy node held by a complementary follower, with the detector of the first loop. | 1.67 to 2.23 at tt, 1.48 to 2.37 at ss, 1.57 to 2.24 at ff. The same pump gives 1.00 from ideal pulses of 100 ps. |
 | 2 | The detector's outputs reach their rails before the reset. | 1.61 to 2.01 over tt, ss and ff. With ideal pulses of 30 ps edges the pump gives 1.00 at 100 ps of overlap, 1.66 at 60 ps and 1.52 at 40 ps, and about 1.2 at 100 to 120 ps and 1.04 at 140 to 160 ps in another run. The steering itself is too slow for the 65 to 106 ps of overlap that the detector has at equilibrium, which row `pfd_overlap` holds to 110 ps at ss. |
 
-Attempt 2 showed that the cause is not the switched source node that design review C1 named, nor only the detector's runts, but the steering pairs' commutation, whose common node dips while the two gates cross and recovers over hundreds of picoseconds at 52 µA.
+| 3 | The steering switches halved (nMOS W 3 to 1.68, pMOS W 6 to 3), on a pump with a source-match replica. Scratch variants of the same deck at tt, code 34 (98.9 µA a pulse against 52.7 µA DC): make-before-break drivers 92.1 µA, steering gates straight from `up` and `up_b` 85.3 µA, switches of W 1/2 with split drivers 76.4 µA, W 0.5/1 70.8 µA with 10 % less DC current at 1.35 V, and cascodes on ideal biases between each source and its steering pair 71.1 µA, 55.7 µA with W 1/2 switches and 51.6 µA (a ratio near 1.0) with W 0.5/1. | 1.46 to 1.73 over tt, ss and ff with the halved switches, which also raised the hold common-mode error at ff from 10.8 to 18.4 mV and the side mismatch from 0.2 to 0.7 %, so it was not kept. |
+
+Attempt 2 showed that the cause is not the switched source node that design review C1 named, nor only the detector's runts, but the steering itself. In an 81 ps pulse the nMOS steering gate reaches only 1.54 V, and the switch then acts as a follower, so the common node ends the pulse 0.19 V below its rest (about 20 fF times 0.19 V, as much as the pulse's own 4 fC). The pMOS common node carries the drain of a 60 µm source and takes about 300 ps to recover, and the switches' channel charge adds the same order. Attempt 3 showed that only a cascode between each source and its steering pair, with small switches, reaches the band. Its bias must follow the trim code and the corner, and the pMOS side has only 0.36 V above a 1.35 V output at 1.71 V, so it is the next design step. The rows are not out of reach.
 
 ## Row 4 attempts
 
