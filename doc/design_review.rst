@@ -244,11 +244,12 @@ that covers each case, or says that the part is not built yet, in which case the
      - Current sources that never switch off, steered between the output and a dummy node held by a
        follower. The steered pump alone gives 1.00, 1.10 and 0.96 of its DC current from clean pulses, but
        with the detector it still gave 1.5 to 2.4, because the detector's reset ended UP and DN before they
-       reached the rail, so the switches saw a pulse that grew about twice as fast as the phase error. The
-       detector's outputs are being made to saturate before the reset.
+       reached the rail, and the steering pairs commutate too slowly for pulses under about 150 ps. The
+       detector's outputs now reach their rails. A cascode between each source and its steering pair, with
+       small switches, reached about 1.0 in scratch runs on ideal biases and is the next step.
      - ``pump`` bench prints the ratio at trim codes 0, 34 and 63 (rows ``pump_charge_low`` and
-       ``pump_charge_high``) and the linear loop's bandwidth and margin there. The rows' state is in the
-       README and ``signoff/pending``.
+       ``pump_charge_high``) and the linear loop's bandwidth and margin there. The ratio is 1.64 to 2.06, so
+       ``pump_charge_high`` stands in ``signoff/pending`` with three recorded attempts.
    * - C3
      - Row 7 and the loop disagreed in sign: the pump bench gave +12.6 to +19.2 ps while the loop locked at
        -5.3 to -21.3 ps, because the bench drove fb as a fast ramp and ref with slow edges.

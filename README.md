@@ -22,7 +22,7 @@ On wake the filter is preset from `vdac`, a 9-bit DAC of two res_high_po R-2R la
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit b253b15 with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit 2f40146 with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 | row | limit | worst figure, corner | from | status |
 |---|---|---|---|---|
@@ -30,14 +30,14 @@ Every figure below comes from a schematic simulation in ngspice, because no bloc
 | 1 range, highest frequency | at least 4.10 GHz | 4.230 GHz, ss (4.327 at tt, 4.405 at ff) | schematic, `osc` | met on the schematic, with 3.2 % to spare |
 | 1 overlap of adjacent codes | at least 0 MHz | 104.3 MHz, ss | schematic, `osc` | met on the schematic |
 | 2 random jitter at ss (estimate) | at most 1.5 ps rms | none | model, not built | open |
-| 3 reference spur | at most -42 dBc | -55.7 dBc, ff | schematic, `pump` | met |
+| 3 reference spur | at most -42 dBc | -66.9 dBc, ss (-68.1 at tt, -68.6 at ff) | schematic, `pump` | met |
 | 4 quadrature error, 10 seeds | at most 2.5° | 1.63° at ss (seed 8); 1.25° at tt and 0.91° at ff | schematic, `quad` | met on the schematic |
 | 4 I leads Q, 10 seeds | 1 | 1 in every sample at tt, ss and ff | schematic, `quad` | met on the schematic |
 | 5 bandwidth after trim | 1.5 to 2.5 MHz | none | model, not built | open |
 | 5 phase margin after trim | at least 55° | none | model, not built | open |
 | 6 relock from standby | at most 2 µs | none | model, not built | open |
-| 7 static phase error | at most 50 ps | 19.2 ps, ss | schematic, `pump` | met |
-| 8 power at tt, with switch loads | at most 40 mW | 27.8 mW | schematic, `loop` | met |
+| 7 static phase error | at most 50 ps | 26.6 ps, ss (16.9 at tt, 9.8 at ff), fb early at every corner | schematic, `pump` | met |
+| 8 power at tt, with switch loads | at most 40 mW | 28.1 mW | schematic, `loop` | met |
 | lock at typical | 1 | 1 | schematic, `loop` | met |
 | lock at every corner | 1 | 1 at tt, ss and ff | schematic, `loop` | met |
 | model against transistors | at most 20 % | none | not built | open |
@@ -54,7 +54,7 @@ Row 4's error by seed, in degrees (schematic, `quad` bench, same run):
 
 The tanks alone are at most 0.96° out of quadrature (seed 10 at ss), and the buffers set the rest.
 
-The project's own rows, from the design review, were met at every corner in the same run, except the buffer's σ at ss.
+The project's own rows, from the design review, were met at every corner in the same run, except the buffer's σ at ss and the pump's charge a pulse at every corner.
 
 | row | limit | worst figure, corner | from |
 |---|---|---|---|
@@ -63,13 +63,20 @@ The project's own rows, from the design review, were met at every corner in the 
 | `div_preset_repeat`, `div_slip_step` | same first fb edge from any count state; 490 to 510 ps | 0; 499.97 to 500.01 ps | `div` |
 | `div_sensitivity` | at most 150 mV peak differential at 4 GHz | 50 mV at every corner | `div` |
 | `div_range_low`, `div_range_high` | divides from 3.3 to 4.6 GHz at 300 mV | 3.0 to 5.0 GHz at every corner | `div` |
-| `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 20.7 mV, ss | `pump` |
-| `pump_side_mismatch` | at most 8 % | 2.1 %, ss | `pump` |
-| `pump_trim_step` | at most 4 % | 3.91 %, tt | `pump` |
-| `pfd_overlap` | at most 110 ps | 102.3 ps, ss (79.6 at tt, 56.2 at ff) | `pump` |
+| `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 21.0 mV, ss | `pump` |
+| `pump_side_mismatch` | at most 8 % | 5.5 %, ff (5.2 at tt, 3.6 at ss) | `pump` |
+| `pump_trim_step` | at most 4 % over the 64 codes | 3.01 %, tt | `pump` |
+| `pfd_overlap` | at most 110 ps | 106.1 ps, ss (81.3 at tt, 65.0 at ff) | `pump` |
+| `pfd_lead_threshold` | `lead` names the earlier input beyond at most 10 ps either way | 7.9 ps, ss (4.9 at tt, 2.1 at ff) | `pump` |
+| `pump_charge_low`, `pump_charge_high` | charge a pulse, as an incremental current, within 0.9 to 1.1 of the DC current at trim codes 0, 34 and 63 | **1.64 to 2.06**, ff (1.72 to 1.96 at tt, 1.81 to 1.95 at ss): the high row misses at every corner (open) | `pump` |
 | `pump_dead_zone` | charge follows the sign of a 5 ps offset | 1 at every corner | `pump` |
 | `buf_toggle` | all 16 buffers toggle at 0.15 V peak, 2 samples | 1 at every corner | `buf` |
 | `buf_sigma` | at most 0.28 ps, 2 samples | 0.338 ps at ss (open), 0.276 ps at tt, 0.175 ps at ff | `buf` |
+| `vdac_preset` | filter preset within 6 mV of the held `vd` 0.2 µs after `pre_dm` closes, from the far end, at -0.78 V, mid-scale and +0.78 V, nominal and 2 samples | 4.70 mV, ss nominal at +0.78 V (2.96 at tt, 3.71 at ff) | `vdac` |
+| `vdac_range_low`, `vdac_range_high`, `vdac_mid` | reaches -0.8 and +0.8 V; code 256 within half a step of `vd` = 0 | -0.833 to +0.830 V at ss; 0.17 step | `vdac` |
+| `vdac_off` | at most 5 µA with `dac_en` low | 2.46 µA, ss (0.15 at tt, 0.04 at ff) | `vdac` |
+| `vcomp_offset` | at most 2 mV (3σ over 5 samples) after a search and its swapped repeat | 0.03 to 0.08 mV | `vcomp` |
+| `vcomp_kick` | the held `vd` moves at most 0.2 mV at the decisions | 0.131 mV, ss | `vcomp` |
 
 Other figures of the same run:
 
@@ -86,16 +93,31 @@ Other figures of the same run:
 | four buffers with their switch loads, in `quad`, seed 10 (mW) | 12.2 | 10.6 | 14.2 |
 | buffer delay and σ of its falling edge, `buf`, 2 samples (ps) | 111.8, 0.249 and 0.276 | 137.9, 0.306 and 0.338 | 82.2, 0.174 and 0.175 |
 | ÷2, converter and counter (mW) | 0.91, 0.45, 0.45 | 0.84, 0.35, 0.41 | 1.00, 0.62, 0.49 |
-| pump current at code 15 and its range over the codes (µA a side) | 52.0 (31.4 to 89.6) | 41.6 (25.1 to 71.6) | 65.2 (39.4 to 112.3) |
-| pump charge a pulse as an incremental current (µA a side) | 120.4 | 126.0 | 174.7 |
+| pump current at code 34 and its range over the codes (µA a side) | 51.9 (25.4 to 94.0) | 41.6 (20.4 to 75.3) | 65.1 (31.8 to 117.9) |
+| pump charge a pulse over DC current at codes 0, 34 and 63 | 1.96, 1.89, 1.72 | 1.95, 1.93, 1.81 | 2.06, 1.85, 1.64 |
+| linear loop from the measured charge at codes 0, 34 and 63: bandwidth (MHz) | 2.82, 5.99, 9.52 | 2.83, 5.71, 8.55 | 2.85, 5.63, 9.30 |
+| same: phase margin with the half-period delay (°) | 66.3, 59.6, 49.7 | 63.9, 53.6, 42.1 | 65.3, 62.2, 54.8 |
+| detector's `lead` threshold (ps) | 4.9 | 7.9 | 2.1 |
+| vdac current with `dac_en` high, comparator current (µA) | 2103, 130 | 1613, 107 | 2896, 159 |
+| comparator: offset of one search alone, 5 samples (mV, vcomp bench runs of commit 45ca881); delay (ns) | 3σ of 11.7; 0.43 to 0.50 | 3σ of 12.8; 0.57 to 0.66 | 3σ of 11.7; 0.33 to 0.37 |
 | filter droop in 100 µs of standby (mV) | 0.10 | 7.45 | 0.11 |
-| closed loop: worst skew over the last 16 cycles, frequency error | -10.4 ps, +11.4 ppm | -24.5 ps, -6.4 ppm | -5.3 ps, +5.9 ppm |
-| closed loop: `vd` at lock and its ripple (mV) | 61.5, 35.7 | 75.7, 17.7 | -102.9, 78.0 |
-| closed-loop power with the switch loads (mW) | 27.8 | 22.3 | 35.0 |
+| closed loop: static skew over the last 16 cycles (fb minus ref), frequency error | -13.6 ps, +4.5 ppm | -23.5 ps, +40.9 ppm | -11.7 ps, -13.7 ppm |
+| closed loop: `vd` at lock and its ripple (mV) | 55.4, 31.3 | 62.7, 9.3 | -111.5, 74.3 |
+| closed-loop power with the switch loads (mW) | 28.1 | 22.6 | 35.4 |
 
 The fault `cmfb_sign` (the CMFB's sense inputs swapped, `tests/faults/cmfb_sign.patch`) turned `pump_cm_hold` into a failure at every corner in the same run. In an earlier run of the patched copy the common mode ended 866 to 965 mV from `vcm`.
 
-Since the previous sign-off run (commit 63abe7e) these figures moved, each for a change recorded in `doc/failures.md`. Row 4 fell from 4.18° to 1.63° at worst, because the coupling's lag resistors are better matched and the buffers have less delay and mismatch. The start-up gain at ss fell from 1.36 to 1.23, because of the wider coupling nMOS and the new buffers' load on the tank. The pump's side mismatch fell from 7.1 to 2.1 % at worst, and its spur rose from -59.1 to -55.7 dBc and its charge a pulse from 84 to 120 µA at tt, because its pMOS mirror went to L 1 µm. The buffers' power fell from 13.2 to 12.2 mW at tt.
+The closed loop's step from a 200 ps error, against a linear loop with the pump bench's charge a pulse at code 34, its R, C1 and C2, the loop bench's Kvco and the half-period delay (arithmetic on schematic figures, not the model):
+
+| corner | transistors: first zero crossing, overshoot | linear loop: first zero crossing, overshoot, bandwidth, margin |
+|---|---|---|
+| tt | 138.5 ns (17.3 cycles), 13.8 % | 87.5 ns, 11.9 %, 5.66 MHz, 60.4° |
+| ss | 114.3 ns (14.3 cycles), 26.4 % | 87.1 ns, 17.4 %, 5.71 MHz, 53.6° |
+| ff | 169.9 ns (21.2 cycles), 8.4 % | 100.1 ns, 12.3 %, 4.70 MHz, 63.7° |
+
+The transistor loop is slower than the linear one because the pump's excess charge belongs to short pulses. At 200 ps of error the pulses are long enough for the charge to follow the DC current, so the loop starts at about half the small-signal gain and reaches it only near lock. The loop's static skew (-13.6, -23.5 and -11.7 ps) and row 7's signed figure at `vd` = 0 in the pump bench (-15.5, -23.0 and -9.8 ps) now agree in sign and within 2 ps, since the pump bench drives fb from a copy of the divider's output stages and ref through the loop's source.
+
+Since the previous sign-off run (commit b253b15) these figures moved, each for a change recorded in `doc/failures.md`. The pump's sources now stay on and are steered, with a 6-bit trim, so its charge a pulse fell from 120 µA to 98 µA at tt (1.89 of the DC current against 2.3), its spur fell from -55.7 to -66.9 dBc at worst, and its side mismatch rose from 2.1 to 5.5 % at worst. The detector's full-swing outputs and arbiter raised the overlap at ss from 102.3 to 106.1 ps and row 7 from 19.2 to 26.6 ps at ss, and the skew convention is now fb minus ref. The closed loop took 17 minutes a corner against 7, with the vdac and comparator (about 300 devices) added to the whole IP and more runs sharing the machine, and the two causes were not separated. The power at tt rose from 27.8 to 28.1 mW.
 
 Random jitter and phase noise are not estimated yet. The closed-loop runs have no device noise, so their skew is not random jitter.
 
@@ -175,24 +197,26 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
 
-Run times of the sign-off run of commit b253b15 on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
+Run times of the sign-off run of commit 2f40146 on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 8.5 min (closed loop 7.1 min) | 8.1 min (6.9 min) | 8.6 min (7.3 min) |
-| `quad`, each of 10 samples | 0.7 to 0.8 min | 0.6 to 0.7 min | 0.7 to 1.0 min |
-| `osc` | 1.7 min | 2.1 min | 2.2 min |
-| `pump` | 1.2 min | 1.1 min | 1.4 min |
-| `div` | 1.4 min | 1.4 min | 1.6 min |
-| `buf`, each of 2 samples | 0.2 min | 0.2 min | 0.2 min |
-| fault `cmfb_sign` (pump at three corners) | 1.3 min in all, three at a time | | |
+| `loop` | 19.2 min (closed loop 17.0 min) | 18.1 min (16.1 min) | 19.2 min (16.9 min) |
+| `quad`, each of 10 samples | 0.6 to 0.7 min | 0.6 to 0.7 min | 0.7 to 1.1 min |
+| `vdac`, nominal and each of 2 samples | 2.2 to 2.7 min | 2.2 to 2.3 min | 3.7 to 3.9 min |
+| `vcomp`, nominal and each of 5 samples | 0.9 to 1.1 min | 0.9 min | 0.9 to 1.1 min |
+| `pump` | 3.6 min | 3.5 min | 4.1 min |
+| `osc` | 1.6 min | 2.2 min | 2.4 min |
+| `div` | 1.7 min | 1.7 min | 1.9 min |
+| `buf`, each of 2 samples | 0.3 min | 0.2 min | 0.3 min |
+| fault `cmfb_sign` (pump at three corners) | 4.4 min in all, three at a time | | |
 
-The whole `.ci/run` took 13.7 minutes and about 66 core-minutes (loop 25, quad 21, osc 6, div 5, pump 4, fault 4, buf 1), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 35 minutes. The earlier sign-off run took 51 minutes and about 270 core-minutes on another machine, and most of the gain is this machine's: the closed loop at ss with the earlier buffer took 7.5 minutes here against 22.4 minutes there. signoff starts the closed loop only once the osc, pump and quad runs have started, so the loop sets the end of the run. The run of commit 810cffa, before the pump change, took 14.1 minutes.
+The whole `.ci/run` took 28.8 minutes and about 157 core-minutes (loop 57, vdac 25, quad 22, vcomp 17, pump 11, fault 12, osc 6, div 5, buf 2), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 80 minutes. For the first minutes of the run another simulation shared the machine. This is close to the 30 minutes, and the closed loop, at 19 minutes a corner, sets it. signoff starts the closed loop only once the osc, pump and quad runs have started, so the loop sets the end of the run.
 
 ## Plots
 
-- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit b253b15).
-- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit b253b15).
+- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit 2f40146).
+- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit 2f40146).
 
 ## Repository
 
