@@ -2,8 +2,6 @@
 """Detector, pump and filter bench"""
 
 import functools
-import os
-import pathlib
 import re
 
 import numpy as np
@@ -166,10 +164,7 @@ def divider(vdd, running):
 def output_stages():
     """Subcircuit div16_output: the divider's transistors that drive fb, q2, q3 and the nets of its last two
     toggle stages, copied from the netlist under test."""
-    netlist = pathlib.Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    if not netlist.is_file():
-        raise sim.SimulationError("SIGNOFF_NETLIST is not set or missing: run the bench through signoff sim")
-    lines = checked("divider copy", measure.stage_copy, netlist.read_text(), "div16_tspc", STAGE_NETS, STAGE_INPUTS)
+    lines = checked("divider copy", measure.stage_copy, sim.netlist_text(), "div16_tspc", STAGE_NETS, STAGE_INPUTS)
     return "\n".join([".subckt div16_output o1 fb q3 q2 preset vdd vss", *lines, ".ends div16_output"])
 
 
@@ -313,11 +308,7 @@ def transient(name, vdd, vd, offsets, step=STEP, nodes=(), code=TRIM_CODE):
         f"wrdata {name}.txt v(ref) v(fb) v(vtp) v(vtn) v(xlpf.xp) v(xlpf.xn) i(vcore) {saved}",
         ".endc",
     ])
-    sim.run(name, body, includes=LEVELS)
-    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
-    if waves["time"][-1] < stop - 1e-12:
-        raise sim.SimulationError(f"{name} stopped at {waves['time'][-1] * 1e9:.2f} ns")
-    return waves
+    return sim.transient(name, body, stop, includes=LEVELS)
 
 
 def cycle_charge(waves, vdd, cycles):
@@ -468,17 +459,24 @@ def standby(vdd, vd):
     return end - start
 
 
-def capacitance(vdd):
-    """Capacitance a side at 1 kHz, and the shunt capacitance on vtp and on vtn at 50 MHz, where R isolates
-    C1, at vd = 0 with the pump off."""
-    # Hold vtp and vtn at vcm through 1 Gohm, which the filter's admittance swamps at both frequencies
-    body = "\n".join([
+def admittance_fixture(vdd):
+    """The filter with the pump off and an AC test current into vtp, vtp and vtn held at vcm through 1 Gohm,
+    which the filter's admittance swamps at every frequency used here."""
+    return "\n".join([
         circuit(vdd, [], [], pump_on=False),
         f"vbias bias 0 {vdd / 2}",
         "rbias_p vtp bias 1g",
         "rbias_n vtn bias 1g",
         "itest_p 0 vtp dc 0 ac 1",
         "itest_n 0 vtn dc 0 ac 0",
+    ])
+
+
+def capacitance(vdd):
+    """Capacitance a side at 1 kHz, and the shunt capacitance on vtp and on vtn at 50 MHz, where R isolates
+    C1, at vd = 0 with the pump off."""
+    body = "\n".join([
+        admittance_fixture(vdd),
         sim.CONTROL,
         "ac lin 1 1k 1k",
         "let ctotal = imag(1 / v(vtp))",
@@ -551,12 +549,7 @@ def filter_resistance(vdd, c1):
     half, agree within 1 %.
     """
     body = "\n".join([
-        circuit(vdd, [], [], pump_on=False),
-        f"vbias bias 0 {vdd / 2}",
-        "rbias_p vtp bias 1g",
-        "rbias_n vtn bias 1g",
-        "itest_p 0 vtp dc 0 ac 1",
-        "itest_n 0 vtn dc 0 ac 0",
+        admittance_fixture(vdd),
         sim.CONTROL,
         f"ac lin 1 {RESISTANCE_FREQUENCY:g} {RESISTANCE_FREQUENCY:g}",
         "let conductance_vtp = real(1 / v(vtp))",

@@ -81,12 +81,17 @@ def header_lines():
     return [f'.include "{header}"', f'.include "{netlist}"']
 
 
-def netlist_cells():
-    """Names of the subcircuits in the netlist that signoff hands the bench."""
+def netlist_text():
+    """Text of the netlist that signoff hands the bench."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not pathlib.Path(netlist).is_file():
         raise SimulationError("SIGNOFF_NETLIST is not set or missing: run the bench through signoff sim")
-    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text()))
+    return pathlib.Path(netlist).read_text()
+
+
+def netlist_cells():
+    """Names of the subcircuits in the netlist that signoff hands the bench."""
+    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text()))
 
 
 def run(name, body, includes=(), minutes=60):
@@ -109,6 +114,15 @@ def run(name, body, includes=(), minutes=60):
     if done.returncode != 0 or found:
         raise SimulationError(f"{name} failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {log}")
     return text
+
+
+def transient(name, body, stop, includes=()):
+    """Run deck NAME, which writes NAME.txt with wrdata, and return its waveforms; fail if it ended before STOP."""
+    run(name, body, includes)
+    waves = read_wrdata(folder() / f"{name}.txt")
+    if waves["time"][-1] < stop - 1e-12:
+        raise SimulationError(f"{name} stopped at {waves['time'][-1] * 1e9:.2f} ns")
+    return waves
 
 
 def read_wrdata(path):

@@ -167,11 +167,7 @@ def search_run(vdd, name, held, start):
         f"wrdata {name}.txt {' '.join(saved)}",
         ".endc",
     ])
-    sim.run(name, body, includes=LEVELS)
-    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
-    if waves["time"][-1] < STOP - 1e-12:
-        raise sim.SimulationError(f"{name} stopped at {waves['time'][-1] * 1e9:.2f} ns")
-    return waves
+    return sim.transient(name, body, STOP, includes=LEVELS)
 
 
 def checked(what, function, *args, **keywords):
