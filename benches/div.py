@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Feedback divider bench"""
 
-import os
-import pathlib
-
 import numpy as np
 
 import measure
@@ -199,7 +196,7 @@ def release_time(vdd):
 
 def check_devices():
     """Instances in each divider cell of the netlist under test."""
-    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    text = sim.netlist_text()
     for tag, cell in CELLS.items():
         counts = measure.subckt_devices(text, cell)
         print(f"{cell}: {counts['mos']} transistors, {counts['res']} resistors, {counts['cap']} capacitors", flush=True)

@@ -64,9 +64,7 @@ def refuse_hooks():
     hooks = sorted(name for name in os.environ if name.startswith("LOOP_"))
     if hooks:
         raise sim.SimulationError(f"the loop bench takes no settings from the environment: {' '.join(hooks)}")
-    missing = [cell for cell in LEAVES if cell not in sim.netlist_cells()]
-    if missing:
-        raise sim.SimulationError(f"transistor cells missing from the netlist: {' '.join(missing)}")
+    sim.require_cells(LEAVES, "transistor cells")
     for path in LEVELS:
         if not (ROOT / path).is_file():
             raise sim.SimulationError(f"missing {path}")
@@ -269,7 +267,7 @@ def start_wave(name):
 
 def filter_nodes():
     """The C1 nodes of the filter: the far ends of the resistors from vtp and vtn."""
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist = sim.netlist_text()
     block = re.search(r"(?ms)^\.subckt lpf .*?^\.ends", netlist)
     if not block:
         raise sim.SimulationError("no lpf subcircuit in the netlist")

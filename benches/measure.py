@@ -906,14 +906,15 @@ def fundamental_phasor(t, y, frequency, start, cycles):
     return complex(2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * (grid - start))))
 
 
-def subckt_devices(text, cell):
-    """Instances in subcircuit CELL of a SPICE netlist, counted as mos, res, cap and total."""
+def subckt_instances(text, cell):
+    """Instance lines of subcircuit CELL of a SPICE netlist, continuation lines joined, each split into words."""
     if not isinstance(text, str) or not isinstance(cell, str) or not cell:
         raise ValueError("a netlist text and a cell name are needed")
-    counts, inside, found = {"mos": 0, "res": 0, "cap": 0, "total": 0}, False, False
-    for line in text.splitlines():
+    joined = re.sub(r"\n\+", " ", text.replace("\r\n", "\n"))
+    instances, inside, found = [], False, False
+    for line in joined.split("\n"):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
@@ -922,15 +923,25 @@ def subckt_devices(text, cell):
             inside = found = True
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword[0] in "xmrc":
-            model = " ".join(words).lower()
-            kind = "mos" if "fet" in model else "res" if "res" in model else "cap" if "cap" in model else None
-            if kind is None:
-                raise ValueError(f"instance {words[0]} of {cell} is neither a transistor, a resistor nor a capacitor")
-            counts[kind] += 1
-            counts["total"] += 1
+        elif inside and not keyword.startswith("."):
+            instances.append(words)
     if not found:
         raise ValueError(f"no subcircuit {cell} in the netlist")
+    return instances
+
+
+def subckt_devices(text, cell):
+    """Instances in subcircuit CELL of a SPICE netlist, counted as mos, res, cap and total."""
+    counts = {"mos": 0, "res": 0, "cap": 0, "total": 0}
+    for words in subckt_instances(text, cell):
+        if words[0][0].lower() not in "xmrc":
+            continue
+        model = " ".join(words).lower()
+        kind = "mos" if "fet" in model else "res" if "res" in model else "cap" if "cap" in model else None
+        if kind is None:
+            raise ValueError(f"instance {words[0]} of {cell} is neither a transistor, a resistor nor a capacitor")
+        counts[kind] += 1
+        counts["total"] += 1
     if counts["total"] == 0:
         raise ValueError(f"subcircuit {cell} is empty")
     return counts
@@ -1337,24 +1348,7 @@ def stage_copy(text, cell, nets, inputs):
     if not nets or not inputs or nets & inputs:
         raise ValueError("nets and inputs must be given, and apart")
 
-    # Gather the cell's instances, one line each
-    joined = re.sub(r"\n\+", " ", text.replace("\r\n", "\n"))
-    instances, inside, found = [], False, False
-    for line in joined.split("\n"):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            if found:
-                raise ValueError(f"subcircuit {cell} is defined twice")
-            inside = found = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and not keyword.startswith("."):
-            instances.append(words)
-    if not found:
-        raise ValueError(f"no subcircuit {cell} in the netlist")
+    instances = subckt_instances(text, cell)
 
     # Take each transistor with a channel terminal on NETS
     copied, driven = [], set()

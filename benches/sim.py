@@ -94,6 +94,14 @@ def netlist_cells():
     return set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text()))
 
 
+def require_cells(names, what="cells"):
+    """Refuse a netlist that lacks any of the subcircuits NAMES."""
+    present = netlist_cells()
+    missing = [name for name in names if name not in present]
+    if missing:
+        raise SimulationError(f"{what} missing from the netlist: {' '.join(missing)}")
+
+
 def run(name, body, includes=(), minutes=60):
     """Write deck NAME.sp from BODY, run it in batch mode and return its log text."""
     work = folder()

@@ -263,10 +263,7 @@ def static_codes(found):
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
-    present = sim.netlist_cells()
-    missing = [name for name in CELLS if name not in present]
-    if missing:
-        raise sim.SimulationError(f"cells missing from the netlist: {' '.join(missing)}")
+    sim.require_cells(CELLS)
     print(f"vdac bench at {corner['name']}, seed {corner['seed'] or 'none'}", flush=True)
     compile_sar()
 

@@ -538,6 +538,14 @@ def test_netlist_cells_names_every_subcircuit(tmp_path, monkeypatch):
     assert sim.netlist_cells() == {"pfd", "cp"}
 
 
+def test_require_cells_names_the_missing_ones(tmp_path, monkeypatch):
+    netlist = write(tmp_path, "cells.spice", ".subckt pfd ref fb\n.ends\n* .subckt cp up dn\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    sim.require_cells(["pfd"])
+    with pytest.raises(sim.SimulationError, match="cp lpf"):
+        sim.require_cells(["pfd", "cp", "lpf"])
+
+
 def test_netlist_cells_refuses_a_missing_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(sim.SimulationError):

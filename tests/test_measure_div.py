@@ -159,6 +159,13 @@ def test_subckt_devices_counts_each_kind():
     assert measure.subckt_devices(NETLIST, "rc") == {"mos": 0, "res": 1, "cap": 2, "total": 3}
 
 
+def test_subckt_instances_joins_continuations_and_skips_comments():
+    text = ".subckt top a b\n* XM0 a b vss vss nfet\nXM1 a b\n+ vss vss sky130_fd_pr__nfet_01v8 W=1\nR1 a b 1k\n.ends\n"
+    instances = measure.subckt_instances(text, "top")
+    assert [words[0] for words in instances] == ["XM1", "R1"]
+    assert instances[0][5] == "sky130_fd_pr__nfet_01v8"
+
+
 def test_subckt_devices_refuses_missing_and_garbled_cells():
     with pytest.raises(ValueError):
         measure.subckt_devices(NETLIST, "nand")
