@@ -118,6 +118,7 @@ These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V,
 | The filter's R read 18 kΩ for 30 kΩ from the admittance at 50 MHz. | The varactors behind their gate resistors add a loss that rises with the square of frequency. | R is read at 1 MHz, where both sides agree within 1 %. |
 | `lead` from the arbiter had a threshold of -9.5 ps at ss. | The divider's fb edge is twice as slow as ref's, and a slow edge trips the NAND mutex late. | Request nMOS of W 1.68 against 0.84: -7.3 ps. |
 | Taking the mutex from the detector's input inverters gave a threshold of -19.4 ps at ss. | The inverters' delay grows with the input's slope, which differs between ref and fb. | The mutex takes ref and fb at the pins. |
+| With request nMOS of W 1.68 `lead` still took fb late by 4.9 ps at tt, 7.9 ps at ss and 10.5 ps at ss, 1.71 V, -40 °C, where the pump bench's sweep of ±12.5 ps no longer reached the threshold. | The edge rate again: with ref given fb's own slow edge in a scratch run, the offset fell to 0.8 ps at tt and 0.35 ps at ss -40 °C. A standard-Vt request device conducts only from high on a slow edge, and more so at slow and cold corners. | LVT request devices of the same size: 2.7, 3.0 and 2.9 ps at tt, ss and ff, and 5.7 ps at ss -40 °C (pump bench, schematic). Identical inverter pairs ahead of the mutex (10 to 26 ps late), weaker cross-coupled devices (5 ps of hysteresis at ss) and feedforward capacitors did worse. The sweep now spans ±20 ps. |
 | With fb from the divider the pump bench put +8 fC into its first cycle. | The DC solution left DN half on (0.32 V), which moved `vd` by 60 mV before the first edge. | The detector is enabled and the pump released from hold 1 ns before the first edges. |
 | The pump bench's equilibrium was about 4 ps off and the dead-zone check at tt read +0.003 fC. | One settle cycle left the charge a cycle still moving by 0.5 fC. | Four settle cycles. |
 | The first comparator moved the held `vd` by 15 mV at its decisions. | Each input pair's common source follows the DAC's input when the pair is steered, and couples into the filter's input through the device's gate-source capacitance. | Native nMOS followers in front of both pairs: 0.05 mV. |
