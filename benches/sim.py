@@ -24,6 +24,7 @@ ERRORS = re.compile(r"(?im)^(" + "|".join([
     r".*\bundefined parameter\b.*",
     r".*\bno such command\b.*",
     r".*\bis not a valid\b.*\bline, ignored.*",
+    r".*\bredefinition of \.subckt\b.*",
 ]) + r")$")
 
 

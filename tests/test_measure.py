@@ -524,6 +524,7 @@ def test_errors_pass_a_clean_log():
     "Undefined parameter [rval]",
     "frobnicate: no such command available in ngspice",
     "Warning: 'r2 a' is not a valid resistor instance line, ignored!",
+    "Warning: redefinition of .subckt rr, ignored",
     "Error: TSTART is invalid, must be less than TSTOP.",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22: trouble with node \"a\"",
 ])
