@@ -245,11 +245,13 @@ that covers each case, or says that the part is not built yet, in which case the
        follower. The steered pump alone gives 1.00, 1.10 and 0.96 of its DC current from clean pulses, but
        with the detector it still gave 1.5 to 2.4, because the detector's reset ended UP and DN before they
        reached the rail, and the steering pairs commutate too slowly for pulses under about 150 ps. The
-       detector's outputs now reach their rails. A cascode between each source and its steering pair, with
-       small switches, reached about 1.0 in scratch runs on ideal biases and is the next step.
+       detector's outputs now reach their rails, and both pulses end from one buffered reset, which took a
+       14 ps step out of their widths. Each source sits behind a cascode, and the steering pair switches the
+       cascode's small drain node.
      - ``pump`` bench prints the ratio at trim codes 0, 34 and 63 (rows ``pump_charge_low`` and
-       ``pump_charge_high``) and the linear loop's bandwidth and margin there. The ratio is 1.64 to 2.06, so
-       ``pump_charge_high`` stands in ``signoff/pending`` with three recorded attempts.
+       ``pump_charge_high``) and the linear loop's bandwidth and margin there. The ratio is 1.17 to 1.38, so
+       ``pump_charge_high`` stands in ``signoff/pending`` with five recorded attempts. Code 0 gives 1.72 to
+       1.85 MHz in the linear loop, so 1.95 MHz lies inside the trim's reach at every corner.
    * - C3
      - Row 7 and the loop disagreed in sign: the pump bench gave +12.6 to +19.2 ps while the loop locked at
        -5.3 to -21.3 ps, because the bench drove fb as a fast ramp and ref with slow edges.
@@ -268,9 +270,10 @@ that covers each case, or says that the part is not built yet, in which case the
      - ``lead`` had 68 to 92 ps of hysteresis at ss and changed during the reset, so an alignment that steps
        until ``lead`` changes sign stopped 92 to 155 ps late.
      - Blocks row 6
-     - ``lead`` from a NAND mutex on ref and fb with a metastability filter, latched during each reset. The
-       synchronisers belong to the logic.
-     - ``pump`` bench sweeps the skew up and down in 2.5 ps steps (row ``pfd_lead_threshold``, at most 10 ps).
+     - ``lead`` from a NAND mutex on ref and fb with a metastability filter, latched during each reset. Its
+       request devices are LVT, so the slower fb edge is not seen late. The synchronisers belong to the logic.
+     - ``pump`` bench sweeps the skew from -20 to +20 ps and back in 2.5 ps steps (row ``pfd_lead_threshold``,
+       at most 10 ps): 2.6 to 3.0 ps at tt, ss and ff, and 5.7 ps at ss, 1.71 V, -40 °C.
    * - C11
      - 10 of 83 mutations of the measurement code survived its tests, and ``pytest.approx`` of values below
        1e-9 tested nothing.
@@ -293,7 +296,7 @@ that covers each case, or says that the part is not built yet, in which case the
      - Charge a pulse within 0.9 to 1.1 of the DC current, the trim aimed at 0.87 of the nominal gain, and a
        trim from 0.5 to 1.7 of the nominal current. Since 31 steps of 4 % reach only 3.37 of the lowest
        current, short of 1.7/0.5 = 3.4, the trim has six bits: (32 + trim[4:0]) units doubled by trim5, code 34
-       nominal, 0.49 to 1.81 of it in steps of at most 3 %.
+       nominal, 0.465 to 1.85 of it in steps of at most 3.3 %.
      - ``pump`` bench trim sweep (row ``pump_trim_step``) and charge rows. Row 5 itself waits for the model.
    * - V2
      - Relock at ss took 2.06 to 2.51 µs: slow alignment, and a preset that left out quantisation and

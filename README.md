@@ -16,7 +16,7 @@ Raising `vd` lowers the frequency. UP (ref leads fb) sinks pump current from `vt
 
 The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The buffers are AC-coupled and self-biased at each of their three stages before the driver.
 
-The pump keeps its current sources on and steers each of them between its output and a dummy node, which a follower holds at the output's voltage. Both sides are mirrored from one diode. The 6-bit trim gives (32 + trim[4:0]) units, doubled by `trim5`. Code 34 gives 52 µA a side at tt, and the codes reach 0.49 to 1.81 of that in steps of at most 3 %. The CMFB senses the average of `vtp` and `vtn` through capacitors. The detector is a tri-state NAND type whose outputs reach their rails before its reset ends them, and its `lead` output comes from a NAND mutex on `ref` and `fb` with a metastability filter, so that `lead` names the earlier input from a few picoseconds of skew.
+The pump keeps its current sources on. Each source sits behind a cascode, and each pulse steers the cascode's drain, a node of a few fF, between the output and a dummy node that a follower holds at the output's voltage. The cascode gates come from copies of the trimmed current, so they follow the code and the corner. Both sides are mirrored from one diode. The 6-bit trim gives (32 + trim[4:0]) units, doubled by `trim5`. Code 34 gives 51.5 µA a side at tt, and the codes reach 0.465 to 1.85 of that in steps of at most 3.3 %. The CMFB senses the average of `vtp` and `vtn` through capacitors. The detector is a tri-state NAND type. Both of its pulses end at their output gates from one buffered copy of the reset, and its state resets a stage later, so a pulse ends at the same time whichever side was set first. Its `lead` output comes from a NAND mutex on `ref` and `fb` with LVT request devices and a metastability filter, so that `lead` names the earlier input from a few picoseconds of skew.
 
 On wake the filter is preset from `vdac`, a 9-bit DAC of two res_high_po R-2R ladders referred to `vcm` with a follower amplifier on each output. `pre_dm` connects `dac_p` and `dac_n` to both C1 nodes and both outputs, and `pre_cm` ties them to `vcm` for a cold start. `vcomp` is a clocked comparator that decides the sign of `vd - (dac_p - dac_n)` once a reference cycle while the loop stays closed. Its inputs are native nMOS followers, so a decision moves the held `vd` by about 0.1 mV. Its `swap` input exchanges its inputs, and the logic runs the search twice, once with `swap` high, and presets from the mean of the two codes, which cancels the comparator's offset of up to 6 mV. The logic must put each new code on the pins within 1.5 ns of the comparator's clock edge, which leaves the DAC 6.5 ns to settle, and must make the first decision no sooner than 0.1 µs after `dac_en` rises, while the comparator's bias settles. The vdac draws about 2 mA and the comparator about 0.13 mA while `dac_en` is high, and both draw nA with it low.
 

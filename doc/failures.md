@@ -139,6 +139,10 @@ These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V,
 | The steered pump's sides differed by 11.4 % at ss, 1.71 V and -40 °C. | With the replica switches gone, the sources were about 10 % weaker than the sinks at cold, and the error ran from -11.4 % to +6.4 % over the corners, beyond what a width can centre. | A quarter-size replica of one output and an amplifier that trims the pMOS bias until the replica's node sits at `vcm` gave 0.2 to 2.1 % over every corner and crossing in DC sweeps. In the pump bench at ss, 1.71 V, -40 °C and `vd` = +0.8 V it put -424 fC into the first cycle and pulled `vtp` from 1.255 to 0.87 V, so the equilibrium sweep failed, and it was taken out again. The miss at ss -40 °C is listed. |
 | The first cascoded pump's sides differed by 10.6 % at ff, 1.71 V, 125 °C. | Its cascode gate diodes (an nMOS of L 1 and W 0.5, a pMOS of W 4 and L 1) starved the sinks at code 0 and 125 °C. | An nMOS diode of L 3 and an lvt pMOS diode of L 2: 7.92 % there, and 4.4 to 4.5 % at tt, ss and ff. |
 | One cascoded candidate, not kept, gave 114.5 µA a side at ss, 1.71 V, -40 °C and `vd` = -0.8 V. | The detector missed the first fb edge and UP stayed high for a whole period (about 450 fC). The same devices in another netlist order did not show it, so the detector's start is marginal there. | Not mended; the committed cells do not show it. |
+| The difference of the UP and DN widths grew 1.36 to 1.38 times as fast as the skew. | It was a step, not a gain: the side set first ended its pulse 14 ps later, because the later side's output chain had not settled when the reset arrived (about 80 %) and its state node had not reached the rail (about 20 %). A ±20 ps sweep across the step, near -16 ps, reads it as a slope. | Both pulses end at NANDs of the output chain and a buffered copy of the reset, and the state and latches reset a stage later, with a wider output chain: 1.09 to 1.11. |
+| With the state reset moved behind the output reset, `win` no longer flagged fb 1 ns late. | The reset stayed low for about 370 ps instead of 244 ps at tt, and `up_late` fell before `win`'s latch closed. | Reset-gate pull-ups of W 2, and lvt nMOS on the edges that act only at the reset: the reset is 65 ps shorter at ss. `win` still reads the late case with a race, listed in `signoff/pending`. |
+| A NOR on the last output stage, fed from a shared reset, left the width gain as it was. | The chain's own reset reached the stage as early as the shared one. | The state resets after the outputs. |
+| Dump gates made as inverted copies of the output gates, for make-before-break steering, raised the pump's share at codes 0 and 34 (1.22 to 1.28 and 1.10 to 1.14). | The inverter's delay put both switches of a pair off together for longer. | Not used. |
 
 ## Charge per pulse attempts
 
@@ -151,8 +155,9 @@ The rows `pump_charge_low` and `pump_charge_high` ask for the pump's charge a pu
 
 | 3 | The steering switches halved (nMOS W 3 to 1.68, pMOS W 6 to 3), on a pump with a source-match replica. Scratch variants of the same deck at tt, code 34 (98.9 µA a pulse against 52.7 µA DC): make-before-break drivers 92.1 µA, steering gates straight from `up` and `up_b` 85.3 µA, switches of W 1/2 with split drivers 76.4 µA, W 0.5/1 70.8 µA with 10 % less DC current at 1.35 V, and cascodes on ideal biases between each source and its steering pair 71.1 µA, 55.7 µA with W 1/2 switches and 51.6 µA (a ratio near 1.0) with W 0.5/1. | 1.46 to 1.73 over tt, ss and ff with the halved switches, which also raised the hold common-mode error at ff from 10.8 to 18.4 mV and the side mismatch from 0.2 to 0.7 %, so it was not kept. |
 | 4 | A cascode between each source and its steering pair (nMOS W 4, pMOS W 16 with its body on its source), steering switches of W 1 and 3, and cascode gates from copies of the trimmed current into diodes (an nMOS of L 3 and an lvt pMOS of L 2). | 1.48 to 1.65 at tt, 1.52 to 1.67 at ss and 1.42 to 1.62 at ff (pump bench, schematic, commit 74256fa); every other pump row met, the loop locks at tt. Scratch variants at tt, code 34: W 0.5/1 switches with W 2 cascodes 58 µA a pulse against about 50 µA DC but 11 to 35 % side mismatch, split and skewed drivers 60 to 90 µA, pulse stretchers in the drivers 69 to 272 µA, complementary gates from inverters 79 µA, W 2/4 switches 85 µA. |
+| 5 | Both detector pulses end at output NANDs from one buffered reset, and the state resets a stage later; the pump's cascodes halved (nMOS W 2, pMOS W 8), pMOS switches of W 2.5 and lighter NOR drivers, so the steered common nodes are smaller. | 1.26 to 1.38 at tt, 1.27 to 1.37 at ss and 1.17 to 1.32 at ff (pump bench, schematic, commit 36dbd21). The detector's width gain fell from 1.36 to 1.38 to 1.09 to 1.11, and the pump's own share to 1.08 to 1.10 at code 0 and 1.00 to 1.05 at codes 34 and 63 (scratch reruns of the bench's decks, each with the other block's previous cell). The linear loop at code 0 now gives 1.84, 1.85 and 1.72 MHz, so 1.95 MHz lies inside the trim's reach at every corner. |
 
-Attempt 2 showed that the cause is not the switched source node that design review C1 named, nor only the detector's runts, but the steering itself. In an 81 ps pulse the nMOS steering gate reaches only 1.54 V, and the switch then acts as a follower, so the common node ends the pulse 0.19 V below its rest (about 20 fF times 0.19 V, as much as the pulse's own 4 fC). The pMOS common node carries the drain of a 60 µm source and takes about 300 ps to recover, and the switches' channel charge adds the same order. Attempt 3 pointed to a cascode between each source and its steering pair, with small switches. Attempt 4 built it and showed that the scratch figure of 51.6 µA was not real: with this detector even a behavioural pump that switches exactly at vdd/2 of `up` and `dn` gives 1.38, 1.44 and 1.39 at tt, ss and ff. The detector turns the skew into a difference of UP and DN widths that grows 1.36 to 1.38 times as fast, because the output that rose first falls later (at tt, with ref 21.6 ps early, UP falls 14.5 ps after DN; with fb 18.5 ps early, 1.3 ps before it). The pump's own share is 1.06 to 1.09 at code 34 and 1.16 to 1.19 at code 0, because the steering pair's common node dips at the start of each pulse and recovers through the output switch while the pulse is still on. Both shares are the next design step.
+Attempt 2 showed that the cause is not the switched source node that design review C1 named, nor only the detector's runts, but the steering itself. In an 81 ps pulse the nMOS steering gate reaches only 1.54 V, and the switch then acts as a follower, so the common node ends the pulse 0.19 V below its rest (about 20 fF times 0.19 V, as much as the pulse's own 4 fC). The pMOS common node carries the drain of a 60 µm source and takes about 300 ps to recover, and the switches' channel charge adds the same order. Attempt 3 pointed to a cascode between each source and its steering pair, with small switches. Attempt 4 built it and showed that the scratch figure of 51.6 µA was not real: with this detector even a behavioural pump that switches exactly at vdd/2 of `up` and `dn` gives 1.38, 1.44 and 1.39 at tt, ss and ff. The detector turns the skew into a difference of UP and DN widths that grows 1.36 to 1.38 times as fast, because the output that rose first falls later (at tt, with ref 21.6 ps early, UP falls 14.5 ps after DN; with fb 18.5 ps early, 1.3 ps before it). The pump's own share is 1.06 to 1.09 at code 34 and 1.16 to 1.19 at code 0, because the steering pair's common node dips at the start of each pulse and recovers through the output switch while the pulse is still on. Attempt 5 took most of both shares out. What is left of the detector's share falls only as the overlap grows (a width gain of 1.04 at 103 ps of overlap at tt, which would put ss past row `pfd_overlap`), so the next step is a set path that settles faster. What is left of the pump's is a fixed kick of the common node by the switch gates, which settles through the on-switch with a time constant of the switch and the node, not the current, so code 0 is worst. A cell with switches of W 0.7 and 2 reached a share of 1.03, 0.98 and 0.98 at tt, but starved the DN sink at ss, 1.71 V, -40 °C and `vd` = +0.8 V, and raised the side mismatch at ff, 1.71 V, 125 °C to 9.0 %.
 
 ## Row 4 attempts
 
