@@ -601,18 +601,8 @@ def charge_and_loop(vdd, current, nominal_gain, shunt, kvco):
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
-    present = sim.netlist_cells()
-    missing = [name for name in CELLS if name not in present]
-    if missing:
-        raise sim.SimulationError(f"cells missing from the netlist: {' '.join(missing)}")
+    sim.require_cells(CELLS)
     print(f"pump bench at {corner['name']}", flush=True)
-
-    # Hold the pump at both ends of the range first, so a common-mode fault is always reported
-    print("hold, 200 us with UP and DN off", flush=True)
-    holds = [hold_case(vdd, vd, shift) for vd, shift in HOLD_CASES]
-    print("figures from the schematic", flush=True)
-    sim.figure("cm_hold_mv", max(error for error, _ in holds) * 1e3)
-    sim.figure("hold_drift_mv", max(abs(drift) for _, drift in holds) * 1e3)
 
     # Step through the trim codes
     print("trim law", flush=True)

@@ -63,7 +63,7 @@ The project's own rows, from the design review, were met at every corner in the 
 | `div_preset_repeat`, `div_slip_step` | same first fb edge from any count state; 490 to 510 ps | 0; 499.97 to 500.01 ps | `div` |
 | `div_sensitivity` | at most 150 mV peak differential at 4 GHz | 50 mV at every corner | `div` |
 | `div_range_low`, `div_range_high` | divides from 3.3 to 4.6 GHz at 300 mV | 3.0 to 5.0 GHz at every corner | `div` |
-| `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 21.0 mV, ss | `pump` |
+| `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 21.0 mV, ss | `hold` |
 | `pump_side_mismatch` | at most 8 % | 5.5 %, ff (5.2 at tt, 3.6 at ss) | `pump` |
 | `pump_trim_step` | at most 4 % over the 64 codes | 3.01 %, tt | `pump` |
 | `pfd_overlap` | at most 110 ps | 106.1 ps, ss (81.3 at tt, 65.0 at ff) | `pump` |
@@ -152,7 +152,7 @@ The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, `signof
 | `make test` | builds everything from source (xschem netlists included), runs the unit tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 | `make sim` | netlists the schematics and runs the closed loop on transistors at typical into `build/sim/`. It exits 0 when the loop bench ran and printed its figures, and 1 when it did not. The rows that the bench feeds are printed but judged by `make test`, because `signoff sim` exits 1 while `model_agreement`, which the model will feed, is not measured. |
 | `make plots` | copies the tuning and lock plots of the last sign-off run into `doc/` |
-| `make crossings` | runs the osc, div, pump, quad and buf benches once at each crossing corner (quad and buf with two mismatch samples), four at a time, into `build/crossings/` |
+| `make crossings` | runs the osc, div, pump, hold, quad and buf benches once at each crossing corner (quad and buf with two mismatch samples), four at a time, into `build/crossings/` |
 | `signoff sim signoff/staquo.toml BENCH --corner tt` | one bench at one corner, while you work |
 
 `.ci/run` checks for the EDA tools, makes the virtual environment and calls `make test`.
@@ -189,7 +189,8 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 | `osc` | QVCO with both ÷2 loads and converters, four buffers and their switch loads, every band code at `vd` = -0.8 and +0.8 V, and the band code nearest 4 GHz again for its Kvco, common-mode and supply steps; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
 | `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
 | `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_small_swing_v`, `buf_sigma_small_ps`, `buf_delay_ps`, `buf_fall_ps`, `buf_mw` |
-| `pump` | PFD, pump and filter loaded by both cores' varactors, with ref through the loop's 50 Ω source and 50 ps edges and fb from an exact copy of the ÷16's last two stages and fb driver, taken from the netlist under test: 200 µs in hold at `vd` = ±0.6 V, the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, the charge a pulse at trim codes 0, 34 and 63 and the linear loop at each, a dead-zone case, a late fb, and a sweep of the skew from -20 to +20 ps and back in 2.5 ps steps for `lead`, with Kvco and Kcm from the oscillator | `static_phase_ps` (signed figures `static_phase_m08_ps`, `_p00_`, `_p08_`, fb minus ref), `spur_dbc`, `cm_hold_mv`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `charge_ratio_code0`, `_nominal`, `_code63`, `_min`, `_max`, `bw_*_mhz`, `pm_*_deg`, `fc_*_mhz`, `r_filter_kohm`, `lead_threshold_ps`, `lead_rise_ps`, `lead_fall_ps`, `lead_hysteresis_ps`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
+| `pump` | PFD, pump and filter loaded by both cores' varactors, with ref through the loop's 50 Ω source and 50 ps edges and fb from an exact copy of the ÷16's last two stages and fb driver, taken from the netlist under test: the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, the charge a pulse at trim codes 0, 34 and 63 and the linear loop at each, a dead-zone case, a late fb, and a sweep of the skew from -20 to +20 ps and back in 2.5 ps steps for `lead`, with Kvco and Kcm from the oscillator | `static_phase_ps` (signed figures `static_phase_m08_ps`, `_p00_`, `_p08_`, fb minus ref), `spur_dbc`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `charge_ratio_code0`, `_nominal`, `_code63`, `_min`, `_max`, `bw_*_mhz`, `pm_*_deg`, `fc_*_mhz`, `r_filter_kohm`, `lead_threshold_ps`, `lead_rise_ps`, `lead_fall_ps`, `lead_hysteresis_ps`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
+| `hold` | the pump bench's circuit held for 200 µs with UP and DN off at `vd` = ±0.6 V, the common mode started 0.1 V off `vcm` | `cm_hold_mv`, `hold_drift_mv` |
 | `div` | ÷2, converter and counter from a differential sine through resistors, its amplitude swept down to 50 mV peak differential and its frequency over 3.0 to 5.0 GHz at 300 mV; preset and slip | `ratio`, `sens_min_mv`, `f_min_ghz`, `f_max_ghz`, `preset_edges_spread`, `slip_step_ps`, `ratio_2p6`, `ib_ua` |
 | `loop` | measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `static_skew_ps`, `step_zero_cross_ns`, `step_zero_cross_cycle`, `step_overshoot_pct`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
 | `vdac` | a 9-bit search on transistors against a held `vd` on the filter (loaded by both cores' varactors and the comparator), the comparator deciding each bit once a reference cycle and a register in Icarus (d_cosim) driving the code pins through 1 kΩ with 100 ps edges, twice (the second with `swap` high), at `vd` near -0.78 V, +2.1 mV and +0.78 V; then a second filter started at the far end of the range and 0.2 V above `vcm`, preset from the mean code and read 0.2 µs after `pre_dm` closes; then the DAC's static range, steps and currents | `preset_err_mv`, `sar_code_*`, `quant_err_mv`, `settle_err_mv`, `reach_low_v`, `range_high_v`, `mid_lsb`, `vdac_ua`, `vdac_off_na` |
