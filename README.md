@@ -22,7 +22,7 @@ On wake the filter is preset from `vdac`, a 9-bit DAC of two res_high_po R-2R la
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit 2f40146 with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit ceb2088 with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 | row | limit | worst figure, corner | from | status |
 |---|---|---|---|---|
@@ -30,14 +30,14 @@ Every figure below comes from a schematic simulation in ngspice, because no bloc
 | 1 range, highest frequency | at least 4.10 GHz | 4.230 GHz, ss (4.327 at tt, 4.405 at ff) | schematic, `osc` | met on the schematic, with 3.2 % to spare |
 | 1 overlap of adjacent codes | at least 0 MHz | 104.3 MHz, ss | schematic, `osc` | met on the schematic |
 | 2 random jitter at ss (estimate) | at most 1.5 ps rms | none | model, not built | open |
-| 3 reference spur | at most -42 dBc | -66.9 dBc, ss (-68.1 at tt, -68.6 at ff) | schematic, `pump` | met |
+| 3 reference spur | at most -42 dBc | -77.5 dBc, ss (-80.9 at tt, -80.9 at ff) | schematic, `pump` | met |
 | 4 quadrature error, 10 seeds | at most 2.5° | 1.63° at ss (seed 8); 1.25° at tt and 0.91° at ff | schematic, `quad` | met on the schematic |
 | 4 I leads Q, 10 seeds | 1 | 1 in every sample at tt, ss and ff | schematic, `quad` | met on the schematic |
 | 5 bandwidth after trim | 1.5 to 2.5 MHz | none | model, not built | open |
 | 5 phase margin after trim | at least 55° | none | model, not built | open |
 | 6 relock from standby | at most 2 µs | none | model, not built | open |
-| 7 static phase error | at most 50 ps | 26.6 ps, ss (16.9 at tt, 9.8 at ff), fb early at every corner | schematic, `pump` | met |
-| 8 power at tt, with switch loads | at most 40 mW | 28.1 mW | schematic, `loop` | met |
+| 7 static phase error | at most 50 ps | 32.2 ps, ss (21.2 at tt, 11.2 at ff), fb early at every corner | schematic, `pump` | met |
+| 8 power at tt, with switch loads | at most 40 mW | 28.3 mW | schematic, `loop` | met |
 | lock at typical | 1 | 1 | schematic, `loop` | met |
 | lock at every corner | 1 | 1 at tt, ss and ff | schematic, `loop` | met |
 | model against transistors | at most 20 % | none | not built | open |
@@ -64,11 +64,11 @@ The project's own rows, from the design review, were met at every corner in the 
 | `div_sensitivity` | at most 150 mV peak differential at 4 GHz | 50 mV at every corner | `div` |
 | `div_range_low`, `div_range_high` | divides from 3.3 to 4.6 GHz at 300 mV | 3.0 to 5.0 GHz at every corner | `div` |
 | `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 21.0 mV, ss | `hold` |
-| `pump_side_mismatch` | at most 8 % | 5.5 %, ff (5.2 at tt, 3.6 at ss) | `pump` |
-| `pump_trim_step` | at most 4 % over the 64 codes | 3.01 %, tt | `pump` |
-| `pfd_overlap` | at most 110 ps | 106.1 ps, ss (81.3 at tt, 65.0 at ff) | `pump` |
-| `pfd_lead_threshold` | `lead` names the earlier input beyond at most 10 ps either way | 7.9 ps, ss (4.9 at tt, 2.1 at ff) | `pump` |
-| `pump_charge_low`, `pump_charge_high` | charge a pulse, as an incremental current, within 0.9 to 1.1 of the DC current at trim codes 0, 34 and 63 | **1.64 to 2.06**, ff (1.72 to 1.96 at tt, 1.81 to 1.95 at ss): the high row misses at every corner (open) | `pump` |
+| `pump_side_mismatch` | at most 8 % | 5.4 %, ff (5.3 at tt, 3.2 at ss) | `pump` |
+| `pump_trim_step` | at most 4 % over the 64 codes | 3.28 %, ff | `pump` |
+| `pfd_overlap` | at most 110 ps | 102.7 ps, ss (78.2 at tt, 62.8 at ff) | `pump` |
+| `pfd_lead_threshold` | `lead` names the earlier input beyond at most 10 ps either way | 3.0 ps, ss (2.6 at tt, 2.9 at ff) | `pump` |
+| `pump_charge_low`, `pump_charge_high` | charge a pulse, as an incremental current, within 0.9 to 1.1 of the DC current at trim codes 0, 34 and 63 | **1.26 to 1.38**, tt (1.27 to 1.37 at ss, 1.17 to 1.32 at ff): the high row misses at every corner (open) | `pump` |
 | `pump_dead_zone` | charge follows the sign of a 5 ps offset | 1 at every corner | `pump` |
 | `buf_toggle` | all 16 buffers toggle at 0.15 V peak, 2 samples | 1 at every corner | `buf` |
 | `buf_sigma` | at most 0.28 ps, 2 samples | 0.338 ps at ss (open), 0.276 ps at tt, 0.175 ps at ff | `buf` |
@@ -82,7 +82,7 @@ Other figures of the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band code of the loop, Kvco there (MHz/V) | 10, -124 | 13, -136 | 6, -103 |
+| band code of the loop, Kvco there (MHz/V) | 10, -125 | 13, -136 | 6, -103 |
 | Kvco at `vd` = -0.4, 0 and +0.4 V, band code nearest 4 GHz (MHz/V) | 115, 135, 105 | 143, 151, 98 | 95, 115, 98 |
 | varactor range, fewest band steps over the codes | 4.5 | 3.9 | 4.7 |
 | smallest steady tank amplitude (V peak a node) | 0.57 | 0.38 | 0.70 |
@@ -93,31 +93,31 @@ Other figures of the same run:
 | four buffers with their switch loads, in `quad`, seed 10 (mW) | 12.2 | 10.6 | 14.2 |
 | buffer delay and σ of its falling edge, `buf`, 2 samples (ps) | 111.8, 0.249 and 0.276 | 137.9, 0.306 and 0.338 | 82.2, 0.174 and 0.175 |
 | ÷2, converter and counter (mW) | 0.91, 0.45, 0.45 | 0.84, 0.35, 0.41 | 1.00, 0.62, 0.49 |
-| pump current at code 34 and its range over the codes (µA a side) | 51.9 (25.4 to 94.0) | 41.6 (20.4 to 75.3) | 65.1 (31.8 to 117.9) |
-| pump charge a pulse over DC current at codes 0, 34 and 63 | 1.96, 1.89, 1.72 | 1.95, 1.93, 1.81 | 2.06, 1.85, 1.64 |
-| linear loop from the measured charge at codes 0, 34 and 63: bandwidth (MHz) | 2.82, 5.99, 9.52 | 2.83, 5.71, 8.55 | 2.85, 5.63, 9.30 |
-| same: phase margin with the half-period delay (°) | 66.3, 59.6, 49.7 | 63.9, 53.6, 42.1 | 65.3, 62.2, 54.8 |
-| detector's `lead` threshold (ps) | 4.9 | 7.9 | 2.1 |
+| pump current at code 34 and its range over the codes (µA a side) | 51.5 (23.9 to 95.1) | 42.0 (19.7 to 76.4) | 63.3 (29.2 to 118.2) |
+| pump charge a pulse over DC current at codes 0, 34 and 63 | 1.38, 1.26, 1.26 | 1.37, 1.27, 1.28 | 1.32, 1.20, 1.17 |
+| linear loop from the measured charge at codes 0, 34 and 63: bandwidth (MHz) | 1.84, 3.78, 7.33 | 1.85, 3.88, 6.73 | 1.72, 3.35, 6.59 |
+| same: phase margin with the half-period delay (°) | 66.1, 64.8, 56.1 | 66.0, 60.7, 49.8 | 62.2, 65.2, 60.5 |
+| detector's `lead` threshold (ps) | 2.6 | 3.0 | 2.9 |
 | vdac current with `dac_en` high, comparator current (µA) | 2103, 130 | 1613, 107 | 2896, 159 |
 | comparator: offset of one search alone, 5 samples (mV, vcomp bench runs of commit 45ca881); delay (ns) | 3σ of 11.7; 0.43 to 0.50 | 3σ of 12.8; 0.57 to 0.66 | 3σ of 11.7; 0.33 to 0.37 |
-| filter droop in 100 µs of standby (mV) | 0.10 | 7.45 | 0.11 |
-| closed loop: static skew over the last 16 cycles (fb minus ref), frequency error | -13.6 ps, +4.5 ppm | -23.5 ps, +40.9 ppm | -11.7 ps, -13.7 ppm |
-| closed loop: `vd` at lock and its ripple (mV) | 55.4, 31.3 | 62.7, 9.3 | -111.5, 74.3 |
-| closed-loop power with the switch loads (mW) | 28.1 | 22.6 | 35.4 |
+| filter droop in 100 µs of standby (mV) | 0.06 | 6.98 | 0.06 |
+| closed loop: static skew over the last 16 cycles (fb minus ref), frequency error | -15.9 ps, -36.5 ppm | -27.8 ps, -67.9 ppm | -9.5 ps, +11.1 ppm |
+| closed loop: `vd` at lock and its ripple (mV) | 55.8, 31.3 | 64.4, 11.9 | -114.6, 72.8 |
+| closed-loop power with the switch loads (mW) | 28.3 | 22.8 | 35.6 |
 
-The fault `cmfb_sign` (the CMFB's sense inputs swapped, `tests/faults/cmfb_sign.patch`) turned `pump_cm_hold` into a failure at every corner in the same run. In an earlier run of the patched copy the common mode ended 866 to 965 mV from `vcm`.
+The fault `cmfb_sign` (the CMFB's sense inputs swapped, `tests/faults/cmfb_sign.patch`) turned `pump_cm_hold` into a failure at every corner in the same run, through the `hold` bench. A patched copy run by hand at tt ended 917.9 mV from `vcm`.
 
 The closed loop's step from a 200 ps error, against a linear loop with the pump bench's charge a pulse at code 34, its R, C1 and C2, the loop bench's Kvco and the half-period delay (arithmetic on schematic figures, not the model):
 
 | corner | transistors: first zero crossing, overshoot | linear loop: first zero crossing, overshoot, bandwidth, margin |
 |---|---|---|
-| tt | 138.5 ns (17.3 cycles), 13.8 % | 87.5 ns, 11.9 %, 5.66 MHz, 60.4° |
-| ss | 114.3 ns (14.3 cycles), 26.4 % | 87.1 ns, 17.4 %, 5.71 MHz, 53.6° |
-| ff | 169.9 ns (21.2 cycles), 8.4 % | 100.1 ns, 12.3 %, 4.70 MHz, 63.7° |
+| tt | 172.1 ns (21.5 cycles), 10.3 % | 132.1 ns, 11.5 %, 3.55 MHz, 65.2° |
+| ss | 134.7 ns (16.8 cycles), 22.2 % | 125.3 ns, 12.2 %, 3.88 MHz, 60.7° |
+| ff | 242.4 ns (30.3 cycles), 4.9 % | 151.9 ns, 15.4 %, 2.83 MHz, 65.3° |
 
-The transistor loop is slower than the linear one because the pump's excess charge belongs to short pulses. At 200 ps of error the pulses are long enough for the charge to follow the DC current, so the loop starts at about half the small-signal gain and reaches it only near lock. The loop's static skew (-13.6, -23.5 and -11.7 ps) and row 7's signed figure at `vd` = 0 in the pump bench (-15.5, -23.0 and -9.8 ps) now agree in sign and within 2 ps, since the pump bench drives fb from a copy of the divider's output stages and ref through the loop's source.
+The transistor loop is slower than the linear one because the pump's excess charge belongs to short pulses. At 200 ps of error the pulses are long enough for the charge to follow the DC current, so the loop starts below the small-signal gain and reaches it only near lock. The loop's static skew (-15.9, -27.8 and -9.5 ps) and row 7's signed figure at `vd` = 0 in the pump bench (-15.4, -23.3 and -9.0 ps) agree in sign and within 4.5 ps, since the pump bench drives fb from a copy of the divider's output stages and ref through the loop's source.
 
-Since the previous sign-off run (commit b253b15) these figures moved, each for a change recorded in `doc/failures.md`. The pump's sources now stay on and are steered, with a 6-bit trim, so its charge a pulse fell from 120 µA to 98 µA at tt (1.89 of the DC current against 2.3), its spur fell from -55.7 to -66.9 dBc at worst, and its side mismatch rose from 2.1 to 5.5 % at worst. The detector's full-swing outputs and arbiter raised the overlap at ss from 102.3 to 106.1 ps and row 7 from 19.2 to 26.6 ps at ss, and the skew convention is now fb minus ref. The closed loop took 17 minutes a corner against 7, with the vdac and comparator (about 300 devices) added to the whole IP and more runs sharing the machine, and the two causes were not separated. The power at tt rose from 27.8 to 28.1 mW.
+Since the previous sign-off run (commit 2f40146) these figures moved, each for a change recorded in `doc/failures.md`. The pump's sources sit behind cascodes, and the detector ends both pulses from one buffered reset, so the charge a pulse at code 34 fell from 98.2 to 64.7 µA at tt (1.26 of the DC current against 1.89), the linear loop's bandwidth at code 0 from 2.82 to 1.84 MHz, and the spur from -66.9 to -77.5 dBc at worst. Row 7 rose from 26.6 to 32.2 ps at ss. The detector's LVT request devices brought `lead`'s threshold from 7.9 to 3.0 ps at worst. The power at tt rose from 28.1 to 28.3 mW.
 
 Random jitter and phase noise are not estimated yet. The closed-loop runs have no device noise, so their skew is not random jitter.
 
@@ -131,13 +131,13 @@ Each block's shortest bench was run once at the crossings of the operating range
 | `osc` smallest steady amplitude (V), start-up gain, coupling lag (°) | 0.47, 1.45, 55.7 | 0.49, 1.52, 49.5 | 0.41, 1.32, 47.7 | 0.70, 2.04, 59.0 |
 | `div` sensitivity (mV peak differential), ratio, slip (ps) | 75, 32, 499.96 | 100, 32, 500.00 | 100, 32, 499.98 | 50, 32, 499.95 |
 | `div` tail current from the bias (µA) | 66.6 | 151.5 | 157.9 | 67.6 |
-| `pump` static phase (ps, largest of the three `vd`), spur (dBc) | 31.6 at `vd` = +0.8 V, none (the bench stops at its `lead` sweep) | 16.4, -70.6 | 24.8, -62.5 | 10.0, -73.2 |
-| `pump` overlap (ps), hold common mode (mV), side mismatch (%), largest trim step (%) | 101.1, 16.2, **11.4** (trim sweep of the same pump, earlier detector), 3.05 | 86.1, 21.6, 6.2, 2.98 | 105.7, 26.9, 4.6, 3.00 | 65.0, 13.8, 4.5, 3.00 |
-| `pump` `lead` threshold (ps), charge a pulse over DC current | **below -9.3**, outside the sweep | 3.1, **1.62 to 1.92** | 7.9, **1.70 to 1.92** | 2.1, **1.78 to 2.16** |
+| `pump` static phase (ps, largest of the three `vd`), spur (dBc) | 33.5, -67.9 | 23.6, -78.3 | 31.4, -71.6 | 9.8, -84.1 |
+| `pump` overlap (ps), `hold` common mode (mV), side mismatch (%), largest trim step (%) | 98.9, 11.3, **10.9**, 3.49 | 74.8, 21.6, 7.5, 3.14 | 102.6, 26.9, 3.4, 3.20 | 62.8, 13.8, 3.9, 3.32 |
+| `pump` `lead` threshold (ps), charge a pulse over DC current | 5.7, **1.27 to 1.44** | 4.5, **1.24 to 1.33** | 3.0, **1.24 to 1.29** | 2.9, **1.20 to 1.41** |
 | `quad` error (°), I leads Q, 2 seeds | 1.08 and 2.03, 1 | 0.28 and 0.75, 1 | 0.53 and 1.34, 1 | 0.25 and 0.77, 1 |
 | `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, **0** (commit 6e004bc; 1 under the earlier rule) | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
 
-Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump was run at the crossings with the cells of commit 996990e. Its rows hold at ff_hot, ss_lowrc and ff_highrc except the charge a pulse, which misses at every corner. At ss_cold `lead` still names ref as the earlier input with fb 9.3 ps early, so its threshold lies outside the bench's sweep and the bench stops there, and the pump's sides differ by 11.4 %. The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there. Under the toggle rule of a full 0.8 vdd swing in every cycle, the buffers at ss_cold swing only 1.12 to 1.35 V from one fall to the next at 0.15 V peak (crossing run of commit 6e004bc), so they miss `buf_toggle` there. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc and quad crossing runs used the cells of commit 810cffa, and the div runs the cells of commit 4687edf, whose divider and bias cells are unchanged since.
+Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump and hold benches were run at the crossings with the cells of commit ceb2088. Their rows hold at every crossing except the charge a pulse, which misses at every corner, and the side mismatch at ss_cold, where the sinks are strong against the sources (10.9 %). The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there. Under the toggle rule of a full 0.8 vdd swing in every cycle, the buffers at ss_cold swing only 1.12 to 1.35 V from one fall to the next at 0.15 V peak (crossing run of commit 6e004bc), so they miss `buf_toggle` there. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc and quad crossing runs used the cells of commit 810cffa, and the div runs the cells of commit 4687edf, whose divider and bias cells are unchanged since.
 
 ## Sign-off
 
@@ -198,26 +198,27 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
 
-Run times of the sign-off run of commit 2f40146 on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
+Run times of the sign-off run of commit ceb2088 on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 19.2 min (closed loop 17.0 min) | 18.1 min (16.1 min) | 19.2 min (16.9 min) |
-| `quad`, each of 10 samples | 0.6 to 0.7 min | 0.6 to 0.7 min | 0.7 to 1.1 min |
-| `vdac`, nominal and each of 2 samples | 2.2 to 2.7 min | 2.2 to 2.3 min | 3.7 to 3.9 min |
-| `vcomp`, nominal and each of 5 samples | 0.9 to 1.1 min | 0.9 min | 0.9 to 1.1 min |
-| `pump` | 3.6 min | 3.5 min | 4.1 min |
-| `osc` | 1.6 min | 2.2 min | 2.4 min |
-| `div` | 1.7 min | 1.7 min | 1.9 min |
-| `buf`, each of 2 samples | 0.3 min | 0.2 min | 0.3 min |
-| fault `cmfb_sign` (pump at three corners) | 4.4 min in all, three at a time | | |
+| `loop` | 16.7 min | 16.4 min | 17.8 min |
+| `quad`, each of 10 samples | 0.6 to 0.8 min | 0.7 to 0.8 min | 0.7 to 1.0 min |
+| `vdac`, nominal and each of 2 samples | 2.0 to 2.1 min | 1.9 min | 3.2 to 3.5 min |
+| `vcomp`, nominal and each of 5 samples | 0.8 to 1.0 min | 0.9 to 1.0 min | 0.9 to 1.0 min |
+| `pump` | 4.5 min | 4.3 min | 5.8 min |
+| `hold` | 0.1 min | 0.1 min | 0.2 min |
+| `osc` | 1.9 min | 2.1 min | 2.3 min |
+| `div` | 1.6 min | 1.5 min | 1.8 min |
+| `buf`, each of 2 samples | 0.2 to 0.3 min | 0.2 min | 0.2 min |
+| fault `cmfb_sign` (`hold` at three corners) | 13 s in all, three at a time | | |
 
-The whole `.ci/run` took 28.8 minutes and about 157 core-minutes (loop 57, vdac 25, quad 22, vcomp 17, pump 11, fault 12, osc 6, div 5, buf 2), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 80 minutes. For the first minutes of the run another simulation shared the machine. This is close to the 30 minutes, and the closed loop, at 19 minutes a corner, sets it. signoff starts the closed loop only once the osc, pump and quad runs have started, so the loop sets the end of the run.
+The whole `.ci/run` took 23.6 minutes and about 140 core-minutes (loop 51, quad 22, vdac 22, vcomp 17, pump 15, osc 6, div 5, buf 2, hold and fault under 1), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 70 minutes. The closed loop, at 16 to 18 minutes a corner, sets the end of the run, because signoff starts it only once the osc, pump and quad runs have started. The run before it, of commit 36dbd21, took 31.6 minutes, because the fault run then repeated the whole pump bench at three corners after the rest (5.7 minutes); the 200 µs hold now has a bench of its own, so the fault run simulates only the hold.
 
 ## Plots
 
-- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit 2f40146).
-- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit 2f40146).
+- `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit ceb2088).
+- `doc/lock_transient.png`: ref-to-fb skew and `vd` of the closed loop on transistors (schematic, `loop` bench at typical, sign-off run of commit ceb2088).
 
 ## Repository
 
