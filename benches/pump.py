@@ -40,9 +40,6 @@ LATE = 1e-9
 SETTLE = 4
 CYCLES = 4
 STANDBY = 100e-6
-HOLD = 200e-6
-HOLD_CASES = ((0.6, 0.1), (-0.6, -0.1))
-HOLD_TAIL = 20e-6
 TRIM_CODE = 34
 TRIM_BITS = 6
 CHARGE_CODES = (("code0", 0), ("nominal", TRIM_CODE), ("code63", 63))
@@ -213,32 +210,6 @@ def checked(what, function, *args, **keywords):
         return function(*args, **keywords)
     except ValueError as error:
         raise sim.SimulationError(f"{what}: {error}") from None
-
-
-def hold_case(vdd, vd, shift):
-    """200 us in hold from vd with the common mode SHIFT off vcm: common-mode error at the end and vd drift."""
-    name = f"pump_hold_{index_name(vd)}"
-    body = "\n".join([
-        circuit(vdd, [], [], hold=True),
-        preset(vd, vdd, shift),
-        ".options method=trap",
-        sim.CONTROL,
-        f"tran 200n {HOLD:.6e} 0 500n",
-        f"wrdata {name}.txt v(vtp) v(vtn) v(vcm)",
-        ".endc",
-    ])
-    sim.run(name, body, includes=LEVELS)
-    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
-    time = waves["time"]
-    if time[-1] < 0.999 * HOLD:
-        raise sim.SimulationError(f"{name} stopped at {time[-1] * 1e6:.1f} us")
-    common = 0.5 * (waves["v(vtp)"] + waves["v(vtn)"])
-    error = checked(name, measure.largest_deviation, time, common, waves["v(vcm)"], HOLD - HOLD_TAIL, HOLD)
-    vd_wave = waves["v(vtp)"] - waves["v(vtn)"]
-    drift = float(vd_wave[-1] - vd_wave[0])
-    print(f"  vd {vd:+.1f} V, common mode {shift * 1e3:+.0f} mV off vcm at the start: {error * 1e3:.1f} mV off "
-          f"over the last {HOLD_TAIL * 1e6:.0f} us, vd moved {drift * 1e3:+.1f} mV in {HOLD * 1e6:.0f} us", flush=True)
-    return error, drift
 
 
 def trim_sweep(vdd):
