@@ -36,8 +36,11 @@ class SimulationError(RuntimeError):
 CONTROL = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
 
 
-# Coil Q by process corner, held across the band by the coil model
-COIL_Q = {"ss": 10.0, "tt": 11.0, "ff": 12.0}
+# Coil Q over the operating range, linear in temperature whatever the process corner, and held
+# across the band by the coil model
+COIL_Q_COLD = (-40.0, 12.0)
+COIL_Q_HOT = (125.0, 10.0)
+PROCESSES = ("ss", "tt", "ff")
 CORNER_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
@@ -47,8 +50,8 @@ def corner():
     if missing:
         raise SimulationError(f"{' '.join(missing)} not set: run the bench through signoff sim")
     process = os.environ["SIGNOFF_PROCESS"]
-    if process not in COIL_Q:
-        raise SimulationError(f"no coil Q for process {process!r}")
+    if process not in PROCESSES:
+        raise SimulationError(f"unknown process corner {process!r}")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
@@ -60,8 +63,16 @@ def corner():
         "vdd": vdd,
         "temp": temp,
         "seed": os.environ.get("SIGNOFF_SEED", ""),
-        "coil_q": COIL_Q[process],
+        "coil_q": coil_q(temp),
     }
+
+
+def coil_q(temp):
+    """Coil Q at temperature TEMP in C: 12 at -40 C falling linearly to 10 at 125 C."""
+    (cold, q_cold), (hot, q_hot) = COIL_Q_COLD, COIL_Q_HOT
+    if not cold <= temp <= hot:
+        raise SimulationError(f"temperature {temp:g} C lies outside the coil's {cold:g} to {hot:g} C")
+    return q_cold + (q_hot - q_cold) * (temp - cold) / (hot - cold)
 
 
 def folder():

@@ -382,3 +382,34 @@ def test_peak_to_peak_refuses(window):
         measure.peak_to_peak(t, np.zeros(101), *window)
     with pytest.raises(ValueError):
         measure.peak_to_peak(t, None, 0.0, 5e-9)
+
+
+# Coil Q by temperature
+
+@pytest.mark.parametrize("temp, q", [(-40, 12.0), (125, 10.0), (27, 12.0 - 2.0 * 67 / 165), (42.5, 11.0)])
+def test_coil_q_follows_temperature(temp, q):
+    assert sim.coil_q(temp) == pytest.approx(q, abs=1e-9)
+
+
+def test_coil_q_falls_with_temperature():
+    assert sim.coil_q(0) > sim.coil_q(100)
+
+
+@pytest.mark.parametrize("temp", [-41, 126, float("nan")])
+def test_coil_q_refuses_a_temperature_outside_the_range(temp):
+    with pytest.raises(sim.SimulationError):
+        sim.coil_q(temp)
+
+
+@pytest.mark.parametrize("process, temp", [("ss", "125"), ("ff", "125"), ("ss", "-40"), ("ff", "-40")])
+def test_corner_takes_coil_q_from_temperature_not_process(fake_ngspice, monkeypatch, process, temp):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    assert sim.corner()["coil_q"] == pytest.approx(10.0 if temp == "125" else 12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, value", [("PROCESS", "zz"), ("TEMP", "hot"), ("TEMP", "")])
+def test_corner_refuses_a_garbled_variable(fake_ngspice, monkeypatch, name, value):
+    monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    with pytest.raises(sim.SimulationError):
+        sim.corner()
