@@ -1373,3 +1373,23 @@ def stage_copy(text, cell, nets, inputs):
     if strange:
         raise ValueError(f"the copy uses {' '.join(sorted(strange))}, which is neither copied nor an input")
     return [" ".join(words) for words in copied]
+
+
+def spacing_shift(first, second):
+    """Largest change of any spacing's mean from the cycles FIRST to the cycles SECOND, as a magnitude.
+
+    Each holds one row a cycle and one column a spacing, as quadrature gives them.
+    """
+    means = []
+    for name, rows in (("first", first), ("second", second)):
+        if rows is None or isinstance(rows, (str, bytes)):
+            raise ValueError(f"{name} spacings are missing")
+        array = np.asarray(rows)
+        if array.dtype.kind not in "iuf" or array.ndim != 2 or 0 in array.shape:
+            raise ValueError(f"{name} spacings must be rows of numbers, not of shape {array.shape} and dtype {array.dtype}")
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} spacings hold NaN or infinite values")
+        means.append(array.astype(float).mean(axis=0))
+    if means[0].size != means[1].size:
+        raise ValueError(f"{means[0].size} spacings a cycle against {means[1].size}")
+    return float(np.max(np.abs(means[1] - means[0])))

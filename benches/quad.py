@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Quadrature bench at the track-and-hold gates"""
 
+import re
+
 import numpy as np
 
 import measure
@@ -31,6 +33,13 @@ FORCE_CURRENT = 10e-3
 FORCE_OFFSET = 10.0
 REVERSE_STOP = 16.5e-9
 SETTLED_DEG = 0.5
+COIL_LINE = "xcoil_q qp qn coil_pi"
+COIL_SCALE_L = 1.002
+COIL_SCALE_Q = 0.98
+# The coil run starts from a kick on I+ and stops once the kicked tanks have settled: at ss its gate
+# spacings move by about 0.03 deg between the window's halves at 14 ns, and by 0.3 deg at 10 ns
+COIL_STOP = 14e-9
+COIL_SETTLED_DEG = 0.05
 PHASES = ("ip", "qp", "in", "qn")
 BIAS_NETS = ("ib_cml", "ib_cmlq", "icp_ref", "vcm", "vcal_p", "vcal_n", "vgn", "vgp", "vpl")
 
@@ -126,14 +135,14 @@ def bank_capacitance(vdd):
     return np.array(capacitances), references
 
 
-def run_start(name, vdd, code, stop, step, window, cycles, initial="", force=""):
+def run_start(name, vdd, code, stop, step, window, cycles, initial="", force="", oscillator="spice/qvco.spice", settled_deg=None):
     """Run one start and return its quadrature at the gates over its last WINDOW, its frequency and powers."""
     body = "\n".join([circuit(vdd, code), initial, force, ".options method=trap", sim.CONTROL,
                       "save " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " vosc#branch vbuf#branch",
                       f"tran {step} {stop} 0 {step}",
                       f"wrdata {name}.txt " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " i(vosc) i(vbuf)",
                       ".endc"])
-    sim.run(name, body, includes=["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"])
+    sim.run(name, body, includes=["spice/coil_pi.spice", oscillator, "spice/th_load.spice"])
     waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
     time = waves["time"]
     start = stop - window
@@ -163,6 +172,20 @@ def run_start(name, vdd, code, stop, step, window, cycles, initial="", force="")
         if abs(halves[1] - halves[0]) > SETTLED_DEG:
             raise sim.SimulationError(f"{name}: the tank lead moves from {halves[0]:.2f} to {halves[1]:.2f} deg "
                                       f"across the window, so the reverse start has not settled")
+
+    # Refuse gate spacings that still move inside the window
+    if settled_deg is not None:
+        count = cycles // 2 - 2
+        halves = [spacing(name, waves, vdd, begin, end, count)["spacings"][-count:]
+                  for begin, end in ((start, (start + stop) / 2), ((start + stop) / 2, stop))]
+        try:
+            shift = measure.spacing_shift(*halves)
+        except ValueError as error:
+            raise sim.SimulationError(f"{name}: {error}") from None
+        print(f"  {name}: gate spacings move by at most {shift:.3f} deg from the window's first half to its second", flush=True)
+        if shift > settled_deg:
+            raise sim.SimulationError(f"{name}: a gate spacing moves by {shift:.3f} deg across the window, more than "
+                                      f"{settled_deg} deg, so the start has not settled")
 
     try:
         result["qvco_w"] = -measure.time_average(time, waves["i(vosc)"], start, stop) * vdd
@@ -231,6 +254,28 @@ def reverse_force():
     return "* hold Q leading I, then release\n" + "\n".join(lines)
 
 
+def mismatched_oscillator():
+    """A copy of the oscillator in the run folder with the Q coil at COIL_SCALE_L of its inductance and COIL_SCALE_Q of its Q."""
+    # Refuse a coil model that does not take the scales, since ngspice ignores an unknown parameter silently
+    model = sim.ROOT / "spice" / "coil_pi.spice"
+    header = re.search(r"(?im)^\.subckt\s+coil_pi\s+(.*)$", model.read_text())
+    declared = {word.split("=")[0].lower() for word in header.group(1).split() if "=" in word} if header else set()
+    if not {"scale_l", "scale_q"} <= declared:
+        raise sim.SimulationError(f"{model.name} declares no scale_l and scale_q for coil_pi")
+
+    # Change the Q coil's line alone
+    source = sim.ROOT / "spice" / "qvco.spice"
+    lines = source.read_text().split("\n")
+    found = [index for index, line in enumerate(lines) if line.split() == COIL_LINE.split()]
+    if len(found) != 1:
+        raise sim.SimulationError(f"{source.name} holds the line '{COIL_LINE}' {len(found)} times, once is needed")
+    lines[found[0]] = f"{COIL_LINE} scale_l={COIL_SCALE_L:g} scale_q={COIL_SCALE_Q:g}"
+    copy = sim.folder() / "qvco_coil.spice"
+    copy.write_text("\n".join(lines))
+    print(f"  Q coil at {COIL_SCALE_L:g} of its inductance and {COIL_SCALE_Q:g} of its Q in {copy.name}", flush=True)
+    return str(copy)
+
+
 def probe(vdd, code, levels):
     """Steady frequency and tank mean at CODE, from a short run after a kick."""
     name = f"quad_probe_code{code}"
@@ -277,8 +322,12 @@ def bench():
     reverse = run_start("quad_reverse", vdd, code, REVERSE_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels), force=reverse_force())
     results["reverse"] = reverse
 
+    # Run the same devices with the Q coil mismatched, from a kick on I+
+    coil = run_start("quad_coil", vdd, code, COIL_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels),
+                     oscillator=mismatched_oscillator(), settled_deg=COIL_SETTLED_DEG)
+
     # Refuse a code that misses 4 GHz by more than a band step
-    for name, result in results.items():
+    for name, result in {**results, "coil": coil}.items():
         if abs(result["frequency"] - TARGET) > BAND_STEP:
             raise sim.SimulationError(f"{name} runs at {result['frequency'] / 1e9:.4f} GHz at code {code}, "
                                       f"more than {BAND_STEP / 1e6:.0f} MHz from {TARGET / 1e9:.3f} GHz")
@@ -292,6 +341,9 @@ def bench():
     sim.figure("i_leads_q", i_leads_q)
     sim.figure("worst_lead_deg", worst_lead)
     sim.figure("tank_lead_deg", reverse["tank_lead_deg"])
+    sim.figure("err_coil_deg", coil["err_deg"])
+    sim.figure("i_leads_q_coil", coil["i_leads_q"])
+    sim.figure("tank_lead_coil_deg", coil["tank_lead_deg"])
     sim.figure("band_code", code)
     sim.figure("frequency_ghz", reverse["frequency"] / 1e9)
     sim.figure("qvco_mw", reverse["qvco_w"] * 1e3)

@@ -258,3 +258,37 @@ def test_swing_refuses_bad_input():
     for arguments in ((t, v[:-1], 0.0, 1e-9), (t, v, 1e-9, 1e-9), (None, v, 0.0, 1e-9), (t, v, 10e-9, 20e-9)):
         with pytest.raises(ValueError):
             measure.swing(*arguments)
+
+
+def spacing_rows(spacings, count=6, wobble=0.0):
+    """COUNT cycles of the four SPACINGS, alternately WOBBLE above and below them."""
+    signs = np.where(np.arange(count) % 2, -1.0, 1.0)[:, None]
+    return np.array(spacings, dtype=float)[None, :] + wobble * signs
+
+
+def test_spacing_shift_known_answer():
+    print("spacings that move 0.3 deg apart between the halves")
+    first = spacing_rows([89.0, 91.0, 89.5, 90.5], wobble=0.2)
+    second = spacing_rows([89.3, 90.7, 89.5, 90.5], wobble=0.2)
+    assert measure.spacing_shift(first, second) == pytest.approx(0.3, rel=1e-9)
+    assert measure.spacing_shift(second, first) == pytest.approx(0.3, rel=1e-9)
+    assert measure.spacing_shift(first, first) == 0.0
+
+    # The wobble of a settled run averages out
+    assert measure.spacing_shift(spacing_rows([90.0] * 4), spacing_rows([90.0] * 4, wobble=0.5)) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_spacing_shift_takes_the_largest_column(order):
+    moves = [[0.05, 0.0, 0.0, -0.4], [-0.4, 0.0, 0.0, 0.05]][order]
+    print(f"moves {moves}")
+    first = spacing_rows([90.0] * 4)
+    assert measure.spacing_shift(first, first + np.array(moves)) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_spacing_shift_refuses_bad_input():
+    good = spacing_rows([90.0] * 4)
+    for first, second in ((None, good), (good, None), (good, good[:, :3]), (good, good[0]), (good, good[:0]),
+                          (good, np.full_like(good, np.nan)), ("spacings", good), (good, [["a"] * 4])):
+        with pytest.raises(ValueError):
+            measure.spacing_shift(first, second)
