@@ -36,8 +36,9 @@ SETTLED_DEG = 0.5
 COIL_LINE = "xcoil_q qp qn coil_pi"
 COIL_SCALE_L = 1.002
 COIL_SCALE_Q = 0.98
-# The coil run starts from a kick on I+ and stops once the kicked tanks have settled: at ss its gate
-# spacings move by about 0.03 deg between the window's halves at 14 ns, and by 0.3 deg at 10 ns
+# The coil run starts from a kick on I+ and stops at 14 ns, when at ss its gate spacings move by about
+# 0.03 deg between the window's halves (0.3 deg at 10 ns). The varactor gate bias still moves the error
+# by about 0.1 deg at ss over the next 40 ns, too slowly for the halves to show.
 COIL_STOP = 14e-9
 COIL_SETTLED_DEG = 0.05
 PHASES = ("ip", "qp", "in", "qn")
