@@ -273,6 +273,73 @@ wrdata tank_q.txt phase_q
     return resonance[0] - resonance[1]
 
 
+def supply_pushing(vdd, code, levels, centre):
+    """Pushing at CODE from the core's supply alone and from the bias cell's supply alone, against the
+    frequency CENTRE of the unstepped run, and the varactor references with their shift per volt of vdd."""
+    # Read the references and vcm at two operating points of the bias cell's supply
+    control = code_lines(code, vdd)
+    for index, supply in enumerate((0.0, STEP_VDD)):
+        control += [f"alter vsup dc = {vdd + supply:.6f}", "op"]
+        for name in ("vgn", "vgp", "vcm"):
+            control += [f"let {name}_{index} = v({name})", f"echo {name}_{index} $&{name}_{index}"]
+    log = sim.run("osc_refs", "\n".join([circuit(vdd), sim.CONTROL, *control, ".endc"]), includes=LEVELS)
+    points = {}
+    for name in ("vgn", "vgp", "vcm"):
+        for index in (0, 1):
+            found = re.findall(rf"(?m)^{name}_{index} ([-+.\deE]+)\s*$", log)
+            if len(found) != 1:
+                raise sim.SimulationError(f"osc_refs printed no {name}_{index}")
+            points[name, index] = float(found[0])
+    shift = {name: measure.slope(0.0, points[name, 0], STEP_VDD, points[name, 1]) for name in ("vgn", "vgp", "vcm")}
+    print(f"  vgn {points['vgn', 0]:.3f} V ({shift['vgn']:.3f} V/V), vgp {points['vgp', 0]:.3f} V ({shift['vgp']:.3f} V/V), "
+          f"vcm {points['vcm', 0]:.3f} V ({shift['vcm']:.3f} V/V)", flush=True)
+
+    # Step the core's supply with vsup and vcm held, then vsup with vcm following the bias cell's
+    # (label, vsup, vosc, vcm)
+    cases = [("push_core", vdd, vdd + STEP_VDD, vdd / 2),
+             ("push_ref", vdd + STEP_VDD, vdd, vdd / 2 + points["vcm", 1] - points["vcm", 0])]
+    frequency = {}
+    for stop in (STOP, 2 * STOP):
+        control = ["save v(ip) v(in) v(qp) v(qn)"]
+        for label, supply, core, vcm in cases:
+            control += [f"echo case {label}", *code_lines(code, supply), f"alter vsup dc = {supply:.6f}",
+                        f"alter vosc dc = {core:.6f}", f"alter vctl_p dc = {vcm:.6f}", f"alter vctl_n dc = {vcm:.6f}",
+                        f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn)", "destroy all"]
+        name = "osc_push" if stop == STOP else "osc_push_long"
+        sim.run(name, "\n".join([circuit(vdd), kick(levels), ".options method=trap", sim.CONTROL, *control, ".endc"]),
+                includes=LEVELS)
+
+        # Time each case over the second half of its run, once its tanks are steady
+        settling = []
+        for case in cases:
+            label = case[0]
+            waves = sim.read_wrdata(sim.folder() / f"{label}.txt")
+            time = waves["time"]
+            if time[-1] < stop - 1e-12:
+                raise sim.SimulationError(f"{name}: {label} stopped at {time[-1] * 1e9:.2f} ns")
+            try:
+                amplitude = min(measure.steady_amplitude(time, waves[node], stop / 2, stop, minimum=MIN_AMPLITUDE)
+                                for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
+            except ValueError as error:
+                if stop > STOP:
+                    raise sim.SimulationError(f"{label}: the tanks are not oscillating steadily ({error})") from None
+                print(f"  {label}: still settling at {stop * 1e9:.1f} ns ({error})", flush=True)
+                settling.append(case)
+                continue
+            try:
+                frequency[label] = measure.frequency(time, waves["v(ip)"] - waves["v(in)"], 0.0, after=stop / 2)
+            except ValueError as error:
+                raise sim.SimulationError(f"{label}: {error}") from None
+            print(f"  {label}: {frequency[label] / 1e9:.4f} GHz, {amplitude:.3f} V peak a node", flush=True)
+        cases = settling
+        if not cases:
+            break
+
+    return {"core": measure.slope(0.0, centre, STEP_VDD, frequency["push_core"]),
+            "ref": measure.slope(0.0, centre, STEP_VDD, frequency["push_ref"]),
+            "vgn": points["vgn", 0], "vgp": points["vgp", 0], "vgn_shift": shift["vgn"], "vgp_shift": shift["vgp"]}
+
+
 def plot(table, path, name):
     """Frequency against vd for every code."""
     import matplotlib
@@ -324,6 +391,8 @@ def bench():
             for index, vd in enumerate(KVCO_POINTS)]
     kcm = measure.slope(0.0, frequency["centre"], STEP_VCM, frequency["kcm"])
     pushing = measure.slope(0.0, frequency["centre"], STEP_VDD, frequency["push"])
+    print(f"pushing by supply at code {band}", flush=True)
+    split = supply_pushing(vdd, band, levels, frequency["centre"])
     power = gain["centre"]["power"]
     lag = gain["centre"]["lag"]
     print(f"  coupling gates lag the Q tank by {lag:.1f} deg at code {band}", flush=True)
@@ -353,6 +422,12 @@ def bench():
     sim.figure("kvco_p04_mhz_v", kvco[2] / 1e6)
     sim.figure("kcm_mhz_v", kcm / 1e6)
     sim.figure("pushing_mhz_v", pushing / 1e6)
+    sim.figure("pushing_core_mhz_v", split["core"] / 1e6)
+    sim.figure("pushing_ref_mhz_v", split["ref"] / 1e6)
+    sim.figure("vgn_v", split["vgn"])
+    sim.figure("vgp_v", split["vgp"])
+    sim.figure("vgn_push_v_v", split["vgn_shift"])
+    sim.figure("vgp_push_v_v", split["vgp_shift"])
     sim.figure("bank_vdg_max_v", vdg)
     sim.figure("startup_gain", startup_gain)
     sim.figure("couple_lag_deg", lag)
