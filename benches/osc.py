@@ -294,29 +294,34 @@ def supply_pushing(vdd, code, levels, centre):
     print(f"  vgn {points['vgn', 0]:.3f} V ({shift['vgn']:.3f} V/V), vgp {points['vgp', 0]:.3f} V ({shift['vgp']:.3f} V/V), "
           f"vcm {points['vcm', 0]:.3f} V ({shift['vcm']:.3f} V/V)", flush=True)
 
-    # Step the core's supply with vsup and vcm held, then vsup with vcm following the bias cell's
-    # (label, vsup, vosc, vcm)
-    cases = [("push_core", vdd, vdd + STEP_VDD, vdd / 2),
-             ("push_ref", vdd + STEP_VDD, vdd, vdd / 2 + points["vcm", 1] - points["vcm", 0])]
+    # Preset the varactor gates at the references of each run's own bias supply, since through their
+    # 12 ns settling the gates would otherwise hold the unstepped references for the whole run.
+    stepped = dict(levels, vgn=levels["vgn"] + points["vgn", 1] - points["vgn", 0],
+                   vgp=levels["vgp"] + points["vgp", 1] - points["vgp", 0])
+
+    # Step both supplies as the total, then the core's supply with vsup and vcm held, then vsup with
+    # vcm following the bias cell's
+    both = sweep("osc_push", [("push", code, 0.0, STEP_VDD / 2, STEP_VDD)], vdd, stepped)
+    # (label, vsup, vosc, vcm, presets)
+    cases = [("push_core", vdd, vdd + STEP_VDD, vdd / 2, levels),
+             ("push_ref", vdd + STEP_VDD, vdd, vdd / 2 + points["vcm", 1] - points["vcm", 0], stepped)]
     frequency = {}
     for stop in (STOP, 2 * STOP):
-        control = ["save v(ip) v(in) v(qp) v(qn)"]
-        for label, supply, core, vcm in cases:
-            control += [f"echo case {label}", *code_lines(code, supply), f"alter vsup dc = {supply:.6f}",
-                        f"alter vosc dc = {core:.6f}", f"alter vctl_p dc = {vcm:.6f}", f"alter vctl_n dc = {vcm:.6f}",
-                        f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn)", "destroy all"]
-        name = "osc_push" if stop == STOP else "osc_push_long"
-        sim.run(name, "\n".join([circuit(vdd), kick(levels), ".options method=trap", sim.CONTROL, *control, ".endc"]),
-                includes=LEVELS)
-
-        # Time each case over the second half of its run, once its tanks are steady
         settling = []
         for case in cases:
-            label = case[0]
+            label, supply, core, vcm, presets = case
+            control = ["save v(ip) v(in) v(qp) v(qn)", *code_lines(code, supply), f"alter vsup dc = {supply:.6f}",
+                       f"alter vosc dc = {core:.6f}", f"alter vctl_p dc = {vcm:.6f}", f"alter vctl_n dc = {vcm:.6f}",
+                       f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn)"]
+            name = f"osc_{label}" if stop == STOP else f"osc_{label}_long"
+            sim.run(name, "\n".join([circuit(vdd), kick(presets), ".options method=trap", sim.CONTROL, *control, ".endc"]),
+                    includes=LEVELS)
+
+            # Time the case over the second half of its run, once its tanks are steady
             waves = sim.read_wrdata(sim.folder() / f"{label}.txt")
             time = waves["time"]
             if time[-1] < stop - 1e-12:
-                raise sim.SimulationError(f"{name}: {label} stopped at {time[-1] * 1e9:.2f} ns")
+                raise sim.SimulationError(f"{name} stopped at {time[-1] * 1e9:.2f} ns")
             try:
                 amplitude = min(measure.steady_amplitude(time, waves[node], stop / 2, stop, minimum=MIN_AMPLITUDE)
                                 for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
@@ -335,9 +340,11 @@ def supply_pushing(vdd, code, levels, centre):
         if not cases:
             break
 
-    return {"core": measure.slope(0.0, centre, STEP_VDD, frequency["push_core"]),
+    return {"total": measure.slope(0.0, centre, STEP_VDD, both["push"]["frequency"]),
+            "core": measure.slope(0.0, centre, STEP_VDD, frequency["push_core"]),
             "ref": measure.slope(0.0, centre, STEP_VDD, frequency["push_ref"]),
-            "vgn": points["vgn", 0], "vgp": points["vgp", 0], "vgn_shift": shift["vgn"], "vgp_shift": shift["vgp"]}
+            "vgn": points["vgn", 0], "vgp": points["vgp", 0], "vgn_shift": shift["vgn"], "vgp_shift": shift["vgp"],
+            "results": list(both.values())}
 
 
 def plot(table, path, name):
@@ -384,19 +391,19 @@ def bench():
     print(f"gain at code {band}", flush=True)
     cases = [(f"kvco{index}{side}", band, vd + sign * STEP_VD, 0.0, 0.0)
              for index, vd in enumerate(KVCO_POINTS) for side, sign in (("m", -1), ("p", 1))]
-    cases += [("centre", band, 0.0, 0.0, 0.0), ("kcm", band, 0.0, STEP_VCM, 0.0), ("push", band, 0.0, STEP_VDD / 2, STEP_VDD)]
+    cases += [("centre", band, 0.0, 0.0, 0.0), ("kcm", band, 0.0, STEP_VCM, 0.0)]
     gain = sweep("osc_gain", cases, vdd, levels)
     frequency = {label: value["frequency"] for label, value in gain.items()}
     kvco = [-measure.slope(vd - STEP_VD, frequency[f"kvco{index}m"], vd + STEP_VD, frequency[f"kvco{index}p"])
             for index, vd in enumerate(KVCO_POINTS)]
     kcm = measure.slope(0.0, frequency["centre"], STEP_VCM, frequency["kcm"])
-    pushing = measure.slope(0.0, frequency["centre"], STEP_VDD, frequency["push"])
-    print(f"pushing by supply at code {band}", flush=True)
+    print(f"pushing at code {band}", flush=True)
     split = supply_pushing(vdd, band, levels, frequency["centre"])
+    pushing = split["total"]
     power = gain["centre"]["power"]
     lag = gain["centre"]["lag"]
     print(f"  coupling gates lag the Q tank by {lag:.1f} deg at code {band}", flush=True)
-    everything = list(results.values()) + list(gain.values())
+    everything = list(results.values()) + list(gain.values()) + split["results"]
     amplitude = min(value["amplitude"] for value in everything)
     vdg = max(value["vdg"] for value in everything)
 

@@ -220,32 +220,58 @@ C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R20 W=2 L=7 model=res_high_p
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l152 lab=vdd}
 C {devices/lab_pin.sym} 900 1330 0 1 {name=l153 lab=tap17}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l154 lab=vss}
-T {Varactor gate references: each sits a threshold from vcm, so the C-V steps centre at vd = 0.} -400 1440 0 0 0.25 0.25 {}
-T {The two 5 uA replica currents cancel in vcm.} -400 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M24 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1590 0 1 {name=l200 lab=vgn}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l201 lab=pbias}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l202 lab=vdd}
-C {devices/lab_pin.sym} 20 1560 0 1 {name=l203 lab=vdd}
-T {5 uA, a quarter of M3} 40 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=M25 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1530 0 1 {name=l204 lab=vgn}
-C {devices/lab_pin.sym} 280 1560 0 0 {name=l205 lab=vgn}
-C {devices/lab_pin.sym} 320 1590 0 1 {name=l206 lab=vcm}
-C {devices/lab_pin.sym} 320 1560 0 1 {name=l207 lab=vss}
-T {varactor fingers, 0.5 uA/um: Vgs near Vt} 340 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1560 0 0 {name=M26 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1590 0 1 {name=l208 lab=vgp}
-C {devices/lab_pin.sym} 580 1560 0 0 {name=l209 lab=vgp}
-C {devices/lab_pin.sym} 620 1530 0 1 {name=l210 lab=vcm}
-C {devices/lab_pin.sym} 620 1560 0 1 {name=l211 lab=vcm}
-T {varactor fingers, well on its source as in the core} 640 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1560 0 0 {name=M27 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 1530 0 1 {name=l212 lab=vgp}
-C {devices/lab_pin.sym} 880 1560 0 0 {name=l213 lab=nbias}
-C {devices/lab_pin.sym} 920 1590 0 1 {name=l214 lab=vss}
-C {devices/lab_pin.sym} 920 1560 0 1 {name=l215 lab=vss}
-T {5 uA, a quarter of M6} 940 1490 0 0 0.2 0.2 {}
+T {Varactor gate references: vgn sits at the C-V midpoint of the core's nMOS varactor above vcm.} -400 1380 0 0 0.25 0.25 {}
+T {The pMOS midpoint lies below vss at most corners, so vgp sits a fixed lvt drop below vcm, as low as its sink allows.} -400 1420 0 0 0.25 0.25 {}
+T {Both follow vcm, and the two branch currents match, so they cancel in vcm.
+Full copies of M3 and M6 feed the weak-inversion mirrors, because a quarter-width copy is 12 to 23 % off by its narrow-width threshold.} -400 1460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1660 0 0 {name=M24 L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1690 0 1 {name=l200 lab=vgn}
+C {devices/lab_pin.sym} -20 1660 0 0 {name=l201 lab=pgn}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 20 1660 0 1 {name=l203 lab=vdd}
+T {a quarter of M28, weak inversion: saturated with 0.14 V across it at ss -40 C} 40 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1660 0 0 {name=M25 L=0.5 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l204 lab=vgn}
+C {devices/lab_pin.sym} 280 1660 0 0 {name=l205 lab=vgn}
+C {devices/lab_pin.sym} 320 1690 0 1 {name=l206 lab=vcm}
+C {devices/lab_pin.sym} 320 1660 0 1 {name=l207 lab=vss}
+T {varactor fingers at 25 nA/um: Vgs at the C-V midpoint} 340 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1660 0 0 {name=M26 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1630 0 1 {name=l208 lab=vcm}
+C {devices/lab_pin.sym} 580 1660 0 0 {name=l209 lab=vcm}
+C {devices/lab_pin.sym} 620 1690 0 1 {name=l210 lab=vgp}
+C {devices/lab_pin.sym} 620 1660 0 1 {name=l211 lab=vss}
+T {lvt diode near its zero-TC point: 0.63 to 0.70 V at every corner} 640 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1660 0 0 {name=M27 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1630 0 1 {name=l212 lab=vgp}
+C {devices/lab_pin.sym} 880 1660 0 0 {name=l213 lab=ngp}
+C {devices/lab_pin.sym} 920 1690 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 920 1660 0 1 {name=l215 lab=vss}
+T {a quarter of M31, weak inversion: saturated from 0.1 V} 940 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1660 0 0 {name=M28 L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1690 0 1 {name=l216 lab=pgn}
+C {devices/lab_pin.sym} 1180 1660 0 0 {name=l217 lab=pgn}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 1220 1660 0 1 {name=l219 lab=vdd}
+T {gate of M24} 1240 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1660 0 0 {name=M29 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1630 0 1 {name=l220 lab=pgn}
+C {devices/lab_pin.sym} 1480 1660 0 0 {name=l221 lab=nbias}
+C {devices/lab_pin.sym} 1520 1690 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 1520 1660 0 1 {name=l223 lab=vss}
+T {copy of M6, 20 uA} 1540 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1660 0 0 {name=M30 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1690 0 1 {name=l224 lab=ngp}
+C {devices/lab_pin.sym} 1780 1660 0 0 {name=l225 lab=pbias}
+C {devices/lab_pin.sym} 1820 1630 0 1 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 1820 1660 0 1 {name=l227 lab=vdd}
+T {copy of M3, 20 uA} 1840 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1660 0 0 {name=M31 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1630 0 1 {name=l228 lab=ngp}
+C {devices/lab_pin.sym} 2080 1660 0 0 {name=l229 lab=ngp}
+C {devices/lab_pin.sym} 2120 1690 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 2120 1660 0 1 {name=l231 lab=vss}
+T {gate of M27} 2140 1590 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -400 30 0 0 {name=p2 lab=ib_cml}
 C {devices/opin.sym} -400 60 0 0 {name=p3 lab=ib_cmlq}
