@@ -220,7 +220,7 @@ C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R20 W=2 L=7 model=res_high_p
 C {devices/lab_pin.sym} 900 1270 0 1 {name=l152 lab=vdd}
 C {devices/lab_pin.sym} 900 1330 0 1 {name=l153 lab=tap17}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l154 lab=vss}
-T {Varactor gate references: vgn sits at the C-V midpoint of the core's nMOS varactor above vcm.} -400 1380 0 0 0.25 0.25 {}
+T {Varactor gate references: vgn sits a replica Vgs above vcm, 0.06 V past the C-V midpoint of the core's nMOS varactor, as far as M24's headroom at ss -40 C allows.} -400 1380 0 0 0.25 0.25 {}
 T {The pMOS midpoint lies below vss at most corners, so vgp sits a fixed lvt drop below vcm, as low as its sink allows.} -400 1420 0 0 0.25 0.25 {}
 T {Both follow vcm, and the two branch currents match, so they cancel in vcm.
 Full copies of M3 and M6 feed the weak-inversion mirrors, because a quarter-width copy is 12 to 23 % off by its narrow-width threshold.} -400 1460 0 0 0.25 0.25 {}
@@ -229,25 +229,25 @@ C {devices/lab_pin.sym} 20 1690 0 1 {name=l200 lab=vgn}
 C {devices/lab_pin.sym} -20 1660 0 0 {name=l201 lab=pgn}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l202 lab=vdd}
 C {devices/lab_pin.sym} 20 1660 0 1 {name=l203 lab=vdd}
-T {a quarter of M28, weak inversion: saturated with 0.14 V across it at ss -40 C} 40 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1660 0 0 {name=M25 L=0.5 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a quarter of M28, weak inversion: saturated with 0.10 V across it at ss -40 C} 40 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1660 0 0 {name=M25 L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1630 0 1 {name=l204 lab=vgn}
 C {devices/lab_pin.sym} 280 1660 0 0 {name=l205 lab=vgn}
 C {devices/lab_pin.sym} 320 1690 0 1 {name=l206 lab=vcm}
 C {devices/lab_pin.sym} 320 1660 0 1 {name=l207 lab=vss}
-T {varactor fingers at 25 nA/um: Vgs at the C-V midpoint} 340 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1660 0 0 {name=M26 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {varactor fingers at 60 to 150 nA/um} 340 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1660 0 0 {name=M26 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1630 0 1 {name=l208 lab=vcm}
 C {devices/lab_pin.sym} 580 1660 0 0 {name=l209 lab=vcm}
 C {devices/lab_pin.sym} 620 1690 0 1 {name=l210 lab=vgp}
 C {devices/lab_pin.sym} 620 1660 0 1 {name=l211 lab=vss}
-T {lvt diode near its zero-TC point: 0.63 to 0.70 V at every corner} 640 1590 0 0 0.2 0.2 {}
+T {lvt diode near its zero-TC point: 0.70 to 0.72 V at every corner} 640 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1660 0 0 {name=M27 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1630 0 1 {name=l212 lab=vgp}
 C {devices/lab_pin.sym} 880 1660 0 0 {name=l213 lab=ngp}
 C {devices/lab_pin.sym} 920 1690 0 1 {name=l214 lab=vss}
 C {devices/lab_pin.sym} 920 1660 0 1 {name=l215 lab=vss}
-T {a quarter of M31, weak inversion: saturated from 0.1 V} 940 1590 0 0 0.2 0.2 {}
+T {a quarter of M31, weak inversion: saturated from 0.11 V} 940 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1660 0 0 {name=M28 L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1690 0 1 {name=l216 lab=pgn}
 C {devices/lab_pin.sym} 1180 1660 0 0 {name=l217 lab=pgn}
