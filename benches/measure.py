@@ -1373,3 +1373,24 @@ def stage_copy(text, cell, nets, inputs):
     if strange:
         raise ValueError(f"the copy uses {' '.join(sorted(strange))}, which is neither copied nor an input")
     return [" ".join(words) for words in copied]
+
+
+def frequency_drift(t, v, level, start, stop):
+    """Frequencies of V over the first and second halves of START to STOP, from its rising crossings of
+    LEVEL in each half, and the drift from the first to the second in ppm of the first.
+
+    Each half needs at least three crossings, so a window too short or a tank that stopped is refused.
+    """
+    time, wave = _waveform(t, v)
+    start, stop = _number("start", start), _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run ({time[0]:g} to {time[-1]:g} s)")
+    middle = 0.5 * (start + stop)
+    halves = []
+    for low, high in ((start, middle), (middle, stop)):
+        edges = crossings(time, wave, level, "rise", low)
+        edges = edges[edges <= high]
+        if edges.size < 3:
+            raise ValueError(f"{edges.size} rising crossings of {level:g} between {low:g} and {high:g} s, at least three are needed")
+        halves.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return halves[0], halves[1], 1e6 * (halves[1] - halves[0]) / halves[0]

@@ -177,3 +177,49 @@ def test_startup_gain_refuses_bad_input():
         measure.startup_gain(6e-3, 4e-3, frequency, real[:-1], imaginary)
     with pytest.raises(ValueError):
         measure.startup_gain(float("nan"), 4e-3, frequency, real, imaginary)
+
+
+def stepped(first, second, stop=10e-9, switch=5e-9, offset=0.8):
+    """Sine at FIRST Hz until SWITCH, then at SECOND Hz, with a continuous phase."""
+    t = np.linspace(0, stop, 20001)
+    phase = 2 * np.pi * np.where(t < switch, first * t, first * switch + second * (t - switch))
+    return t, offset + 0.4 * np.sin(phase)
+
+
+def test_frequency_drift_known_step_and_sign():
+    print("drift of a tank that steps down and of one that steps up")
+    t, v = stepped(4.0e9, 3.9996e9)
+    first, second, drift = measure.frequency_drift(t, v, 0.8, 0.0, 10e-9)
+    assert first / 1e6 == pytest.approx(4000.0, abs=0.01)
+    assert second / 1e6 == pytest.approx(3999.6, abs=0.01)
+    assert drift == pytest.approx(-100.0, abs=1.0)
+    t, v = stepped(3.9996e9, 4.0e9)
+    first, second, drift = measure.frequency_drift(t, v, 0.8, 0.0, 10e-9)
+    assert first / 1e6 == pytest.approx(3999.6, abs=0.01)
+    assert drift == pytest.approx(100.0, abs=1.0)
+
+
+def test_frequency_drift_steady_tank_and_window():
+    print("a steady tank drifts by nothing, and only the window counts")
+    t, v = stepped(4.0e9, 4.0e9)
+    assert measure.frequency_drift(t, v, 0.8, 2e-9, 10e-9)[2] == pytest.approx(0.0, abs=0.5)
+    t, v = stepped(3.6e9, 4.0e9, switch=2e-9)
+    first, second, drift = measure.frequency_drift(t, v, 0.8, 4e-9, 10e-9)
+    assert first / 1e6 == pytest.approx(4000.0, abs=0.01)
+    assert drift == pytest.approx(0.0, abs=0.5)
+
+
+def test_frequency_drift_refuses_bad_input():
+    t, v = stepped(4.0e9, 4.0e9)
+    with pytest.raises(ValueError):
+        measure.frequency_drift(t, np.full(t.size, 0.8), 0.8, 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_drift(t, v, 0.8, 9.5e-9, 10e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_drift(t, v, 0.8, 4e-9, 12e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_drift(t, v[:-1], 0.8, 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_drift(t, v, 0.8, 6e-9, 4e-9)
+    with pytest.raises(ValueError):
+        measure.frequency_drift(t, None, 0.8, 0.0, 10e-9)
