@@ -16,14 +16,20 @@ STEP_VD = 0.05
 STEP_VCM = 0.1
 STOP = 3.2e-9
 SETTLE = 1.6e-9
+# Band runs are read over the second half of 12 ns, after the start has settled: over 1.6 to 3.2 ns
+# the frequency still fell by 0.3 % as the I and Q tanks and the bias lines settled, and by 6 ns it
+# lay within 300 ppm of its value at 40 ns. A code is settled when its frequency over the last
+# quarter of the run lies within DRIFT_PPM of that over the third quarter.
+READ_STOP = 12e-9
+DRIFT_PPM = 100.0
 TSTEP = 4.4e-12
 STEP_VDD = 0.05
 MIN_AMPLITUDE = 0.3
 BAND = (3.9e9, 4.1e9)
 TANK_MEAN = 0.8
 KICK = 0.02
-COIL_REACTANCE = 50.27
-COIL_SERIES = 25.133
+COIL_REACTANCE = 61.58
+COIL_SERIES = 30.788
 BANK_NODES = [(f"xq.xbank_i.x{bit}{side}", f"xq.xbank_i.b{bit}_b") for bit in range(4) for side in "pn"]
 COUPLE_GATES = ("xq.xcouple_i.glp", "xq.xcouple_i.gln")
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"]
@@ -143,11 +149,12 @@ def code_lines(code, vdd):
     return [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
 
-def sweep(name, cases, vdd, levels, stop=STOP):
+def sweep(name, cases, vdd, levels, stop=READ_STOP, drift_limit=None):
     """Run one transient per case (label, code, vd, vcm shift, supply shift) and measure each steady tank.
 
-    A case whose tanks are still settling is run once more for twice as long and measured over
-    the second half of that run; a case that is not steady then fails the bench.
+    A case whose tanks are still settling, or whose frequency drifts by more than DRIFT_LIMIT ppm
+    between the halves of its window where a limit is given, is run once more for twice as long and
+    measured over the second half of that run; a case that is not settled then fails the bench.
     """
     nodes = list(dict.fromkeys(name for pair in BANK_NODES for name in pair)) + list(COUPLE_GATES)
     probes = " ".join(f"v({node})" for node in nodes)
@@ -175,13 +182,14 @@ def sweep(name, cases, vdd, levels, stop=STOP):
             amplitude = min(measure.steady_amplitude(time, waves[node], settle, stop, minimum=MIN_AMPLITUDE)
                             for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
         except ValueError as error:
-            if stop > STOP:
+            if stop > READ_STOP:
                 raise sim.SimulationError(f"{label}: the tanks are not oscillating steadily ({error})") from None
             print(f"  {label}: still settling at {stop * 1e9:.1f} ns ({error})", flush=True)
             settling.append(case)
             continue
         try:
             frequency = measure.frequency(time, waves["v(ip)"] - waves["v(in)"], 0.0, after=settle)
+            drift = measure.frequency_drift(time, waves["v(ip)"] - waves["v(in)"], 0.0, settle, stop)[2]
             power = -measure.time_average(time, waves["i(vosc)"], settle, stop) * (vdd + supply)
             vdg = max(measure.largest_difference(time, waves[f"v({node})"], waves[f"v({gate})"], settle, stop)
                       for node, gate in BANK_NODES)
@@ -189,10 +197,20 @@ def sweep(name, cases, vdd, levels, stop=STOP):
             lag = measure.phase_lag(time, waves["v(qp)"] - waves["v(qn)"], gates, frequency, settle, stop)
         except ValueError as error:
             raise sim.SimulationError(f"{label}: {error}") from None
-        results[label] = {"frequency": frequency, "power": power, "amplitude": amplitude, "vdg": vdg, "lag": lag}
-        print(f"  {label}: {frequency / 1e9:.4f} GHz, {amplitude:.3f} V peak a node, {power * 1e3:.2f} mW", flush=True)
+
+        # Refuse a frequency that still moves
+        if drift_limit is not None and abs(drift) > drift_limit:
+            if stop > READ_STOP:
+                raise sim.SimulationError(f"{label}: the frequency still drifts by {drift:+.0f} ppm between the halves of "
+                                          f"{settle * 1e9:.1f} to {stop * 1e9:.1f} ns, against {drift_limit:g} ppm")
+            print(f"  {label}: still drifting at {stop * 1e9:.1f} ns ({drift:+.0f} ppm)", flush=True)
+            settling.append(case)
+            continue
+        results[label] = {"frequency": frequency, "power": power, "amplitude": amplitude, "vdg": vdg, "lag": lag, "drift": drift}
+        print(f"  {label}: {frequency / 1e9:.4f} GHz, drift {drift:+.0f} ppm, {amplitude:.3f} V peak a node, "
+              f"{power * 1e3:.2f} mW", flush=True)
     if settling:
-        results.update(sweep(f"{name}_long", settling, vdd, levels, stop=2 * STOP))
+        results.update(sweep(f"{name}_long", settling, vdd, levels, stop=2 * READ_STOP, drift_limit=drift_limit))
     return results
 
 
@@ -304,8 +322,10 @@ def bench():
     levels = running_levels(vdd, corner["coil_q"])
     print(f"band sweep at {corner['name']}, coil Q {corner['coil_q']:g}", flush=True)
     cases = [(f"code{code}_vd{index}", code, vd, 0.0, 0.0) for code in CODES for index, vd in enumerate(SWEEP_VD)]
-    results = sweep("osc_bands", cases, vdd, levels)
+    results = sweep("osc_bands", cases, vdd, levels, drift_limit=DRIFT_PPM)
     table = {code: {vd: results[f"code{code}_vd{index}"]["frequency"] for index, vd in enumerate(SWEEP_VD)} for code in CODES}
+    drift = max(abs(value["drift"]) for value in results.values())
+    print(f"  largest drift of a band code between its windows {drift:.0f} ppm", flush=True)
     try:
         band_figures = measure.tuning_figures(table, EDGE_VD[0], EDGE_VD[1])
         margin_low, margin_high = measure.band_margins(band_figures["f_low"], band_figures["f_high"], *BAND)
@@ -344,6 +364,7 @@ def bench():
     sim.figure("overlap_mhz", band_figures["overlap"] / 1e6)
     sim.figure("margin_low_pct", margin_low)
     sim.figure("margin_high_pct", margin_high)
+    sim.figure("band_drift_ppm", drift)
     sim.figure("range_steps_min", band_figures["range_steps_min"])
     sim.figure("amp_min_v", amplitude)
     sim.figure("coil_q", corner["coil_q"])

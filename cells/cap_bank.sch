@@ -5,13 +5,7 @@ V {}
 S {}
 E {}
 T {Tank capacitor bank} -400 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=8.26 L=8.26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=tp}
-C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=tn}
-T {fixed part of the tank, drawn as a pair for symmetry; less the lag resistors' 6 fF a node} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=8.26 L=8.26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -30 0 1 {name=l3 lab=tn}
-C {devices/lab_pin.sym} 300 30 0 1 {name=l4 lab=tp}
+T {No fixed capacitor: with the 2.45 nH coil the cores, varactors and switches leave none to add.} -400 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l5 lab=b0_b}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=b0}
@@ -23,19 +17,19 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l9 lab=b0_b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=b0}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C11 model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C11 model=cap_mim_m3_1 W=3.82 L=3.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l13 lab=tp}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l14 lab=x0p}
-T {unit 35 fF a side, about 17 fF differential on} 1240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C12 model=cap_mim_m3_1 W=4.07 L=4.07 MF=1 spiceprefix=X}
+T {unit 32 fF a side, about 16 fF differential on, sized for the 2.45 nH coil} 1240 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C12 model=cap_mim_m3_1 W=3.82 L=3.82 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l15 lab=tn}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l16 lab=x0n}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M3 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M3 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l17 lab=x0p}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l18 lab=b0_b}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l19 lab=x0n}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l20 lab=vss}
-T {switch Q about 30 at 4 GHz; a set bit opens it} 1840 -70 0 0 0.2 0.2 {}
+T {10 um for a switch Q near 15 at ss, 4 GHz; wider only adds off-state load to code 15; a set bit opens it} 1840 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=R1 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l21 lab=x0p}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l22 lab=pl0}
@@ -55,13 +49,13 @@ C {devices/lab_pin.sym} 920 230 0 1 {name=l31 lab=b1_b}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l32 lab=b1}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 260 0 0 {name=C21 model=cap_mim_m3_1 W=4.07 L=4.07 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 260 0 0 {name=C21 model=cap_mim_m3_1 W=3.82 L=3.82 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l35 lab=tp}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l36 lab=x1p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 260 0 0 {name=C22 model=cap_mim_m3_1 W=4.07 L=4.07 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 260 0 0 {name=C22 model=cap_mim_m3_1 W=3.82 L=3.82 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l37 lab=tn}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l38 lab=x1n}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M13 L=0.15 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M13 L=0.15 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l39 lab=x1p}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l40 lab=b1_b}
 C {devices/lab_pin.sym} 1820 290 0 1 {name=l41 lab=x1n}
@@ -85,13 +79,13 @@ C {devices/lab_pin.sym} 920 490 0 1 {name=l53 lab=b2_b}
 C {devices/lab_pin.sym} 880 520 0 0 {name=l54 lab=b2}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=C31 model=cap_mim_m3_1 W=4.07 L=4.07 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 520 0 0 {name=C31 model=cap_mim_m3_1 W=3.82 L=3.82 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 490 0 1 {name=l57 lab=tp}
 C {devices/lab_pin.sym} 1200 550 0 1 {name=l58 lab=x2p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 520 0 0 {name=C32 model=cap_mim_m3_1 W=4.07 L=4.07 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 520 0 0 {name=C32 model=cap_mim_m3_1 W=3.82 L=3.82 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 490 0 1 {name=l59 lab=tn}
 C {devices/lab_pin.sym} 1500 550 0 1 {name=l60 lab=x2n}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 520 0 0 {name=M23 L=0.15 W=8 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 520 0 0 {name=M23 L=0.15 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 490 0 1 {name=l61 lab=x2p}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l62 lab=b2_b}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l63 lab=x2n}
@@ -114,13 +108,13 @@ C {devices/lab_pin.sym} 920 750 0 1 {name=l75 lab=b3_b}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l76 lab=b3}
 C {devices/lab_pin.sym} 920 810 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 920 780 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 780 0 0 {name=C41 model=cap_mim_m3_1 W=4.07 L=4.07 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 780 0 0 {name=C41 model=cap_mim_m3_1 W=3.82 L=3.82 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 750 0 1 {name=l79 lab=tp}
 C {devices/lab_pin.sym} 1200 810 0 1 {name=l80 lab=x3p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 780 0 0 {name=C42 model=cap_mim_m3_1 W=4.07 L=4.07 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 780 0 0 {name=C42 model=cap_mim_m3_1 W=3.82 L=3.82 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 750 0 1 {name=l81 lab=tn}
 C {devices/lab_pin.sym} 1500 810 0 1 {name=l82 lab=x3n}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=M33 L=0.15 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 780 0 0 {name=M33 L=0.15 W=10 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l83 lab=x3p}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l84 lab=b3_b}
 C {devices/lab_pin.sym} 1820 810 0 1 {name=l85 lab=x3n}
