@@ -22,6 +22,11 @@ SETTLE = 1.6e-9
 # quarter of the run lies within DRIFT_PPM of that over the third quarter.
 READ_STOP = 12e-9
 DRIFT_PPM = 100.0
+# The varactor references and gates settle from the start with a time constant of about 12 ns and
+# leave a 12 ns read up to about 250 ppm high, so the two codes that set row 1's ends run for five
+# time constants and are read over their last 12 ns.
+END_START = 48e-9
+END_STOP = 60e-9
 TSTEP = 4.4e-12
 STEP_VDD = 0.05
 MIN_AMPLITUDE = 0.3
@@ -149,12 +154,14 @@ def code_lines(code, vdd):
     return [f"alter vb{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
 
-def sweep(name, cases, vdd, levels, stop=READ_STOP, drift_limit=None):
+def sweep(name, cases, vdd, levels, stop=READ_STOP, drift_limit=None, start=None):
     """Run one transient per case (label, code, vd, vcm shift, supply shift) and measure each steady tank.
 
-    A case whose tanks are still settling, or whose frequency drifts by more than DRIFT_LIMIT ppm
-    between the halves of its window where a limit is given, is run once more for twice as long and
-    measured over the second half of that run; a case that is not settled then fails the bench.
+    Each case is measured from START, or over the second half of its run. A case whose tanks are
+    still settling, or whose frequency drifts by more than DRIFT_LIMIT ppm between the halves of its
+    window where a limit is given, is run once more for twice as long and measured over the second
+    half of that run; a case that is not settled then fails the bench, and so does any case of a run
+    longer than READ_STOP.
     """
     nodes = list(dict.fromkeys(name for pair in BANK_NODES for name in pair)) + list(COUPLE_GATES)
     probes = " ".join(f"v({node})" for node in nodes)
@@ -171,7 +178,7 @@ def sweep(name, cases, vdd, levels, stop=READ_STOP, drift_limit=None):
     sim.run(name, body, includes=LEVELS)
 
     # Measure each case over the second half of its run, once its tanks are steady
-    settle = stop / 2
+    settle = stop / 2 if start is None else start
     results = {}
     settling = []
     for case in cases:
@@ -328,7 +335,21 @@ def bench():
     print(f"  largest drift of a band code between its windows {drift:.0f} ppm", flush=True)
     try:
         band_figures = measure.tuning_figures(table, EDGE_VD[0], EDGE_VD[1])
-        margin_low, margin_high = measure.band_margins(band_figures["f_low"], band_figures["f_high"], *BAND)
+    except ValueError as error:
+        raise sim.SimulationError(str(error)) from None
+
+    # Run the codes at row 1's ends for five bias time constants
+    low_code = min(CODES, key=lambda code: table[code][EDGE_VD[1]])
+    high_code = max(CODES, key=lambda code: table[code][EDGE_VD[0]])
+    print(f"band ends after {END_STOP * 1e9:.0f} ns", flush=True)
+    ends = sweep("osc_ends", [("end_low", low_code, EDGE_VD[1], 0.0, 0.0), ("end_high", high_code, EDGE_VD[0], 0.0, 0.0)],
+                 vdd, levels, stop=END_STOP, drift_limit=DRIFT_PPM, start=END_START)
+    f_low, f_high = ends["end_low"]["frequency"], ends["end_high"]["frequency"]
+    for label, code, vd, settled in (("low", low_code, EDGE_VD[1], f_low), ("high", high_code, EDGE_VD[0], f_high)):
+        print(f"  {label} end, code {code} at vd {vd:+.1f} V: {settled / 1e9:.4f} GHz, "
+              f"{(table[code][vd] - settled) / settled * 1e6:+.0f} ppm from its {READ_STOP * 1e9:.0f} ns read", flush=True)
+    try:
+        margin_low, margin_high = measure.band_margins(f_low, f_high, *BAND)
     except ValueError as error:
         raise sim.SimulationError(str(error)) from None
 
@@ -359,8 +380,8 @@ def bench():
     plot(table, sim.folder() / "tuning.png", corner["name"])
 
     print("figures from the schematic", flush=True)
-    sim.figure("f_low_ghz", band_figures["f_low"] / 1e9)
-    sim.figure("f_high_ghz", band_figures["f_high"] / 1e9)
+    sim.figure("f_low_ghz", f_low / 1e9)
+    sim.figure("f_high_ghz", f_high / 1e9)
     sim.figure("overlap_mhz", band_figures["overlap"] / 1e6)
     sim.figure("margin_low_pct", margin_low)
     sim.figure("margin_high_pct", margin_high)

@@ -50,7 +50,7 @@ C {sky130_fd_pr/res_high_po.sym} 300 260 0 0 {name=R1 W=0.35 L=18 model=res_high
 C {devices/lab_pin.sym} 300 230 0 1 {name=l29 lab=gnp}
 C {devices/lab_pin.sym} 300 290 0 1 {name=l30 lab=vgn}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l31 lab=vss}
-T {20k gate bias from vgn and vgp, far above the tank's 550 ohm} 340 190 0 0 0.2 0.2 {}
+T {20k gate bias from vgn and vgp, far above the coil's 680 ohm at 4 GHz} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 260 0 0 {name=R2 W=0.35 L=18 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l32 lab=gnn}
 C {devices/lab_pin.sym} 600 290 0 1 {name=l33 lab=vgn}

@@ -9,7 +9,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=10 L=15 model=res_high_po sp
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=gp}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=glp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {lag resistor, 360 ohm, 10 um wide for 0.27 % sigma: 1 % between the I and Q lags costs 0.3 deg} 40 -70 0 0 0.2 0.2 {}
+T {lag resistor, about 530 ohm, 10 um wide for 0.22 % sigma: 1 % between the I and Q lags costs 0.3 deg} 40 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2 W=10 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l4 lab=gn}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l5 lab=gln}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1520 0 0 1 {name=l22 lab=vddo}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l23 lab=glp}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l24 lab=vss}
-T {lag cap, 72 fF, above the gate load: 54 deg at 4 GHz, tt, 46 at ff} 40 190 0 0 0.2 0.2 {}
+T {lag cap, 20 fF beside the gate load: 52 deg at 4 GHz, tt, 46 at ff; a long resistor and a small cap keep the lag for less tank loss} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l25 lab=gln}
 C {devices/lab_pin.sym} 300 290 0 1 {name=l26 lab=vss}
