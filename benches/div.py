@@ -15,7 +15,10 @@ TANK_OHMS = 250
 STEP = 5e-12
 WIRE = 5e-15
 IB_NOMINAL = 100e-6
-CELLS = {"div2": "div2_cml", "conv": "cml2cmos", "tspc": "div16_tspc"}
+CELLS = {"div2": "div2_cml", "conv": "cml2cmos", "sel": "phase_sel", "tspc": "div16_tspc"}
+PHASE_BITS = ("phase2", "phase1", "phase0")
+I_PHASES = ("ck_i0", "ck_i1", "ck_i2", "ck_i3")
+Q_PHASES = ("ck_q0", "ck_q1", "ck_q2", "ck_q3")
 
 ENABLE = 1e-9
 PHASE_STOP = 6e-9
@@ -40,6 +43,18 @@ COUNTER_GHZ = (2.0, 2.6, 3.2, 4.0)
 COUNTER_FB_PERIODS = 4
 COUNTER_RATIO = 16
 COUNTER_START = 0.6e-9
+
+# Phase steps: every +1 step from each of the eight codes at eight instants 62.5 ps apart, three
+# steps an fb period, each requested well clear of the fb edges so that every fb period holds its own
+# steps whole. The second run starts the replica in its other state, one step from each code.
+PHASES = 8
+PHASE_STEP = T_CK / PHASES
+STEP_TOLERANCE = 0.1
+STEPS_AT = (1.0e-9, 3.2e-9, 5.4e-9)
+INSTANT_START = 20e-12
+STEP_GUARD = 1.0e-9
+FB_PERIOD = RATIO / F_VCO
+SETTLE_PERIODS = 1
 
 
 def pwl(points, vdd):
@@ -66,9 +81,22 @@ def wires(nets):
     return "".join(f"cwire_{net} {net} 0 {WIRE:g}\n" for net in nets)
 
 
-def front_end(vdd, peak, frequency=F_VCO):
-    """Bias cell, tank-like source and the divide-by-two."""
-    return f"""
+def select_load(net):
+    """The phase select's gates on one of its phase inputs, as one inverter of the same gate area."""
+    return (f"xsel_{net}p sel_{net} {net} vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=0.15\n"
+            f"xsel_{net}n sel_{net} {net} 0 0 sky130_fd_pr__nfet_01v8 W=1.26 L=0.15\n")
+
+
+def front_end(vdd, peak, frequency=F_VCO, quadrature=False, flipped=False):
+    """Bias cell, tank-like sources, the dividers and their converters.
+
+    The main divide-by-two runs from the I source. With QUADRATURE the replica runs from a Q source a
+    quarter of a period later, started in the main one's state (or the other one when FLIPPED), and
+    the eight phases drive the phase select into ck2. Without it the replica's bias branch ends in a
+    diode and the main phases carry the phase select's input load.
+    """
+    high, low = f"{vdd - 0.1:.3f}", f"{vdd - 0.5:.3f}"
+    deck = f"""
 * supplies, one a block
 vsup vdd 0 {vdd}
 vdiv2 vdd_div2 0 {vdd}
@@ -77,7 +105,6 @@ vconv vdd_conv 0 {vdd}
 * bias cell, with the pump reference on its own diode
 xbias vdd ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
 xpump_ref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
-xreplica_ib ib_cmlq ib_cmlq 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5
 vib ib_cml ib_div 0
 
 * tank-like clock through the tank's own impedance
@@ -86,15 +113,51 @@ vtank_n tank_n 0 sin({TANK_CM} {peak:.4g} {frequency:g} 0 0 180)
 rtank_p tank_p ckp {TANK_OHMS}
 rtank_n tank_n ckn {TANK_OHMS}
 
-* divide-by-two and converter, started from one state
-xdiv2 ckp ckn div_p div_n ib_div en vdd_div2 0 div2_cml
-xconv div_p div_n ck2 ck_en vdd_conv 0 cml2cmos
-.ic v(div_p)={vdd - 0.1:.3f} v(div_n)={vdd - 0.5:.3f}
-{wires(["div_p", "div_n", "ck2", "ib_cml", "ib_cmlq", "en", "ck_en"])}"""
+* main divide-by-two and its converters, started from one state
+xdiv2 ckp ckn div_p div_n div_mp div_mn ib_div en vdd_div2 0 div2_cml
+xconv div_p div_n ck_i0 ck_i2 vdd_conv 0 cml2cmos
+xconv_m div_mp div_mn ck_i3 ck_i1 vdd_conv 0 cml2cmos
+.ic v(div_p)={high} v(div_n)={low}
+{wires(["div_p", "div_n", "div_mp", "div_mn", *I_PHASES, "ib_cml", "ib_cmlq", "en", "ck_en"])}"""
+    if not quadrature:
+        return deck + f"""
+* replica branch and the phase select's load
+xreplica_ib ib_cmlq ib_cmlq 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5
+{"".join(select_load(net) for net in I_PHASES)}"""
+    first, second = (low, high) if flipped else (high, low)
+    return deck + f"""
+* Q source a quarter period behind, and the replica as the oscillator has it
+vdiv2q vdd_div2q 0 {vdd}
+vconvq vdd_convq 0 {vdd}
+vsel vdd_sel 0 {vdd}
+vibq ib_cmlq ib_divq 0
+vtank_qp tank_qp 0 sin({TANK_CM} {peak:.4g} {frequency:g} 0 0 -90)
+vtank_qn tank_qn 0 sin({TANK_CM} {peak:.4g} {frequency:g} 0 0 90)
+rtank_qp tank_qp ckqp {TANK_OHMS}
+rtank_qn tank_qn ckqn {TANK_OHMS}
+xdiv2q ckqp ckqn rep_p rep_n rep_mp rep_mn ib_divq vdd vdd_div2q 0 div2_cml
+xconvq rep_p rep_n ck_q0 ck_q2 vdd_convq 0 cml2cmos
+xconvq_m rep_mp rep_mn ck_q3 ck_q1 vdd_convq 0 cml2cmos
+.ic v(rep_p)={first} v(rep_n)={second}
+
+* phase select into the counter clock
+xsel ck_i3 ck_i2 ck_i1 ck_i0 ck_q3 ck_q2 ck_q1 ck_q0 phase2 phase1 phase0 ck_en ck2 vdd_sel 0 phase_sel
+{wires(["rep_p", "rep_n", "rep_mp", "rep_mn", *Q_PHASES, "ck2", *PHASE_BITS])}"""
+
+
+def phase_pins(vdd, requests=(), first=0):
+    """Sources of phase[2:0] through 1 kohm, from code FIRST, each request stepping the code by one."""
+    lines = []
+    for bit, name in enumerate(PHASE_BITS):
+        weight = 1 << (len(PHASE_BITS) - 1 - bit)
+        levels = [(0, int(bool(first & weight)))]
+        levels += [(time, int(bool((first + index + 1) % PHASES & weight))) for index, time in enumerate(requests)]
+        lines.append(f"v{name} {name}_source 0 {pwl(levels, vdd)}\nr{name} {name}_source {name} 1k")
+    return "\n".join(lines)
 
 
 def chain_deck(vdd, release=None):
-    """The whole divider from a tank-like 4 GHz source to fb, held in preset when RELEASE is None."""
+    """The whole divider from tank-like quadrature 4 GHz sources to fb at phase 0, held in preset when RELEASE is None."""
     if release is None:
         preset, slip, stop, name = f"{vdd}", "0", PHASE_STOP, "phase"
     else:
@@ -105,7 +168,7 @@ def chain_deck(vdd, release=None):
     ck_en = pwl([(ENABLE, 1), (GATE_OFF, 0), (GATE_ON, 1)], vdd)
     loads = gate_load("fb", "pfd") + gate_load("fb", "logic")
     loads += "".join(gate_load(f"q{bit}", f"q{bit}") for bit in range(4))
-    return f"""{front_end(vdd, TANK_PEAK)}
+    return f"""{front_end(vdd, TANK_PEAK, quadrature=True)}
 vtspc vdd_tspc 0 {vdd}
 
 * controls
@@ -113,6 +176,7 @@ vck_en ck_en 0 {ck_en}
 vpreset preset 0 {preset}
 vslip slip 0 {slip}
 ven en 0 {enable}
+{phase_pins(vdd)}
 
 * counter and its loads
 xtspc ck2 fb q3 q2 q1 q0 preset slip vdd_tspc 0 div16_tspc
@@ -120,7 +184,33 @@ xtspc ck2 fb q3 q2 q1 q0 preset slip vdd_tspc 0 div16_tspc
 .options method=trap
 {sim.CONTROL}
 tran 1p {stop:.4e} 0 {STEP:.1e}
-wrdata {name}.dat v(ckp) v(ckn) i(vtank_p) i(vtank_n) v(div_p) v(div_n) v(ck2) v(fb) v(xtspc.ckg) v(xtspc.o0) v(xtspc.o1) v(xtspc.o2) v(xtspc.o3) v(preset) v(ck_en) i(vdiv2) i(vib) i(vconv) i(vtspc) v(ib_cml)
+wrdata {name}.dat v(ckp) v(ckn) i(vtank_p) i(vtank_n) v(div_p) v(div_n) v(ck_i0) v(ck_q0) v(ck2) v(fb) v(xtspc.ckg) v(xtspc.o0) v(xtspc.o1) v(xtspc.o2) v(xtspc.o3) v(preset) v(ck_en) i(vdiv2) i(vib) i(vconv) i(vdiv2q) i(vibq) i(vconvq) i(vsel) i(vtspc) v(ib_cml)
+.endc
+"""
+
+
+def steps_deck(vdd, name, release, requests, flipped):
+    """The chain at phase 0 from a preset release, stepped by one code at each request."""
+    stop = requests[-1] + FB_PERIOD + 2 * STEPS_AT[-1]
+    loads = gate_load("fb", "pfd") + gate_load("fb", "logic")
+    loads += "".join(gate_load(f"q{bit}", f"q{bit}") for bit in range(4))
+    return f"""{front_end(vdd, TANK_PEAK, quadrature=True, flipped=flipped)}
+vtspc vdd_tspc 0 {vdd}
+
+* controls
+vck_en ck_en 0 {pwl([(ENABLE, 1)], vdd)}
+vpreset preset 0 {pwl([(0, 1), (release, 0)], vdd)}
+vslip slip 0 0
+ven en 0 {vdd}
+{phase_pins(vdd, requests)}
+
+* counter and its loads
+xtspc ck2 fb q3 q2 q1 q0 preset slip vdd_tspc 0 div16_tspc
+{loads}{wires(["fb", "q3", "q2", "q1", "q0", "preset", "slip"])}
+.options method=trap
+{sim.CONTROL}
+tran 1p {stop:.4e} 0 {STEP:.1e}
+wrdata {name}.dat v(ck_i0) v(ck_q0) v(ck2) v(fb)
 .endc
 """
 
@@ -133,20 +223,19 @@ def input_cases():
 
 
 def input_deck(vdd):
-    """The divide-by-two and converter at each input amplitude and frequency of the sweeps."""
+    """The divide-by-two and its converters at each input amplitude and frequency of the sweeps."""
     runs = []
     for name, peak, frequency in input_cases():
         step = 1 / frequency / 50
         runs.append(f"alter @vtank_p[sin] = [ {TANK_CM} {peak:.4g} {frequency:g} 0 0 0 ]\n"
                     f"alter @vtank_n[sin] = [ {TANK_CM} {peak:.4g} {frequency:g} 0 0 180 ]\n"
                     f"tran {step:.3e} {SWEEP_STOP:.3e} 0 {step:.3e}\n"
-                    f"wrdata {name}.dat v(ckp) v(ckn) v(div_p) v(div_n) v(ck2) i(vib)\n"
+                    f"wrdata {name}.dat v(ckp) v(ckn) v(div_p) v(div_n) v(ck_i0) i(vib)\n"
                     f"destroy all\n")
     return f"""{front_end(vdd, CONTRACT_MV / 2000)}
-* controls and the counter's clock inputs as the load
+* controls
 ven en 0 {vdd}
 vck_en ck_en 0 {vdd}
-{gate_load("ck2", "tspc_a")}{gate_load("ck2", "tspc_b")}
 .options method=trap
 {sim.CONTROL}
 {"".join(runs)}.endc
@@ -185,13 +274,15 @@ def count_between(edges, start, stop):
 
 
 def release_time(vdd):
-    """A preset release halfway between two rising edges of the 2 GHz clock, found by a short run."""
+    """A preset release halfway between two rising edges of the 2 GHz clock, and a rising edge of
+    ck_i0 as the origin of the phase grid, found by a short run."""
     sim.run("phase", chain_deck(vdd))
     wave = sim.read_wrdata(sim.folder() / "phase.dat")
     edges = measure.crossings(wave["time"], wave["v(ck2)"], vdd / 2, "rise", after=PHASE_STOP - 3 * T_CK)
+    grid = measure.crossings(wave["time"], wave["v(ck_i0)"], vdd / 2, "rise", after=PHASE_STOP - 3 * T_CK)[0]
     release = edges[-1] + T_CK / 2 - EDGE / 2
     print(f"2 GHz clock rises at {edges[-1] * 1e9:.3f} ns; preset released at {release * 1e9:.3f} ns", flush=True)
-    return release
+    return release, grid
 
 
 def check_devices():
@@ -223,7 +314,7 @@ def check_inputs(vdd):
         settle = SWEEP_STOP - (SWEEP_PERIODS + 2) * 2 / frequency
         try:
             clock = measure.crossings(t, wave["v(ckp)"] - wave["v(ckn)"], 0.0, "rise", after=settle)
-            output = measure.crossings(t, wave["v(ck2)"], vdd / 2, "rise", after=settle)
+            output = measure.crossings(t, wave["v(ck_i0)"], vdd / 2, "rise", after=settle)
             good = measure.divides_by(clock, output, 2, SWEEP_PERIODS)
         except ValueError as error:
             if "crossing" not in str(error):
@@ -244,8 +335,9 @@ def check_inputs(vdd):
 
 
 def check_chain(vdd):
-    """Ratio, preset, slip, gate, power and input load of the whole chain."""
-    release = release_time(vdd)
+    """Ratio, preset, slip, gate, power and input load of the whole chain; returns the release, the
+    phase grid and the first fb edge after the release."""
+    release, grid = release_time(vdd)
     sim.run("chain", chain_deck(vdd, release))
     wave = sim.read_wrdata(sim.folder() / "chain.dat")
     t = wave["time"]
@@ -302,7 +394,7 @@ def check_chain(vdd):
         print(f"slip at {start * 1e9:.2f} ns moves fb by {steps[-1] * 1e12:+.1f} ps", flush=True)
     sim.figure("slip_step_ps", measure.worst(steps, key=lambda step: abs(step - T_CK)) * 1e12)
 
-    # Find the shortest high and low time of the converter output while the counter counts
+    # Find the shortest high and low time of the counter clock while the counter counts
     falls = measure.crossings(t, wave["v(ck2)"], half, "fall")
     widths = []
     for rise in ck2[ck2 > release]:
@@ -318,16 +410,19 @@ def check_chain(vdd):
 
     # Average each block's supply current at steady state; the divide-by-two's includes its bias branch
     window = (release + 2e-9, SLIPS[0])
-    blocks = {"div2": ("i(vdiv2)", "i(vib)"), "conv": ("i(vconv)",), "tspc": ("i(vtspc)",)}
-    total = 0.0
+    # The replica's own divide-by-two belongs to the oscillator's share, the rest to the divider's
+    blocks = {"div2": ("i(vdiv2)", "i(vib)"), "conv": ("i(vconv)", "i(vconvq)"), "sel": ("i(vsel)",),
+              "tspc": ("i(vtspc)",), "div2q": ("i(vdiv2q)", "i(vibq)")}
+    powers = {}
     for name, currents in blocks.items():
         power = 0.0
         for current in currents:
-            sign = 1 if current == "i(vib)" else -1
+            sign = 1 if current in ("i(vib)", "i(vibq)") else -1
             power += sign * measure.time_average(t, wave[current], *window) * vdd * 1e3
-        total += power
+        powers[name] = power
         sim.figure(f"power_{name}_mw", power)
-    sim.figure("power_mw", total)
+    sim.figure("power_budget_mw", powers["div2"] + powers["conv"] + powers["sel"])
+    sim.figure("power_mw", powers["div2"] + powers["conv"] + powers["sel"] + powers["tspc"])
     off = -measure.time_average(t, wave["i(vdiv2)"], DISABLE + 2e-9, STOP)
     off += measure.time_average(t, wave["i(vib)"], DISABLE + 2e-9, STOP)
     sim.figure("div2_off_ua", off * 1e6)
@@ -344,6 +439,97 @@ def check_chain(vdd):
         sim.figure(f"cin_{side}_ff", loads[-1] * 1e15)
         sim.figure(f"gin_{side}_us", admittance.real * 1e6)
     sim.figure("cin_mismatch_ff", abs(loads[0] - loads[1]) * 1e15)
+    return release, grid, fb[fb > releases[0]][0]
+
+
+def step_requests(first_fb, grid, count):
+    """Times of COUNT requests for a step of one code, len(STEPS_AT) to an fb period.
+
+    Each step moves fb one step later, so the schedule moves with it. Request s goes to instant
+    s // 8 of eight on the 2 GHz grid through GRID, 62.5 ps apart, so the steps from the eight codes
+    meet each instant once.
+    """
+    requests = []
+    for index in range(count):
+        period, slot = divmod(index, len(STEPS_AT))
+        edge = first_fb + period * (FB_PERIOD + len(STEPS_AT) * PHASE_STEP)
+        instant = INSTANT_START + (index // PHASES % PHASES) * PHASE_STEP
+        cycles = np.ceil((edge + STEPS_AT[slot] - grid - instant) / T_CK)
+        requests.append(grid + cycles * T_CK + instant)
+    return np.array(requests)
+
+
+def judge_steps(name, wave, requests, vdd, lag):
+    """Each step on the counter clock and each fb period against its steps; refuses a run whose replica
+    sits in the wrong state or whose fb edges come too close to a request."""
+    t = wave["time"]
+    half = vdd / 2
+    ck = measure.crossings(t, wave["v(ck2)"], half, "rise")
+    falls = measure.crossings(t, wave["v(ck2)"], half, "fall")
+    fb = measure.crossings(t, wave["v(fb)"], half, "rise")
+
+    # Refuse a replica that settled in the other state
+    main = measure.crossings(t, wave["v(ck_i0)"], half, "rise", after=requests[0])
+    replica = measure.crossings(t, wave["v(ck_q0)"], half, "rise", after=main[0])
+    seen = float(np.median((replica[:16] - main[:16]) % T_CK))
+    print(f"{name}: ck_q0 rises {seen * 1e12:.1f} ps after ck_i0", flush=True)
+    if abs(seen - lag) > PHASE_STEP / 2:
+        raise sim.SimulationError(f"{name}: the replica lags by {seen * 1e12:.1f} ps, not the {lag * 1e12:.1f} ps "
+                                  "of the state this run sets")
+
+    # Measure each step on the counter clock, counting every edge, so a runt moves it by a period
+    shifts = measure.phase_steps(ck, requests, T_CK)
+
+    # Refuse a schedule whose requests came near an fb edge while the steps were good, because the
+    # fb periods would then be judged against the wrong steps; a bad step has already failed
+    good = all(abs(shift - PHASE_STEP) <= STEP_TOLERANCE * PHASE_STEP for shift in shifts)
+    for request in requests:
+        before, after = fb[fb <= request], fb[fb > request]
+        if not before.size or not after.size:
+            raise sim.SimulationError(f"{name}: the request at {request * 1e9:.3f} ns has no fb edge on both sides")
+        if good and (request - before[-1] < STEP_GUARD or after[0] - request < 2 * STEP_GUARD):
+            raise sim.SimulationError(f"{name}: the request at {request * 1e9:.3f} ns lies "
+                                      f"{(request - before[-1]) * 1e9:.2f} ns after and "
+                                      f"{(after[0] - request) * 1e9:.2f} ns before an fb edge")
+    narrow = measure.narrowest_pulse(ck, falls, requests[0] - T_CK, requests[-1] + FB_PERIOD)
+    for index, (request, shift) in enumerate(zip(requests, shifts)):
+        code = index % PHASES
+        instant = ((request - main[0]) % T_CK) / PHASE_STEP
+        print(f"{name}: step {code} to {(code + 1) % PHASES} requested at {request * 1e9:.4f} ns "
+              f"(instant {instant:.2f} steps after ck_i0): {shift * 1e12:+.2f} ps", flush=True)
+
+    # Hold each fb period to its own steps; one without a step must be exactly 32 input periods
+    used = fb[(fb >= fb[fb <= requests[0]][-1]) & (fb <= fb[fb > requests[-1]][0])]
+    excess = measure.period_excess(used, RATIO / F_VCO)
+    counts = measure.edges_per_period(requests, used)
+    means = [error / count if count else PHASE_STEP + error for error, count in zip(excess, counts)]
+    for start, error, count in zip(used, excess, counts):
+        print(f"{name}: fb period from {start * 1e9:.3f} ns holds {count} steps and is {error * 1e12:+.2f} ps "
+              "longer than 32 input periods", flush=True)
+    print(f"{name}: narrowest counter clock pulse {narrow * 1e12:.1f} ps", flush=True)
+    return list(shifts), means, narrow
+
+
+def check_steps(vdd, release, grid, first_fb):
+    """Every step of one code at every instant, then one from each code with the replica the other way."""
+    start = first_fb + SETTLE_PERIODS * FB_PERIOD
+    steps, periods, narrow = [], [], []
+    for name, count, flipped, lag in (("steps", PHASES * PHASES, False, PHASE_STEP),
+                                      ("flipped", PHASES, True, PHASE_STEP + T_CK / 2)):
+        requests = step_requests(start, grid, count)
+        sim.run(name, steps_deck(vdd, name, release, requests, flipped))
+        wave = sim.read_wrdata(sim.folder() / f"{name}.dat")
+        shifts, means, pulse = judge_steps(name, wave, requests, vdd, lag)
+        steps += shifts
+        periods += means
+        narrow.append(pulse)
+    off = lambda value: abs(value - PHASE_STEP)
+    sim.figure("phase_steps", len(steps))
+    sim.figure("phase_step_min_ps", min(steps) * 1e12)
+    sim.figure("phase_step_max_ps", max(steps) * 1e12)
+    sim.figure("phase_fb_ps", measure.worst(periods, key=off) * 1e12)
+    sim.figure("phase_min_pulse_ps", min(narrow) * 1e12)
+    sim.figure("phase_step_ps", measure.worst(steps + periods, key=off) * 1e12)
 
 
 def counter_counts(t, ck, fb, vdd):
@@ -386,11 +572,11 @@ def check_counter(vdd):
 
 def bench():
     vdd = sim.corner()["vdd"]
-    print("every figure below comes from the schematic netlists of div2_cml, cml2cmos, div16_tspc and bias", flush=True)
+    print("every figure below comes from the schematic netlists of div2_cml, cml2cmos, phase_sel, div16_tspc and bias", flush=True)
     try:
         check_devices()
         check_inputs(vdd)
-        check_chain(vdd)
+        check_steps(vdd, *check_chain(vdd))
         check_counter(vdd)
     except (ValueError, IndexError) as error:
         raise sim.SimulationError(f"measurement found nothing: {error}") from None

@@ -14,7 +14,7 @@ import sim  # noqa: E402
 ROOT = sim.ROOT
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice", "spice/staquo.spice"]
 LEAVES = ["osc_core", "osc_couple", "cap_bank", "clk_buf", "pfd", "cp", "lpf",
-          "div2_cml", "cml2cmos", "div16_tspc", "bias", "vdac", "vcomp"]
+          "div2_cml", "cml2cmos", "phase_sel", "div16_tspc", "bias", "vdac", "vcomp"]
 
 FREF = 125e6
 RATIO = 32
@@ -51,12 +51,14 @@ LOCK_PPM = 100
 
 # Wire estimates on the nets that the characterisation deck wires itself, as in spice/staquo.spice
 ESTIMATES = {"ck_ip": "20f", "ck_qp": "20f", "ck_in": "20f", "ck_qn": "20f",
-             "half_p": "5f", "half_n": "5f", "ck_half": "5f", "fb": "5f",
+             "half_p": "5f", "half_n": "5f", "half_mp": "5f", "half_mn": "5f",
+             "ck_i0": "5f", "ck_i1": "5f", "ck_i2": "5f", "ck_i3": "5f", "ck_half": "5f", "fb": "5f",
              "q3": "5f", "q2": "5f", "q1": "5f", "q0": "5f",
              "vtp": "10f", "vtn": "10f",
              "ib_cml": "5f", "ib_cmlq": "5f", "icp_ref": "5f", "vcm": "5f", "vcal_p": "5f", "vcal_n": "5f",
              "vgn": "5f", "vgp": "5f", "vpl": "5f",
-             **{net: "5f" for net in ("b3", "b2", "b1", "b0", "sw_b", "en", "ck_en", "preset", "slip")}}
+             **{net: "5f" for net in ("b3", "b2", "b1", "b0", "sw_b", "en", "ck_en", "preset", "slip",
+                                      "phase2", "phase1", "phase0")}}
 
 
 def refuse_hooks():
@@ -77,7 +79,7 @@ def bits(code, names):
 def controls(code, extra=""):
     """Static controls through 1 kohm, band code as given."""
     levels = {**bits(code, ["b3", "b2", "b1", "b0"]), **bits(TRIM_CODE, TRIM_BITS), "sw_b": 0, "en": 1,
-              "ck_en": 1, "slip": 0, "pre_dm": 0, "pre_cm": 0, "cal_p": 0, "cal_n": 0,
+              "ck_en": 1, "slip": 0, "phase2": 0, "phase1": 0, "phase0": 0, "pre_dm": 0, "pre_cm": 0, "cal_p": 0, "cal_n": 0,
               **{f"code{bit}": 0 for bit in range(9)}, "dac_en": 0, "cmp_clk": 0, "cmp_swap": 0}
     lines = [f"v{name} {name}_source 0 {{{level}*vdd}}\nr{name} {name}_source {name} 1k" for name, level in levels.items()]
     return "\n".join(lines) + "\n" + extra
@@ -104,9 +106,11 @@ vtune_p vtp 0 {{vdd/2 + {vd / 2:.6f}}}
 vtune_n vtn 0 {{vdd/2 - {vd / 2:.6f}}}
 xbias en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd 0 bias
 xpump_diode icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 mult=20 m=20
-xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd 0 qvco
-xdiv2 ip in half_p half_n ib_cml en vdd 0 div2_cml
-xconv half_p half_n ck_half ck_en vdd 0 cml2cmos
+xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_q3 ck_q2 ck_q1 ck_q0 vdd 0 qvco
+xdiv2 ip in half_p half_n half_mp half_mn ib_cml en vdd 0 div2_cml
+xconv half_p half_n ck_i0 ck_i2 vdd 0 cml2cmos
+xconv_m half_mp half_mn ck_i3 ck_i1 vdd 0 cml2cmos
+xsel ck_i3 ck_i2 ck_i1 ck_i0 ck_q3 ck_q2 ck_q1 ck_q0 phase2 phase1 phase0 ck_en ck_half vdd 0 phase_sel
 xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd 0 div16_tspc
 xbuf_ip ip ck_ip en vdd 0 clk_buf
 xbuf_qp qp ck_qp en vdd 0 clk_buf
@@ -239,7 +243,7 @@ vsample vsample 0 0.6
 rref ref_source ref 50
 {controls(code, preset)}
 xip vdd 0 ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 {' '.join(TRIM_BITS)} sw_b en hold
-+ pre_dm pre_cm cal_p cal_n ck_en preset slip win lead fb q3 q2 q1 q0
++ pre_dm pre_cm cal_p cal_n ck_en preset slip phase2 phase1 phase0 win lead fb q3 q2 q1 q0
 + code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_swap cmp_out staquo_analog
 xload_ip ck_ip vsample 0 th_load
 xload_qp ck_qp vsample 0 th_load

@@ -1373,3 +1373,59 @@ def stage_copy(text, cell, nets, inputs):
     if strange:
         raise ValueError(f"the copy uses {' '.join(sorted(strange))}, which is neither copied nor an input")
     return [" ".join(words) for words in copied]
+
+
+def phase_steps(edges, requests, period):
+    """Shift of a clock across each request, from its rising EDGES and the request times.
+
+    The window of a request runs from the last edge at or before it to the last edge before the next
+    request, or to the clock's last edge. Its shift is the window's length less PERIOD for every edge
+    inside it, so an extra edge (a runt) or a missing one moves the result by a whole period.
+    """
+    clock = _edges("clock edges", edges, 2)
+    asked = _edges("requests", requests, 1)
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period:g}")
+    if asked[0] < clock[0] or asked[-1] >= clock[-1]:
+        raise ValueError("every request must lie between the first and the last clock edge")
+
+    shifts = []
+    bounds = np.append(asked[1:], np.inf)
+    for request, bound in zip(asked, bounds):
+        start = clock[clock <= request][-1]
+        inside = clock[(clock > start) & (clock < bound)]
+        if inside.size == 0:
+            raise ValueError(f"no clock edge between the request at {request:g} s and the next one")
+        shifts.append(float(inside[-1] - start - inside.size * period))
+    return np.array(shifts)
+
+
+def period_excess(edges, period):
+    """Each period between successive EDGES less the nominal PERIOD."""
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period:g}")
+    return period_series(edges) - period
+
+
+def narrowest_pulse(rises, falls, start, stop):
+    """Shortest high or low time of a clock between START and STOP, from its rising and falling edges."""
+    up = _edges("rising edges", rises)
+    down = _edges("falling edges", falls)
+    start, stop = _number("start", start), _number("stop", stop)
+    if stop <= start:
+        raise ValueError("stop must come after start")
+
+    # Merge the edges in time order; they must alternate
+    times = np.concatenate((up, down))
+    kinds = np.concatenate((np.ones(up.size), np.zeros(down.size)))
+    order = np.argsort(times, kind="stable")
+    times, kinds = times[order], kinds[order]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise ValueError("rising and falling edges do not alternate")
+    inside = (times >= start) & (times <= stop)
+    widths = np.diff(times[inside])
+    if widths.size == 0:
+        raise ValueError(f"fewer than two edges between {start:g} and {stop:g} s")
+    return float(widths.min())

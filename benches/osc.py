@@ -53,12 +53,13 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 
-* oscillator, main divider and converter
-* The counter is left off: it sits behind the converter, so it does not load the tank, and it was
-* a third of the deck's devices.
-xq ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 0 ib_cmlq vdd vdd_osc 0 qvco
-xdiv ip in div_p div_n ib_cml vdd vdd 0 div2_cml
-xconv div_p div_n div_out vdd vdd 0 cml2cmos
+* oscillator, main divider and converters
+* The phase select and counter are left off: they sit behind the converters, so they do not load
+* the tank, and they were a third of the deck's devices.
+xq ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 0 ib_cmlq ck_q3 ck_q2 ck_q1 ck_q0 vdd_osc 0 qvco
+xdiv ip in div_p div_n div_mp div_mn ib_cml vdd vdd 0 div2_cml
+xconv div_p div_n ck_i0 ck_i2 vdd 0 cml2cmos
+xconv_m div_mp div_mn ck_i3 ck_i1 vdd 0 cml2cmos
 
 * output buffers into their switch loads
 vsample vsample 0 0.6
@@ -76,7 +77,12 @@ cwire_vtp vtp 0 10f
 cwire_vtn vtn 0 10f
 cwire_div_p div_p 0 5f
 cwire_div_n div_n 0 5f
-cwire_div_out div_out 0 5f
+cwire_div_mp div_mp 0 5f
+cwire_div_mn div_mn 0 5f
+cwire_ck_i0 ck_i0 0 5f
+cwire_ck_i1 ck_i1 0 5f
+cwire_ck_i2 ck_i2 0 5f
+cwire_ck_i3 ck_i3 0 5f
 cwire_ck_ip ck_ip 0 20f
 cwire_ck_qp ck_qp 0 20f
 cwire_ck_in ck_in 0 20f

@@ -6,7 +6,7 @@ S {}
 E {}
 T {CML to CMOS converter} -900 -640 0 0 0.4 0.4 {}
 T {The first stage is lvt and biased at its own trip point by an equal replica, so it keeps gain at 1.71 V and -40 C, where standard devices leave it about 0.1 V of overdrive.} -900 -560 0 0 0.25 0.25 {}
-T {en is retimed by a flop on the falling edge of y, so it reaches the gate only while y is low, when the gate output is low anyway, and the clock starts and stops without a runt pulse. A latch alone passed a runt of 86 ps at ff, -40 C with high resistors, where en rose within a few ps of the latch closing.} -900 -520 0 0 0.25 0.25 {}
+T {outp follows qp and outn follows qn through four equal stages each, so the two phases stay half a period apart. The clock gate lives in the phase select.} -900 -520 0 0 0.25 0.25 {}
 T {AC coupling} -900 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -900 -300 0 0 {name=p1 lab=qp}
 C {devices/ipin.sym} -900 -100 0 0 {name=p2 lab=qn}
@@ -72,99 +72,63 @@ C {devices/lab_pin.sym} 420 -230 0 1 {name=l39 lab=y}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l40 lab=x}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l42 lab=vss}
-T {restores full swing, drives latch and gate} 440 -420 0 0 0.2 0.2 {}
-T {enable retiming on the falling edge of y} 800 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -450 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -480 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 780 -450 0 0 {name=l44 lab=en}
-C {devices/lab_pin.sym} 820 -420 0 1 {name=l45 lab=fx}
-C {devices/lab_pin.sym} 820 -450 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -330 0 1 {name=l47 lab=fx}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l48 lab=y}
-C {devices/lab_pin.sym} 820 -270 0 1 {name=l49 lab=fa}
-C {devices/lab_pin.sym} 820 -300 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -180 0 1 {name=l51 lab=fa}
-C {devices/lab_pin.sym} 780 -150 0 0 {name=l52 lab=en}
-C {devices/lab_pin.sym} 820 -120 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 820 -150 0 1 {name=l54 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -450 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 -480 0 1 {name=l55 lab=vdd}
-C {devices/lab_pin.sym} 930 -450 0 0 {name=l56 lab=y}
-C {devices/lab_pin.sym} 970 -420 0 1 {name=l57 lab=fp}
-C {devices/lab_pin.sym} 970 -450 0 1 {name=l58 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 -330 0 1 {name=l59 lab=fp}
-C {devices/lab_pin.sym} 930 -300 0 0 {name=l60 lab=fx}
-C {devices/lab_pin.sym} 970 -270 0 1 {name=l61 lab=fy}
-C {devices/lab_pin.sym} 970 -300 0 1 {name=l62 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -150 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 970 -180 0 1 {name=l63 lab=fy}
-C {devices/lab_pin.sym} 930 -150 0 0 {name=l64 lab=y}
-C {devices/lab_pin.sym} 970 -120 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 970 -150 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -450 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -480 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 1080 -450 0 0 {name=l92 lab=fy}
-C {devices/lab_pin.sym} 1120 -420 0 1 {name=l93 lab=fc}
-C {devices/lab_pin.sym} 1120 -450 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=l95 lab=fc}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l96 lab=y}
-C {devices/lab_pin.sym} 1120 -270 0 1 {name=l97 lab=ens_b}
-C {devices/lab_pin.sym} 1120 -300 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -180 0 1 {name=l99 lab=ens_b}
-C {devices/lab_pin.sym} 1080 -150 0 0 {name=l100 lab=fy}
-C {devices/lab_pin.sym} 1120 -120 0 1 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1120 -150 0 1 {name=l102 lab=vss}
-T {TSPC flop, clocked by y falling, output inverted; minimum, it switches once a window} 760 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -450 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -480 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 1280 -450 0 0 {name=l104 lab=ens_b}
-C {devices/lab_pin.sym} 1320 -420 0 1 {name=l105 lab=enl}
-C {devices/lab_pin.sym} 1320 -450 0 1 {name=l106 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l107 lab=enl}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l108 lab=ens_b}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=l110 lab=vss}
-T {restores the polarity, minimum} 1260 -540 0 0 0.2 0.2 {}
-T {clock gate and driver} 1500 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -450 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -480 0 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 1480 -450 0 0 {name=l68 lab=y}
-C {devices/lab_pin.sym} 1520 -420 0 1 {name=l69 lab=w}
-C {devices/lab_pin.sym} 1520 -450 0 1 {name=l70 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -450 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -480 0 1 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 1680 -450 0 0 {name=l72 lab=enl}
-C {devices/lab_pin.sym} 1720 -420 0 1 {name=l73 lab=w}
-C {devices/lab_pin.sym} 1720 -450 0 1 {name=l74 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -330 0 1 {name=l75 lab=w}
-C {devices/lab_pin.sym} 1480 -300 0 0 {name=l76 lab=y}
-C {devices/lab_pin.sym} 1520 -270 0 1 {name=l77 lab=wm}
-C {devices/lab_pin.sym} 1520 -300 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -150 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -180 0 1 {name=l79 lab=wm}
-C {devices/lab_pin.sym} 1480 -150 0 0 {name=l80 lab=enl}
-C {devices/lab_pin.sym} 1520 -120 0 1 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 1520 -150 0 1 {name=l82 lab=vss}
-T {NAND, stacked nMOS doubled} 1540 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -350 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -380 0 1 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 1980 -350 0 0 {name=l84 lab=w}
-C {devices/lab_pin.sym} 2020 -320 0 1 {name=l85 lab=out}
-C {devices/lab_pin.sym} 2020 -350 0 1 {name=l86 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -230 0 1 {name=l87 lab=out}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l88 lab=w}
-C {devices/lab_pin.sym} 2020 -170 0 1 {name=l89 lab=vss}
-C {devices/lab_pin.sym} 2020 -200 0 1 {name=l90 lab=vss}
-T {drives the counter clock input and 5 fF of wire} 2040 -420 0 0 0.2 0.2 {}
-C {devices/opin.sym} 2400 -300 0 0 {name=p3 lab=out}
-C {devices/ipin.sym} -900 600 0 0 {name=p4 lab=en}
-C {devices/iopin.sym} 2400 300 0 0 {name=p5 lab=vdd}
-C {devices/iopin.sym} 2400 500 0 0 {name=p6 lab=vss}
+T {restores full swing} 440 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 50 0 0 {name=M9 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 20 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 380 50 0 0 {name=l44 lab=xb}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l45 lab=yb}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l46 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l47 lab=yb}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l48 lab=xb}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l50 lab=vss}
+T {as above, for the complement} 440 -20 0 0 0.2 0.2 {}
+T {third stage} 800 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -350 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -380 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 780 -350 0 0 {name=l52 lab=y}
+C {devices/lab_pin.sym} 820 -320 0 1 {name=l53 lab=w}
+C {devices/lab_pin.sym} 820 -350 0 1 {name=l54 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -230 0 1 {name=l55 lab=w}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l56 lab=y}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 820 -200 0 1 {name=l58 lab=vss}
+T {taper to the driver, minimum} 840 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 50 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 20 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 780 50 0 0 {name=l60 lab=yb}
+C {devices/lab_pin.sym} 820 80 0 1 {name=l61 lab=wb}
+C {devices/lab_pin.sym} 820 50 0 1 {name=l62 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l63 lab=wb}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l64 lab=yb}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l66 lab=vss}
+T {drivers} 1200 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -350 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -380 0 1 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 1180 -350 0 0 {name=l68 lab=w}
+C {devices/lab_pin.sym} 1220 -320 0 1 {name=l69 lab=outp}
+C {devices/lab_pin.sym} 1220 -350 0 1 {name=l70 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l71 lab=outp}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l72 lab=w}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l74 lab=vss}
+T {drives one phase-select input and 5 fF of wire} 1240 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 20 0 1 {name=l75 lab=vdd}
+C {devices/lab_pin.sym} 1180 50 0 0 {name=l76 lab=wb}
+C {devices/lab_pin.sym} 1220 80 0 1 {name=l77 lab=outn}
+C {devices/lab_pin.sym} 1220 50 0 1 {name=l78 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l79 lab=outn}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l80 lab=wb}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l82 lab=vss}
+C {devices/opin.sym} 1600 -300 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} 1600 100 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} 1600 300 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} 1600 500 0 0 {name=p6 lab=vss}

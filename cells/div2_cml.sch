@@ -142,6 +142,9 @@ C {devices/lab_pin.sym} 1320 250 0 1 {name=l88 lab=vss}
 T {tail, as the master} 1340 180 0 0 0.2 0.2 {}
 C {devices/opin.sym} 1900 -300 0 0 {name=p3 lab=qp}
 C {devices/opin.sym} 1900 -100 0 0 {name=p4 lab=qn}
+T {master outputs, a quarter of the 2 GHz period ahead of the slave's and loaded by a converter as the slave's are} 1900 -40 0 0 0.2 0.2 {}
+C {devices/opin.sym} 1900 0 0 0 {name=p9 lab=mp}
+C {devices/opin.sym} 1900 100 0 0 {name=p10 lab=mn}
 T {bias and enable} 0 440 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -900 600 0 0 {name=p5 lab=ib}
 C {devices/ipin.sym} -900 800 0 0 {name=p6 lab=en}

@@ -1,6 +1,6 @@
 * Quadrature LC oscillator
 
-.subckt qvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd vss
+.subckt qvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_q3 ck_q2 ck_q1 ck_q0 vdd vss
 
 * I and Q cores
 xcore_i ip in vtp vtn vgn vgp sw_b vddo_i vdd vss osc_core
@@ -21,9 +21,11 @@ xcoil_q qp qn coil_pi
 * Replica divider on the Q tank
 * It copies the main divider's load on the I tank, including the switching Miller charge,
 * because a tank asymmetry of 0.4 fF a node already costs 0.5 degrees of quadrature. It has no
-* enable of its own and stops with ib_cmlq.
-xdiv_replica qp qn rep_qp rep_qn ib_cmlq vdd vdd vss div2_cml
-xconv_replica rep_qp rep_qn rep_out ck_en vdd vss cml2cmos
+* enable of its own and stops with ib_cmlq. Its four phases, 62.5 ps after the main divider's,
+* go to the phase select.
+xdiv_replica qp qn rep_qp rep_qn rep_mp rep_mn ib_cmlq vdd vdd vss div2_cml
+xconv_replica rep_qp rep_qn ck_q0 ck_q2 vdd vss cml2cmos
+xconv_replica_m rep_mp rep_mn ck_q3 ck_q1 vdd vss cml2cmos
 
 
 * Wire estimates, plain capacitors until the block is drawn, equal on I and Q
@@ -33,6 +35,13 @@ cwire_qp qp vss 20f
 cwire_qn qn vss 20f
 cwire_rep_qp rep_qp vss 5f
 cwire_rep_qn rep_qn vss 5f
-cwire_rep_out rep_out vss 5f
+cwire_rep_mp rep_mp vss 5f
+cwire_rep_mn rep_mn vss 5f
+
+* The replica's phases carry their wire estimates here, up to the phase select
+cwire_ck_q0 ck_q0 vss 5f
+cwire_ck_q1 ck_q1 vss 5f
+cwire_ck_q2 ck_q2 vss 5f
+cwire_ck_q3 ck_q3 vss 5f
 
 .ends qvco

@@ -2,7 +2,7 @@
 
 .subckt staquo_analog vdd vss ref ck_ip ck_qp ck_in ck_qn
 + b3 b2 b1 b0 trim5 trim4 trim3 trim2 trim1 trim0
-+ sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip
++ sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip phase2 phase1 phase0
 + win lead fb q3 q2 q1 q0
 + code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_swap cmp_out
 
@@ -10,11 +10,13 @@
 xbias en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd vss bias
 
 * oscillator with its replica divider on the Q tank
-xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd vss qvco
+xqvco ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_q3 ck_q2 ck_q1 ck_q0 vdd vss qvco
 
-* feedback divider on the I tank
-xdiv2 ip in half_p half_n ib_cml en vdd vss div2_cml
-xconv half_p half_n ck_half ck_en vdd vss cml2cmos
+* feedback divider on the I tank, the phase select over both dividers' phases, and the counter
+xdiv2 ip in half_p half_n half_mp half_mn ib_cml en vdd vss div2_cml
+xconv half_p half_n ck_i0 ck_i2 vdd vss cml2cmos
+xconv_m half_mp half_mn ck_i3 ck_i1 vdd vss cml2cmos
+xsel ck_i3 ck_i2 ck_i1 ck_i0 ck_q3 ck_q2 ck_q1 ck_q0 phase2 phase1 phase0 ck_en ck_half vdd vss phase_sel
 xdiv16 ck_half fb q3 q2 q1 q0 preset slip vdd vss div16_tspc
 
 * detector, pump and filter
@@ -43,6 +45,12 @@ cwire_ck_qn ck_qn vss 20f
 * clock and logic nets between cells
 cwire_half_p half_p vss 5f
 cwire_half_n half_n vss 5f
+cwire_half_mp half_mp vss 5f
+cwire_half_mn half_mn vss 5f
+cwire_ck_i0 ck_i0 vss 5f
+cwire_ck_i1 ck_i1 vss 5f
+cwire_ck_i2 ck_i2 vss 5f
+cwire_ck_i3 ck_i3 vss 5f
 cwire_ck_half ck_half vss 5f
 cwire_fb fb vss 5f
 cwire_ref ref vss 5f
@@ -98,6 +106,9 @@ cwire_cal_n cal_n vss 5f
 cwire_ck_en ck_en vss 5f
 cwire_preset preset vss 5f
 cwire_slip slip vss 5f
+cwire_phase2 phase2 vss 5f
+cwire_phase1 phase1 vss 5f
+cwire_phase0 phase0 vss 5f
 cwire_code8 code8 vss 5f
 cwire_code7 code7 vss 5f
 cwire_code6 code6 vss 5f

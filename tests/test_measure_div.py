@@ -260,3 +260,121 @@ def test_counter_counts_of_a_dead_counter_are_empty():
     assert div.counter_counts(t, ck, np.zeros_like(t), 1.8) == []
     assert div.counter_counts(*counter_run(2.6, fb_edges=1), 1.8) == []
     assert div.counter_counts(t, np.zeros_like(t), fb, 1.8) == []
+
+
+def stepped_clock(period=500e-12, count=40, stretches=(), extra=(), dropped=()):
+    """Rising edges of a clock whose period after each time in STRETCHES grows by the paired amount,
+    with runt edges added at EXTRA and the edges with the indices in DROPPED left out."""
+    edges, time = [], 0.0
+    pending = sorted(stretches)
+    for index in range(count):
+        edges.append(time)
+        step = period
+        while pending and pending[0][0] <= time:
+            step += pending.pop(0)[1]
+        time += step
+    edges = [edge for index, edge in enumerate(edges) if index not in dropped]
+    return np.array(sorted(edges + list(extra)))
+
+
+def test_phase_steps_give_each_request_its_own_shift():
+    ck = stepped_clock(stretches=[(2.6e-9, 62.5e-12), (6.3e-9, 125e-12), (10.2e-9, -62.5e-12)])
+    shifts = measure.phase_steps(ck, [2.0e-9, 6.0e-9, 10.0e-9], 500e-12) * 1e12
+    print(f"shifts {shifts} ps")
+    assert shifts == pytest.approx([62.5, 125.0, -62.5], abs=0.01)
+
+    # A request with no step after it reads zero
+    shifts = measure.phase_steps(ck, [2.0e-9, 4.0e-9, 6.0e-9, 10.0e-9], 500e-12) * 1e12
+    assert shifts == pytest.approx([62.5, 0.0, 125.0, -62.5], abs=0.01)
+
+
+def test_phase_steps_see_a_runt_and_a_missing_edge_as_a_whole_period():
+    runt = stepped_clock(stretches=[(2.6e-9, 62.5e-12)], extra=[3.56e-9])
+    shifts = measure.phase_steps(runt, [2.0e-9, 6.0e-9], 500e-12) * 1e12
+    print(f"with a runt: {shifts} ps")
+    assert shifts == pytest.approx([62.5 - 500, 0.0], abs=0.01)
+
+    missing = stepped_clock(stretches=[(6.3e-9, 62.5e-12)], dropped=[14])
+    shifts = measure.phase_steps(missing, [2.0e-9, 6.0e-9], 500e-12) * 1e12
+    print(f"with an edge missing: {shifts} ps")
+    assert shifts == pytest.approx([0.0, 62.5 + 500], abs=0.01)
+
+
+def test_phase_steps_refuse_bad_input():
+    ck = stepped_clock()
+    with pytest.raises(ValueError):
+        measure.phase_steps(ck, [-1e-9], 500e-12)
+    with pytest.raises(ValueError):
+        measure.phase_steps(ck, [ck[-1] + 1e-12], 500e-12)
+    with pytest.raises(ValueError):
+        measure.phase_steps(ck, [4e-9, 2e-9], 500e-12)
+    with pytest.raises(ValueError):
+        measure.phase_steps(ck, [2.0e-9, 2.1e-9], 500e-12)
+    with pytest.raises(ValueError):
+        measure.phase_steps(ck, [2e-9], 0.0)
+    with pytest.raises(ValueError):
+        measure.phase_steps(ck, [np.nan], 500e-12)
+    with pytest.raises(ValueError):
+        measure.phase_steps(None, [2e-9], 500e-12)
+
+
+def test_period_excess_is_signed_against_the_nominal_period():
+    fb = np.array([0.0, 8.0625e-9, 16.0625e-9, 24.0])
+    fb[3] = 23.9375e-9
+    excess = measure.period_excess(fb, 8e-9) * 1e12
+    assert excess == pytest.approx([62.5, 0.0, -125.0], abs=0.01)
+    with pytest.raises(ValueError):
+        measure.period_excess(fb, -8e-9)
+    with pytest.raises(ValueError):
+        measure.period_excess([1e-9], 8e-9)
+
+
+def test_narrowest_pulse_finds_a_short_high_or_low_time():
+    rises = np.arange(10) * 500e-12
+    falls = rises + 250e-12
+    assert measure.narrowest_pulse(rises, falls, 0.0, 5e-9) * 1e12 == pytest.approx(250.0, abs=0.01)
+
+    # A short high time, then a short low time
+    short_high = falls.copy()
+    short_high[4] = rises[4] + 60e-12
+    assert measure.narrowest_pulse(rises, short_high, 0.0, 5e-9) * 1e12 == pytest.approx(60.0, abs=0.01)
+    short_low = falls.copy()
+    short_low[6] = rises[7] - 40e-12
+    assert measure.narrowest_pulse(rises, short_low, 0.0, 5e-9) * 1e12 == pytest.approx(40.0, abs=0.01)
+
+    # Only the window counts
+    assert measure.narrowest_pulse(rises, short_high, 2.5e-9, 5e-9) * 1e12 == pytest.approx(250.0, abs=0.01)
+
+
+def test_narrowest_pulse_refuses_bad_input():
+    rises = np.arange(10) * 500e-12
+    falls = rises + 250e-12
+    with pytest.raises(ValueError):
+        measure.narrowest_pulse(rises, np.delete(falls, 3), 0.0, 5e-9)
+    with pytest.raises(ValueError):
+        measure.narrowest_pulse(rises, falls, 5e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.narrowest_pulse(rises, falls, 10e-9, 11e-9)
+    with pytest.raises(ValueError):
+        measure.narrowest_pulse(rises, [np.nan], 0.0, 5e-9)
+
+
+def test_step_requests_meet_every_code_at_every_instant_clear_of_fb():
+    import div
+    first_fb, grid = 14.3e-9, 5.87e-9
+    requests = div.step_requests(first_fb, grid, div.PHASES * div.PHASES)
+    assert np.all(np.diff(requests) > 1.5e-9)
+
+    # Each group of eight steps, one from each code, sits at its own instant on the grid
+    instants = np.round(((requests - grid) % div.T_CK) / div.PHASE_STEP, 3)
+    pairs = {(index % div.PHASES, instant) for index, instant in enumerate(instants)}
+    print(f"instants in steps: {sorted(set(instants))}")
+    assert len(pairs) == div.PHASES * div.PHASES
+    assert len(set(instants)) == div.PHASES
+
+    # Every request lies after its own fb edge and well before the next, as fb moves with the steps
+    per_period = len(div.STEPS_AT)
+    for index, request in enumerate(requests):
+        period = index // per_period
+        edge = first_fb + period * (div.FB_PERIOD + per_period * div.PHASE_STEP)
+        assert div.STEP_GUARD <= request - edge <= div.FB_PERIOD - 2 * div.STEP_GUARD
