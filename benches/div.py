@@ -50,9 +50,9 @@ COUNTER_START = 0.6e-9
 PHASES = 8
 PHASE_STEP = T_CK / PHASES
 STEP_TOLERANCE = 0.1
-STEPS_AT = (1.0e-9, 3.2e-9, 5.4e-9)
+STEPS_AT = (1.0e-9, 3.0e-9, 5.0e-9)
 INSTANT_START = 20e-12
-STEP_GUARD = 1.0e-9
+STEP_GUARD = 0.8e-9
 FB_PERIOD = RATIO / F_VCO
 SETTLE_PERIODS = 1
 
@@ -91,8 +91,8 @@ def front_end(vdd, peak, frequency=F_VCO, quadrature=False, flipped=False):
     """Bias cell, tank-like sources, the dividers and their converters.
 
     The main divide-by-two runs from the I source. With QUADRATURE the replica runs from a Q source a
-    quarter of a period later, started in the main one's state (or the other one when FLIPPED), and
-    the eight phases drive the phase select into ck2. Without it the replica's bias branch ends in a
+    quarter of a period later, master and slave preset to the state that trails the main one by that
+    quarter (the other state when FLIPPED), and the eight phases drive the phase select into ck2. Without it the replica's bias branch ends in a
     diode and the main phases carry the phase select's input load.
     """
     high, low = f"{vdd - 0.1:.3f}", f"{vdd - 0.5:.3f}"
@@ -117,7 +117,7 @@ rtank_n tank_n ckn {TANK_OHMS}
 xdiv2 ckp ckn div_p div_n div_mp div_mn ib_div en vdd_div2 0 div2_cml
 xconv div_p div_n ck_i0 ck_i2 vdd_conv 0 cml2cmos
 xconv_m div_mp div_mn ck_i3 ck_i1 vdd_conv 0 cml2cmos
-.ic v(div_p)={high} v(div_n)={low}
+.ic v(div_p)={high} v(div_n)={low} v(div_mp)={high} v(div_mn)={low}
 {wires(["div_p", "div_n", "div_mp", "div_mn", *I_PHASES, "ib_cml", "ib_cmlq", "en", "ck_en"])}"""
     if not quadrature:
         return deck + f"""
@@ -138,7 +138,7 @@ rtank_qn tank_qn ckqn {TANK_OHMS}
 xdiv2q ckqp ckqn rep_p rep_n rep_mp rep_mn ib_divq vdd vdd_div2q 0 div2_cml
 xconvq rep_p rep_n ck_q0 ck_q2 vdd_convq 0 cml2cmos
 xconvq_m rep_mp rep_mn ck_q3 ck_q1 vdd_convq 0 cml2cmos
-.ic v(rep_p)={first} v(rep_n)={second}
+.ic v(rep_p)={first} v(rep_n)={second} v(rep_mp)={first} v(rep_mn)={second}
 
 * phase select into the counter clock
 xsel ck_i3 ck_i2 ck_i1 ck_i0 ck_q3 ck_q2 ck_q1 ck_q0 phase2 phase1 phase0 ck_en ck2 vdd_sel 0 phase_sel
@@ -459,23 +459,24 @@ def step_requests(first_fb, grid, count):
     return np.array(requests)
 
 
-def judge_steps(name, wave, requests, vdd, lag):
-    """Each step on the counter clock and each fb period against its steps; refuses a run whose replica
-    sits in the wrong state or whose fb edges come too close to a request."""
+def judge_steps(name, wave, requests, vdd):
+    """Each step on the counter clock and each fb period against its steps, and the replica's state
+    (0 when ck_q0 follows ck_i0 by a step, 1 when by a step and half a period); refuses a run whose
+    replica sits in neither state or whose fb edges come too close to a request."""
     t = wave["time"]
     half = vdd / 2
     ck = measure.crossings(t, wave["v(ck2)"], half, "rise")
     falls = measure.crossings(t, wave["v(ck2)"], half, "fall")
     fb = measure.crossings(t, wave["v(fb)"], half, "rise")
 
-    # Refuse a replica that settled in the other state
+    # Find the replica's state
     main = measure.crossings(t, wave["v(ck_i0)"], half, "rise", after=requests[0])
     replica = measure.crossings(t, wave["v(ck_q0)"], half, "rise", after=main[0])
     seen = float(np.median((replica[:16] - main[:16]) % T_CK))
-    print(f"{name}: ck_q0 rises {seen * 1e12:.1f} ps after ck_i0", flush=True)
-    if abs(seen - lag) > PHASE_STEP / 2:
-        raise sim.SimulationError(f"{name}: the replica lags by {seen * 1e12:.1f} ps, not the {lag * 1e12:.1f} ps "
-                                  "of the state this run sets")
+    state = int(round((seen - PHASE_STEP) / (T_CK / 2))) % 2
+    print(f"{name}: ck_q0 rises {seen * 1e12:.1f} ps after ck_i0, replica in state {state}", flush=True)
+    if abs(seen - PHASE_STEP - state * T_CK / 2) > PHASE_STEP / 2:
+        raise sim.SimulationError(f"{name}: the replica lags by {seen * 1e12:.1f} ps, in neither of its two states")
 
     # Measure each step on the counter clock, counting every edge, so a runt moves it by a period
     shifts = measure.phase_steps(ck, requests, T_CK)
@@ -507,22 +508,25 @@ def judge_steps(name, wave, requests, vdd, lag):
         print(f"{name}: fb period from {start * 1e9:.3f} ns holds {count} steps and is {error * 1e12:+.2f} ps "
               "longer than 32 input periods", flush=True)
     print(f"{name}: narrowest counter clock pulse {narrow * 1e12:.1f} ps", flush=True)
-    return list(shifts), means, narrow
+    return list(shifts), means, narrow, state
 
 
 def check_steps(vdd, release, grid, first_fb):
-    """Every step of one code at every instant, then one from each code with the replica the other way."""
+    """Every step of one code at every instant, then one from each code with the replica started the
+    other way; refuses the pair unless the replica settled in each of its two states once."""
     start = first_fb + SETTLE_PERIODS * FB_PERIOD
-    steps, periods, narrow = [], [], []
-    for name, count, flipped, lag in (("steps", PHASES * PHASES, False, PHASE_STEP),
-                                      ("flipped", PHASES, True, PHASE_STEP + T_CK / 2)):
+    steps, periods, narrow, states = [], [], [], []
+    for name, count, flipped in (("steps", PHASES * PHASES, False), ("flipped", PHASES, True)):
         requests = step_requests(start, grid, count)
         sim.run(name, steps_deck(vdd, name, release, requests, flipped))
         wave = sim.read_wrdata(sim.folder() / f"{name}.dat")
-        shifts, means, pulse = judge_steps(name, wave, requests, vdd, lag)
+        shifts, means, pulse, state = judge_steps(name, wave, requests, vdd)
         steps += shifts
         periods += means
         narrow.append(pulse)
+        states.append(state)
+    if sorted(states) != [0, 1]:
+        raise sim.SimulationError(f"the replica settled in state {states[0]} from both starts, so one state went untried")
     off = lambda value: abs(value - PHASE_STEP)
     sim.figure("phase_steps", len(steps))
     sim.figure("phase_step_min_ps", min(steps) * 1e12)
