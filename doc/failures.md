@@ -15,10 +15,10 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | The oscillator barely started at code 0 at the slow corner (0.05 V after 9 ns). | Bank switches with a Q of about 12 and a small core. | 8 µm bank switches, a larger core and a 60 µm power switch. |
 | The varactor range was 2.6 to 2.9 band steps. | Varactors too small for the bank step. | Larger varactors. Kvco at `vd = 0` rose to 108 MHz/V. |
 | Quadrature error under mismatch of 2.1 to 4.3° over three seeds at typical, against 2.5°. | Buffer delay mismatch of about 0.9 ps σ against the 0.28 ps budget, spread over four stages. | Fewer stages, AC-coupled and self-biased, with larger first stages (below). |
-| With the cross pairs swapped to LVT at their old sizes, the start-up gain at code 0 at ss, -40 °C and 1.71 V was 1.17, and the QVCO drew 13.8 mW at tt. | The 60 µm standard-Vt power switch dropped 90 to 200 mV at the slow cold corner, and the tank loss was twice the coil's. | An LVT power switch and wider LVT pairs. The gain is now 1.36 to 2.32. Reaching 2 everywhere costs about 20 mW at tt without a tail source, so it is open. |
+| With the cross pairs swapped to LVT at their old sizes, the start-up gain at code 0 at ss, -40 °C and 1.71 V was 1.17, and the QVCO drew 13.8 mW at tt. | The 60 µm standard-Vt power switch dropped 90 to 200 mV at the slow cold corner, and the tank loss was twice the coil's. | An LVT power switch and wider LVT pairs. The gain is now 1.36 to 2.32. A gain of 2 was reached later with less tank loss and a wider nMOS pair (Oscillator margins). |
 | The coupling lag network took about 1 mS of differential tank loss. | A 45° RC lag draws ωC/2 from each tank node, and the LVT pMOS coupling gates made up most of C. | Coupling gm moved mostly to the nMOS pair. A 72 fF MIM and 340 Ω give 50° at tt and 44° at ff. |
 | The band fell to 3.27 to 3.88 GHz at tt. | The LVT pMOS at 0.35 µm and the wider devices added about 0.2 pF differential. | The fixed MIM pair was cut to 8.3 µm square and the bank units to 4.07 µm square. |
-| The pMOS varactor reference sat at 0 V. | The \|Vt\| of pfet_01v8 at `vcm` is near 0.9 V, so a centred C-V step needs a gate bias below ground. | The varactor wells were moved to `vtp`. `vgp` is still 0.02 V, so the pMOS step sits near `vd` = +0.1 V. Partly open. |
+| The pMOS varactor reference sat at 0 V. | The \|Vt\| of pfet_01v8 at `vcm` is near 0.9 V, so a centred C-V step needs a gate bias below ground. | The varactor wells were moved to `vtp`. `vgp` was still 0.02 V, so the pMOS step sat near `vd` = +0.1 V. The replica was mended later (Oscillator margins). |
 | The bench read `vgn` as 1.56 V against 1.68 V at DC. | The eight 20 kΩ gate resistors load the weak reference while the tank's mean settles at start-up. | The bench takes the references from an operating point. This also matters at wake. |
 | An off bank switch saw 1.81 V from drain to gate at tt. | `vpl` was at 2/3 of vdd. | `vpl` moved to 10/18 of vdd: 1.61 V at tt and 1.76 V at ff. |
 | The osc bench failed at ss, code 0, after 3.2 ns, with the amplitude still rising by 5.3 %. | The Q tank builds up only through the coupling. | A code still settling at 3.2 ns is run again for 6.4 ns, and the bench fails if it is still not steady. |
@@ -32,9 +32,24 @@ Each failure met while designing Staquo, with its cause and its fix. Figures are
 | With the standard pMOS, σ at ss, 1.71 V and -40 °C rose from 0.47 to 0.57 ps to 0.70 to 0.88 ps. | The first stage's standard pMOS has little overdrive there. | Open, in `signoff/pending` as `buf_sigma_cold`. The quad error there is 1.9° for seed 10 and 2.0° for seed 8. |
 | The gate spacings settled 3 to 4 ns after the tanks, 2.4° off. | The self-bias time constant with 20 kΩ feedback. | 10 kΩ feedback. |
 | Seed 10 held its tanks 1.6° out of quadrature at tt and 2.3° at ss, while the other seeds stayed below 0.6°. | Mismatch between the I and Q lag resistors. The res_high_po of W 2.85 and L 1.9 µm has about 1.34 % σ a resistor, and swapping only its mismatch out of that seed removed 1.27° of its 1.74° at tt (scratch runs). | Lag resistors of W 10 and L 9.75 µm (360 Ω, 0.27 % σ) and coupling nMOS of W 30 µm. The fixed MIM pair was cut from 8.3 to 8.26 µm square for the resistors' 6 fF a node. The tanks of seed 10 are now 0.53°, 0.91° and 0.47° out at tt, ss and ff. |
-| With the wider coupling pair, the start-up gain at code 0 fell from 1.36 to 1.27 at ss and from 1.94 to 1.79 at tt. | The start-up bench counts the coupling nMOS output conductance on the I tank and their gate load on the lag network as tank loss, and both grew with W. | Open, in `signoff/pending` as `osc_startup_gain`. |
+| With the wider coupling pair, the start-up gain at code 0 fell from 1.36 to 1.27 at ss and from 1.94 to 1.79 at tt. | The start-up bench counts the coupling nMOS output conductance on the I tank and their gate load on the lag network as tank loss, and both grew with W. | Fixed with less tank loss and a wider core (Oscillator margins). |
 | The reverse forcing of the quad bench held only 147° of lead at ff and 204° at tt. | 3 mA was too weak for the redesigned cores and coupling. | 10 mA, which holds 260 to 271°. |
 | The ss reverse start measured 19 to 34° of error. | The wrong order flips only 9 to 11 ns after its release at ss. | A 21 ns reverse run. |
+
+## Oscillator margins
+
+Figures in this section come from schematic runs of the osc and quad benches on the cells that fixed each case, at the corner named.
+
+| symptom | cause | fix |
+|---|---|---|
+| The start-up gain at code 0 was 1.23 at ss and 1.32 to 1.74 at tt and three crossings, against 2. | At ss the coil took 2.29 mS, the other core's lag network 0.84 mS, the bank switches 0.46 mS and the core and coupling output conductance 0.93 mS, against 5.82 mS of negative conductance. | Less loss first: a lag resistor 15 µm long with a 3 µm square cap (0.55 mS), 10 µm bank switches (0.34 mS) and a 2.45 nH coil (1.77 mS). Then a cross-coupled nMOS of W 132 µm, which gave 51 % more negative conductance for 8 % more current. The gain is 2.22 at ss and 2.34 to 3.42 at tt, ff and the four crossings, and the QVCO still draws 13.0 mW at tt. A wider power switch gave only 26 % more negative conductance for 46 % more current. |
+| After the wider core, the band reached only 4.007 GHz at ff with high passives, 2.3 % below 4.10 GHz. | The wider nMOS added about 100 fF differential. | The fixed MIM pair was removed, the bank units cut to 3.82 µm square and the coil set at 2.45 nH rather than 2.5 nH. The top is 4.214 GHz there (2.77 % above). |
+| The varactor range was 2.97 band steps at ff with high passives after the varactors were scaled to 0.8. | Too little varactor for the bank step. | Varactors of W 38 µm (3.15 steps). |
+| The band was read 0.14 to 0.5 % high (0.31 % in the earlier cells) from the 1.6 to 3.2 ns window. | The start transient of the tanks and the slow settling of the varactor gate bias through 20 kΩ (2 mV still off at 56 ns). The gate presets were already at their references. | Every code is read over 6 to 12 ns and must drift by at most 100 ppm between the window's halves, and row 1's two end codes are run for 60 ns and read over their last 12 ns. |
+| The varactor gate references did not track a threshold, and `vgp` moved only 0.01 to 0.30 V/V with vdd. | Both replica current sources sat in triode, the `vgp` sink at 0 to 80 mV against a saturation voltage of 0.12 to 0.27 V, because the pfet_01v8 varactor's threshold (about 1 V) exceeds `vcm` and every mirror of the bias cell's beta multiplier needs 0.2 to 0.38 V. | Weak-inversion 4:1 mirrors from full copies of the bias current, an nMOS replica diode for `vgn` and an LVT level shift for `vgp`. Every device is saturated at tt, ss, ff and the two cold and hot crossings, and `vcm` is vdd/2 within 0.5 mV. The pMOS step still cannot be centred at `vd = 0`, because its midpoint lies below vss. |
+| Quarter-width copies of the bias mirror moved `vcm` by 9 to 18 mV. | Narrow-width threshold shift (12 to 23 %), and at L 4 the reverse short-channel effect (up to 40 %). | Full copies feeding finger-ratio mirrors. |
+| The supply pushing read -202 MHz/V at tt where it was -267 MHz/V. | The pushing case preset the varactor gates at the unstepped references, so a 3.2 ns run measured almost none of the references' share. | Each pushing run presets the gates at the references of its own bias supply. |
+| With the Q coil at +0.2 % inductance and -2 % Q, seed 8 gave 2.59° at ss on the earlier cells, against 2.5°. | At ss the coupling injected only 0.33 mS in quadrature against 2.88 mS from the core, half its share at tt, because the tanks swing less and the lag attenuates more at 125 °C. At tt the inductance and Q halves of the case cancel. | The redesigned tank and lag give 1.00 to 1.70° over 10 seeds at ss. Scratch runs on the earlier cells found that 1.5 times wider coupling pairs gave 2.27°, and AC-coupled coupling gates biased at 0.75 V gave 2.01°. Coupling pairs twice as wide latched the two cores' common modes (0.49 V against 0.77 V). |
 
 ## Dividers
 
