@@ -41,7 +41,11 @@ FB_CYCLES = 24
 DIVIDER_SWING = 0.3
 
 # Whole deck: divider release, closed-loop length, lock window
-KICK_STOP = 12e-9
+# The tuning run is read once the varactor gates and their references have settled, over its last
+# 12 ns: read over 6 to 12 ns it ran about 900 ppm above its settled frequency at tt, and the loop
+# started that far from its lock point.
+KICK_STOP = 40e-9
+KICK_READ = 28e-9
 SHIFT_WINDOW = (4e-9, 5e-9)
 LOOP_RELEASE = 12e-9
 LOOP_STOP = 0.45e-6
@@ -130,13 +134,13 @@ wrdata {name}.txt v(ip) v(in) v(half_p) v(half_n) v(fb) v(vcm) v(vcal_p) v(vcal_
 """
 
 
-def tank_figures(name, wave, divider=True):
+def tank_figures(name, wave, divider=True, after=STEADY_FROM):
     """Frequency and steady amplitude of the I tank, and the divider's output; refuses a run that failed."""
     t = wave["time"]
     tank = wave["v(ip)"] - wave["v(in)"]
     try:
-        amplitude = measure.steady_amplitude(t, tank, STEADY_FROM, t[-1], minimum=DIVIDER_SWING)
-        frequency = measure.frequency(t, tank, 0.0, after=STEADY_FROM)
+        amplitude = measure.steady_amplitude(t, tank, after, t[-1], minimum=DIVIDER_SWING)
+        frequency = measure.frequency(t, tank, 0.0, after=after)
     except ValueError as error:
         raise sim.SimulationError(f"{name}: the oscillator is not running steadily ({error})") from None
     if not divider:
@@ -364,9 +368,9 @@ def bench():
     # about vdd/2 rather than the pump's common mode, so its own frequency sets the target.
     kick_time = run_timed("loop_kick", loop_deck("loop_kick", code, vd_lock, vd_lock, None, KICK_STOP), minutes=10)
     wave = start_wave("loop_kick")
-    frequency, amplitude, _ = tank_figures("loop_kick", wave, divider=False)
+    frequency, amplitude, _ = tank_figures("loop_kick", wave, divider=False, after=KICK_READ)
     vd = wave["v(xip.vtp)"] - wave["v(xip.vtn)"]
-    vd_window = measure.time_average(wave["time"], vd, STEADY_FROM, KICK_STOP)
+    vd_window = measure.time_average(wave["time"], vd, KICK_READ, KICK_STOP)
     shift = measure.time_average(wave["time"], vd, *SHIFT_WINDOW) - vd_lock
     vd_target = vd_window - (frequency - TARGET) / kvco
     vd_node = vd_target - shift

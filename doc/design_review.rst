@@ -89,9 +89,9 @@ that covers each case, or says that the part is not built yet, in which case the
      - One slip moves fb by 500 ps, so half of all restart phases have no setting within 125 ps, and ``win``
        cannot see 125 ps.
      - Risks row 6
-     - A 250 ps step by selecting the inverted ÷2 output, with a centred stopping threshold. Take row 6 as the
-       worst of restart phases spread over one step.
-     - Not built yet (wake sequence).
+     - A 62.5 ps step from a phase select over the master and slave outputs of both divide-by-twos, with a
+       centred stopping threshold. Take row 6 as the worst of restart phases spread over one step.
+     - ``div`` bench phase steps (row ``div_phase_step``). Row 6 over restart phases waits for the model.
    * - R3
      - ``model_err_pct`` divided by the initial 1 ns step, so a loop with 1.4 times the model's gain read 16 %
        and passed.
@@ -223,7 +223,10 @@ that covers each case, or says that the part is not built yet, in which case the
      - Unretimed ``phase`` and ``slip`` could give the counter a runt edge.
      - Risks row 6
      - Both retimed to the 2 GHz clock; fb preset early; at most 24 steps.
-     - Not built yet (phase select and wake).
+     - ``phase_sel`` latches each phase's select only while that phase is low, and the counter retimes
+       ``slip``. ``div`` bench steps every code at eight request instants across a 2 GHz period and refuses a
+       run with a runt or a stray fb period (row ``div_phase_step``). The wake that issues the steps is not
+       built yet.
    * - P4
      - Trim, ``vdac`` and pump ranges did not close at the ends.
      - Risks rows 5 and 6
@@ -274,6 +277,42 @@ that covers each case, or says that the part is not built yet, in which case the
        request devices are LVT, so the slower fb edge is not seen late. The synchronisers belong to the logic.
      - ``pump`` bench sweeps the skew from -20 to +20 ps and back in 2.5 ps steps (row ``pfd_lead_threshold``,
        at most 10 ps): 2.6 to 3.0 ps at tt, ss and ff, and 5.7 ps at ss, 1.71 V, -40 °C.
+   * - C6
+     - The start-up gain at code 0 was 1.23 at ss against the drawn core's 2, with the coil, the other core's
+       lag network and the bank switches taking most of the tank's loss.
+     - Blocks the drawn core
+     - Less loss first: a longer lag resistor with a smaller capacitor, wider bank switches and a 2.45 nH coil.
+       Then a cross-coupled nMOS three times wider. The power switch stays fully on.
+     - ``osc`` bench ``startup_gain`` at every corner (row ``osc_startup``, at least 2) and at the four
+       crossings.
+   * - C7
+     - The coil's Q followed the process corner, not temperature.
+     - Risks rows 1 and 4
+     - Q is 12 at -40 °C and 10 at 125 °C, linear between, whatever the process corner.
+     - Unit tests of the rule. The ``osc`` bench prints ``coil_q`` at every corner and crossing.
+   * - C8
+     - Supply pushing was blamed on the varactor references, whose ``vgp`` replica sat at 27 mV drain-source
+       voltage. The core's own supply is the larger cause.
+     - Risks row 3 with supply ripple
+     - Reference devices saturated at every corner, from weak-inversion mirrors, an nMOS replica for ``vgn`` and
+       an LVT level shift for ``vgp``. A regulated core supply is later work.
+     - ``osc`` bench prints pushing from the core's supply and from the bias cell's supply apart
+       (``pushing_core_mhz_v``, ``pushing_ref_mhz_v``), with ``vgn``, ``vgp`` and their shift per volt.
+       ``varactor_bias`` in ``signoff/pending`` names the core's supply as the cause.
+   * - C9
+     - The band was read while the varactor gates were still settling, 0.31 % high at tt for code 9.
+     - Risks row 1
+     - Codes read over 6 to 12 ns with a drift limit, and the two end codes of row 1 read after 60 ns, five
+       time constants of the gate bias.
+     - ``osc`` bench prints each code's drift (``band_drift_ppm``, at most 100 ppm or the bench fails) and takes
+       ``f_low_ghz``, ``f_high_ghz`` and both margins from the 60 ns runs.
+   * - C10
+     - The two coils were identical in every quadrature run, while 0.1 % of inductance moved the gate error by
+       0.39° at tt.
+     - Risks row 4
+     - The datasheet asks for a mirrored pair of coils. Every mismatch sample runs once more with the Q coil at
+       +0.2 % inductance and -2 % Q.
+     - ``quad`` bench ``err_coil_deg`` over 10 seeds at every corner (row ``quad_coil``, at most 2.5°).
    * - C11
      - 10 of 83 mutations of the measurement code survived its tests, and ``pytest.approx`` of values below
        1e-9 tested nothing.
@@ -307,3 +346,11 @@ that covers each case, or says that the part is not built yet, in which case the
        together. Alignment in one decision from ``q[3:0]`` waits for the logic.
      - ``vdac`` bench, a search on transistors with the comparator deciding each bit and the preset after it
        (row ``vdac_preset``). ``vcomp`` bench (rows ``vcomp_offset`` and ``vcomp_kick``).
+   * - V4
+     - The power budget did not close: a core 1.65 to 1.84 times wider for a start-up gain of 2, the always-on
+       pump, the second converters, the phase select and the logic gave 38.0 to 40.2 mW against row 8's 40 mW.
+     - Risks row 8
+     - Tank loss cut before width, so the QVCO still draws about 13 mW at tt with a gain of 3. The power switch
+       stays fully on. The buffers and converters are still above their shares.
+     - ``loop`` bench power at tt (row ``r8_power``) and ``osc`` bench ``startup_gain``. The shares still
+       missed stand in ``signoff/pending`` (``buffer_power``, ``divider_power``).

@@ -6,15 +6,19 @@ Staquo is a four-phase 4.000 GHz sampling clock for the I/Q track-and-hold of a 
  ref ──► pfd ──up/dn──► cp ══vtp/vtn══► lpf ══► qvco: core I + core Q, couple, bank, coil ══► 4 × clk_buf ──► T/H gates
           ▲ win, lead     ▲ trim[5:0], hold ▲ pre_dm, pre_cm, cal_p, cal_n │ b[3:0]    │ I tank        │ Q tank
           │               │               │                                │           ▼               ▼
-          └──── fb ◄── div16_tspc ◄── cml2cmos ◄── div2_cml            replica div2_cml + cml2cmos on the Q tank
-                        q[3:0], slip, preset    ck_en
+          └──── fb ◄── div16_tspc ◄── phase_sel ◄── 2 × cml2cmos ◄── div2_cml     replica div2_cml + 2 × cml2cmos
+                        q[3:0], slip, preset  phase[2:0], ck_en  ck_i[3:0]            on the Q tank: ck_q[3:0]
  bias: beta multiplier, ib_cml, ib_cmlq, icp_ref = k·vdd/R_P, vcm, vcal_p, vcal_n, vgn, vgp, vpl
  preset: code[8:0], dac_en ──► vdac ══dac_p/dac_n══► lpf;  vcomp: vd against dac_p - dac_n ──► cmp_out
 ```
 
 Raising `vd` lowers the frequency. UP (ref leads fb) sinks pump current from `vtp` and sources it into `vtn`, so `vd` falls and the frequency rises.
 
-The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch, so that they start at the slow corner at -40 °C and 1.71 V. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The 4-bit bank spans 3.63 to 4.33 GHz at tt, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a pi model whose Q is held across the band (10 at ss, 11 at tt, 12 at ff). The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch that stays fully on, so that they start at the slow corner at -40 °C and 1.71 V. The nMOS pair is three times the pMOS pair's share of width, because it gives the most start-up gain for the least current and tank capacitance. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The lag resistor is long and its capacitor small, so the lag costs the tank little loss. The 4-bit bank spans about 3.63 to 4.36 GHz at tt with no fixed capacitor, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a 2.45 nH pi model whose Q is held across the band and follows temperature, 12 at -40 °C to 10 at 125 °C. The varactor gates are biased from `vgn` and `vgp`, replicas in the bias cell that sit about a threshold from `vcm`. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+
+The integrator must lay the two coils out as a mirrored pair. The quadrature bench runs every mismatch sample once more with the Q coil 0.2 % larger in inductance and 2 % lower in Q, and the error stays within row 4's 2.5° there, but a larger mismatch eats into that margin.
+
+The feedback divider takes one of eight 2 GHz phases. A CML ÷2 on each tank brings out its master and slave outputs, a converter on each output pair gives the true and complement CMOS phases, and `phase_sel` passes the phase chosen by `phase[2:0]` to the ÷16 counter. The master and slave outputs of one ÷2 lie 125 ps apart and the Q tank's ÷2 lags the I tank's by 62.5 ps, so each step of +1 in `phase[2:0]` delays fb by 62.5 ps, and 7 to 0 wraps one step on. Each phase has its own select latch, which is open only while that phase is low, so a step never gives the counter a runt edge. `ck_en` passes through the same latches. The logic must change the three `phase` bits from one register, within about 20 ps of each other, because the decoder ahead of the latches is not clocked.
 
 The pump keeps its current sources on. Each source sits behind a cascode, and each pulse steers the cascode's drain, a node of a few fF, between the output and a dummy node that a follower holds at the output's voltage. The cascode gates come from copies of the trimmed current, so they follow the code and the corner. Both sides are mirrored from one diode. The 6-bit trim gives (32 + trim[4:0]) units, doubled by `trim5`. Code 34 gives 51.5 µA a side at tt, and the codes reach 0.465 to 1.85 of that in steps of at most 3.3 %. The CMFB senses the average of `vtp` and `vtn` through capacitors. The detector is a tri-state NAND type. Both of its pulses end at their output gates from one buffered copy of the reset, and its state resets a stage later, so a pulse ends at the same time whichever side was set first. Its `lead` output comes from a NAND mutex on `ref` and `fb` with LVT request devices and a metastability filter, so that `lead` names the earlier input from a few picoseconds of skew.
 
@@ -166,19 +170,22 @@ The leaf cells are xschem schematics in `cells/`, and the levels above them are 
 | osc_core | tp tn vtp vtn vgn vgp sw_b vddo vdd vss |
 | osc_couple | tp tn gp gn vddo vss |
 | cap_bank | tp tn b3 b2 b1 b0 vpl vdd vss |
-| coil_pi (SPICE model, never drawn) | a b |
-| qvco (SPICE) | ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_en vdd vss |
+| coil_pi (SPICE model, never drawn) | a b, parameters scale_l and scale_q for a mismatch case |
+| qvco (SPICE) | ip in qp qn vtp vtn vgn vgp vpl b3 b2 b1 b0 sw_b ib_cmlq ck_q3 ck_q2 ck_q1 ck_q0 vdd vss |
 | bias | en ib_cml ib_cmlq icp_ref vcm vcal_p vcal_n vgn vgp vpl vdd vss |
 | pfd | ref fb up up_b dn dn_b win lead en vdd vss |
 | cp | up up_b dn dn_b vtp vtn trim5 trim4 trim3 trim2 trim1 trim0 hold en icp_ref vcm vdd vss |
 | lpf | vtp vtn pre_dm pre_cm cal_p cal_n dac_p dac_n vcal_p vcal_n vcm vdd vss |
 | vdac | code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en vcm dac_p dac_n vdd vss |
 | vcomp | clk inp inn refp refn swap out en vdd vss |
-| div2_cml | ckp ckn qp qn ib en vdd vss |
-| cml2cmos | qp qn out en vdd vss |
+| div2_cml | ckp ckn qp qn mp mn ib en vdd vss |
+| cml2cmos | qp qn outp outn vdd vss |
+| phase_sel | ck_i3 ck_i2 ck_i1 ck_i0 ck_q3 ck_q2 ck_q1 ck_q0 phase2 phase1 phase0 ck_en out vdd vss |
 | div16_tspc | ck fb q3 q2 q1 q0 preset slip vdd vss |
 | clk_buf | in out en vdd vss |
-| staquo_analog (SPICE) | vdd vss ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 trim5 trim4 trim3 trim2 trim1 trim0 sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip win lead fb q3 q2 q1 q0 code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_swap cmp_out |
+| staquo_analog (SPICE) | vdd vss ref ck_ip ck_qp ck_in ck_qn b3 b2 b1 b0 trim5 trim4 trim3 trim2 trim1 trim0 sw_b en hold pre_dm pre_cm cal_p cal_n ck_en preset slip phase2 phase1 phase0 win lead fb q3 q2 q1 q0 code8 code7 code6 code5 code4 code3 code2 code1 code0 dac_en cmp_clk cmp_swap cmp_out |
+
+The phase select's inputs are, in order of delay, ck_i0 (main ÷2 slave, true), ck_q0, ck_i1 (main master, complement), ck_q1, ck_i2 (main slave, complement), ck_q2, ck_i3 (main master, true) and ck_q3, where each ck_q is the same output of the Q tank's ÷2. Code 2k selects ck_i[k] and code 2k + 1 selects ck_q[k]. The ÷2 on the Q tank can settle in either state against the one on the I tank, so `phase_sel` samples ck_q0 one gate after ck_i1 rises and, in the other state, swaps the Q phases two slots apart (ck_q0 with ck_q2, ck_q1 with ck_q3). Either way each code lies 62.5 ps after the one before.
 
 Wire loads are estimated as plain capacitors on every net that leaves a cell, equal on I and Q: 20 fF on each tank node and each switch gate, 10 fF on `vtp` and `vtn`, and 5 fF on each clock, logic, bias and control net. They sit in `spice/qvco.spice`, `spice/staquo.spice` and the bench decks, never in a leaf schematic.
 
@@ -186,13 +193,13 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` | QVCO with both ÷2 loads and converters, four buffers and their switch loads, every band code at `vd` = -0.8 and +0.8 V, and the band code nearest 4 GHz again for its Kvco, common-mode and supply steps; a code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `overlap_mhz`, `margin_low_pct`, `margin_high_pct`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
-| `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
+| `osc` | QVCO with both ÷2 loads and their four converters, four buffers and their switch loads. Every band code at `vd` = -0.8 and +0.8 V, read over 6 to 12 ns and rerun for 24 ns if its frequency drifts by more than 100 ppm between the window's halves; row 1's two end codes again for 60 ns, five time constants of the varactor gate bias, read over their last 12 ns; the band code nearest 4 GHz for its Kvco and common-mode steps; supply steps of the core's supply alone, the bias cell's supply alone and both; the start-up gain at code 0 from the pairs' gm against the tank's loss in `.ac`. A code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `margin_low_pct`, `margin_high_pct` (from the 60 ns runs), `overlap_mhz`, `band_drift_ppm`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `pushing_core_mhz_v`, `pushing_ref_mhz_v`, `vgn_v`, `vgp_v`, `vgn_push_v_v`, `vgp_push_v_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
+| `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; then the same devices with the Q coil at +0.2 % inductance and -2 % Q, from a kick on I+ to 14 ns, refused unless every gate spacing moves by at most 0.05° between the window's halves; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `err_coil_deg`, `i_leads_q_coil`, `tank_lead_coil_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
 | `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_small_swing_v`, `buf_sigma_small_ps`, `buf_delay_ps`, `buf_fall_ps`, `buf_mw` |
 | `pump` | PFD, pump and filter loaded by both cores' varactors, with ref through the loop's 50 Ω source and 50 ps edges and fb from an exact copy of the ÷16's last two stages and fb driver, taken from the netlist under test: the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, the charge a pulse at trim codes 0, 34 and 63 and the linear loop at each, a dead-zone case, a late fb, and a sweep of the skew from -20 to +20 ps and back in 2.5 ps steps for `lead`, with Kvco and Kcm from the oscillator | `static_phase_ps` (signed figures `static_phase_m08_ps`, `_p00_`, `_p08_`, fb minus ref), `spur_dbc`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `charge_ratio_code0`, `_nominal`, `_code63`, `_min`, `_max`, `bw_*_mhz`, `pm_*_deg`, `fc_*_mhz`, `r_filter_kohm`, `lead_threshold_ps`, `lead_rise_ps`, `lead_fall_ps`, `lead_hysteresis_ps`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
 | `hold` | the pump bench's circuit held for 200 µs with UP and DN off at `vd` = ±0.6 V, the common mode started 0.1 V off `vcm` | `cm_hold_mv`, `hold_drift_mv` |
-| `div` | ÷2, converter and counter from a differential sine through resistors, its amplitude swept down to 50 mV peak differential and its frequency over 3.0 to 5.0 GHz at 300 mV; preset and slip | `ratio`, `sens_min_mv`, `f_min_ghz`, `f_max_ghz`, `preset_edges_spread`, `slip_step_ps`, `ratio_2p6`, `ib_ua` |
-| `loop` | measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `static_skew_ps`, `step_zero_cross_ns`, `step_zero_cross_cycle`, `step_overshoot_pct`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
+| `div` | ÷2 and converters from a differential sine through resistors, its amplitude swept down to 50 mV peak differential and its frequency over 3.0 to 5.0 GHz at 300 mV; the whole chain from two quadrature sines (both ÷2s, four converters, the phase select and the counter) for preset and slip; every +1 step of `phase[2:0]` requested at eight instants 62.5 ps apart, and a second run with the replica ÷2 started in its other state, each refused on a runt or an fb period off by more than the step | `ratio`, `sens_min_mv`, `f_min_ghz`, `f_max_ghz`, `preset_edges_spread`, `slip_step_ps`, `ratio_2p6`, `phase_step_ps` (the step farthest from 62.5 ps), `phase_step_min_ps`, `phase_step_max_ps`, `phase_min_pulse_ps`, `power_*_mw`, `power_budget_mw`, `ib_ua` |
+| `loop` | the whole analog IP with the phase select in the feedback path at phase 0 (the main ÷2's slave output); measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `static_skew_ps`, `step_zero_cross_ns`, `step_zero_cross_cycle`, `step_overshoot_pct`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
 | `vdac` | a 9-bit search on transistors against a held `vd` on the filter (loaded by both cores' varactors and the comparator), the comparator deciding each bit once a reference cycle and a register in Icarus (d_cosim) driving the code pins through 1 kΩ with 100 ps edges, twice (the second with `swap` high), at `vd` near -0.78 V, +2.1 mV and +0.78 V; then a second filter started at the far end of the range and 0.2 V above `vcm`, preset from the mean code and read 0.2 µs after `pre_dm` closes; then the DAC's static range, steps and currents | `preset_err_mv`, `sar_code_*`, `quant_err_mv`, `settle_err_mv`, `reach_low_v`, `range_high_v`, `mid_lsb`, `vdac_ua`, `vdac_off_na` |
 | `vcomp` | the comparator with its inputs through the filter's and the DAC's source impedances, bisecting its flip point from both sides at `vd` = 0 and ±0.75 V in both `swap` states, a common-mode shift of 20 mV, an 8-bit search at each point for the kick on the held `vd`, and its current with `en` high and low; 5 mismatch samples a corner | `offset_mv` (left over a search and its swapped repeat), `kick_mv`, `delay_ns`, `vcomp_ua`, `vcomp_off_na` |
 

@@ -71,6 +71,10 @@ Figures in this section come from schematic runs of the osc and quad benches on 
 | One slip in three was lost at ss, and the edge after each swallowed edge came 65 to 74 ps late. | The unregistered XOR of TSPC flops settled 250 to 300 ps after the edge, so it straddled the gating window. | The XNOR is registered and then latched. |
 | The div bench judged good divisions as failures at 4.3 GHz at ss, and printed a ratio of 33 at ff and 125 °C. | Counting clock edges between output edges that land on clock edges. | The ratio is taken from fb periods. |
 | At ss, 1.71 V and -40 °C the div bench found no output at any amplitude. | The bias cell gave 2.7 µA on `ib_cml` against 100 µA. | See the bias cell below. |
+| In the first phase select, 5 of 64 steps at tt came out 562.5 ps rather than 62.5 ps. | Weak literal drivers let the new select rise about 80 ps after the old one fell, so a step requested late in the old phase's low time missed the new phase's first pulse. | Stronger literal drivers, with a skew of about 20 ps, and a stronger latch pull-down. |
+| With no missed pulse left, the steps still ranged from 25 to 79 ps. | Each output term started on the complement phase's falling edge, which carries the converter's duty-cycle error, and each plain stack in the OR tree charged its middle node only when the input next to the rail switched (6 to 16 ps a level). | Each term starts on its own phase's rising edge, and the OR tree uses mirrored stacks. Every step is 61.6 to 63.1 ps at tt, ss and ff. |
+| At ss and 125 °C every step came out near 312 ps. | The flop that detects the replica divider's state against the main one sampled three gates after ck_i1, past ck_q0's edge, and read the wrong state. | A sample one gate after ck_i1. |
+| An `.ic` on the replica's slave did not set the replica's state in the div bench. | The slave latch is open at the first instant, so the master decides. | The bench presets master and slave of both dividers, reads the state each run lands in and requires its two runs to cover both states. |
 
 ## Detector, pump and filter
 
