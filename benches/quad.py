@@ -34,9 +34,10 @@ FORCE_OFFSET = 10.0
 REVERSE_STOP = 16.5e-9
 SETTLED_DEG = 0.5
 COIL_LINE = "xcoil_q qp qn coil_pi"
-COIL_SCALE_L = 1.002
-COIL_SCALE_Q = 0.98
-# The coil run starts from a kick on I+ and stops at 14 ns, when at ss its gate spacings move by about
+# Same-sign cases of the Q coil's inductance and Q scales, since the two shares of the error add when
+# their signs match (design review, W9)
+COIL_CASES = {"plus": (1.002, 1.02), "minus": (0.998, 0.98)}
+# Each coil run starts from a kick on I+ and stops at 14 ns, when at ss its gate spacings move by about
 # 0.03 deg between the window's halves (0.3 deg at 10 ns). The varactor gate bias still moves the error
 # by about 0.1 deg at ss over the next 40 ns, too slowly for the halves to show.
 COIL_STOP = 14e-9
@@ -261,8 +262,8 @@ def reverse_force():
     return "* hold Q leading I, then release\n" + "\n".join(lines)
 
 
-def mismatched_oscillator():
-    """A copy of the oscillator in the run folder with the Q coil at COIL_SCALE_L of its inductance and COIL_SCALE_Q of its Q."""
+def mismatched_oscillator(case, scale_l, scale_q):
+    """A copy of the oscillator in the run folder with the Q coil at SCALE_L of its inductance and SCALE_Q of its Q."""
     # Refuse a coil model that does not take the scales, since ngspice ignores an unknown parameter silently
     model = sim.ROOT / "spice" / "coil_pi.spice"
     header = re.search(r"(?im)^\.subckt\s+coil_pi\s+(.*)$", model.read_text())
@@ -276,10 +277,10 @@ def mismatched_oscillator():
     found = [index for index, line in enumerate(lines) if line.split() == COIL_LINE.split()]
     if len(found) != 1:
         raise sim.SimulationError(f"{source.name} holds the line '{COIL_LINE}' {len(found)} times, once is needed")
-    lines[found[0]] = f"{COIL_LINE} scale_l={COIL_SCALE_L:g} scale_q={COIL_SCALE_Q:g}"
-    copy = sim.folder() / "qvco_coil.spice"
+    lines[found[0]] = f"{COIL_LINE} scale_l={scale_l:g} scale_q={scale_q:g}"
+    copy = sim.folder() / f"qvco_coil_{case}.spice"
     copy.write_text("\n".join(lines))
-    print(f"  Q coil at {COIL_SCALE_L:g} of its inductance and {COIL_SCALE_Q:g} of its Q in {copy.name}", flush=True)
+    print(f"  Q coil at {scale_l:g} of its inductance and {scale_q:g} of its Q in {copy.name}", flush=True)
     return str(copy)
 
 
@@ -329,12 +330,13 @@ def bench():
     reverse = run_start("quad_reverse", vdd, code, REVERSE_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels), force=reverse_force())
     results["reverse"] = reverse
 
-    # Run the same devices with the Q coil mismatched, from a kick on I+
-    coil = run_start("quad_coil", vdd, code, COIL_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels),
-                     oscillator=mismatched_oscillator(), settled_deg=COIL_SETTLED_DEG)
+    # Run the same devices with the Q coil mismatched in each case, from a kick on I+
+    coils = {case: run_start(f"quad_coil_{case}", vdd, code, COIL_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels),
+                             oscillator=mismatched_oscillator(case, *scales), settled_deg=COIL_SETTLED_DEG)
+             for case, scales in COIL_CASES.items()}
 
     # Refuse a code that misses 4 GHz by more than a band step
-    for name, result in {**results, "coil": coil}.items():
+    for name, result in {**results, **{f"coil_{case}": coil for case, coil in coils.items()}}.items():
         if abs(result["frequency"] - TARGET) > BAND_STEP:
             raise sim.SimulationError(f"{name} runs at {result['frequency'] / 1e9:.4f} GHz at code {code}, "
                                       f"more than {BAND_STEP / 1e6:.0f} MHz from {TARGET / 1e9:.3f} GHz")
@@ -343,14 +345,21 @@ def bench():
     i_leads_q = int(all(result["i_leads_q"] for result in results.values()))
     worst_lead = measure.worst([result["lead_deg"] for result in results.values()], key=lambda value: abs(value - 90.0))
 
+    # Take the worse coil case, and the worse order and tank lead of either
+    coil = measure.worst(list(coils.values()), key=lambda result: result["err_deg"])
+    coil_order = int(all(result["i_leads_q"] for result in coils.values()))
+    coil_tank_lead = measure.worst([result["tank_lead_deg"] for result in coils.values()], key=lambda value: abs(value - 90.0))
+
     print("figures from the schematic", flush=True)
     sim.figure("err_deg", reverse["err_deg"])
     sim.figure("i_leads_q", i_leads_q)
     sim.figure("worst_lead_deg", worst_lead)
     sim.figure("tank_lead_deg", reverse["tank_lead_deg"])
     sim.figure("err_coil_deg", coil["err_deg"])
-    sim.figure("i_leads_q_coil", coil["i_leads_q"])
-    sim.figure("tank_lead_coil_deg", coil["tank_lead_deg"])
+    sim.figure("i_leads_q_coil", coil_order)
+    sim.figure("tank_lead_coil_deg", coil_tank_lead)
+    for case, result in coils.items():
+        sim.figure(f"err_coil_{case}_deg", result["err_deg"])
     sim.figure("band_code", code)
     sim.figure("frequency_ghz", reverse["frequency"] / 1e9)
     sim.figure("qvco_mw", reverse["qvco_w"] * 1e3)
