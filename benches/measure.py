@@ -1470,3 +1470,23 @@ def narrowest_pulse(rises, falls, start, stop):
     if widths.size == 0:
         raise ValueError(f"fewer than two edges between {start:g} and {stop:g} s")
     return float(widths.min())
+
+
+def quadrature_change(reference, case, units):
+    """Change of the four gate spacings from the cycles REFERENCE to the cycles CASE, divided by UNITS of a
+    mismatch: the largest change of a spacing's mean, as a magnitude, and the turn of Q against I, the mean
+    change of the I+ to Q+ and I- to Q- spacings, positive when Q moves later.
+
+    UNITS carries the sign of the mismatch, so the turn is per unit of positive mismatch. Each of REFERENCE
+    and CASE holds one row a cycle, as quadrature gives them.
+    """
+    units = _number("units", units)
+    if units == 0:
+        raise ValueError("units must not be zero")
+    largest = spacing_shift(reference, case)
+    means = [np.asarray(rows, dtype=float).mean(axis=0) for rows in (reference, case)]
+    if means[0].size != 4:
+        raise ValueError(f"{means[0].size} spacings a cycle, four are needed")
+    change = means[1] - means[0]
+    return largest / abs(units), float(change[0] + change[2]) / 2 / units
+

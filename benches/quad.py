@@ -34,13 +34,20 @@ FORCE_OFFSET = 10.0
 REVERSE_STOP = 16.5e-9
 SETTLED_DEG = 0.5
 COIL_LINE = "xcoil_q qp qn coil_pi"
+COIL_DEVICE = "xq.xcoil_q"
+COIL_PARAMETERS = {"l": "inductance", "r": "resistance", "c": "capacitance"}
 # Same-sign cases of the Q coil's inductance and Q scales, since the two shares of the error add when
 # their signs match (design review, W9)
 COIL_CASES = {"plus": (1.002, 1.02), "minus": (0.998, 0.98)}
-# Each coil run starts from a kick on I+ and stops at 14 ns, when at ss its gate spacings move by about
-# 0.03 deg between the window's halves (0.3 deg at 10 ns). The varactor gate bias still moves the error
-# by about 0.1 deg at ss over the next 40 ns, too slowly for the halves to show.
-COIL_STOP = 14e-9
+# Each term alone, at the nominal sample, for the error per 0.1 % of inductance and per 1 % of Q
+COIL_TERMS = {"inductance": (1.002, 1.0), "q": (1.0, 0.98)}
+INDUCTANCE_UNIT = 0.001
+Q_UNIT = 0.01
+# The coil cases continue the reverse run from its settled state, each for COIL_SEGMENT after the one
+# before, with the Q coil altered at each stop. At ss a case's gate spacings then move by 0.02 to 0.03 deg
+# across its window, where a kick on I+ needed 14 ns for each case and still read about 0.1 deg low while
+# the varactor gate bias settled.
+COIL_SEGMENT = 10e-9
 COIL_SETTLED_DEG = 0.05
 PHASES = ("ip", "qp", "in", "qn")
 BIAS_NETS = ("ib_cml", "ib_cmlq", "icp_ref", "vcm", "vcal_p", "vcal_n", "vgn", "vgp", "vpl")
@@ -143,15 +150,41 @@ def bank_capacitance(vdd):
     return np.array(capacitances), references
 
 
-def run_start(name, vdd, code, stop, step, window, cycles, initial="", force="", oscillator="spice/qvco.spice", settled_deg=None):
-    """Run one start and return its quadrature at the gates over its last WINDOW, its frequency and powers."""
-    body = "\n".join([circuit(vdd, code), initial, force, ".options method=trap", sim.CONTROL,
+def run_start(name, vdd, code, stop, step, window, cycles, initial="", force="", coils=None):
+    """Run one start and return its quadrature at the gates over its last WINDOW, its frequency and powers.
+
+    COILS (name: scales of the Q coil's inductance and Q) continues the run after STOP with each case in
+    turn for COIL_SEGMENT, and the result then holds each case's own under "coils".
+    """
+    coils = coils or {}
+    elements = q_coil_elements() if coils else []
+    before, after = coil_control(coils, elements, stop) if coils else ([], [])
+    final = stop + len(coils) * COIL_SEGMENT
+    body = "\n".join([circuit(vdd, code), coil_references(coils), initial, force, ".options method=trap", sim.CONTROL,
                       "save " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " vosc#branch vbuf#branch",
-                      f"tran {step} {stop} 0 {step}",
+                      *before, f"tran {step} {final} 0 {step}", *after,
                       f"wrdata {name}.txt " + " ".join(f"v({phase}) v(gate_{phase})" for phase in PHASES) + " i(vosc) i(vbuf)",
                       ".endc"])
-    sim.run(name, body, includes=["spice/coil_pi.spice", oscillator, "spice/th_load.spice"])
-    waves = sim.read_wrdata(sim.folder() / f"{name}.txt")
+    waves = sim.transient(name, body, final, includes=["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"])
+    if coils:
+        try:
+            check_coil_log(sim.folder().joinpath(f"{name}.log").read_text(), coils, elements)
+        except ValueError as error:
+            raise sim.SimulationError(f"{name}: {error}") from None
+
+    result = judge(name, waves, vdd, stop, window, cycles, forced=bool(force))
+    if coils:
+        result["coils"] = {case: judge(f"quad_coil_{case}", waves, vdd, stop + (index + 1) * COIL_SEGMENT, window, cycles,
+                                       settled_deg=COIL_SETTLED_DEG)
+                           for index, case in enumerate(coils)}
+    return result
+
+
+def judge(name, waves, vdd, stop, window, cycles, forced=False, settled_deg=None):
+    """Quadrature at the gates over the WINDOW that ends at STOP, its frequency and powers."""
+    # Keep the run up to the first sample at or past STOP, where a stop for the next coil case came
+    last = int(np.searchsorted(waves["time"], stop))
+    waves = {key: values[:last + 1] for key, values in waves.items()}
     time = waves["time"]
     start = stop - window
 
@@ -167,7 +200,7 @@ def run_start(name, vdd, code, stop, step, window, cycles, initial="", force="",
     tanks = tank_spacing(name, waves, start, stop, cycles)
 
     # Check that the forced start really ran with Q leading I
-    if force:
+    if forced:
         held = tank_spacing(name, waves, FORCE_END - 2e-9, FORCE_END, 4)
         if held["i_leads_q"]:
             raise sim.SimulationError(f"{name}: the forcing currents did not set Q leading I (lead {held['lead_deg']:.1f} deg)")
@@ -262,26 +295,105 @@ def reverse_force():
     return "* hold Q leading I, then release\n" + "\n".join(lines)
 
 
-def mismatched_oscillator(case, scale_l, scale_q):
-    """A copy of the oscillator in the run folder with the Q coil at SCALE_L of its inductance and SCALE_Q of its Q."""
+def coil_elements(model, oscillator):
+    """Kind, name and value parameter of each element of coil_pi in the text MODEL, for the Q coil of the
+    text OSCILLATOR; a model that does not take the scales, or an element that alter cannot copy, is refused."""
     # Refuse a coil model that does not take the scales, since ngspice ignores an unknown parameter silently
-    model = sim.ROOT / "spice" / "coil_pi.spice"
-    header = re.search(r"(?im)^\.subckt\s+coil_pi\s+(.*)$", model.read_text())
-    declared = {word.split("=")[0].lower() for word in header.group(1).split() if "=" in word} if header else set()
+    found = re.search(r"(?ims)^\.subckt[ \t]+coil_pi\b([^\n]*)\n(.*?)^\.ends\b", model)
+    if not found:
+        raise ValueError("no subcircuit coil_pi")
+    declared = {word.split("=")[0].lower() for word in found.group(1).split() if "=" in word}
     if not {"scale_l", "scale_q"} <= declared:
-        raise sim.SimulationError(f"{model.name} declares no scale_l and scale_q for coil_pi")
+        raise ValueError("coil_pi declares no scale_l and scale_q")
 
-    # Change the Q coil's line alone
-    source = sim.ROOT / "spice" / "qvco.spice"
-    lines = source.read_text().split("\n")
-    found = [index for index, line in enumerate(lines) if line.split() == COIL_LINE.split()]
-    if len(found) != 1:
-        raise sim.SimulationError(f"{source.name} holds the line '{COIL_LINE}' {len(found)} times, once is needed")
-    lines[found[0]] = f"{COIL_LINE} scale_l={scale_l:g} scale_q={scale_q:g}"
-    copy = sim.folder() / f"qvco_coil_{case}.spice"
-    copy.write_text("\n".join(lines))
-    print(f"  Q coil at {scale_l:g} of its inductance and {scale_q:g} of its Q in {copy.name}", flush=True)
-    return str(copy)
+    # Take each element's value parameter
+    elements = []
+    for line in found.group(2).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind not in COIL_PARAMETERS:
+            raise ValueError(f"coil_pi holds '{line.strip()}', whose value cannot be copied to the Q coil")
+        elements.append((kind, words[0].lower(), COIL_PARAMETERS[kind]))
+    if not any(kind == "l" for kind, _, _ in elements):
+        raise ValueError("coil_pi holds no inductor")
+
+    # Require the Q coil instance that the alter lines name
+    count = sum(1 for line in oscillator.splitlines() if line.split() == COIL_LINE.split())
+    if count != 1:
+        raise ValueError(f"the oscillator holds the line '{COIL_LINE}' {count} times, once is needed")
+    return elements
+
+
+def q_coil_elements():
+    try:
+        return coil_elements((sim.ROOT / "spice" / "coil_pi.spice").read_text(), (sim.ROOT / "spice" / "qvco.spice").read_text())
+    except (OSError, ValueError) as error:
+        raise sim.SimulationError(f"Q coil: {error}") from None
+
+
+def coil_references(coils):
+    """One idle coil for each case, grounded at one end, whose element values the Q coil takes in turn."""
+    if not coils:
+        return ""
+    lines = [f"xcoil_case_{case} coil_case_{case} 0 coil_pi scale_l={scale_l:g} scale_q={scale_q:g}"
+             for case, (scale_l, scale_q) in coils.items()]
+    return "* reference coils of the coil cases\n" + "\n".join(lines)
+
+
+def coil_control(coils, elements, start):
+    """Control lines before and after the tran line: stop at START and after each case's COIL_SEGMENT, give
+    the Q coil the next case's element values and print them beside the reference's."""
+    before = [f"stop when time > {start:g}"]
+    after = ["echo coil case nominal"]
+    after += [f"print @{kind}.{COIL_DEVICE}.{element}[{parameter}]" for kind, element, parameter in elements]
+    for index, case in enumerate(coils):
+        after.append(f"echo coil case {case}")
+        for kind, element, parameter in elements:
+            after.append(f"alter @{kind}.{COIL_DEVICE}.{element}[{parameter}] = @{kind}.xcoil_case_{case}.{element}[{parameter}]")
+        for kind, element, parameter in elements:
+            after.append(f"print @{kind}.{COIL_DEVICE}.{element}[{parameter}] @{kind}.xcoil_case_{case}.{element}[{parameter}]")
+        after.append("delete all")
+        if index < len(coils) - 1:
+            after.append(f"stop when time > {start + (index + 1) * COIL_SEGMENT:g}")
+        after.append("resume")
+    return before, after
+
+
+def check_coil_log(log, coils, elements):
+    """Refuse a run log in which a stop did not come, or the Q coil did not take a case's values."""
+    stops = re.findall(r"(?m)condition met: stop\s+when time >", log)
+    if len(stops) != len(coils):
+        raise ValueError(f"{len(stops)} stops met, {len(coils)} expected")
+
+    # Split the log at the case markers and read the printed values
+    parts = re.split(r"(?m)^coil case (\S+)\s*$", log)
+    printed = {}
+    for case, text in zip(parts[1::2], parts[2::2]):
+        if case in printed:
+            raise ValueError(f"coil case {case} printed twice")
+        printed[case] = {name.lower(): float(value) for name, value in
+                         re.findall(r"(?m)^(@\S+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+    if list(printed) != ["nominal", *coils]:
+        raise ValueError(f"coil cases printed {' '.join(printed) or 'none'}, expected nominal {' '.join(coils)}")
+
+    # Compare the Q coil with the reference of each case, and its inductance with the nominal one
+    inductor = next(f"@l.{COIL_DEVICE}.{element}[{parameter}]" for kind, element, parameter in elements if kind == "l")
+    if inductor not in printed["nominal"]:
+        raise ValueError(f"{inductor} was not printed before the first case")
+    for case, (scale_l, _) in coils.items():
+        values = printed[case]
+        for kind, element, parameter in elements:
+            device = f"@{kind}.{COIL_DEVICE}.{element}[{parameter}]"
+            reference = f"@{kind}.xcoil_case_{case}.{element}[{parameter}]"
+            if device not in values or reference not in values:
+                raise ValueError(f"coil case {case}: {device} or {reference} was not printed")
+            if not np.isclose(values[device], values[reference], rtol=1e-9, atol=0.0):
+                raise ValueError(f"coil case {case}: {device} is {values[device]:g}, its reference {values[reference]:g}")
+        if not np.isclose(values[inductor] / printed["nominal"][inductor], scale_l, rtol=1e-9, atol=0.0):
+            raise ValueError(f"coil case {case}: the Q coil's inductance went from {printed['nominal'][inductor]:g} "
+                             f"to {values[inductor]:g}, not by {scale_l:g}")
 
 
 def probe(vdd, code, levels):
@@ -303,10 +415,26 @@ def probe(vdd, code, levels):
         raise sim.SimulationError(f"{name}: {error}") from None
 
 
+def coil_terms(reverse):
+    """Print the error and the turn of Q per 0.1 % of the Q coil's inductance and per 1 % of its Q, each
+    from its term alone against the nominal coils."""
+    units = {"inductance": (COIL_TERMS["inductance"][0] - 1.0) / INDUCTANCE_UNIT, "q": (COIL_TERMS["q"][1] - 1.0) / Q_UNIT}
+    for term, scale in units.items():
+        try:
+            error, turn = measure.quadrature_change(reverse["spacings"][-CYCLES:], reverse["coils"][term]["spacings"][-CYCLES:], scale)
+        except ValueError as error:
+            raise sim.SimulationError(f"coil term {term}: {error}") from None
+        unit = "0.1 % of inductance" if term == "inductance" else "1 % of Q"
+        print(f"  {term} alone ({scale:+g} units): {error:.3f} deg of error and a turn of Q by {turn:+.3f} deg per +{unit}", flush=True)
+        sim.figure(f"err_per_{term}_deg", error)
+        sim.figure(f"turn_per_{term}_deg", turn)
+
+
 def bench():
     corner = sim.corner()
     vdd = corner["vdd"]
-    print(f"quadrature at {corner['name']}, seed {corner['seed'] or 'none'}", flush=True)
+    seed = sim.sample_seed()
+    print(f"quadrature at {corner['name']}, " + (f"seed {seed}" if seed else "nominal sample"), flush=True)
 
     # Choose the band code for 4 GHz from the bank's capacitance and one short oscillator run
     # The probe starts from a guessed tank mean, and every later start from the mean it measures.
@@ -327,16 +455,15 @@ def bench():
                                              initial=kick(phase, levels))
 
     # Start from an established oscillation in the wrong order, and take the error once it has settled
-    reverse = run_start("quad_reverse", vdd, code, REVERSE_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels), force=reverse_force())
+    # The same run goes on with the Q coil mismatched in each case, and with each term alone at the nominal sample.
+    cases = dict(COIL_CASES) if seed else {**COIL_CASES, **COIL_TERMS}
+    reverse = run_start("quad_reverse", vdd, code, REVERSE_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels),
+                        force=reverse_force(), coils=cases)
     results["reverse"] = reverse
-
-    # Run the same devices with the Q coil mismatched in each case, from a kick on I+
-    coils = {case: run_start(f"quad_coil_{case}", vdd, code, COIL_STOP, STEP, WINDOW, CYCLES, initial=kick("ip", levels),
-                             oscillator=mismatched_oscillator(case, *scales), settled_deg=COIL_SETTLED_DEG)
-             for case, scales in COIL_CASES.items()}
+    coils = {case: reverse["coils"][case] for case in COIL_CASES}
 
     # Refuse a code that misses 4 GHz by more than a band step
-    for name, result in {**results, **{f"coil_{case}": coil for case, coil in coils.items()}}.items():
+    for name, result in {**results, **{f"coil_{case}": coil for case, coil in reverse["coils"].items()}}.items():
         if abs(result["frequency"] - TARGET) > BAND_STEP:
             raise sim.SimulationError(f"{name} runs at {result['frequency'] / 1e9:.4f} GHz at code {code}, "
                                       f"more than {BAND_STEP / 1e6:.0f} MHz from {TARGET / 1e9:.3f} GHz")
@@ -360,6 +487,8 @@ def bench():
     sim.figure("tank_lead_coil_deg", coil_tank_lead)
     for case, result in coils.items():
         sim.figure(f"err_coil_{case}_deg", result["err_deg"])
+    if not seed:
+        coil_terms(reverse)
     sim.figure("band_code", code)
     sim.figure("frequency_ghz", reverse["frequency"] / 1e9)
     sim.figure("qvco_mw", reverse["qvco_w"] * 1e3)

@@ -67,6 +67,40 @@ def corner():
     }
 
 
+def sample_seed():
+    """The mismatch seed of this run, or None for the nominal sample, from SIGNOFF_SEED and the header."""
+    if "SIGNOFF_SEED" not in os.environ:
+        raise SimulationError("SIGNOFF_SEED not set: run the bench through signoff sim")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header or not pathlib.Path(header).is_file():
+        raise SimulationError("SIGNOFF_HEADER is not set or missing: run the bench through signoff sim")
+    try:
+        return header_seed(os.environ["SIGNOFF_SEED"], pathlib.Path(header).read_text())
+    except ValueError as error:
+        raise SimulationError(f"cannot tell the nominal sample from a mismatch sample: {error}") from None
+
+
+def header_seed(seed, header):
+    """The mismatch seed that SEED (SIGNOFF_SEED) and the text HEADER agree on, or None for the nominal sample.
+
+    signoff leaves SIGNOFF_SEED empty and sets MC_MM_SWITCH to 0 for the nominal sample, and gives a sample
+    its seed in SIGNOFF_SEED and in .option seed with MC_MM_SWITCH at 1. Anything else is refused.
+    """
+    switches = re.findall(r"(?im)^[ \t]*\.param[ \t]+mc_mm_switch[ \t]*=[ \t]*(\S+)[ \t]*$", header)
+    seeds = re.findall(r"(?im)^[ \t]*\.options?[ \t]+seed[ \t]*=[ \t]*(\S+)[ \t]*$", header)
+    if len(switches) != 1 or switches[0] not in ("0", "1"):
+        raise ValueError(f"the header sets MC_MM_SWITCH {len(switches)} times ({' '.join(switches)}), once to 0 or 1 is needed")
+    if seed == "":
+        if switches[0] != "0":
+            raise ValueError("SIGNOFF_SEED is empty while the header switches mismatch on")
+        return None
+    if not re.fullmatch(r"[1-9][0-9]*", seed):
+        raise ValueError(f"SIGNOFF_SEED is {seed!r}, not a positive whole number")
+    if switches[0] != "1" or seeds != [seed]:
+        raise ValueError(f"SIGNOFF_SEED is {seed} while the header sets MC_MM_SWITCH {switches[0]} and seed {' '.join(seeds) or 'none'}")
+    return int(seed)
+
+
 def coil_q(temp):
     """Coil Q at temperature TEMP in C: 12 at -40 C falling linearly to 10 at 125 C."""
     (cold, q_cold), (hot, q_hot) = COIL_Q_COLD, COIL_Q_HOT

@@ -292,3 +292,32 @@ def test_spacing_shift_refuses_bad_input():
                           (good, np.full_like(good, np.nan)), ("spacings", good), (good, [["a"] * 4])):
         with pytest.raises(ValueError):
             measure.spacing_shift(first, second)
+
+
+def test_quadrature_change_known_answer():
+    print("Q turned 1.2 deg later over 2 units: 1.0 deg of largest change and +0.6 deg of turn a unit")
+    reference = spacing_rows([90.0] * 4, wobble=0.2)
+    case = spacing_rows([92.0, 88.0, 90.4, 89.6], wobble=0.2)
+    assert measure.quadrature_change(reference, case, 2.0) == pytest.approx((1.0, 0.6), rel=1e-9)
+    assert measure.quadrature_change(reference, case, -2.0) == pytest.approx((1.0, -0.6), rel=1e-9)
+    assert measure.quadrature_change(case, reference, 2.0) == pytest.approx((1.0, -0.6), rel=1e-9)
+    assert measure.quadrature_change(reference, case, 0.5) == pytest.approx((4.0, 2.4), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_quadrature_change_takes_the_largest_spacing(order):
+    moves = [[0.05, 0.0, 0.0, -0.4], [-0.4, 0.0, 0.0, 0.05]][order]
+    print(f"moves {moves}")
+    reference = spacing_rows([90.0] * 4)
+    largest, turn = measure.quadrature_change(reference, reference + np.array(moves), 1.0)
+    assert largest == pytest.approx(0.4, rel=1e-9)
+    assert turn == pytest.approx(moves[0] / 2, rel=1e-9)
+
+
+def test_quadrature_change_refuses_bad_input():
+    good = spacing_rows([90.0] * 4)
+    for reference, case, units in ((None, good, 1.0), (good, None, 1.0), (good, good[:, :3], 1.0), (good[:, :3], good[:, :3], 1.0),
+                                   (good, np.full_like(good, np.nan), 1.0), (good, good, 0.0), (good, good, float("nan")),
+                                   (good, good, True), (good, good, "2"), (good, good[:0], 1.0)):
+        with pytest.raises(ValueError):
+            measure.quadrature_change(reference, case, units)
