@@ -190,6 +190,18 @@ Row 4 asks for at most 2.5° of quadrature error at the switch gates in every on
 
 Attempt 2 left two shares to halve: the tank error, through better matched lag resistors, and the buffer's σ. Attempt 3 did both.
 
+## Coil mismatch cases
+
+Figures in this section come from schematic runs of the quad bench at ss, with the Q coil at +0.2 % inductance and +2 % Q (plus) and at -0.2 % and -2 % (minus), except where a line names a scratch run.
+
+| symptom | cause | fix |
+|---|---|---|
+| With both same-sign coil cases, `quad_coil` misses at ss in each of samples 1 to 8, at 3.89 to 5.07° (seed 8 worst, in the minus case), and at the nominal sample (3.43°). It reaches 2.38° at tt (sample 2). | The inductance and Q shares add when their signs match. At the nominal sample, 0.1 % of inductance turns Q by 0.51° at the gates at tt and 1.03° at ss, and 1 % of Q by 0.28° and 0.66°, both the same way. | Open. No cell was changed. The datasheet must give the coil match, and a quadrature trim or stronger coupling comes later (the design review, W9). |
+| Both cases from their own kick on I+, each run to 14 ns (commit f2bd394), took 77 to 80 s of CPU a sample against 47 to 55 s with the single case, and read 0.07 to 0.14° away from the same case run on to 40 or 60 ns (seeds 2 and 8, scratch reruns of the bench's decks). | The varactor gates start at their references and are still settling at 14 ns. | The cases continue the reverse run from its settled state, 10 ns each, and read within 0.002 to 0.023° of the long runs. |
+| A case continued for 6 ns moved a gate spacing by 0.60° across its window, and one of 8 ns by 0.11° (seed 2, scratch run). | After the coil changes, the quadrature relaxes with a time constant of about 1.2 ns, and the second case starts from the first, a step twice as large. | 10 ns a case, which leaves 0.016 to 0.027° across the window at ss and 0.006 to 0.010° at tt. |
+| A resumed ngspice transient stopped again at once (scratch deck). | A `stop when time > T` that has been met stays armed across `resume`. | The bench gives `delete all` and then the next stop before each `resume`. |
+| The first stop of a continued run logs "doAnalyses: Too many iterations without convergence", though the waveform runs on smoothly and the later stops log "pause requested". | The line appears only after an operating point that needed dynamic gmin stepping, so ngspice prints the error text left by the failed first Newton attempt in place of the pause message. | None needed. The bench counts the stops met and checks that the Q coil took each case's element values, so a stop that did not come is refused. |
+
 ## Sign-off time
 
 | symptom | cause | fix |
