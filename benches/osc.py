@@ -38,6 +38,10 @@ COIL_SERIES = 30.788
 BANK_NODES = [(f"xq.xbank_i.x{bit}{side}", f"xq.xbank_i.b{bit}_b") for bit in range(4) for side in "pn"]
 COUPLE_GATES = ("xq.xcouple_i.glp", "xq.xcouple_i.gln")
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"]
+# KLU runs the transient decks about a quarter faster than the default solver. On the schematic it
+# moved a 60 ns wake's cycle frequencies by at most 1 ppm at tt, and no figure of this bench by more
+# than 0.15 ppm of drift or 0.1 MHz/V at tt, ss and ff.
+OPTIONS = ".options method=trap klu"
 
 
 def circuit(vdd):
@@ -131,7 +135,7 @@ def running_levels(vdd, coil_q):
     # The references come from the operating point: during a start the gate resistors pull them away.
     start_stop = 2 * STOP
     body = "\n".join([circuit(vdd), f".ic v(ip)={TANK_MEAN + KICK} v(in)={TANK_MEAN - KICK} v(qp)={TANK_MEAN} v(qn)={TANK_MEAN}",
-                      ".options method=trap", sim.CONTROL,
+                      OPTIONS, sim.CONTROL,
                       *code_lines(8, vdd), "op", "let vgn_dc = v(vgn)", "let vgp_dc = v(vgp)", "echo vgn_dc $&vgn_dc", "echo vgp_dc $&vgp_dc", "destroy all",
                       f"tran {TSTEP} {start_stop} 0 {TSTEP}", "wrdata start.txt v(ip) v(in) v(qp) v(qn)", ".endc"])
     log = sim.run("osc_start", body, includes=LEVELS)
@@ -179,7 +183,7 @@ def sweep(name, cases, vdd, levels, stop=READ_STOP, drift_limit=None, start=None
         control += [f"alter vsup dc = {vdd + supply:.6f}", f"alter vosc dc = {vdd + supply:.6f}"]
         control += [f"alter vctl_p dc = {vcm + vd / 2:.6f}", f"alter vctl_n dc = {vcm - vd / 2:.6f}"]
         control += [f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn) i(vosc) {probes}", "destroy all"]
-    body = "\n".join([circuit(vdd), kick(levels), ".options method=trap",
+    body = "\n".join([circuit(vdd), kick(levels), OPTIONS,
                       sim.CONTROL, *control, ".endc"])
     sim.run(name, body, includes=LEVELS)
 
@@ -345,7 +349,7 @@ def supply_pushing(vdd, code, levels, centre):
                        f"alter vosc dc = {core:.6f}", f"alter vctl_p dc = {vcm:.6f}", f"alter vctl_n dc = {vcm:.6f}",
                        f"tran {TSTEP} {stop} 0 {TSTEP}", f"wrdata {label}.txt v(ip) v(in) v(qp) v(qn)"]
             name = f"osc_{label}" if stop == STOP else f"osc_{label}_long"
-            sim.run(name, "\n".join([circuit(vdd), kick(presets), ".options method=trap", sim.CONTROL, *control, ".endc"]),
+            sim.run(name, "\n".join([circuit(vdd), kick(presets), OPTIONS, sim.CONTROL, *control, ".endc"]),
                     includes=LEVELS)
 
             # Time the case over the second half of its run, once its tanks are steady
