@@ -43,6 +43,28 @@ LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"]
 # than 0.15 ppm of drift or 0.1 MHz/V at tt, ss and ff.
 OPTIONS = ".options method=trap klu"
 
+# Wake from standby
+# Standby is the operating point with the power switch open and the bias on. The dividers and buffers
+# stay enabled, because in the IP they share en with the bias. Once the switch closes, the tanks' common
+# mode steps from about 0.2 to 0.6 V and pulls the varactor gates, the bank plates and the bias
+# references, which settle over hundreds of ns. The final frequency comes from a fit of one exponential
+# to the second half of a 320 ns run, where the earlier settling has died out. Scratch runs of the
+# schematic for 500 and 600 ns put it within 10 to 46 ppm of theirs at tt, ss and ff, while a run that
+# settles to 10 ppm outright takes about 350 ns at tt and 550 ns at ss.
+WAKE_STEP = 5e-12
+WAKE_CLOSE = 0.5e-9
+WAKE_EDGE = 100e-12
+WAKE_KICK = 1e-3
+WAKE_STOP = 320e-9
+WAKE_READS = (10e-9, 100e-9)
+WAKE_READ_HALF = 1e-9
+WAKE_STEADY = (5e-9, 15e-9)
+WAKE_TAU_MIN = 1e-9
+# The final value is trusted when the fit over the window's first three quarters moves it by at most
+# the larger of 10 ppm and 5 % of the 100 ns error.
+WAKE_SHIFT_PPM = 10.0
+WAKE_SHIFT_SHARE = 0.05
+
 
 def circuit(vdd):
     """QVCO with the main divider and converter on the I tank, fed by the bias cell."""
@@ -382,6 +404,73 @@ def supply_pushing(vdd, code, levels, centre):
             "results": list(both.values())}
 
 
+def wake(vdd, code, stop=WAKE_STOP):
+    """Frequency of the QVCO at CODE and vd = 0 after its power switch closes on the standby operating point.
+
+    Returns the final frequency and tau of a fit of one exponential to the second half of the run, and
+    the error against the final frequency at each of WAKE_READS. A tail that does not follow the fit is
+    run once more for twice as long.
+    """
+    text = circuit(vdd)
+    switch = "b3 b2 b1 b0 0 ib_cmlq"
+    if text.count(switch) != 1:
+        raise sim.SimulationError(f"the oscillator deck holds '{switch}' {text.count(switch)} times, once is needed")
+    text = text.replace(switch, "b3 b2 b1 b0 sw_b ib_cmlq")
+
+    # The deck starts from its operating point, which holds a balanced tank still, so a short current
+    # pulse on the I tank stands in for the noise that starts it.
+    name = "osc_wake" if stop == WAKE_STOP else "osc_wake_long"
+    close = WAKE_CLOSE
+    run_stop = close + stop
+    body = "\n".join([text,
+                      "* power switch through a logic output's resistance, and a kick",
+                      f"vsw sw_drive 0 pwl(0 {vdd} {close} {vdd} {close + WAKE_EDGE} 0)",
+                      "rsw sw_drive sw_b 1k",
+                      "cwire_sw_b sw_b 0 5f",
+                      f"ikick in ip pulse(0 {WAKE_KICK} {close + 0.5e-9} 20p 20p 50p)",
+                      OPTIONS, sim.CONTROL, *code_lines(code, vdd),
+                      "save v(ip) v(in) v(qp) v(qn)",
+                      f"tran {WAKE_STEP} {run_stop} 0 {WAKE_STEP}",
+                      f"wrdata {name}.txt v(ip) v(in) v(qp) v(qn)", ".endc"])
+    waves = sim.transient(name, body, run_stop, includes=LEVELS)
+    time = waves["time"] - close
+
+    # Refuse a tank that has not started, or that still grows or decays
+    try:
+        for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"):
+            measure.steady_amplitude(time, waves[node], *WAKE_STEADY, minimum=MIN_AMPLITUDE)
+        amplitude = min(measure.steady_amplitude(time, waves[node], WAKE_STEADY[0], stop, minimum=MIN_AMPLITUDE)
+                        for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
+        middles, frequencies = measure.cycle_frequency(measure.crossings(time, waves["v(ip)"] - waves["v(in)"], 0.0, "rise", after=0.0))
+    except ValueError as error:
+        raise sim.SimulationError(f"{name}: the oscillator did not start steadily ({error})") from None
+
+    # Fit the second half of the run, then read the error against its final value
+    try:
+        fit = measure.settling_fit(middles, frequencies, stop / 2, middles[-1], WAKE_TAU_MIN, middles[-1] - stop / 2)
+        errors = [1e6 * (measure.mean_near(middles, frequencies, instant, WAKE_READ_HALF) / fit["final"] - 1)
+                  for instant in WAKE_READS]
+    except ValueError as error:
+        if stop > WAKE_STOP:
+            raise sim.SimulationError(f"{name}: {error}") from None
+        print(f"  wake: no settling fit over {stop / 2 * 1e9:.0f} to {stop * 1e9:.0f} ns ({error})", flush=True)
+        return wake(vdd, code, 2 * stop)
+    shift = 1e6 * fit["shift"] / fit["final"]
+    allowed = max(WAKE_SHIFT_PPM, WAKE_SHIFT_SHARE * abs(errors[-1]))
+    print(f"  wake at code {code}: {fit['final'] / 1e9:.6f} GHz final, tau {fit['tau'] * 1e9:.1f} ns over "
+          f"{stop / 2 * 1e9:.0f} to {stop * 1e9:.0f} ns, rms {1e6 * fit['rms'] / fit['final']:.1f} ppm a cycle, "
+          f"final {shift:+.1f} ppm from the window's first three quarters, amplitude {amplitude:.3f} V", flush=True)
+    if abs(shift) > allowed:
+        if stop > WAKE_STOP:
+            raise sim.SimulationError(f"{name}: the tail has not settled against the fit, its final value moves by "
+                                      f"{shift:+.1f} ppm against {allowed:.1f} ppm")
+        print(f"  wake: the tail has not settled against the fit ({shift:+.1f} ppm against {allowed:.1f} ppm)", flush=True)
+        return wake(vdd, code, 2 * stop)
+    for instant, error in zip(WAKE_READS, errors):
+        print(f"  wake: {error:+.0f} ppm at {instant * 1e9:.0f} ns", flush=True)
+    return {"final": fit["final"], "tau": fit["tau"], "errors": errors}
+
+
 def plot(table, path, name):
     """Frequency against vd for every code."""
     import matplotlib
@@ -458,6 +547,10 @@ def bench():
     amplitude = min(value["amplitude"] for value in everything)
     vdg = max(value["vdg"] for value in everything)
 
+    # Wake from standby at the band closest to 4 GHz
+    print(f"wake from standby at code {band}", flush=True)
+    woken = wake(vdd, band)
+
     # Start-up gain and I and Q tank mismatch
     print("start-up gain at code 0", flush=True)
     startup_gain = startup(vdd)
@@ -492,6 +585,10 @@ def bench():
     sim.figure("couple_lag_deg", lag)
     sim.figure("iq_diff_mhz", iq_diff / 1e6)
     sim.figure("qvco_mw", power * 1e3)
+    sim.figure("wake_ppm_10ns", woken["errors"][0])
+    sim.figure("wake_ppm_100ns", woken["errors"][1])
+    sim.figure("wake_tau_ns", woken["tau"] * 1e9)
+    sim.figure("wake_final_ghz", woken["final"] / 1e9)
 
 
 if __name__ == "__main__":

@@ -198,3 +198,13 @@ Attempt 2 left two shares to halve: the tank error, through better matched lag r
 | signoff starts the closed loop only once the osc, pump and quad runs have all started, so the loop's 27 minutes come on top of their share of the cores. | signoff queues the benches in the order of the rows they serve, and rows 1, 3 and 4 come before row 8. | The benches ahead of the loop were made cheaper. The quad probe and kick runs give a frequency and an order, so they take 5 ps steps (50 a cycle) and only the reverse run that gives the error keeps 1.25 ps (a sample at tt, seed 10: 2.7 to 1.9 minutes on an idle machine, the error unchanged at 3.457°). The counter was taken off the osc and pump decks, since it sits behind the converter and does not load the tank, and it was a third of their devices (osc at tt: 3.9 minutes on an idle machine, every figure unchanged). |
 | A closed-loop step costs about 14 ms, so 0.45 µs takes 24 minutes a corner. | The whole deck holds about 590 transistors, all evaluated at every 5 ps step. Scratch runs of the 12 ns start deck without one block at a time took 20 % less time without the counter and about 10 % less without the PFD or the pump. Device bypass saved 20 % but moved the frequency by 0.9 %, and a 10 ps step moved it by 0.4 %. | The step stays at 5 ps (50 a cycle) and bypass stays off. The run cannot be shorter: at ss the frequency over the last 16 reference edges is still 166 ppm off at 0.375 µs and 73 ppm at 0.40 µs, against the 100 ppm of `locked`. |
 
+
+## Wake
+
+Figures in this section come from schematic runs of the osc bench's wake deck at the band code nearest 4 GHz and `vd` = 0, scratch runs unless a note names the bench run.
+
+| symptom | cause | fix |
+|---|---|---|
+| After a wake from standby the QVCO ran 3166 ppm low at 10 ns and 478 ppm high at 100 ns at tt, 685 and 1424 ppm high at ss, and 7085 and 472 ppm low at ff, against its final frequency (osc bench runs of the wake case), and it settled with a time constant of 50 to 85 ns in its tail. | In standby the tanks sit at about 0.22 V, and they run at a mean of 0.55 to 0.60 V. The step pulls the varactor gates through their coupling caps and the bank plates through the bank's MIMs, and they push that charge into `vgn`, `vgp` and the ladder taps `vcm` and `vpl`, which have little drive. At tt `vgn` rose from 1.605 to 1.80 V, `vgp` from 0.189 to 0.49 V and `vcm` from 0.900 to 1.035 V within 5 ns, and they took hundreds of ns to come back. With `vgn` and `vgp` held by ideal sources the errors were -680 and +30 ppm at tt and +560 and +77 ppm at ss, with a tail of 29 to 43 ns. | Open. The bias cell's references must hold against the wake's load step as well as settle after `en` (the design review, W8 and W10). The osc bench measures the transient at every corner. |
+| Two-exponential fits of the wake's cycle frequencies over 5 to 200 ns and 20 to 300 ns gave final frequencies 22 to 485 ppm off those of 500 and 600 ns runs at tt and ss. | The fits settled on two nearly equal time constants with large opposite amplitudes that cancel, because the rise and fall of the wake are not two clean exponentials. | One exponential over the second half of a 320 ns run, where the earlier settling has died out. |
+| A 160 ns wake run fitted over its second half put the final frequency 91 ppm off the 500 ns run's at ff (-369 ppm at 100 ns against -461), although a fit over the window's first three quarters agreed with it within 2 ppm. | A slower settling barely shows in an 80 ns window. | A 320 ns run, whose final frequency lies within 10 to 46 ppm of the 500 and 600 ns runs' at tt, ss and ff. |
