@@ -407,9 +407,10 @@ def supply_pushing(vdd, code, levels, centre):
 def wake(vdd, code, stop=WAKE_STOP):
     """Frequency of the QVCO at CODE and vd = 0 after its power switch closes on the standby operating point.
 
-    Returns the final frequency and tau of a fit of one exponential to the second half of the run, and
-    the error against the final frequency at each of WAKE_READS. A tail that does not follow the fit is
-    run once more for twice as long.
+    Returns the final frequency and tau of a fit of one exponential to the second half of the run, the
+    error against the final frequency at each of WAKE_READS, and the frequency of every cycle with the
+    time of its middle from the switch's closing. A tail that does not follow the fit is run once more
+    for twice as long.
     """
     text = circuit(vdd)
     switch = "b3 b2 b1 b0 0 ib_cmlq"
@@ -468,7 +469,7 @@ def wake(vdd, code, stop=WAKE_STOP):
         return wake(vdd, code, 2 * stop)
     for instant, error in zip(WAKE_READS, errors):
         print(f"  wake: {error:+.0f} ppm at {instant * 1e9:.0f} ns", flush=True)
-    return {"final": fit["final"], "tau": fit["tau"], "errors": errors}
+    return {"final": fit["final"], "tau": fit["tau"], "errors": errors, "times": middles, "frequencies": frequencies}
 
 
 def plot(table, path, name):
