@@ -38,9 +38,9 @@ COIL_SERIES = 30.788
 BANK_NODES = [(f"xq.xbank_i.x{bit}{side}", f"xq.xbank_i.b{bit}_b") for bit in range(4) for side in "pn"]
 COUPLE_GATES = ("xq.xcouple_i.glp", "xq.xcouple_i.gln")
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"]
-# KLU runs the transient decks about a quarter faster than the default solver. On the schematic it
-# moved a 60 ns wake's cycle frequencies by at most 1 ppm at tt, and no figure of this bench by more
-# than 0.15 ppm of drift or 0.1 MHz/V at tt, ss and ff.
+# KLU ran a 60 ns wake deck 23 % faster than the default solver and the band sweep 9 to 13 % faster.
+# On the schematic it moved the wake's cycle frequencies by at most 1 ppm at tt, and no figure of this
+# bench by more than 0.15 ppm of drift or 0.1 MHz/V at tt, ss and ff.
 OPTIONS = ".options method=trap klu"
 
 # Wake from standby
