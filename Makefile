@@ -19,7 +19,7 @@ PLOTS := osc:tuning.png loop:lock_transient.png
 
 # Crossing corners: the shortest bench of each block, once at each corner
 CROSSING_CORNERS := ss_cold ff_hot ss_lowrc ff_highrc
-CROSSING_BENCHES := osc div pump hold quad $(if $(shell grep -s '^name = "buf"' signoff/staquo.toml),buf)
+CROSSING_BENCHES := bias osc div pump hold quad $(if $(shell grep -s '^name = "buf"' signoff/staquo.toml),buf)
 CROSSING_JOBS ?= 4
 
 .PHONY: all deps netlist sim test unit signoff plots crossings clean

@@ -1470,3 +1470,58 @@ def narrowest_pulse(rises, falls, start, stop):
     if widths.size == 0:
         raise ValueError(f"fewer than two edges between {start:g} and {stop:g} s")
     return float(widths.min())
+
+
+def settling_time(t, y, final, band, start):
+    """Time from START to the instant at which Y last leaves FINAL +- BAND, interpolated; 0 when it stays inside.
+
+    A waveform still outside the band at the end of the run is refused, so a run that never settled
+    gives no time.
+    """
+    time, wave = _waveform(t, y)
+    final = _number("final", final)
+    band = _positive("band", band)
+    start = _number("start", start)
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:g} s lies outside the run {time[0]:g} to {time[-1]:g} s")
+    error = np.abs(wave - final) - band
+    if error[-1] > 0:
+        raise ValueError(f"the waveform ends {abs(wave[-1] - final):.3g} from {final:.6g}, outside the band of {band:.3g}")
+
+    # Take the last sample outside the band, from START on
+    later = time > start
+    times = np.concatenate(([start], time[later]))
+    errors = np.concatenate(([float(np.interp(start, time, error))], error[later]))
+    outside = np.flatnonzero(errors > 0)
+    if outside.size == 0:
+        return 0.0
+    index = int(outside[-1])
+    before, after = errors[index], errors[index + 1]
+    instant = times[index] + (times[index + 1] - times[index]) * before / (before - after)
+    return float(instant - start)
+
+
+def end_span(t, y, window):
+    """Largest minus smallest of Y over the last WINDOW of the run."""
+    time, wave = _waveform(t, y)
+    window = _positive("window", window)
+    if window >= time[-1] - time[0]:
+        raise ValueError(f"window {window:g} s is not shorter than the run ({time[-1] - time[0]:g} s)")
+    inside = time >= time[-1] - window
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples in the last {window:g} s")
+    return float(np.max(wave[inside]) - np.min(wave[inside]))
+
+
+def slowest(settling):
+    """Name and time of the slowest of SETTLING, a mapping of names to settling times in seconds."""
+    if not isinstance(settling, dict) or not settling:
+        raise ValueError(f"settling must be a non-empty mapping of names to times, not {settling!r}")
+    times = {}
+    for name, value in settling.items():
+        value = _number(f"settling time of {name}", value)
+        if value < 0:
+            raise ValueError(f"settling time of {name} is negative ({value:g} s)")
+        times[name] = value
+    name = max(times, key=lambda key: times[key])
+    return name, times[name]
