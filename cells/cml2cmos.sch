@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CML to CMOS converter} -900 -640 0 0 0.4 0.4 {}
-T {The first stage is lvt and biased at its own trip point by an equal replica, so it keeps gain at 1.71 V and -40 C, where standard devices leave it about 0.1 V of overdrive.} -900 -560 0 0 0.25 0.25 {}
+T {The first stage is lvt, so it keeps gain at 1.71 V and -40 C, where standard devices leave it about 0.1 V of overdrive. It is biased at its own trip point through a resistor from its output, because a separate trip-point replica differed from it by mismatch, which at ss and -40 C left some outputs stuck. The second stage is lvt at the first stage's p to n ratio, so its trip point sits at the centre of the first stage's swing at every corner.} -900 -560 0 0 0.25 0.25 {}
 T {outp follows qp and outn follows qn through four equal stages each, so the two phases stay half a period apart. The clock gate lives in the phase select.} -900 -520 0 0 0.25 0.25 {}
 T {AC coupling} -900 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -900 -300 0 0 {name=p1 lab=qp}
@@ -18,26 +18,14 @@ C {devices/lab_pin.sym} -700 -130 0 0 {name=l3 lab=qn}
 C {devices/lab_pin.sym} -700 -70 0 0 {name=l4 lab=b}
 T {55 fF, about 7 to 1 over the first gate} -660 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -500 -300 0 0 {name=R1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -500 -330 0 1 {name=l5 lab=vtrip}
+C {devices/lab_pin.sym} -500 -330 0 1 {name=l5 lab=x}
 C {devices/lab_pin.sym} -500 -270 0 1 {name=l6 lab=a}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -500 -100 0 0 {name=R2 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -500 -130 0 1 {name=l8 lab=vtrip}
+C {devices/lab_pin.sym} -500 -130 0 1 {name=l8 lab=xb}
 C {devices/lab_pin.sym} -500 -70 0 1 {name=l9 lab=b}
 C {devices/lab_pin.sym} -520 -100 0 0 {name=l10 lab=vss}
-T {20 kohm, corner near 140 MHz} -460 -360 0 0 0.2 0.2 {}
-T {trip-point replica} -900 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 200 0 0 {name=M1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -580 170 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} -620 200 0 0 {name=l12 lab=vtrip}
-C {devices/lab_pin.sym} -580 230 0 1 {name=l13 lab=vtrip}
-C {devices/lab_pin.sym} -580 200 0 1 {name=l14 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 350 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -580 320 0 1 {name=l15 lab=vtrip}
-C {devices/lab_pin.sym} -620 350 0 0 {name=l16 lab=vtrip}
-C {devices/lab_pin.sym} -580 380 0 1 {name=l17 lab=vss}
-C {devices/lab_pin.sym} -580 350 0 1 {name=l18 lab=vss}
-T {equal to the first stage, so its trip point matches} -560 130 0 0 0.2 0.2 {}
+T {20 kohm from the stage's own output: self-bias, and a start-up offset settles within 2 ns at ss and -40 C} -460 -360 0 0 0.2 0.2 {}
 T {first stage} 0 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -350 0 0 {name=M3 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l19 lab=vdd}
@@ -62,23 +50,23 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l34 lab=vss}
 T {copy on qn: equal load on both divider outputs} 40 -20 0 0 0.2 0.2 {}
 T {second stage} 400 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -350 0 0 {name=M7 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -350 0 0 {name=M7 L=0.35 W=1.31 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 380 -350 0 0 {name=l36 lab=x}
 C {devices/lab_pin.sym} 420 -320 0 1 {name=l37 lab=y}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l38 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l39 lab=y}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l40 lab=x}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l42 lab=vss}
-T {restores full swing} 440 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 50 0 0 {name=M9 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt, the first stage's ratio at the smallest width, so its trip point follows the first stage's} 440 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 50 0 0 {name=M9 L=0.35 W=1.31 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 20 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l44 lab=xb}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l45 lab=yb}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l47 lab=yb}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l48 lab=xb}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l49 lab=vss}
