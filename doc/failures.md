@@ -75,6 +75,9 @@ Figures in this section come from schematic runs of the osc and quad benches on 
 | With no missed pulse left, the steps still ranged from 25 to 79 ps. | Each output term started on the complement phase's falling edge, which carries the converter's duty-cycle error, and each plain stack in the OR tree charged its middle node only when the input next to the rail switched (6 to 16 ps a level). | Each term starts on its own phase's rising edge, and the OR tree uses mirrored stacks. Every step is 61.6 to 63.1 ps at tt, ss and ff. |
 | At ss and 125 °C every step came out near 312 ps. | The flop that detects the replica divider's state against the main one sampled three gates after ck_i1, past ck_q0's edge, and read the wrong state. | A sample one gate after ck_i1. |
 | An `.ic` on the replica's slave did not set the replica's state in the div bench. | The slave latch is open at the first instant, so the master decides. | The bench presets master and slave of both dividers, reads the state each run lands in and requires its two runs to cover both states. |
+| At ss, 1.71 V and -40 °C the div bench's chain found no counter clock after 4.5 ns (crossing run of commit 126607f). `ck_i0` and `ck_q0` ran rail to rail, but `ck2` stayed near 1.7 V. | The dividers' preset left each converter's AC coupling up to 0.3 V off its running level, and it settled with about 2 ns there. The standard second stage tripped about 0.17 V below the centre of the first stage's swing, so the complement outputs (`ck_i1`, `ck_i2`, `ck_q2`) stayed high until about 8 ns. A phase select latch is written only while its own phase is low, so the latch of a phase that stays high keeps its power-up state, and two of them held selects that kept the OR high. | The converter's first stage is biased through its 20 kΩ from its own output, and the trip-point replica is gone. The second stage is lvt at the first stage's p to n ratio. Every converter output runs from 1.7 ns and `ck2` from about 3 ns at ss -40 °C (scratch runs). `ck2` is valid once every phase has been low once after `ck_en` rises. |
+| Under mismatch the converters failed at ss -40 °C and spread in delay everywhere. Of 32 converter outputs behind 8 dividers, 8 to 10 never toggled at ss -40 °C, and the delays had a σ of 20 ps at tt (scratch runs, seeds 1 and 2). The crossing runs of commit 126607f lost `ck_q0` in one ss -40 °C sample, read the replica 95.9 ps late in one ff, -40 °C, high-R sample and gave phase steps of 43.0 and 77.1 ps in the ff, 125 °C samples. | The first stage sat at the replica's trip point, which differed from its own by mismatch, and its gain of about 4 at ss -40 °C carried that offset to the second stage. | The self-biased first stage and lvt second stage above. No output sticks, and the delay σ is 4.8 to 8.2 ps at tt, ff and the two ff crossings and 11.9 to 15.6 ps at ss and the two ss crossings (same scratch deck, seed 1), against 14 to 40 ps before. That is still too much for steps of 62.5 ps ± 10 % under mismatch: the two ss -40 °C samples of the div bench give steps of 24.2 to 97.1 ps. |
+| With that converter, one slip in three at ss -40 °C moved fb by 1500 ps. | The NOR of the phase select's OR rose through series pMOS of W 1 in 108 ps and fell in 39 ps, so `ck2` stayed high 80 ps longer than its phase and low for only 155 ps. In that time the counter's swallow latch pulled `swl` only to 0.8 V, so the clock gate passed a runt. The old converter's 44 % duty had hidden this. | NOR pMOS of W 2. `ck2` is now high within 16 ps of its phase's high time at every corner, and low for 199 ps at worst at ss -40 °C. |
 
 ## Detector, pump and filter
 
