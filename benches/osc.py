@@ -21,6 +21,10 @@ SETTLE = 1.6e-9
 # lay within 300 ppm of its value at 40 ns. A code is settled when its frequency over the last
 # quarter of the run lies within DRIFT_PPM of that over the third quarter.
 READ_STOP = 12e-9
+# A code still drifting at 12 ns is run again for 36 ns and read over its last 12 ns. With buffered varactor
+# references the gates settle from their preset in about 40 ns at ss -40 C, and the highest codes at
+# vd = +0.8 V still moved 120 to 140 ppm between the halves of 12 to 24 ns.
+RETRY_STOP = 3 * READ_STOP
 DRIFT_PPM = 100.0
 # The varactor references and gates settle from the start with a time constant of about 12 ns and
 # leave a 12 ns read up to about 250 ppm high, so the two codes that set row 1's ends run for five
@@ -165,9 +169,9 @@ def sweep(name, cases, vdd, levels, stop=READ_STOP, drift_limit=None, start=None
 
     Each case is measured from START, or over the second half of its run. A case whose tanks are
     still settling, or whose frequency drifts by more than DRIFT_LIMIT ppm between the halves of its
-    window where a limit is given, is run once more for twice as long and measured over the second
-    half of that run; a case that is not settled then fails the bench, and so does any case of a run
-    longer than READ_STOP.
+    window where a limit is given, is run once more to RETRY_STOP and measured over its last READ_STOP;
+    a case that is not settled then fails the bench, and so does any case of a run longer than
+    READ_STOP.
     """
     nodes = list(dict.fromkeys(name for pair in BANK_NODES for name in pair)) + list(COUPLE_GATES)
     probes = " ".join(f"v({node})" for node in nodes)
@@ -223,7 +227,8 @@ def sweep(name, cases, vdd, levels, stop=READ_STOP, drift_limit=None, start=None
         print(f"  {label}: {frequency / 1e9:.4f} GHz, drift {drift:+.0f} ppm, {amplitude:.3f} V peak a node, "
               f"{power * 1e3:.2f} mW", flush=True)
     if settling:
-        results.update(sweep(f"{name}_long", settling, vdd, levels, stop=2 * READ_STOP, drift_limit=drift_limit))
+        results.update(sweep(f"{name}_long", settling, vdd, levels, stop=RETRY_STOP, drift_limit=drift_limit,
+                             start=RETRY_STOP - READ_STOP))
     return results
 
 
