@@ -117,6 +117,25 @@ Figures in this section come from schematic runs of the osc and quad benches on 
 | Started 1 ns late, the loop stays near 100 ppm for about 1.25 µs, which is 60 to 70 minutes a corner on transistors. | The slow tail of the filter zero. | The closed loop starts 200 ps late and runs 0.45 µs. |
 | One closed-loop run at a corner takes about 50 minutes. | About 690 devices at 5 ps steps, 70 % of them in the PFD, the counter and the two converters. | A PFD of 100 devices, a counter of 138 and a converter of 29, with a 0.45 µs run from a 200 ps error: 24 to 26 minutes a corner. |
 
+## Bias settling
+
+The design review's W8 found the closed loop unlocked at ss, 1.71 V, -40 °C because the bias references moved for 300 ns. Figures in this section come from the schematic: the bias bench at the corner named, or scratch copies of the loop bench's oscillator deck (band code 5, `vd` = -0.2 V, 300 ns at ss -40 °C).
+
+| symptom | cause | fix |
+|---|---|---|
+| At ss -40 °C the QVCO at a fixed `vd` fell 2378 ppm from 10 to 300 ns, with `vgn` at 1.48 V 2 ns after the start, back at 1.606 V only near 300 ns, and `vcm` 40 mV low. | Not a second operating point: the operating point equals the bias cell's own, and the failed gmin stepping converges to it. The tanks' start pulled the varactor gate networks (8 gates of about 0.6 pF behind 20 kΩ) down, which cut off the replica diode M25; M26 then drew its 5 µA from the `vcm` tap (about 6 kΩ), pulling `vcm`, `vgp` and the whole ladder down, and M24 recharged the gates with 5 µA. | `vgn`, `vgp` and `vpl` are driven by two-stage buffers from the replicas, whose nodes carry no load. From 50 to 300 ns the same deck now moves +145 ppm. |
+| The core came up 90 ns after `en` at tt and 200 ns at ss -40 °C. | M10 was as strong as the core's diode M6 against a 1 µA pull-up, so `start` fell once the core carried about 5 % of its current, and the core grew from there on its own loop gain against 1 pF on `pbias`. `en` also kicked `start` to -0.5 V. | M10 of L 2, so `start` falls at about a third of the current, a 75 fF kick from `en` onto `start`, and a `kick` phase that pulls `pbias`, `pout`, `pgn` and `ngp` towards their operating points. |
+| A `pbias` pull-down driven by `start` put 285 µA into `ib_cml` at tt, and `ib_cml` took 100 ns to come within 0.1 %. | `start` falls slowly through the 75 fF kick capacitor, so the kicks stayed half on. The core settles with a time constant of 14 ns because the ten output mirrors sit on `pbias`. | Kicks driven by `kick = NOR(en_b, run)`, which ends sharply, and the outputs on their own gate line `pout`. The core then settles in a few ns. |
+| `pout` from an nMOS copy of `nbias` gave `ib_cml` 2.7 % low at tt and 5 % at ss -40 °C. | The copy sits at 0.4 to 0.5 V drain, against 0.79 V on the core's diode. | The `pout` diode trimmed to W 7.8, which restores tt; `ib_cml` is still 2.8 % low at ss -40 °C (64.7 against 66.6 µA). |
+| `icp_ref` took 60 to 100 ns to settle. | The OTA slewed `ota_out` from vdd to about 0.6 V on its 20 µA tail through 1 pF. Pulling `ota_out` to tap5 while `start` was high did not help, because the ladder tap moved with the charge. | `ota_out` is held at tap5 in standby, and M21 and M22 are cut at their sources instead. |
+| Symmetric OTA buffers for `vgn` and `vgp` sat 17 to 19 mV off at ss -40 °C. | The pull-up mirror output had only 0.1 to 0.12 V across it and left saturation. | Two-stage buffers with a wide lvt output device: 1.6 mV off at ss -40 °C. |
+| The first two-stage buffers let `vgn` undershoot by 0.2 to 0.4 V, 100 to 150 ns after `en`, and rang with 40 to 45° of phase margin (15 to 35° for `vpl`). | The first stage's output sat at vdd in standby and slewed 0.6 V before the output device turned on, and the 5 kΩ load of the gate networks leaves the second stage little gain above 13 MHz. | Until `run`, each buffer follows a ladder tap (tap16, tap2) with its output held at that tap; then it follows its replica. Miller caps with nulling resistors give 59 to 86° at every corner and crossing. |
+| Buffers precharged near their operating points in standby drew 2.7 µA more standby current. | The output device was on in standby and drove the ladder through the hold switch. | The output devices are held off in standby. |
+| At ss (125 °C) `vgn_ref` took 55 ns to rise. | It leaked down to 0.2 V in standby. | `vgn_ref` and `vgp_ref` are parked at `vcm` in standby, with no current in M25 or M26. |
+| At ss -40 °C `vpl`, `vcm`, `vcal_p` and `icp_ref` stayed 1.5 to 2 mV (0.17 %) off for 200 ns. | The banks' open plates are held through plate-bias inverters that are nearly off at ss -40 °C, and after `en` moves the tanks they push about 0.3 µA into `vpl` for 200 ns. | `vpl` is buffered from tap10. A buffer with half-size tail and sink took 100 ns at ss, so it has full copies. |
+| The bench's output currents alternated by ±70 µA from step to step while the node voltages were smooth. | Trap integration rings in the branch current of a meter beside a 5 fF wire estimate. | The bias bench uses gear integration. |
+| With the buffered references the osc bench refused codes 10 to 15 at `vd` = +0.8 V at tt and ss -40 °C (118 to 141 ppm between the halves of 12 to 24 ns). | The varactor gates settle from their preset in about 40 ns at ss -40 °C (design review, W10); the old cell's references moved slowly with them, so the same codes drifted less within the window but ran up to 450 ppm from their settled frequency. | A code still drifting at 12 ns is rerun for 36 ns and read over its last 12 ns. |
+
 ## Corners
 
 These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C).
