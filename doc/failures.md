@@ -129,12 +129,12 @@ The design review's W8 found the closed loop unlocked at ss, 1.71 V, -40 °C bec
 | `pout` from an nMOS copy of `nbias` gave `ib_cml` 2.7 % low at tt and 5 % at ss -40 °C. | The copy sits at 0.4 to 0.5 V drain, against 0.79 V on the core's diode. | The `pout` diode trimmed to W 7.8, which restores tt; `ib_cml` is still 2.8 % low at ss -40 °C (64.7 against 66.6 µA). |
 | `icp_ref` took 60 to 100 ns to settle. | The OTA slewed `ota_out` from vdd to about 0.6 V on its 20 µA tail through 1 pF. Pulling `ota_out` to tap5 while `start` was high did not help, because the ladder tap moved with the charge. | `ota_out` is held at tap5 in standby, and M21 and M22 are cut at their sources instead. |
 | Symmetric OTA buffers for `vgn` and `vgp` sat 17 to 19 mV off at ss -40 °C. | The pull-up mirror output had only 0.1 to 0.12 V across it and left saturation. | Two-stage buffers with a wide lvt output device: 1.6 mV off at ss -40 °C. |
-| The first two-stage buffers let `vgn` undershoot by 0.2 to 0.4 V, 100 to 150 ns after `en`, and rang with 40 to 45° of phase margin (15 to 35° for `vpl`). | The first stage's output sat at vdd in standby and slewed 0.6 V before the output device turned on, and the 5 kΩ load of the gate networks leaves the second stage little gain above 13 MHz. | Until `run`, each buffer follows a ladder tap (tap16, tap2) with its output held at that tap; then it follows its replica. Miller caps with nulling resistors give 59 to 86° at every corner and crossing. |
+| The first two-stage buffers let `vgn` undershoot by 0.2 to 0.4 V, 100 to 150 ns after `en`, and rang with 40 to 45° of phase margin (15 to 35° for `vpl`). | The first stage's output sat at vdd in standby and slewed 0.6 V before the output device turned on, and the 5 kΩ load of the gate networks leaves the second stage little gain above 13 MHz. | Until `run`, each buffer follows a ladder tap (tap16, tap2) with its output held at that tap; then it follows its replica. Miller caps with nulling resistors give the buffers 60 to 86° of phase margin at every corner and crossing. |
 | Buffers precharged near their operating points in standby drew 2.7 µA more standby current. | The output device was on in standby and drove the ladder through the hold switch. | The output devices are held off in standby. |
 | At ss (125 °C) `vgn_ref` took 55 ns to rise. | It leaked down to 0.2 V in standby. | `vgn_ref` and `vgp_ref` are parked at `vcm` in standby, with no current in M25 or M26. |
 | At ss -40 °C `vpl`, `vcm`, `vcal_p` and `icp_ref` stayed 1.5 to 2 mV (0.17 %) off for 200 ns. | The banks' open plates are held through plate-bias inverters that are nearly off at ss -40 °C, and after `en` moves the tanks they push about 0.3 µA into `vpl` for 200 ns. | `vpl` is buffered from tap10. A buffer with half-size tail and sink took 100 ns at ss, so it has full copies. |
 | The bench's output currents alternated by ±70 µA from step to step while the node voltages were smooth. | Trap integration rings in the branch current of a meter beside a 5 fF wire estimate. | The bias bench uses gear integration. |
-| With the buffered references the osc bench refused codes 10 to 15 at `vd` = +0.8 V at tt and ss -40 °C (118 to 141 ppm between the halves of 12 to 24 ns). | The varactor gates settle from their preset in about 40 ns at ss -40 °C (design review, W10); the old cell's references moved slowly with them, so the same codes drifted less within the window but ran up to 450 ppm from their settled frequency. | A code still drifting at 12 ns is rerun for 36 ns and read over its last 12 ns. |
+| With the buffered references the osc bench refused codes 10 to 15 at `vd` = +0.8 V at tt and ss -40 °C (118 to 141 ppm between the halves of 12 to 24 ns). | The varactor gates settle from their preset in about 40 ns at ss -40 °C (design review, W10); with the old cell, code 12 at `vd` = +0.8 V at tt drifted less within the window but read 450 ppm above its frequency at 110 ns, which was still falling. | A code still drifting at 12 ns is rerun for 36 ns and read over its last 12 ns. |
 
 ## Corners
 
