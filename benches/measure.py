@@ -1625,3 +1625,22 @@ def slowest(settling):
         times[name] = value
     name = max(times, key=lambda key: times[key])
     return name, times[name]
+
+
+def tail_time_constant(t, y, final, outer, inner, start):
+    """Time constant of a settling tail from the instants at which Y last leaves FINAL +- OUTER and FINAL +- INNER.
+
+    For an exponential tail the two instants lie tau * ln(OUTER / INNER) apart, whatever rings before
+    them. Returns tau and both instants from START. Raises ValueError unless INNER < OUTER and Y leaves
+    the outer band after START and settles inside the inner band later, before the run ends.
+    """
+    outer, inner = _positive("outer", outer), _positive("inner", inner)
+    if not inner < outer:
+        raise ValueError(f"inner band {inner:g} must lie inside the outer band {outer:g}")
+    leave_outer = settling_time(t, y, final, outer, start)
+    leave_inner = settling_time(t, y, final, inner, start)
+    if leave_outer <= 0:
+        raise ValueError(f"the waveform never leaves the outer band of {outer:g} after {start:g} s")
+    if leave_inner <= leave_outer:
+        raise ValueError("the waveform enters both bands at once, so the tail has no time constant")
+    return {"tau": (leave_inner - leave_outer) / np.log(outer / inner), "outer": leave_outer, "inner": leave_inner}

@@ -51,10 +51,10 @@ OPTIONS = ".options method=trap klu"
 # Standby is the operating point with the power switch open and the bias on. The dividers and buffers
 # stay enabled, because in the IP they share en with the bias. Once the switch closes, the tanks' common
 # mode steps from about 0.2 to 0.6 V and pulls the varactor gates, the bank plates and the bias
-# references, which settle over hundreds of ns. The final frequency comes from a fit of one exponential
-# to the second half of a 320 ns run, where the earlier settling has died out. Scratch runs of the
-# schematic for 500 and 600 ns put it within 10 to 46 ppm of theirs at tt, ss and ff, while a run that
-# settles to 10 ppm outright takes about 350 ns at tt and 550 ns at ss.
+# references. With the buffered references the frequency rings by a few thousand ppm for 40 ns and is
+# within a few ppm of its final value by 150 ns (schematic, tt and ss), so the final frequency is the
+# mean over the last quarter of a 320 ns run. It does not follow one exponential, so its time constant
+# comes from the instants at which it last leaves 100 ppm and 10 ppm.
 WAKE_STEP = 5e-12
 WAKE_CLOSE = 0.5e-9
 WAKE_EDGE = 100e-12
@@ -63,11 +63,14 @@ WAKE_STOP = 320e-9
 WAKE_READS = (10e-9, 100e-9)
 WAKE_READ_HALF = 1e-9
 WAKE_STEADY = (5e-9, 15e-9)
-WAKE_TAU_MIN = 1e-9
-# The final value is trusted when the fit over the window's first three quarters moves it by at most
-# the larger of 10 ppm and 5 % of the 100 ns error.
+# The final value is trusted when the run's third quarter lies within the larger of 10 ppm and 5 % of
+# the 100 ns error of its last quarter.
 WAKE_SHIFT_PPM = 10.0
 WAKE_SHIFT_SHARE = 0.05
+WAKE_TAIL_CYCLES = 64
+# The cycle frequency scatters by 10 to 40 ppm from cycle to cycle, so the tail is timed on 4 ns means
+WAKE_SMOOTH = 2e-9
+WAKE_BANDS = (100e-6, 10e-6)
 
 
 def circuit(vdd):
@@ -412,10 +415,10 @@ def supply_pushing(vdd, code, levels, centre):
 def wake(vdd, code, stop=WAKE_STOP):
     """Frequency of the QVCO at CODE and vd = 0 after its power switch closes on the standby operating point.
 
-    Returns the final frequency and tau of a fit of one exponential to the second half of the run, the
-    error against the final frequency at each of WAKE_READS, and the frequency of every cycle with the
-    time of its middle from the switch's closing. A tail that does not follow the fit is run once more
-    for twice as long.
+    Returns the final frequency (the mean over the run's last quarter), the tail's time constant and the
+    instant it last leaves 10 ppm, the error against the final frequency at each of WAKE_READS, and the
+    frequency of every cycle with the time of its middle from the switch's closing. A tail whose third
+    quarter still differs from its last is run once more for twice as long.
     """
     text = circuit(vdd)
     switch = "b3 b2 b1 b0 0 ib_cmlq"
@@ -451,30 +454,38 @@ def wake(vdd, code, stop=WAKE_STOP):
     except ValueError as error:
         raise sim.SimulationError(f"{name}: the oscillator did not start steadily ({error})") from None
 
-    # Fit the second half of the run, then read the error against its final value
-    try:
-        fit = measure.settling_fit(middles, frequencies, stop / 2, middles[-1], WAKE_TAU_MIN, middles[-1] - stop / 2)
-        errors = [1e6 * (measure.mean_near(middles, frequencies, instant, WAKE_READ_HALF) / fit["final"] - 1)
-                  for instant in WAKE_READS]
-    except ValueError as error:
-        if stop > WAKE_STOP:
-            raise sim.SimulationError(f"{name}: {error}") from None
-        print(f"  wake: no settling fit over {stop / 2 * 1e9:.0f} to {stop * 1e9:.0f} ns ({error})", flush=True)
-        return wake(vdd, code, 2 * stop)
-    shift = 1e6 * fit["shift"] / fit["final"]
+    # Take the final frequency from the run's last quarter, once the third quarter agrees with it
+    last = middles >= 0.75 * stop
+    third = (middles >= 0.5 * stop) & ~last
+    if np.count_nonzero(third) < WAKE_TAIL_CYCLES or np.count_nonzero(last) < WAKE_TAIL_CYCLES:
+        raise sim.SimulationError(f"{name}: too few cycles in the run's last two quarters")
+    final = float(np.mean(frequencies[last]))
+    shift = 1e6 * (float(np.mean(frequencies[third])) / final - 1)
+    errors = [1e6 * (measure.mean_near(middles, frequencies, instant, WAKE_READ_HALF) / final - 1)
+              for instant in WAKE_READS]
     allowed = max(WAKE_SHIFT_PPM, WAKE_SHIFT_SHARE * abs(errors[-1]))
-    print(f"  wake at code {code}: {fit['final'] / 1e9:.6f} GHz final, tau {fit['tau'] * 1e9:.1f} ns over "
-          f"{stop / 2 * 1e9:.0f} to {stop * 1e9:.0f} ns, rms {1e6 * fit['rms'] / fit['final']:.1f} ppm a cycle, "
-          f"final {shift:+.1f} ppm from the window's first three quarters, amplitude {amplitude:.3f} V", flush=True)
+    print(f"  wake at code {code}: {final / 1e9:.6f} GHz over {0.75 * stop * 1e9:.0f} to {stop * 1e9:.0f} ns, "
+          f"{shift:+.1f} ppm over the quarter before, amplitude {amplitude:.3f} V", flush=True)
     if abs(shift) > allowed:
         if stop > WAKE_STOP:
-            raise sim.SimulationError(f"{name}: the tail has not settled against the fit, its final value moves by "
-                                      f"{shift:+.1f} ppm against {allowed:.1f} ppm")
-        print(f"  wake: the tail has not settled against the fit ({shift:+.1f} ppm against {allowed:.1f} ppm)", flush=True)
+            raise sim.SimulationError(f"{name}: the tail has not settled, its third quarter lies {shift:+.1f} ppm "
+                                      f"from its last against {allowed:.1f} ppm")
+        print(f"  wake: the tail has not settled ({shift:+.1f} ppm against {allowed:.1f} ppm)", flush=True)
         return wake(vdd, code, 2 * stop)
+
+    # Time the tail from the instants it last leaves 100 ppm and 10 ppm, on the frequency smoothed over 4 ns
+    grid = np.arange(WAKE_SMOOTH, middles[-1] - WAKE_SMOOTH, WAKE_SMOOTH / 2)
+    smooth = np.array([measure.mean_near(middles, frequencies, instant, WAKE_SMOOTH) for instant in grid]) / final
+    try:
+        tail = measure.tail_time_constant(grid, smooth, 1.0, WAKE_BANDS[0], WAKE_BANDS[1], grid[0])
+    except ValueError as error:
+        raise sim.SimulationError(f"{name}: the tail has no time constant ({error})") from None
+    print(f"  wake: leaves 100 ppm at {(grid[0] + tail['outer']) * 1e9:.1f} ns and 10 ppm at "
+          f"{(grid[0] + tail['inner']) * 1e9:.1f} ns, tau {tail['tau'] * 1e9:.1f} ns", flush=True)
     for instant, error in zip(WAKE_READS, errors):
         print(f"  wake: {error:+.0f} ppm at {instant * 1e9:.0f} ns", flush=True)
-    return {"final": fit["final"], "tau": fit["tau"], "errors": errors, "times": middles, "frequencies": frequencies}
+    return {"final": final, "tau": tail["tau"], "settle": grid[0] + tail["inner"], "errors": errors,
+            "times": middles, "frequencies": frequencies}
 
 
 def plot(table, path, name):
@@ -594,6 +605,7 @@ def bench():
     sim.figure("wake_ppm_10ns", woken["errors"][0])
     sim.figure("wake_ppm_100ns", woken["errors"][1])
     sim.figure("wake_tau_ns", woken["tau"] * 1e9)
+    sim.figure("wake_settle_ns", woken["settle"] * 1e9)
     sim.figure("wake_final_ghz", woken["final"] / 1e9)
 
 
