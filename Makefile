@@ -17,9 +17,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RUNS := build/signoff/staquo/spec
 PLOTS := osc:tuning.png loop:lock_transient.png
 
-# Crossing corners: the shortest bench of each block, once at each corner
+# Crossing corners: the shortest bench of each block and the closed loop, once at each corner;
+# the loop comes first because it takes about 45 minutes a corner
 CROSSING_CORNERS := ss_cold ff_hot ss_lowrc ff_highrc
-CROSSING_BENCHES := bias osc div pump hold quad $(if $(shell grep -s '^name = "buf"' signoff/staquo.toml),buf)
+CROSSING_BENCHES := loop bias osc div pump hold quad $(if $(shell grep -s '^name = "buf"' signoff/staquo.toml),buf)
 CROSSING_JOBS ?= 4
 
 .PHONY: all deps netlist sim test unit signoff plots crossings clean

@@ -7,6 +7,8 @@ later added cases R1 to R4. The first transistor loop was then reviewed by readi
 measurement code and by short runs of its own decks, which added cases L1 to L16, and a reading of the plan
 revised after it added P1 to P5. The loop that locked at every corner was reviewed the same way, with short
 reruns of its decks, which added cases C1 to C12, and a reading of the plan revised after it added V1 to V4.
+The wake's circuits were reviewed from their netlists and a sign-off run, and held-out runs at the crossings
+added W8 to W10. Cases W1 to W7 are not covered yet and are left out of the table.
 This table holds the cases that the work so far covers. The plan carries every fix below, and no limit was eased. The last column names the bench or run
 that covers each case, or says that the part is not built yet, in which case the case stands in
 ``signoff/pending``.
@@ -354,3 +356,31 @@ that covers each case, or says that the part is not built yet, in which case the
        stays fully on. The buffers and converters are still above their shares.
      - ``loop`` bench power at tt (row ``r8_power``) and ``osc`` bench ``startup_gain``. The shares still
        missed stand in ``signoff/pending`` (``buffer_power``, ``divider_power``).
+   * - W8
+     - At ss, 1.71 V, -40 °C the closed loop stuck near +162 ps, because the bias references moved by up to
+       106 mV over 300 ns after the operating point and the QVCO at a fixed ``vd`` drifted by -4070 ppm.
+     - Blocks lock at that crossing
+     - The tanks' start pulled the varactor gate networks and, through the ``vgn`` replica, the ``vcm`` tap.
+       ``vgn``, ``vgp`` and ``vpl`` now come from buffers, the start-up is kicked and sequenced, and the
+       outputs have their own gate line, so every reference settles within 1 mV (0.1 % for a current) in
+       0.1 µs of ``en``.
+     - ``bias`` bench, row ``bias_settle`` at every corner, and the bias bench at the four crossings. The
+       closed loop runs at the four crossings (``make crossings``). It locks at ff 125 °C and ss with low
+       passives; at ss -40 °C it no longer sticks but has not settled in 0.45 µs, and at ff -40 °C with high
+       passives its first cycles' ``vd`` check fails (``loop_cross_ss_cold``, ``loop_cross_ff_highrc`` in
+       ``signoff/pending``).
+   * - W9
+     - The coil case (+0.2 % inductance, -2 % Q) had the favourable sign.
+     - Risks row 4
+     - Both same-sign cases run on every sample, from the settled reverse run, and the worse is reported.
+       The nominal sample also gives the error per 0.1 % of inductance and per 1 % of Q.
+     - ``quad`` bench, row ``quad_coil``. It misses at ss (3.9 to 5.1°) and stands in ``signoff/pending``;
+       no design attempt is made before the whole specification is built.
+   * - W10
+     - The oscillator runs hundreds of ppm off its final frequency for 100 ns and more after it starts.
+     - Risks row 6
+     - The transient from standby (power switch open, then closed) is measured at every corner for the
+       model's wake. The slow part came from weak ``vgn``, ``vgp`` and ``vcm`` under the wake's load
+       step, which the buffered references of W8 take.
+     - ``osc`` bench ``wake_ppm_10ns``, ``wake_ppm_100ns`` and ``wake_tau_ns`` at every corner. The model
+       that takes them is not built yet.

@@ -14,9 +14,15 @@ Staquo is a four-phase 4.000 GHz sampling clock for the I/Q track-and-hold of a 
 
 Raising `vd` lowers the frequency. UP (ref leads fb) sinks pump current from `vtp` and sources it into `vtn`, so `vd` falls and the frequency rises.
 
-The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch that stays fully on, so that they start at the slow corner at -40 °C and 1.71 V. The nMOS pair is three times the pMOS pair's share of width, because it gives the most start-up gain for the least current and tank capacitance. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The lag resistor is long and its capacitor small, so the lag costs the tank little loss. The 4-bit bank spans about 3.63 to 4.36 GHz at tt with no fixed capacitor, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a 2.45 nH pi model whose Q is held across the band and follows temperature, 12 at -40 °C to 10 at 125 °C. The varactor gates are biased from `vgn` and `vgp`, replicas in the bias cell that sit about a threshold from `vcm`. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
+The cores use nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs behind an LVT power switch that stays fully on, so that they start at the slow corner at -40 °C and 1.71 V. The nMOS pair is three times the pMOS pair's share of width, because it gives the most start-up gain for the least current and tank capacitance. The coupling pairs are driven through a res_high_po and cap_mim_m3_1 lag of 53° at tt and 46° at ff, which makes a start with Q leading I die out. The lag resistor is long and its capacitor small, so the lag costs the tank little loss. The 4-bit bank spans about 3.63 to 4.36 GHz at tt with no fixed capacitor, and its open plates sit at `vpl` (about 1.0 V), so an off switch never sees more than the supply. The coil is a 2.45 nH pi model whose Q is held across the band and follows temperature, 12 at -40 °C to 10 at 125 °C. The varactor gates are biased from `vgn` and `vgp`, replicas in the bias cell that sit about a threshold from `vcm`. Two-stage buffers drive `vgn`, `vgp` and `vpl` from the replicas and the ladder, so the tanks' start cannot pull the replicas or the `vcm` tap, and a kicked, sequenced start-up brings the beta multiplier up at once. Every reference of the bias cell settles within 1 mV (0.1 % for a current) in 0.06 to 0.08 µs of `en` at every corner and crossing, and the cell has one operating point. The buffers are AC-coupled and self-biased at each of their three stages before the driver.
 
-The integrator must lay the two coils out as a mirrored pair. The quadrature bench runs every mismatch sample once more with the Q coil 0.2 % larger in inductance and 2 % lower in Q, and the error stays within row 4's 2.5° there, but a larger mismatch eats into that margin.
+The integrator must lay the two coils out as a mirrored pair. Their mismatch counts as much as the tanks' own, because the inductance and Q shares add when their signs match. The quadrature bench continues every mismatch sample with the Q coil at +0.2 % inductance and +2 % Q, and at -0.2 % and -2 %, and reports the worse case. At ss that case misses row 4's 2.5° (3.9 to 5.1° over samples 1 to 8, quad bench runs of commit 3c8e430), so row `quad_coil` stands in `signoff/pending`.
+
+| coil mismatch at the nominal sample (quad bench, schematic, runs of commit 3c8e430) | tt | ss | ff |
+|---|---|---|---|
+| quadrature error per 0.1 % of inductance (°) | 0.51 | 1.03 | 0.18 |
+| quadrature error per 1 % of Q (°) | 0.28 | 0.66 | 0.10 |
+
 
 The feedback divider takes one of eight 2 GHz phases. A CML ÷2 on each tank brings out its master and slave outputs, a converter on each output pair gives the true and complement CMOS phases, and `phase_sel` passes the phase chosen by `phase[2:0]` to the ÷16 counter. The master and slave outputs of one ÷2 lie 125 ps apart and the Q tank's ÷2 lags the I tank's by 62.5 ps, so each step of +1 in `phase[2:0]` delays fb by 62.5 ps, and 7 to 0 wraps one step on. Each phase has its own select latch, which is open only while that phase is low, so a step never gives the counter a runt edge. `ck_en` passes through the same latches. The logic must change the three `phase` bits from one register, within about 20 ps of each other, because the decoder ahead of the latches is not clocked.
 
@@ -127,21 +133,26 @@ Random jitter and phase noise are not estimated yet. The closed-loop runs have n
 
 ## Crossings
 
-Each block's shortest bench was run once at the crossings of the operating range (`benches/crossings.toml`), outside CI, with `make crossings` or the same `signoff sim` command (quad and buf with two mismatch samples). ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones.
+Each block's shortest bench and the closed loop run once at the crossings of the operating range (`benches/crossings.toml`), outside CI, with `make crossings` or the same `signoff sim` command, with two mismatch samples where a bench has them. ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones. Every figure is from the schematic. The osc, pump, hold, quad and buf figures come from `make crossings` on commit 126607f, before the bias cell and the converters changed. The closed loop ran on commit b457107, which carries both changes, the bias bench on commit d817762 and the div bench on commit 17ac3b4.
 
 | bench, figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
-| `osc` f_low, f_high (GHz) | 3.575, 4.392 | 3.722, 4.353 | 3.813, 4.486 | 3.439, 4.136 |
-| `osc` smallest steady amplitude (V), start-up gain, coupling lag (°) | 0.47, 1.45, 55.7 | 0.49, 1.52, 49.5 | 0.41, 1.32, 47.7 | 0.70, 2.04, 59.0 |
-| `div` sensitivity (mV peak differential), ratio, slip (ps) | 75, 32, 499.96 | 100, 32, 500.00 | 100, 32, 499.98 | 50, 32, 499.95 |
-| `div` tail current from the bias (µA) | 66.6 | 151.5 | 157.9 | 67.6 |
-| `pump` static phase (ps, largest of the three `vd`), spur (dBc) | 33.5, -67.9 | 23.6, -78.3 | 31.4, -71.6 | 9.8, -84.1 |
-| `pump` overlap (ps), `hold` common mode (mV), side mismatch (%), largest trim step (%) | 98.9, 11.3, **10.9**, 3.49 | 74.8, 21.6, 7.5, 3.14 | 102.6, 26.9, 3.4, 3.20 | 62.8, 13.8, 3.9, 3.32 |
-| `pump` `lead` threshold (ps), charge a pulse over DC current | 5.7, **1.27 to 1.44** | 4.5, **1.24 to 1.33** | 3.0, **1.24 to 1.29** | 2.9, **1.20 to 1.41** |
-| `quad` error (°), I leads Q, 2 seeds | 1.08 and 2.03, 1 | 0.28 and 0.75, 1 | 0.53 and 1.34, 1 | 0.25 and 0.77, 1 |
-| `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, **0** (commit 6e004bc; 1 under the earlier rule) | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
+| `loop` `locked`, worst skew of the last 16 edges (ps), frequency error (ppm) | **0**, -19.8, **+245.3** | 1, -28.2, -57.7 | 1, -33.4, -54.6 | **0**, -27.5, +33.0 |
+| `loop` step from +195 to +199 ps: first zero crossing (ns), overshoot (%), static skew (ps) | 331.8, 10.2, -7.5 | 123.2, 19.7, -31.5 | 121.5, 22.0, -36.4 | 219.4, 14.0, -26.7 |
+| `loop` band code, `vd` at lock (mV), power (mW), run time (min) | 5, -285, 22.6, 45.0 | 9, -39, 31.5, 42.5 | 4, -162, 26.1, 42.4 | 12, +31, 34.9, 45.2 |
+| `bias` settling (µs), `ib_cml` (µA) | 0.079, **64.7** | 0.060, 149.5 | 0.063, 154.3 | 0.069, **67.9** |
+| `osc` f_low, f_high (GHz), margins below 3.90 and above 4.10 GHz (%) | 3.696, 4.584, 5.2, 11.8 | 3.674, 4.304, 5.8, 5.0 | 3.795, 4.480, 2.7, 9.3 | 3.482, 4.203, 10.7, 2.5 |
+| `osc` smallest steady amplitude (V), start-up gain, coupling lag (°) | 0.64, 2.84, 53.8 | 0.57, 2.43, 49.9 | 0.55, 2.34, 47.7 | 0.78, 3.35, 57.4 |
+| `div` sensitivity (mV peak differential), phase step (ps), commit 17ac3b4 | 50, 61.4 | 150, 62.3 | 150, 61.8 | not run |
+| `pump` static phase (ps), spur (dBc), overlap (ps) | 33.3, -66.9, 98.8 | 23.8, -78.5, 74.9 | 31.5, -72.8, 102.6 | 10.1, -81.3, 63.5 |
+| `pump` side mismatch (%), `lead` threshold (ps), largest charge a pulse over DC current | **11.0**, 5.7, **1.49** | 7.6, 4.5, **1.40** | 3.4, 3.0, **1.35** | 4.0, 2.9, **1.52** |
+| `hold` common mode after 200 µs (mV) | 15.6 | 21.7 | 26.7 | 14.1 |
+| `quad` error (°), I leads Q, 2 samples (single coil case of commit 126607f) | 0.91 and **refused**, 1 | 0.29 and 0.67, 1 | 0.75 and 1.12, 1 | 0.28 and 0.52, 1 |
+| `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, **0** | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
 
-Row 1 holds at every crossing, but at ff_highrc the band reaches only 0.88 % above 4.10 GHz against the 2 % planned. Row 4 holds at every crossing, with 2.03° at ss_cold as its closest. The pump and hold benches were run at the crossings with the cells of commit ceb2088. Their rows hold at every crossing except the charge a pulse, which misses at every corner, and the side mismatch at ss_cold, where the sinks are strong against the sources (10.9 %). The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there. Under the toggle rule of a full 0.8 vdd swing in every cycle, the buffers at ss_cold swing only 1.12 to 1.35 V from one fall to the next at 0.15 V peak (crossing run of commit 6e004bc), so they miss `buf_toggle` there. The bias gives 66.6 µA to the dividers at ss_cold against 100 µA, and the divider still divides from 75 mV there. Each miss stands in `signoff/pending`. The osc and quad crossing runs used the cells of commit 810cffa, and the div runs the cells of commit 4687edf, whose divider and bias cells are unchanged since.
+The bias cell no longer drags the oscillator at ss_cold, so the loop there moves steadily towards lock instead of sticking near +162 ps, but it is slow: its step first crosses zero after 332 ns, and at the end of its 0.45 µs the frequency over the last 16 edges is still 245 ppm fast. At ff_highrc the loop ends within 28 ps and 33 ppm, but `locked` reads 0 because `vd` rose by 24 mV over the first ten cycles while the skew fell as it should: the oscillator's start moves `vd` by -132 mV there, and that charge is still moving through the filter when the check reads it. Both stand in `signoff/pending` (`loop_cross_ss_cold`, `loop_cross_ff_highrc`).
+
+On commit 126607f the div bench failed at ss_cold, because the converters' second stages tripped off the first stages' swing after the dividers' preset and the phase select's latches kept their power-up selects, and its mismatch samples at ff_highrc read the replica ÷2 95.9 ps late. The converters now self-bias their first stages from their own outputs and have lvt second stages (commit 17ac3b4). In that run's pump bench, the second mismatch sample at ss_cold, ff_hot and ss_lowrc refused the trim law, because code 32 gave no more current than code 31 (`pump_trim_carry`). The quad bench refused its second sample at ss_cold, where the coil case's gate spacing moved by 0.050° across its window. Row 1 holds at every crossing, with 2.5 % to spare at worst (ff_highrc, above 4.10 GHz). The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there, and they swing short of the 0.8 vdd that a toggle needs. The bias gives about 65 µA to the dividers at ss_cold and 68 µA at ff_highrc against 100 µA, and the divider still divides from 50 mV there. Each miss stands in `signoff/pending`.
 
 ## Sign-off
 
@@ -156,7 +167,7 @@ The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, `signof
 | `make test` | builds everything from source (xschem netlists included), runs the unit tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 | `make sim` | netlists the schematics and runs the closed loop on transistors at typical into `build/sim/`. It exits 0 when the loop bench ran and printed its figures, and 1 when it did not. The rows that the bench feeds are printed but judged by `make test`, because `signoff sim` exits 1 while `model_agreement`, which the model will feed, is not measured. |
 | `make plots` | copies the tuning and lock plots of the last sign-off run into `doc/` |
-| `make crossings` | runs the osc, div, pump, hold, quad and buf benches once at each crossing corner (quad and buf with two mismatch samples), four at a time, into `build/crossings/` |
+| `make crossings` | runs the closed loop and the bias, osc, div, pump, hold, quad and buf benches once at each crossing corner (with two mismatch samples where a bench has them), four at a time, into `build/crossings/`. The loop takes about 45 minutes a corner there. |
 | `signoff sim signoff/staquo.toml BENCH --corner tt` | one bench at one corner, while you work |
 
 `.ci/run` checks for the EDA tools, makes the virtual environment and calls `make test`.
@@ -193,8 +204,9 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` | QVCO with both ÷2 loads and their four converters, four buffers and their switch loads. Every band code at `vd` = -0.8 and +0.8 V, read over 6 to 12 ns and rerun for 24 ns if its frequency drifts by more than 100 ppm between the window's halves; row 1's two end codes again for 60 ns, five time constants of the varactor gate bias, read over their last 12 ns; the band code nearest 4 GHz for its Kvco and common-mode steps; supply steps of the core's supply alone, the bias cell's supply alone and both; the start-up gain at code 0 from the pairs' gm against the tank's loss in `.ac`. A code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `margin_low_pct`, `margin_high_pct` (from the 60 ns runs), `overlap_mhz`, `band_drift_ppm`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `pushing_core_mhz_v`, `pushing_ref_mhz_v`, `vgn_v`, `vgp_v`, `vgn_push_v_v`, `vgp_push_v_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw` |
-| `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; then the same devices with the Q coil at +0.2 % inductance and -2 % Q, from a kick on I+ to 14 ns, refused unless every gate spacing moves by at most 0.05° between the window's halves; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `err_coil_deg`, `i_leads_q_coil`, `tank_lead_coil_deg`, `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
+| `osc` | QVCO with both ÷2 loads and their four converters, four buffers and their switch loads. Every band code at `vd` = -0.8 and +0.8 V, read over 6 to 12 ns and rerun to 36 ns and read over its last 12 ns if its frequency drifts by more than 100 ppm between the window's halves; row 1's two end codes again for 60 ns, five time constants of the varactor gate bias, read over their last 12 ns; the band code nearest 4 GHz for its Kvco and common-mode steps; supply steps of the core's supply alone, the bias cell's supply alone and both; the start-up gain at code 0 from the pairs' gm against the tank's loss in `.ac`; a wake from standby (power switch open at the operating point, then closed through 1 kΩ, with a 1 mA, 50 ps kick on the I tank) at the band code nearest 4 GHz and `vd` = 0 for 320 ns, with a one-exponential fit over its second half for the final frequency (rerun to 640 ns where the fit does not settle). A code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `margin_low_pct`, `margin_high_pct` (from the 60 ns runs), `overlap_mhz`, `band_drift_ppm`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `pushing_core_mhz_v`, `pushing_ref_mhz_v`, `vgn_v`, `vgp_v`, `vgn_push_v_v`, `vgp_push_v_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw`, `wake_ppm_10ns`, `wake_ppm_100ns`, `wake_tau_ns`, `wake_final_ghz` |
+| `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; then the reverse run continued for 10 ns with the Q coil at +0.2 % inductance and +2 % Q and for 10 ns more at -0.2 % and -2 % (each refused unless every gate spacing moves by at most 0.05° between its window's halves), and at the nominal sample two more 10 ns segments with the inductance term and the Q term alone; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `err_coil_deg` (the worse case), `err_coil_plus_deg`, `err_coil_minus_deg`, `i_leads_q_coil`, `tank_lead_coil_deg`, at the nominal sample `err_per_inductance_deg`, `turn_per_inductance_deg` (per 0.1 %), `err_per_q_deg`, `turn_per_q_deg` (per 1 %), `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
+| `bias` | the bias cell with the loads it has in the IP (both cores' varactor gate networks, the pump's `icp_ref` input, the dividers' tails, the filter and the `vdac` on `vcm`, wire estimates), `en` stepped through 1 kΩ with a 100 ps edge and run for 0.5 µs with gear integration; refused unless the run ends at the operating point with `en` high and every output is still at the end | `settle_us` (the worst output), `settle_*_ns` for each output, each output's value, `bias_ua`, `standby_ua` |
 | `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_small_swing_v`, `buf_sigma_small_ps`, `buf_delay_ps`, `buf_fall_ps`, `buf_mw` |
 | `pump` | PFD, pump and filter loaded by both cores' varactors, with ref through the loop's 50 Ω source and 50 ps edges and fb from an exact copy of the ÷16's last two stages and fb driver, taken from the netlist under test: the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, the charge a pulse at trim codes 0, 34 and 63 and the linear loop at each, a dead-zone case, a late fb, and a sweep of the skew from -20 to +20 ps and back in 2.5 ps steps for `lead`, with Kvco and Kcm from the oscillator | `static_phase_ps` (signed figures `static_phase_m08_ps`, `_p00_`, `_p08_`, fb minus ref), `spur_dbc`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `charge_ratio_code0`, `_nominal`, `_code63`, `_min`, `_max`, `bw_*_mhz`, `pm_*_deg`, `fc_*_mhz`, `r_filter_kohm`, `lead_threshold_ps`, `lead_rise_ps`, `lead_fall_ps`, `lead_hysteresis_ps`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
 | `hold` | the pump bench's circuit held for 200 µs with UP and DN off at `vd` = ±0.6 V, the common mode started 0.1 V off `vcm` | `cm_hold_mv`, `hold_drift_mv` |
