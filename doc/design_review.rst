@@ -380,7 +380,8 @@ that covers each case, or says that the part is not built yet, in which case the
      - The oscillator runs hundreds of ppm off its final frequency for 100 ns and more after it starts.
      - Risks row 6
      - The transient from standby (power switch open, then closed) is measured at every corner for the
-       model's wake. The slow part came from weak ``vgn``, ``vgp`` and ``vcm`` under the wake's load
-       step, which the buffered references of W8 take.
-     - ``osc`` bench ``wake_ppm_10ns``, ``wake_ppm_100ns`` and ``wake_tau_ns`` at every corner. The model
-       that takes them is not built yet.
+       model's wake. On the old bias cell its slow part came from ``vgn``, ``vgp`` and ``vcm`` giving way
+       under the wake's load step. With the buffered references of W8 it rings by a few thousand ppm for
+       40 ns and stays within 10 ppm from 86 ns at tt and 131 ns at ss.
+     - ``osc`` bench ``wake_ppm_10ns``, ``wake_ppm_100ns``, ``wake_tau_ns`` and ``wake_settle_ns`` at every
+       corner. The model that takes them is not built yet.

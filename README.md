@@ -32,21 +32,21 @@ On wake the filter is preset from `vdac`, a 9-bit DAC of two res_high_po R-2R la
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. Unless a line says otherwise, the run is `.ci/run` on a clean clone of commit ceb2088 with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
+Every figure below comes from a schematic simulation in ngspice, because no block is drawn yet. The rows of the osc (tt and ss), pump, hold, quad and buf benches come from `.ci/run` on a clean clone of commit 25ba514 with an empty HOME, which runs `signoff run signoff/staquo.toml` whole as CI does. That run's loop, div, vdac, vcomp and bias figures and its osc figures at ff were not in when this README was written, so the rows they feed, and every line that names no run, still give the clean-clone run of commit ceb2088, on the bias cell and converters of that commit. The "from" column names the bench. Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
 | row | limit | worst figure, corner | from | status |
 |---|---|---|---|---|
-| 1 range, lowest frequency | at most 3.90 GHz | 3.749 GHz, ff (3.628 at tt, 3.485 at ss) | schematic, `osc` | met on the schematic, with 3.9 % to spare; the oscillator is not drawn yet |
-| 1 range, highest frequency | at least 4.10 GHz | 4.230 GHz, ss (4.327 at tt, 4.405 at ff) | schematic, `osc` | met on the schematic, with 3.2 % to spare |
-| 1 overlap of adjacent codes | at least 0 MHz | 104.3 MHz, ss | schematic, `osc` | met on the schematic |
+| 1 range, lowest frequency | at most 3.90 GHz | 3.645 GHz at tt, 3.604 at ss (commit 25ba514); 3.749 at ff (commit ceb2088) | schematic, `osc` | met on the schematic, with 3.9 % to spare; the oscillator is not drawn yet |
+| 1 range, highest frequency | at least 4.10 GHz | 4.362 GHz at tt, 4.454 at ss (commit 25ba514); 4.405 at ff (commit ceb2088) | schematic, `osc` | met on the schematic, with 6.4 % to spare at tt |
+| 1 overlap of adjacent codes | at least 0 MHz | 86.8 MHz at tt, 108.5 at ss (commit 25ba514) | schematic, `osc` | met on the schematic |
 | 2 random jitter at ss (estimate) | at most 1.5 ps rms | none | model, not built | open |
-| 3 reference spur | at most -42 dBc | -77.5 dBc, ss (-80.9 at tt, -80.9 at ff) | schematic, `pump` | met |
-| 4 quadrature error, 10 seeds | at most 2.5° | 1.63° at ss (seed 8); 1.25° at tt and 0.91° at ff | schematic, `quad` | met on the schematic |
+| 3 reference spur | at most -42 dBc | -75.7 dBc, tt (-76.6 at ss, -78.0 at ff) | schematic, `pump` | met |
+| 4 quadrature error, 10 seeds | at most 2.5° | 1.54° at ss (sample 3); 1.24° at tt and 0.71° at ff | schematic, `quad` | met on the schematic |
 | 4 I leads Q, 10 seeds | 1 | 1 in every sample at tt, ss and ff | schematic, `quad` | met on the schematic |
 | 5 bandwidth after trim | 1.5 to 2.5 MHz | none | model, not built | open |
 | 5 phase margin after trim | at least 55° | none | model, not built | open |
 | 6 relock from standby | at most 2 µs | none | model, not built | open |
-| 7 static phase error | at most 50 ps | 32.2 ps, ss (21.2 at tt, 11.2 at ff), fb early at every corner | schematic, `pump` | met |
+| 7 static phase error | at most 50 ps | 32.5 ps, ss (21.2 at tt, 11.6 at ff), fb early at every corner | schematic, `pump` | met |
 | 8 power at tt, with switch loads | at most 40 mW | 28.3 mW | schematic, `loop` | met |
 | lock at typical | 1 | 1 | schematic, `loop` | met |
 | lock at every corner | 1 | 1 at tt, ss and ff | schematic, `loop` | met |
@@ -54,17 +54,18 @@ Every figure below comes from a schematic simulation in ngspice, because no bloc
 | logic bench, reset test, flow | 0 failures, 0 unknowns, no negative slack, 0 violations | none | logic not built | open |
 | stretch: jitter at tt, cold start | 1.0 ps rms, 15 µs | none | model, not built | not built |
 
-Row 4's error by seed, in degrees (schematic, `quad` bench, same run):
+Row 4's error and the coil case's error (`quad_coil`, the worse of the two same-sign cases) by mismatch sample, in degrees (schematic, `quad` bench, clean-clone run of commit 25ba514):
 
-| corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.48 | 1.12 | 0.38 | 0.45 | 0.68 | 0.36 | 0.74 | 1.25 | 0.96 | 1.08 |
-| ss | 0.64 | 1.30 | 0.62 | 0.73 | 0.97 | 0.52 | 1.04 | 1.63 | 1.30 | 1.56 |
-| ff | 0.22 | 0.76 | 0.28 | 0.27 | 0.22 | 0.32 | 0.38 | 0.91 | 0.53 | 0.80 |
+| corner | figure | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | row 4 | 0.73 | 0.22 | 0.90 | 1.24 | 0.38 | 0.52 | 0.62 | 0.61 | 0.52 | 0.23 |
+| tt | coil | 2.15 | 1.79 | 2.48 | **2.70** | 1.83 | 1.95 | 2.03 | 2.02 | 2.12 | 1.82 |
+| ss | row 4 | 0.62 | 0.17 | 1.54 | 1.53 | 0.55 | 0.61 | 0.61 | 0.70 | 0.65 | 0.56 |
+| ss | coil | **3.97** | **3.53** | **4.86** | **4.87** | **3.89** | **3.96** | **3.95** | **4.02** | **4.01** | **3.88** |
+| ff | row 4 | 0.51 | 0.15 | 0.50 | 0.71 | 0.16 | 0.31 | 0.35 | 0.36 | 0.45 | 0.16 |
+| ff | coil | 0.98 | 0.71 | 1.06 | 1.21 | 0.64 | 0.79 | 0.83 | 0.83 | 1.01 | 0.64 |
 
-The tanks alone are at most 0.96° out of quadrature (seed 10 at ss), and the buffers set the rest.
-
-The project's own rows, from the design review, were met at every corner in the same run, except the buffer's σ at ss and the pump's charge a pulse at every corner.
+The project's own rows, from the design review, were met at every corner in the clean-clone run of commit ceb2088, except the buffer's σ at ss and the pump's charge a pulse at every corner. Where the run of commit 25ba514 gave a new figure before this README was written, the row says so. `quad_coil` misses at tt and ss in that run (table above), and `bias_settle` is new: the bias settles in 0.061 µs at tt, 0.072 at ss and 0.061 at ff (bias bench runs of commit d817762).
 
 | row | limit | worst figure, corner | from |
 |---|---|---|---|
@@ -73,12 +74,12 @@ The project's own rows, from the design review, were met at every corner in the 
 | `div_preset_repeat`, `div_slip_step` | same first fb edge from any count state; 490 to 510 ps | 0; 499.97 to 500.01 ps | `div` |
 | `div_sensitivity` | at most 150 mV peak differential at 4 GHz | 50 mV at every corner | `div` |
 | `div_range_low`, `div_range_high` | divides from 3.3 to 4.6 GHz at 300 mV | 3.0 to 5.0 GHz at every corner | `div` |
-| `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 21.0 mV, ss | `hold` |
+| `pump_cm_hold` | common mode within 50 mV of `vcm` after 200 µs in hold at `vd` = ±0.6 V | 20.9 mV, ss (18.7 at tt, 11.4 at ff; commit 25ba514) | `hold` |
 | `pump_side_mismatch` | at most 8 % | 5.4 %, ff (5.3 at tt, 3.2 at ss) | `pump` |
 | `pump_trim_step` | at most 4 % over the 64 codes | 3.28 %, ff | `pump` |
 | `pfd_overlap` | at most 110 ps | 102.7 ps, ss (78.2 at tt, 62.8 at ff) | `pump` |
-| `pfd_lead_threshold` | `lead` names the earlier input beyond at most 10 ps either way | 3.0 ps, ss (2.6 at tt, 2.9 at ff) | `pump` |
-| `pump_charge_low`, `pump_charge_high` | charge a pulse, as an incremental current, within 0.9 to 1.1 of the DC current at trim codes 0, 34 and 63 | **1.26 to 1.38**, tt (1.27 to 1.37 at ss, 1.17 to 1.32 at ff): the high row misses at every corner (open) | `pump` |
+| `pfd_lead_threshold` | `lead` names the earlier input beyond at most 10 ps either way | 3.0 ps, ss (2.6 at tt, 2.9 at ff; commit 25ba514) | `pump` |
+| `pump_charge_low`, `pump_charge_high` | charge a pulse, as an incremental current, within 0.9 to 1.1 of the DC current at trim codes 0, 34 and 63 | **1.33 to 1.46**, tt (1.33 to 1.43 at ss, 1.23 to 1.38 at ff; commit 25ba514): the high row misses at every corner (open, five attempts recorded) | `pump` |
 | `pump_dead_zone` | charge follows the sign of a 5 ps offset | 1 at every corner | `pump` |
 | `buf_toggle` | all 16 buffers toggle at 0.15 V peak, 2 samples | 1 at every corner | `buf` |
 | `buf_sigma` | at most 0.28 ps, 2 samples | 0.338 ps at ss (open), 0.276 ps at tt, 0.175 ps at ff | `buf` |
@@ -96,7 +97,8 @@ Other figures of the same run:
 | Kvco at `vd` = -0.4, 0 and +0.4 V, band code nearest 4 GHz (MHz/V) | 115, 135, 105 | 143, 151, 98 | 95, 115, 98 |
 | varactor range, fewest band steps over the codes | 4.5 | 3.9 | 4.7 |
 | smallest steady tank amplitude (V peak a node) | 0.57 | 0.38 | 0.70 |
-| start-up gain at code 0 (plan: at least 2) | 1.74 | 1.23 | 2.12 |
+| start-up gain at code 0 (row `osc_startup`, at least 2) | 3.06 (commit 25ba514) | 2.22 (commit 25ba514) | 3.42 (osc bench run of commit 8076337) |
+| wake from standby at the band code nearest 4 GHz, `vd` = 0: error at 10 ns and at 100 ns (ppm), within 10 ppm from (ns), `osc` bench, commit 25ba514 | -3190, +5, 86 | -1164, +29, 131 | not in yet |
 | supply pushing (MHz/V) | -202 | -171 | -141 |
 | largest drain-to-gate voltage on a bank switch (V) | 1.60 | 1.40 | 1.75 |
 | QVCO power with the replica ÷2 (mW) | 13.0 | 9.5 | 17.7 |
