@@ -65,7 +65,7 @@ Row 4's error and the coil case's error (`quad_coil`, the worse of the two same-
 | ff | row 4 | 0.51 | 0.15 | 0.50 | 0.71 | 0.16 | 0.31 | 0.35 | 0.36 | 0.45 | 0.16 |
 | ff | coil | 0.98 | 0.71 | 1.06 | 1.21 | 0.64 | 0.79 | 0.83 | 0.83 | 1.01 | 0.64 |
 
-The project's own rows, from the design review, were met at every corner in the clean-clone run of commit ceb2088, except the buffer's σ at ss and the pump's charge a pulse at every corner. Where the run of commit 25ba514 gave a new figure before this README was written, the row says so. `quad_coil` misses at tt and ss in that run (table above), and `bias_settle` is new: the bias settles in 0.061 µs at tt, 0.072 at ss and 0.061 at ff (bias bench runs of commit d817762).
+The project's own rows, from the design review, were met at every corner in the clean-clone run of commit ceb2088, except the buffer's σ at ss and the pump's charge a pulse at every corner. Where the run of commit 25ba514 gave a new figure before this README was written, the row says so. `quad_coil` misses at tt and ss in that run (table above), and `vdac_preset` missed in its second mismatch sample at ss (6.85 mV against 6 mV, the wrong first decision of both searches at mid-scale; `doc/failures.md`), and `bias_settle` is new: the bias settles in 0.061 µs at tt, 0.072 at ss and 0.061 at ff (bias bench runs of commit d817762).
 
 | row | limit | worst figure, corner | from |
 |---|---|---|---|

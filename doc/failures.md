@@ -184,6 +184,7 @@ These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V,
 | With the state reset moved behind the output reset, `win` no longer flagged fb 1 ns late. | The reset stayed low for about 370 ps instead of 244 ps at tt, and `up_late` fell before `win`'s latch closed. | Reset-gate pull-ups of W 2, and lvt nMOS on the edges that act only at the reset: the reset is 65 ps shorter at ss. `win` still reads the late case with a race, listed in `signoff/pending`. |
 | A NOR on the last output stage, fed from a shared reset, left the width gain as it was. | The chain's own reset reached the stage as early as the shared one. | The state resets after the outputs. |
 | Dump gates made as inverted copies of the output gates, for make-before-break steering, raised the pump's share at codes 0 and 34 (1.22 to 1.28 and 1.10 to 1.14). | The inverter's delay put both switches of a pair off together for longer. | Not used. |
+| In the clean-clone run of commit 25ba514 the vdac bench's second mismatch sample at ss preset mid-scale 6.85 mV from the held `vd`, against the 6 mV of row `vdac_preset` (4.70 mV at worst before). Both searches, with and without `swap`, took the wrong MSB at the first decision, 0.1 µs after `dac_en` rises (held `vd` +2.2 mV against -2.6 mV at code 256), and settled on codes 254 and 255, two steps low. | Not isolated. The bias cell of commit d817762 adds devices ahead of `vcomp` and `vdac` in the deck, so every mismatch sample draws anew, and this draw puts code 256 0.8 of a step off mid-scale; the first decision may also come before the comparator or the DAC has settled (the comparator's bias still moves the held `vd` near 25 ns, `vcomp_enable_time`). | Open: the row fails in that run. The first decision's timing and the DAC's settling at `dac_en` must be rerun at ss on that sample. |
 
 ## Charge per pulse attempts
 
