@@ -53,13 +53,15 @@ OPTIONS = ".options method=trap klu"
 # mode steps from about 0.2 to 0.6 V and pulls the varactor gates, the bank plates and the bias
 # references. With the buffered references the frequency rings by a few thousand ppm for 40 ns and is
 # within a few ppm of its final value by 150 ns (schematic, tt and ss), so the final frequency is the
-# mean over the last quarter of a 320 ns run. It does not follow one exponential, so its time constant
-# comes from the instants at which it last leaves 100 ppm and 10 ppm.
+# mean over the last quarter of a 240 ns run. At ss the tail still falls by about 1 ppm between 180 and
+# 240 ns, so a shorter run would move the final frequency, and with it every other wake figure, by more
+# than 1 ppm. The wake does not follow one exponential, so its time constant comes from the instants at
+# which it last leaves 100 ppm and 10 ppm.
 WAKE_STEP = 5e-12
 WAKE_CLOSE = 0.5e-9
 WAKE_EDGE = 100e-12
 WAKE_KICK = 1e-3
-WAKE_STOP = 320e-9
+WAKE_STOP = 240e-9
 WAKE_READS = (10e-9, 100e-9)
 WAKE_READ_HALF = 1e-9
 WAKE_STEADY = (5e-9, 15e-9)
