@@ -232,6 +232,7 @@ Figures in this section come from schematic runs of the quad bench at ss, with t
 | The clean-clone CI run took 51 minutes on 8 cores and about 270 core-minutes, against 30 minutes and 200. | The 30 quadrature samples take 3.0 to 4.0 minutes each (104 core-minutes), the closed loop 26 to 28 minutes a corner, and signoff started the loop last, after every other bench. | Listing the loop first in the configuration did not make signoff start it first, so the quad and osc benches were made cheaper (below). The sign-off run of commit 810cffa, on a faster machine, took 14.1 minutes and about 67 core-minutes. Most of that gain is the machine's: the closed loop at ss with the earlier buffer took 7.5 minutes there against 22.4 minutes before. |
 | signoff starts the closed loop only once the osc, pump and quad runs have all started, so the loop's 27 minutes come on top of their share of the cores. | signoff queues the benches in the order of the rows they serve, and rows 1, 3 and 4 come before row 8. | The benches ahead of the loop were made cheaper. The quad probe and kick runs give a frequency and an order, so they take 5 ps steps (50 a cycle) and only the reverse run that gives the error keeps 1.25 ps (a sample at tt, seed 10: 2.7 to 1.9 minutes on an idle machine, the error unchanged at 3.457°). The counter was taken off the osc and pump decks, since it sits behind the converter and does not load the tank, and it was a third of their devices (osc at tt: 3.9 minutes on an idle machine, every figure unchanged). |
 | A closed-loop step costs about 14 ms, so 0.45 µs takes 24 minutes a corner. | The whole deck holds about 590 transistors, all evaluated at every 5 ps step. Scratch runs of the 12 ns start deck without one block at a time took 20 % less time without the counter and about 10 % less without the PFD or the pump. Device bypass saved 20 % but moved the frequency by 0.9 %, and a 10 ps step moved it by 0.4 %. | The step stays at 5 ps (50 a cycle) and bypass stays off. The run cannot be shorter: at ss the frequency over the last 16 reference edges is still 166 ppm off at 0.375 µs and 73 ppm at 0.40 µs, against the 100 ppm of `locked`. |
+| The osc bench at ff did not finish within signoff's 30 minutes in the clean-clone CI run of commit 25ba514. Its log ended at "running osc_wake", so the wake looked stalled. | The band sweep takes most of the time at ff, not the wake. At ff every one of the 32 band cases drifts by 126 to 205 ppm between the halves of 6 to 12 ns, against 100 ppm, so all 32 run again for 36 ns, and that rerun prints nothing until it ends. In the CI run the rerun took 17.8 minutes and the wake began 27.4 minutes after the bench. With one other run beside it, the bench took 19.5 minutes at ff, of which the rerun took 10.3 and the wake 2.8 (osc bench run of commit f36855c). At tt 4 cases run again and at ss none. | The wake was cut from 320 to 240 ns (Wake, below), which saves 0.5 to 0.9 minutes a corner. That alone does not bring ff within the time-out under CI load, about 1.65 times the lightly loaded times. The band sweep's rerun at ff is open. |
 
 
 ## Wake
@@ -243,3 +244,6 @@ Figures in this section come from schematic runs of the osc bench's wake deck at
 | After a wake from standby the QVCO ran 3166 ppm low at 10 ns and 478 ppm high at 100 ns at tt, 685 and 1424 ppm high at ss, and 7085 and 472 ppm low at ff, against its final frequency (osc bench runs of the wake case), and it settled with a time constant of 50 to 85 ns in its tail. | In standby the tanks sit at about 0.22 V, and they run at a mean of 0.55 to 0.60 V. The step pulls the varactor gates through their coupling caps and the bank plates through the bank's MIMs, and they push that charge into `vgn`, `vgp` and the ladder taps `vcm` and `vpl`, which have little drive. At tt `vgn` rose from 1.605 to 1.80 V, `vgp` from 0.189 to 0.49 V and `vcm` from 0.900 to 1.035 V within 5 ns, and they took hundreds of ns to come back. With `vgn` and `vgp` held by ideal sources the errors were -680 and +30 ppm at tt and +560 and +77 ppm at ss, with a tail of 29 to 43 ns. | Open. The bias cell's references must hold against the wake's load step as well as settle after `en` (the design review, W8 and W10). The osc bench measures the transient at every corner. |
 | Two-exponential fits of the wake's cycle frequencies over 5 to 200 ns and 20 to 300 ns gave final frequencies 22 to 485 ppm off those of 500 and 600 ns runs at tt and ss. | The fits settled on two nearly equal time constants with large opposite amplitudes that cancel, because the rise and fall of the wake are not two clean exponentials. | One exponential over the second half of a 320 ns run, where the earlier settling has died out. |
 | A 160 ns wake run fitted over its second half put the final frequency 91 ppm off the 500 ns run's at ff (-369 ppm at 100 ns against -461), although a fit over the window's first three quarters agreed with it within 2 ppm. | A slower settling barely shows in an 80 ns window. | A 320 ns run, whose final frequency lies within 10 to 46 ppm of the 500 and 600 ns runs' at tt, ss and ff. |
+| The wake at ff seemed slow in the clean-clone CI run of commit 25ba514. | It is not slower than at tt. The 320 ns wake at ff takes 64168 time points with 2 rejected, 4.07 Newton iterations a point under KLU and 158 s of CPU, and at tt 64126 points with none rejected and 157 s. The 5 ps step is the 50 steps a cycle that frequency needs, and device evaluation takes 70 % of the time. Only the references ring, for about 40 ns (`vgn` 1.70 to 1.91 to 1.59 V and `vpl` 1.06 to 1.29 to 0.91 V at ff), and they are still by 70 ns. | The run was shortened (below). |
+| Looser solver settings did not make the wake cheaper without moving it. | Over 20 ns at tt, `bypass=1` saved 15 % of the time but moved the frequency by -4770 ppm, and reltol 1e-2 with vntol 1e-4 and abstol 1e-9 cut the iterations from 3.9 to 3.2 a point but moved it by -124 ppm. Over 320 ns, reltol 2e-3 saved 6 % and moved the final frequency by 2.4 ppm, and vntol 1e-5 with abstol 1e-10 saved nothing and moved the 10 ns error by 3.9 ppm. The default solver was 10 % slower than KLU. | KLU with the default tolerances stays. |
+| The 320 ns wake took 140 to 167 s of the osc bench's 7.5 to 19.5 minutes a corner (osc bench runs of commit f36855c, two at a time). | The tail is within a few ppm by 150 ns at tt and ss, and at ff by 80 ns, but the run went on to 320 ns. At ss the tail still falls by about 1 ppm between 180 and 240 ns. Read from the 320 ns runs, a 200 ns run would have put the final frequency 2.9 ppm off at ss and the instant it last leaves 10 ppm 7.2 ns early, and a 240 ns run 0.81 ppm and 0.76 ns. | A 240 ns run, with its final frequency over 180 to 240 ns and the same check against 120 to 180 ns (5.7 ppm at ss, 1.6 ppm at tt, against 10 ppm). Every wake figure moved by at most 0.81 ppm and 0.76 ns at tt, ss and ff, and the wake takes 108 to 116 s at tt, ss and ff (osc bench runs of commit 0a2f43e). |
