@@ -98,7 +98,7 @@ Other figures of the same run:
 | varactor range, fewest band steps over the codes | 4.5 | 3.9 | 4.7 |
 | smallest steady tank amplitude (V peak a node) | 0.57 | 0.38 | 0.70 |
 | start-up gain at code 0 (row `osc_startup`, at least 2) | 3.06 (commit 25ba514) | 2.22 (commit 25ba514) | 3.42 (osc bench run of commit 8076337) |
-| wake from standby at the band code nearest 4 GHz, `vd` = 0: error at 10 ns and at 100 ns (ppm), within 10 ppm from (ns), `osc` bench, commit 25ba514 | -3190, +5, 86 | -1164, +29, 131 | not in yet |
+| wake from standby at the band code nearest 4 GHz, `vd` = 0: error at 10 ns and at 100 ns (ppm), within 10 ppm from (ns), `osc` bench runs of commit 0a2f43e | -3190, +5.5, 86 | -1165, +28, 131 | -4470, +0.8, 71 |
 | supply pushing (MHz/V) | -202 | -171 | -141 |
 | largest drain-to-gate voltage on a bank switch (V) | 1.60 | 1.40 | 1.75 |
 | QVCO power with the replica ÷2 (mW) | 13.0 | 9.5 | 17.7 |
@@ -206,7 +206,7 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 | bench | what it runs | figures |
 |---|---|---|
-| `osc` | QVCO with both ÷2 loads and their four converters, four buffers and their switch loads. Every band code at `vd` = -0.8 and +0.8 V, read over 6 to 12 ns and rerun to 36 ns and read over its last 12 ns if its frequency drifts by more than 100 ppm between the window's halves; row 1's two end codes again for 60 ns, five time constants of the varactor gate bias, read over their last 12 ns; the band code nearest 4 GHz for its Kvco and common-mode steps; supply steps of the core's supply alone, the bias cell's supply alone and both; the start-up gain at code 0 from the pairs' gm against the tank's loss in `.ac`; a wake from standby (power switch open at the operating point, then closed through 1 kΩ, with a 1 mA, 50 ps kick on the I tank) at the band code nearest 4 GHz and `vd` = 0 for 320 ns, with a one-exponential fit over its second half for the final frequency (rerun to 640 ns where the fit does not settle). A code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `margin_low_pct`, `margin_high_pct` (from the 60 ns runs), `overlap_mhz`, `band_drift_ppm`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `pushing_core_mhz_v`, `pushing_ref_mhz_v`, `vgn_v`, `vgp_v`, `vgn_push_v_v`, `vgp_push_v_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw`, `wake_ppm_10ns`, `wake_ppm_100ns`, `wake_tau_ns`, `wake_final_ghz` |
+| `osc` | QVCO with both ÷2 loads and their four converters, four buffers and their switch loads. Every band code at `vd` = -0.8 and +0.8 V, read over 6 to 12 ns and rerun to 36 ns and read over its last 12 ns if its frequency drifts by more than 100 ppm between the window's halves; row 1's two end codes again for 60 ns, five time constants of the varactor gate bias, read over their last 12 ns; the band code nearest 4 GHz for its Kvco and common-mode steps; supply steps of the core's supply alone, the bias cell's supply alone and both; the start-up gain at code 0 from the pairs' gm against the tank's loss in `.ac`; a wake from standby (power switch open at the operating point, then closed through 1 kΩ, with a 1 mA, 50 ps kick on the I tank) at the band code nearest 4 GHz and `vd` = 0 for 240 ns, its final frequency the mean over 180 to 240 ns, which must lie within 10 ppm (or 5 % of the 100 ns error) of the mean over 120 to 180 ns (rerun to 480 ns where it does not), and its time constant from the instants at which it last leaves 100 and 10 ppm. A code counts only when all four tank nodes are steady within 5 % and swing at least 0.3 V | `f_low_ghz`, `f_high_ghz`, `margin_low_pct`, `margin_high_pct` (from the 60 ns runs), `overlap_mhz`, `band_drift_ppm`, `range_steps_min`, `amp_min_v`, `startup_gain`, Kvco at `vd` = -0.4, 0 and +0.4 V, `kcm_mhz_v`, `pushing_mhz_v`, `pushing_core_mhz_v`, `pushing_ref_mhz_v`, `vgn_v`, `vgp_v`, `vgn_push_v_v`, `vgp_push_v_v`, `bank_vdg_max_v`, `coil_q`, `iq_diff_mhz`, `couple_lag_deg`, `qvco_mw`, `wake_ppm_10ns`, `wake_ppm_100ns`, `wake_tau_ns`, `wake_settle_ns`, `wake_final_ghz` |
 | `quad` | QVCO with both ÷2 and converters, four buffers and their switch loads at the band code nearest 4 GHz, started at the running levels from kicks on I+, I-, Q+ and Q- (order only) and from an established oscillation with Q leading I by 80°, which is released at 2.5 ns; then the reverse run continued for 10 ns with the Q coil at +0.2 % inductance and +2 % Q and for 10 ns more at -0.2 % and -2 % (each refused unless every gate spacing moves by at most 0.05° between its window's halves), and at the nominal sample two more 10 ns segments with the inductance term and the Q term alone; 10 mismatch seeds a corner | `err_deg`, `i_leads_q`, `worst_lead_deg`, `tank_lead_deg`, `err_coil_deg` (the worse case), `err_coil_plus_deg`, `err_coil_minus_deg`, `i_leads_q_coil`, `tank_lead_coil_deg`, at the nominal sample `err_per_inductance_deg`, `turn_per_inductance_deg` (per 0.1 %), `err_per_q_deg`, `turn_per_q_deg` (per 1 %), `band_code`, `frequency_ghz`, `qvco_mw`, `buf_mw` |
 | `bias` | the bias cell with the loads it has in the IP (both cores' varactor gate networks, the pump's `icp_ref` input, the dividers' tails, the filter and the `vdac` on `vcm`, wire estimates), `en` stepped through 1 kΩ with a 100 ps edge and run for 0.5 µs with gear integration; refused unless the run ends at the operating point with `en` high and every output is still at the end | `settle_us` (the worst output), `settle_*_ns` for each output, each output's value, `bias_ua`, `standby_ua` |
 | `buf` | 16 buffers from one 4 GHz source through 270 Ω each into their switch loads, with mismatch | `buf_sigma_ps`, `buf_toggles` (at 0.15 V peak), `buf_small_swing_v`, `buf_sigma_small_ps`, `buf_delay_ps`, `buf_fall_ps`, `buf_mw` |
