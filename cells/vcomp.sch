@@ -54,24 +54,24 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l23 lab=vss}
 T {holds the tails off in standby} 1340 -70 0 0 0.2 0.2 {}
 T {Input stage: pair X compares inp with refp, pair Y inn with refn, and d1m - d1p follows (inp - inn) - (refp - refn)} 0 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MTX L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MTX L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l24 lab=sx}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=nbias}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l27 lab=vss}
-T {tail X, 20 uA. W 16 L 4: the tails of X and Y match, since the pairs see vtp - refp and vtn - refn, so a common-mode step between the filter and the DAC reaches out through the difference of their gains} 40 230 0 0 0.2 0.2 {}
+T {tail X, 40 uA. W 32 L 4: the tails of X and Y match, since the pairs see vtp - refp and vtn - refn, so a common-mode step between the filter and the DAC reaches out through the difference of their gains} 40 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 300 300 0 0 {name=MXA L=0.9 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l28 lab=d1m}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l29 lab=fip}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l30 lab=sx}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l31 lab=vss}
-T {native: Vgs near 0, so the pair works down to 0.45 V of input; W 20 keeps d1 settling within 1 ns} 340 230 0 0 0.2 0.2 {}
+T {native: Vgs near 0, so the pair works down to 0.45 V of input} 340 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 600 300 0 0 {name=MXB L=0.9 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l32 lab=d1p}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l33 lab=frp}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l34 lab=sx}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l35 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MTY L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MTY L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l36 lab=sy}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l37 lab=nbias}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l38 lab=vss}
@@ -87,12 +87,12 @@ C {devices/lab_pin.sym} 1520 270 0 1 {name=l44 lab=d1m}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l45 lab=frn}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l46 lab=sy}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=RL1M W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=RL1M W=1 L=37.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 270 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1800 330 0 1 {name=l49 lab=d1m}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l50 lab=vss}
-T {about 0.3 V at 20 uA, which leaves the native pairs saturated at 1.35 V of input} 1840 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=RL1P W=1 L=75 model=res_high_po spiceprefix=X mult=1}
+T {about 0.3 V at 40 uA, which leaves the native pairs saturated at 1.35 V of input. Twice the current on half the load keeps the gain and halves the time constant, so a DAC still moving 2 ns before the clock edge does not reach the decision.} 1840 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=RL1P W=1 L=37.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 270 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 2100 330 0 1 {name=l52 lab=d1p}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l53 lab=vss}
@@ -142,12 +142,12 @@ C {devices/lab_pin.sym} 880 2500 0 0 {name=l233 lab=nbias}
 C {devices/lab_pin.sym} 920 2530 0 1 {name=l234 lab=vss}
 C {devices/lab_pin.sym} 920 2500 0 1 {name=l235 lab=vss}
 T {Gain stage: isolates the input pairs from the latch and adds gain over the latch's offset} 0 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l54 lab=s2}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l55 lab=nbias}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l57 lab=vss}
-T {20 uA tail} 40 530 0 0 0.2 0.2 {}
+T {40 uA tail} 40 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M2A L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l58 lab=a2m}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l59 lab=d1p}
@@ -159,12 +159,12 @@ C {devices/lab_pin.sym} 620 570 0 1 {name=l62 lab=a2p}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l63 lab=d1m}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l64 lab=s2}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l65 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=RL2M W=1 L=91.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=RL2M W=1 L=45.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 570 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 900 630 0 1 {name=l67 lab=a2m}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l68 lab=vss}
-T {about 30 kohm} 940 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RL2P W=1 L=91.4 model=res_high_po spiceprefix=X mult=1}
+T {about 15 kohm} 940 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RL2P W=1 L=45.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l70 lab=a2p}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l71 lab=vss}

@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=gp[8:0]}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=lp[8:0]}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vdd}
-T {Leg drivers. On-resistance near 20 ohm against 2R of 19.6 kohm: the difference between the pMOS and nMOS sides sets the step at the major carries.} 40 510 0 0 0.2 0.2 {}
+T {Leg drivers. Each adds its on-resistance, about 20 ohm, to a 2R leg of about 9 kohm, which shrinks the step at the major carries unless the leg is trimmed (below).} 40 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNLP[8:0] L=0.15 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l53 lab=lp[8:0]}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l54 lab=gp[8:0]}
@@ -109,53 +109,54 @@ C {devices/lab_pin.sym} 1820 570 0 1 {name=l73 lab=tn}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l74 lab=en_b}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RLPA[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RLPA[8:0] W=3 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l77 lab=lad_p,ap[7:0]}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l78 lab=mp[8:0]}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l79 lab=vss}
-T {R is one unit of 9.8 kohm, 2R two in series. W 2 for matching; L 60 settles the ladder to a few mV within 4 ns, since its time constant goes with L squared.} 40 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=RLPB[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+T {R is one unit of about 4.5 kohm, 2R two in series. The ladder's time constant goes with L squared: L 40 settles it twice as fast as L 60, and W 3 keeps the area of W 2, L 60 for matching. At L 60 the major carry's glitch still moved the outputs by tens of mV 4 ns after the code changed, which reached the comparator's decision.} 40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 900 0 0 {name=RLPB[8:0] W=3 L=39.7 model=res_high_po spiceprefix=X mult=1}
+T {driver side of each leg, 0.3 um short: the step at code 256 is within 0.1 LSB of the others at tt, ss and ff, against 0.7 LSB short with equal units} 340 960 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 870 0 1 {name=l80 lab=mp[8:0]}
 C {devices/lab_pin.sym} 300 930 0 1 {name=l81 lab=lp[8:0]}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RSP[7:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RSP[7:0] W=3 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 870 0 1 {name=l83 lab=lad_p,ap[7:1]}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l84 lab=ap[7:0]}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=RTPA W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=RTPA W=3 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 870 0 1 {name=l86 lab=ap[0]}
 C {devices/lab_pin.sym} 900 930 0 1 {name=l87 lab=mtp}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RTPB W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RTPB W=3 L=39.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 870 0 1 {name=l89 lab=mtp}
 C {devices/lab_pin.sym} 1200 930 0 1 {name=l90 lab=tp}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RLNA[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RLNA[8:0] W=3 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l92 lab=lad_n,an[7:0]}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l93 lab=mn[8:0]}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=RLNB[8:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1200 0 0 {name=RLNB[8:0] W=3 L=39.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1170 0 1 {name=l95 lab=mn[8:0]}
 C {devices/lab_pin.sym} 300 1230 0 1 {name=l96 lab=ln[8:0]}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RSN[7:0] W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RSN[7:0] W=3 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1170 0 1 {name=l98 lab=lad_n,an[7:1]}
 C {devices/lab_pin.sym} 600 1230 0 1 {name=l99 lab=an[7:0]}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RTNA W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=RTNA W=3 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1170 0 1 {name=l101 lab=an[0]}
 C {devices/lab_pin.sym} 900 1230 0 1 {name=l102 lab=mtn}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RTNB W=2 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RTNB W=3 L=39.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l104 lab=mtn}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l105 lab=tn}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RXP W=2 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RXP W=3 L=46.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 1170 0 1 {name=l107 lab=lad_p}
 C {devices/lab_pin.sym} 1500 1230 0 1 {name=l108 lab=mid}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l109 lab=vss}
 T {Rx halves, 1.17 R each} 1540 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RXN W=2 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RXN W=3 L=46.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1170 0 1 {name=l110 lab=mid}
 C {devices/lab_pin.sym} 1800 1230 0 1 {name=l111 lab=lad_n}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l112 lab=vss}
