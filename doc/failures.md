@@ -184,7 +184,26 @@ These were met in the first sign-off run at ss (1.71 V, 125 °C) and ff (1.89 V,
 | With the state reset moved behind the output reset, `win` no longer flagged fb 1 ns late. | The reset stayed low for about 370 ps instead of 244 ps at tt, and `up_late` fell before `win`'s latch closed. | Reset-gate pull-ups of W 2, and lvt nMOS on the edges that act only at the reset: the reset is 65 ps shorter at ss. `win` still reads the late case with a race, listed in `signoff/pending`. |
 | A NOR on the last output stage, fed from a shared reset, left the width gain as it was. | The chain's own reset reached the stage as early as the shared one. | The state resets after the outputs. |
 | Dump gates made as inverted copies of the output gates, for make-before-break steering, raised the pump's share at codes 0 and 34 (1.22 to 1.28 and 1.10 to 1.14). | The inverter's delay put both switches of a pair off together for longer. | Not used. |
-| In the clean-clone run of commit 25ba514 the vdac bench's second mismatch sample at ss preset mid-scale 6.85 mV from the held `vd`, against the 6 mV of row `vdac_preset` (4.70 mV at worst before). Both searches, with and without `swap`, took the wrong MSB at the first decision, 0.1 µs after `dac_en` rises (held `vd` +2.2 mV against -2.6 mV at code 256), and settled on codes 254 and 255, two steps low. | Not isolated. The bias cell of commit d817762 adds devices ahead of `vcomp` and `vdac` in the deck, so every mismatch sample draws anew, and this draw puts code 256 0.8 of a step off mid-scale; the first decision may also come before the comparator or the DAC has settled (the comparator's bias still moves the held `vd` near 25 ns, `vcomp_enable_time`). | Open: the row fails in that run. The first decision's timing and the DAC's settling at `dac_en` must be rerun at ss on that sample. |
+| In the clean-clone run of commit 25ba514 the vdac bench's second mismatch sample at ss preset mid-scale 6.85 mV from the held `vd`, against the 6 mV of row `vdac_preset` (4.70 mV at worst before). The search with `swap` low gave code 254 and the one with `swap` high 255, for a held `vd` of +2.2 mV that lies between codes 257 (+0.7 mV) and 258. | Only the second search's first decision was wrong. With the code held, this draw's comparator trips at `vd` - (`dac_p` - `dac_n`) = +8.4 mV with `swap` low and -8.5 mV with it high, so the first search's 254 is right for its offset and the two trips cancel within 0.4 mV. The second search starts with the step from code 255 to 256, a major carry, and the R-2R ladders of L 60 put a glitch of +166 mV on `dac_p` - `dac_n` 1 to 2 ns after it, still 18 mV at the ladders' outputs after 4 ns. The comparator's two resistor-loaded stages, about 1.3 ns each at ss, carry roughly the last 2 ns of their input into the decision, so 6.4 ns after the carry it tripped at +20.7 mV, although the DAC was then within 0.34 mV of its final value. The same glitch moved the decision after the trial steps from code 256 to 128 by +8.5 mV and from 256 to 384 by -20.5 mV (scratch runs of the bench's deck in that draw at ss, the codes from the bench's own drivers). | Ladder units of W 3, L 40 in place of W 2, L 60, which keeps their area and halves the ladder's time constant, with the driver-side unit of each leg at L 39.7 (below), and comparator stages at twice the current on half the load. In the same scratch runs the decisions after the three steps lie -0.48, -0.63 and +0.04 mV from the trips with the code held (-1.03 mV after the carry with `swap` low). The vdac bench presets within 2.78 mV at ss (sample 2: codes 254 and 259, 1.40 mV), 2.45 mV at tt and 3.07 mV at ff, nominal and two samples (vdac bench runs of this change); the nominal sample at ss, +0.78 V, fell from 5.07 to 0.80 mV. |
+| With ladder units of L 40 the step at code 256 was 0.71 LSB short at tt, ss and ff at the nominal sample, against 0.31 LSB at L 60, and code 256 lay 0.38 LSB below mid-scale. | Each leg's driver puts its on-resistance in series with the leg's 2R. Drivers of twice the width halved the error, so it scales with the drivers and not with the corner. | The unit on the driver's side of each leg is 0.3 µm shorter: the step at code 256 is 0.08 to 0.10 LSB short at tt, ss and ff, and `vdac_mid` reads 0.04, 0.06 and 0.02 LSB (static sweeps, and vdac bench runs of this change). The mismatch of that step is still about ±0.8 LSB over the two samples (+0.73 and -0.23 at ss), which the 0.3 LSB short step used to offset in sample 1: its largest step grew from 4.93 to 5.62 mV at ss. |
+| After steps that take a vdac output above about 1.0 V from well below it (codes 128 to 383, 191 to 0, 0 to 511), the outputs crawled at a few mV/ns and were still 35 to 45 mV from their final values 12 ns later (scratch run at ss in sample 2's draw, ladders of L 60). | Not isolated. The tail bias lines `pb` and `nb` move by at most 20 mV and are back within 2 mV 8 ns later, while the active halves' tail nodes settle as slowly as the outputs. | Open. The search's own steps are at most half scale and settle within 2.3 mV in 6.4 ns with the old ladders (256 to 384 and 256 to 128), and the bench's searches at ±0.78 V agree with the static levels. |
+
+## Preset search attempts
+
+The comparator's trip in the second mismatch sample at ss, 6.4 ns after the step from code 255 to 256 with `swap` high, against its trip with the code held at 256 (-8.5 mV). Each figure comes from a scratch run of the vdac bench's mid-scale deck in that draw, with only the named sizes changed.
+
+| attempt | design | trip after the carry less the trip with the code held |
+|---|---|---|
+| 0 | cells of commit 25ba514 | +29.2 mV |
+| 1 | comparator stages at twice the current on half the load | +11.1 mV |
+| 2 | ladder units of W 4, L 60 (half the resistance, twice the capacitance) | +21.4 mV |
+| 3 | the output buffers' input pairs at half width | +31.1 mV |
+| 4 | ladder units of W 2.83, L 42.4 (the same area, half the time constant) | +5.6 mV |
+| 5 | ladder units of L 30 at W 2, and at W 4 | +1.7 and +1.6 mV. W 2 halves the area, so the mismatch grows 1.4 times, and W 4 draws 0.2 mA more and leaves the step at code 256 1.38 LSB short in that draw |
+| 6 | attempts 1 and 4 together | +0.1 mV |
+| 7 | attempt 1 with ladder units of W 3, L 40 and the driver-side unit at L 39.7 | -0.5 mV, kept |
+
+Attempts 2 to 5 show that the ladder's own distributed RC, which goes with L squared, sets the glitch's length, and that the buffer's input capacitance does not. Neither half alone was enough at the same area. The comparator's half costs 45 µA at ss (`vcomp_ua` 107 to 152 µA) and the ladder's 0.1 mA (`vdac_ua` 1.61 to 1.70 mA).
 
 ## Charge per pulse attempts
 
