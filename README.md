@@ -83,11 +83,11 @@ The project's own rows, from the design review, were met at every corner in the 
 | `pump_dead_zone` | charge follows the sign of a 5 ps offset | 1 at every corner | `pump` |
 | `buf_toggle` | all 16 buffers toggle at 0.15 V peak, 2 samples | 1 at every corner | `buf` |
 | `buf_sigma` | at most 0.28 ps, 2 samples | 0.338 ps at ss (open), 0.276 ps at tt, 0.175 ps at ff | `buf` |
-| `vdac_preset` | filter preset within 6 mV of the held `vd` 0.2 µs after `pre_dm` closes, from the far end, at -0.78 V, mid-scale and +0.78 V, nominal and 2 samples | 4.70 mV, ss nominal at +0.78 V (2.96 at tt, 3.71 at ff) | `vdac` |
+| `vdac_preset` | filter preset within 6 mV of the held `vd` 0.2 µs after `pre_dm` closes, from the far end, at -0.78 V, mid-scale and +0.78 V, nominal and 2 samples | 2.78 mV, ss nominal (2.45 at tt, 3.07 at ff; vdac bench runs of commit a06d029, nominal and 2 samples) | `vdac` |
 | `vdac_range_low`, `vdac_range_high`, `vdac_mid` | reaches -0.8 and +0.8 V; code 256 within half a step of `vd` = 0 | -0.833 to +0.830 V at ss; 0.17 step | `vdac` |
 | `vdac_off` | at most 5 µA with `dac_en` low | 2.46 µA, ss (0.15 at tt, 0.04 at ff) | `vdac` |
-| `vcomp_offset` | at most 2 mV (3σ over 5 samples) after a search and its swapped repeat | 0.03 to 0.08 mV | `vcomp` |
-| `vcomp_kick` | the held `vd` moves at most 0.2 mV at the decisions | 0.131 mV, ss | `vcomp` |
+| `vcomp_offset` | at most 2 mV (3σ over 5 samples) after a search and its swapped repeat | 0.03 to 0.09 mV (0.088 at ss, vcomp bench run of commit a06d029) | `vcomp` |
+| `vcomp_kick` | the held `vd` moves at most 0.2 mV at the decisions | 0.138 mV, ss (commit a06d029) | `vcomp` |
 
 Other figures of the same run:
 
@@ -110,7 +110,7 @@ Other figures of the same run:
 | linear loop from the measured charge at codes 0, 34 and 63: bandwidth (MHz) | 1.84, 3.78, 7.33 | 1.85, 3.88, 6.73 | 1.72, 3.35, 6.59 |
 | same: phase margin with the half-period delay (°) | 66.1, 64.8, 56.1 | 66.0, 60.7, 49.8 | 62.2, 65.2, 60.5 |
 | detector's `lead` threshold (ps) | 2.6 | 3.0 | 2.9 |
-| vdac current with `dac_en` high, comparator current (µA) | 2103, 130 | 1613, 107 | 2896, 159 |
+| vdac current with `dac_en` high, comparator current (µA; vdac and vcomp bench runs of commit a06d029, comparator at tt and ff not rerun) | 2214, not rerun | 1700, 149 to 158 | 3038, not rerun |
 | comparator: offset of one search alone, 5 samples (mV, vcomp bench runs of commit 45ca881); delay (ns) | 3σ of 11.7; 0.43 to 0.50 | 3σ of 12.8; 0.57 to 0.66 | 3σ of 11.7; 0.33 to 0.37 |
 | filter droop in 100 µs of standby (mV) | 0.06 | 6.98 | 0.06 |
 | closed loop: static skew over the last 16 cycles (fb minus ref), frequency error | -15.9 ps, -36.5 ppm | -27.8 ps, -67.9 ppm | -9.5 ps, +11.1 ppm |
