@@ -102,16 +102,8 @@ def run(vdd):
     # 5 fF wire estimates, while the node voltages stay smooth.
     body = "\n".join([circuit(vdd), ".options method=gear", sim.CONTROL, *control, ".endc"])
     log = sim.run("bias_settle", body, includes=LEVELS)
-    operating = {}
-    for name in saved:
-        found = re.findall(rf"(?m)^dc {re.escape(name)} ([-+.\deE]+)\s*$", log)
-        if len(found) != 1:
-            raise sim.SimulationError(f"bias_settle printed {len(found)} operating-point values for {name}")
-        operating[name] = float(found[0])
-    found = re.findall(r"(?m)^standby ([-+.\deE]+)\s*$", log)
-    if len(found) != 1:
-        raise sim.SimulationError("bias_settle printed no standby current")
-    operating["standby"] = float(found[0])
+    operating = {name: sim.echoed(log, f"dc {name}", "bias_settle") for name in saved}
+    operating["standby"] = sim.echoed(log, "standby", "bias_settle")
     waves = sim.read_wrdata(sim.folder() / "bias_settle.txt")
     if waves["time"][-1] < STOP - 1e-12:
         raise sim.SimulationError(f"bias_settle stopped at {waves['time'][-1] * 1e9:.2f} ns")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Oscillator tuning bench"""
 
-import re
 
 import numpy as np
 
@@ -170,12 +169,7 @@ def running_levels(vdd, coil_q):
                       *code_lines(8, vdd), "op", "let vgn_dc = v(vgn)", "let vgp_dc = v(vgp)", "echo vgn_dc $&vgn_dc", "echo vgp_dc $&vgp_dc", "destroy all",
                       f"tran {TSTEP} {start_stop} 0 {TSTEP}", "wrdata start.txt v(ip) v(in) v(qp) v(qn)", ".endc"])
     log = sim.run("osc_start", body, includes=LEVELS)
-    levels = {}
-    for name in ("vgn", "vgp"):
-        found = re.findall(rf"(?m)^{name}_dc ([-+.\deE]+)\s*$", log)
-        if len(found) != 1:
-            raise sim.SimulationError(f"osc_start printed no {name}_dc")
-        levels[name] = float(found[0])
+    levels = {name: sim.echoed(log, f"{name}_dc", "osc_start") for name in ("vgn", "vgp")}
     waves = sim.read_wrdata(sim.folder() / "start.txt")
     time = waves["time"]
     try:
@@ -286,12 +280,7 @@ wrdata startup.txt conductance susceptance
 .endc
 """
     log = sim.run("osc_startup", body, includes=LEVELS)
-    gm = {}
-    for name in devices:
-        found = re.findall(rf"(?m)^{name} ([-+.\deE]+)\s*$", log)
-        if len(found) != 1:
-            raise sim.SimulationError(f"osc_startup printed no {name}")
-        gm[name] = float(found[0])
+    gm = {name: sim.echoed(log, name, "osc_startup") for name in devices}
     waves = sim.read_wrdata(sim.folder() / "startup.txt")
     try:
         gain, resonance = measure.startup_gain(gm["gm_n"], gm["gm_p"], waves["frequency"], waves["conductance"], waves["susceptance"])
@@ -350,13 +339,7 @@ def supply_pushing(vdd, code, levels, centre):
         for name in ("vgn", "vgp", "vcm"):
             control += [f"let {name}_{index} = v({name})", f"echo {name}_{index} $&{name}_{index}"]
     log = sim.run("osc_refs", "\n".join([circuit(vdd), sim.CONTROL, *control, ".endc"]), includes=LEVELS)
-    points = {}
-    for name in ("vgn", "vgp", "vcm"):
-        for index in (0, 1):
-            found = re.findall(rf"(?m)^{name}_{index} ([-+.\deE]+)\s*$", log)
-            if len(found) != 1:
-                raise sim.SimulationError(f"osc_refs printed no {name}_{index}")
-            points[name, index] = float(found[0])
+    points = {(name, index): sim.echoed(log, f"{name}_{index}", "osc_refs") for name in ("vgn", "vgp", "vcm") for index in (0, 1)}
     shift = {name: measure.slope(0.0, points[name, 0], STEP_VDD, points[name, 1]) for name in ("vgn", "vgp", "vcm")}
     print(f"  vgn {points['vgn', 0]:.3f} V ({shift['vgn']:.3f} V/V), vgp {points['vgp', 0]:.3f} V ({shift['vgp']:.3f} V/V), "
           f"vcm {points['vcm', 0]:.3f} V ({shift['vcm']:.3f} V/V)", flush=True)

@@ -170,6 +170,17 @@ def run(name, body, includes=(), minutes=60):
     return text
 
 
+def echoed(log, label, deck):
+    """The number that deck DECK echoed once on a line of its own after LABEL."""
+    found = re.findall(rf"(?m)^{re.escape(label)} ([-+.\deE]+)\s*$", log)
+    if len(found) != 1:
+        raise SimulationError(f"{deck} echoed {len(found)} values for {label}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimulationError(f"{deck} echoed {found[0]!r} for {label}") from None
+
+
 def transient(name, body, stop, includes=()):
     """Run deck NAME, which writes NAME.txt with wrdata, and return its waveforms; fail if it ended before STOP."""
     run(name, body, includes)

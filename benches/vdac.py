@@ -244,10 +244,7 @@ def static_deck(vdd, codes):
     missing = [code for code in codes if code not in table]
     if missing:
         raise sim.SimulationError(f"vdac_static printed no value for codes {missing[:5]}")
-    found = re.search(r"(?m)^standby (\S+)\s*$", log)
-    if not found:
-        raise sim.SimulationError("vdac_static printed no standby current")
-    return table, -float(found.group(1))
+    return table, -sim.echoed(log, "standby", "vdac_static")
 
 
 def static_codes(found):
