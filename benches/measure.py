@@ -1509,69 +1509,6 @@ def mean_near(t, y, instant, half_width, minimum=4):
     return float(near.mean())
 
 
-# Smallest drop in the sum of squares, against a constant, that a settling fit must explain, in
-# units of the residual variance
-SETTLING_SIGNIFICANCE = 25.0
-
-
-def _exponential_fit(x, values, tau_min, tau_max):
-    """Least-squares final value, step and tau of values = final + step * exp(-x / tau), tau inside the bounds."""
-    def solve(tau):
-        basis = np.column_stack((np.ones_like(x), np.exp(-x / tau)))
-        (final, step), *_ = np.linalg.lstsq(basis, values, rcond=None)
-        residual = values - basis @ (final, step)
-        return float(residual @ residual), float(final), float(step)
-
-    # Search a logarithmic grid of tau, then narrow between the best point's neighbours
-    grid = np.geomspace(tau_min, tau_max, 121)
-    best = int(np.argmin([solve(tau)[0] for tau in grid]))
-    if best in (0, grid.size - 1):
-        raise ValueError(f"the settling fit does not converge: tau runs to its bound of {grid[best]:g} s")
-    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(np.exp(left))[0] <= solve(np.exp(right))[0]:
-            high = right
-        else:
-            low = left
-    tau = float(np.exp(0.5 * (low + high)))
-    cost, final, step = solve(tau)
-
-    # Refuse a step that the scatter could give, since its tau would mean nothing
-    flat = float(np.sum((values - values.mean()) ** 2))
-    if flat - cost < SETTLING_SIGNIFICANCE * cost / (x.size - 3):
-        raise ValueError("the settling fit does not converge: the window holds no settling above its scatter")
-    return final, step, tau, float(np.sqrt(cost / x.size))
-
-
-def settling_fit(t, y, start, stop, tau_min, tau_max, points=16):
-    """Fit y = final + step * exp(-(t - start) / tau) to the samples of Y between START and STOP.
-
-    For each tau the final value and the step follow by linear least squares, and tau is the best of a
-    logarithmic grid from TAU_MIN to TAU_MAX, narrowed by golden-section search. The same fit over the
-    window's first three quarters gives a second final value, and their difference (shift) shows how
-    well the tail follows one exponential. Raises ValueError when either fit puts tau on a bound (it
-    does not converge) or a window holds fewer than POINTS samples.
-    """
-    time, values = _waveform(t, y)
-    start, stop = _number("start", start), _number("stop", stop)
-    tau_min, tau_max = _number("tau_min", tau_min), _number("tau_max", tau_max)
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the samples ({time[0]:g} to {time[-1]:g} s)")
-    if not 0 < tau_min < tau_max:
-        raise ValueError(f"tau bounds {tau_min:g} and {tau_max:g} s must be positive and increasing")
-
-    fits = []
-    for end in (stop, start + 0.75 * (stop - start)):
-        inside = (time >= start) & (time <= end)
-        if np.count_nonzero(inside) < points:
-            raise ValueError(f"{np.count_nonzero(inside)} samples between {start:g} and {end:g} s, at least {points} are needed")
-        fits.append(_exponential_fit(time[inside] - start, values[inside], tau_min, tau_max))
-    (final, step, tau, rms), (early_final, *_) = fits
-    return {"final": final, "step": step, "tau": tau, "rms": rms, "shift": early_final - final}
-
-
 def settling_time(t, y, final, band, start):
     """Time from START to the instant at which Y last leaves FINAL +- BAND, interpolated; 0 when it stays inside.
 
