@@ -41,17 +41,40 @@ FB_CYCLES = 24
 DIVIDER_SWING = 0.3
 
 # Whole deck: divider release, closed-loop length, lock window
-# The tuning run is read once the varactor gates and their references have settled, over its last
-# 12 ns: read over 6 to 12 ns it ran about 900 ppm above its settled frequency at tt, and the loop
-# started that far from its lock point.
-KICK_STOP = 40e-9
-KICK_READ = 28e-9
-SHIFT_WINDOW = (4e-9, 5e-9)
 LOOP_RELEASE = 12e-9
 LOOP_STOP = 0.45e-6
 LOCK_EDGES = 16
 SKEW_WINDOW_PS = 100
 LOCK_PPM = 100
+
+# Held start from the operating point, long enough for the nodes behind the tanks' coupling capacitors
+# to settle (design review, W10). Its samples are kept every 20 ps, which is enough for node means.
+SETTLE_STOP = 200e-9
+SETTLE_SAMPLE = 20e-12
+SETTLE_EARLY = (16e-9, 24e-9)
+SETTLE_READ = 8e-9
+SLOW_MV = 2.0
+COUPLED_FIT = 0.95
+
+# Presets of the closed loop's start, trimmed on short held runs. Each round moves every trimmed preset
+# by its node's deviation from the settled state over the trim window, once the tanks have started.
+TRIM_ROUNDS = 3
+TRIM_STOP = 10e-9
+TRIM_WINDOW = (6e-9, 10e-9)
+START_PPM = 100
+
+# Coil reactance at 4 GHz and series loss times Q, as in coil_pi
+COIL_REACTANCE = 61.58
+COIL_SERIES = 30.788
+
+# Cells whose nets may settle slowly once the tanks run, by instance in the whole deck. The pump and
+# filter are left out: their nets follow vtp and vtn, which have presets of their own.
+SETTLE_CELLS = {"osc_core": ("xqvco.xcore_i", "xqvco.xcore_q"), "osc_couple": ("xqvco.xcouple_i", "xqvco.xcouple_q"),
+                "cap_bank": ("xqvco.xbank_i", "xqvco.xbank_q"), "div2_cml": ("xdiv2", "xqvco.xdiv_replica"),
+                "cml2cmos": ("xconv", "xconv_m", "xqvco.xconv_replica", "xqvco.xconv_replica_m"),
+                "clk_buf": ("xbuf_ip", "xbuf_qp", "xbuf_in", "xbuf_qn"), "bias": ("xbias",)}
+SETTLE_NETS = ("vgn", "vgp", "vpl", "vcm", "vcal_p", "vcal_n", "ib_cml", "ib_cmlq", "icp_ref", "xqvco.vddo_i", "xqvco.vddo_q")
+TANKS = ("ip", "in", "qp", "qn")
 
 # Wire estimates on the nets that the characterisation deck wires itself, as in spice/staquo.spice
 ESTIMATES = {"ck_ip": "20f", "ck_qp": "20f", "ck_in": "20f", "ck_qn": "20f",
@@ -217,12 +240,12 @@ def characterise():
 
 
 # Whole IP with its switch loads, from preset codes and voltages
-def loop_deck(name, code, vd_node, vd_filter, first_fb, stop):
-    """The closed loop, or its start alone with ref held low when FIRST_FB is None.
+def loop_deck(name, code, presets, first_fb, stop, saved=(), sample=STEP):
+    """The closed loop, or a held start with ref low and the pump on hold when FIRST_FB is None.
 
-    VD_NODE presets vtp - vtn and VD_FILTER the filter's C1 nodes.
+    PRESETS maps nets of the IP, named from inside it, to their .ic values. SAVED adds nets to the
+    waveforms, and SAMPLE spaces the samples that the run keeps.
     """
-    vdd = sim.corner()["vdd"]
     if first_fb is None:
         reference = "vref ref_source 0 0"
         release = stop
@@ -236,10 +259,9 @@ def loop_deck(name, code, vd_node, vd_filter, first_fb, stop):
               "rpreset preset_source preset 1k\n"
               f"vhold hold_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release + 50e-12} 0)\n"
               "rhold hold_source hold 1k")
-    zp, zn = filter_nodes()
-    saved = "v(ref) v(fb) v(win) v(xip.vtp) v(xip.vtn) i(vdd) i(vsample)"
-    if first_fb is None:
-        saved += f" v(xip.ip) v(xip.in) v(xip.half_p) v(xip.half_n) v(xip.xlpf.{zp}) v(xip.xlpf.{zn})"
+    vectors = " ".join(["v(ref) v(fb) v(win) v(xip.vtp) v(xip.vtn) i(vdd) i(vsample)"] + [f"v(xip.{net})" for net in saved])
+    ics = "\n".join(f".ic v(xip.{net})={value:.6f}" for net, value in presets.items())
+    interpolate = " interp" if sample > STEP else ""
     return f"""
 vdd vdd 0 {{vdd}}
 vsample vsample 0 0.6
@@ -253,16 +275,137 @@ xload_ip ck_ip vsample 0 th_load
 xload_qp ck_qp vsample 0 th_load
 xload_in ck_in vsample 0 th_load
 xload_qn ck_qn vsample 0 th_load
-.ic v(xip.vtp)={vdd / 2 + vd_node / 2:.6f} v(xip.vtn)={vdd / 2 - vd_node / 2:.6f}
-.ic v(xip.xlpf.{zp})={vdd / 2 + vd_filter / 2:.6f} v(xip.xlpf.{zn})={vdd / 2 - vd_filter / 2:.6f}
-.ic v(xip.ip)={vdd / 2 + KICK:.6f} v(xip.in)={vdd / 2 - KICK:.6f}
-.options method=trap klu
-.save {saved}
+{ics}
+.options method=trap klu{interpolate}
+.save {vectors}
 {sim.CONTROL}
-tran {STEP} {stop} 0 {STEP}
-wrdata {name}.txt {saved}
+tran {sample} {stop} 0 {STEP}
+wrdata {name}.txt {vectors}
 .endc
 """
+
+
+def operating_presets(vdd, vd, filter_nodes):
+    """Presets of a start from the operating point: vtp - vtn and the C1 nodes at VD, and a kick on the I tank."""
+    zp, zn = filter_nodes
+    return {"vtp": vdd / 2 + vd / 2, "vtn": vdd / 2 - vd / 2, f"xlpf.{zp}": vdd / 2 + vd / 2,
+            f"xlpf.{zn}": vdd / 2 - vd / 2, "ip": vdd / 2 + KICK, "in": vdd / 2 - KICK}
+
+
+def settle_candidates():
+    """Nets of the oscillator, its dividers, buffers and bias, named from inside the IP."""
+    text = sim.netlist_text()
+    nets = list(SETTLE_NETS)
+    for cell, instances in SETTLE_CELLS.items():
+        try:
+            inner = measure.internal_nets(text, cell)
+        except ValueError as error:
+            raise sim.SimulationError(f"no nets to settle in {cell}: {error}") from None
+        nets += [f"{instance}.{net}" for instance in instances for net in inner]
+    return nets
+
+
+def window_mean(t, y, window):
+    try:
+        return measure.time_average(t, y, *window)
+    except ValueError as error:
+        raise sim.SimulationError(f"no mean over {window[0] * 1e9:.0f} to {window[1] * 1e9:.0f} ns: {error}") from None
+
+
+def settled_state(wave, candidates, filter_nodes, coil_q):
+    """The settled state at the end of the held start, and the nets that settle slowly.
+
+    A net is slow when its mean over SETTLE_EARLY differs from its mean at the end by more than SLOW_MV.
+    A slow net behind a capacitor from a tank (the tanks explain COUPLED_FIT of its swing) carries its
+    share of the I tank's kick and is trimmed at the start.
+    """
+    t = wave["time"]
+    end = (t[-1] - SETTLE_READ, t[-1])
+    zp, zn = filter_nodes
+    tank_i = wave["v(xip.ip)"] - wave["v(xip.in)"]
+    tank_q = wave["v(xip.qp)"] - wave["v(xip.qn)"]
+    means = {net: window_mean(t, wave[f"v(xip.{net})"], end)
+             for net in (*TANKS, "vtp", "vtn", f"xlpf.{zp}", f"xlpf.{zn}")}
+    slow = {}
+    for net in candidates:
+        y = wave[f"v(xip.{net})"]
+        settled = window_mean(t, y, end)
+        moved = window_mean(t, y, SETTLE_EARLY) - settled
+        if abs(moved) * 1e3 <= SLOW_MV:
+            continue
+        try:
+            share = measure.tank_share(t, y, tank_i, tank_q, *end)
+        except ValueError as error:
+            raise sim.SimulationError(f"loop_settle: no tank share for {net}: {error}") from None
+        coupled = share["fit"] >= COUPLED_FIT
+        slow[net] = {"settled": settled, "moved": moved, "share": share["share"] if coupled else 0.0, "coupled": coupled}
+        means[net] = settled
+    try:
+        amplitude = measure.steady_amplitude(t, tank_i / 2, *end, minimum=DIVIDER_SWING / 2)
+        frequency = measure.window_frequency(t, tank_i, t[-1] - SETTLE_STOP / 4, t[-1])
+        earlier = measure.window_frequency(t, tank_i, t[-1] - SETTLE_STOP / 2, t[-1] - SETTLE_STOP / 4)
+    except ValueError as error:
+        raise sim.SimulationError(f"loop_settle: the oscillator is not running steadily ({error})") from None
+    return {"means": means, "slow": slow, "frequency": frequency, "drift_ppm": 1e6 * (frequency / earlier - 1),
+            "vd": means["vtp"] - means["vtn"], "kick": amplitude * COIL_SERIES / coil_q / COIL_REACTANCE}
+
+
+def start_presets(state, trim, vd_target, filter_nodes):
+    """Presets of a start from the settled state, with the tanks at their running means and a kick on I.
+
+    The kick is sized so that the operating point's current in the I coil is the tank's running peak
+    current. Every slow net takes its settled mean and its share of the kick, and the trimmed ones
+    their trim. vtp - vtn and C1 are set at VD_TARGET, and vtp and vtn are then moved by their trims.
+    """
+    means, kick = state["means"], state["kick"]
+    zp, zn = filter_nodes
+    presets = {"ip": means["ip"] + kick, "in": means["in"] - kick, "qp": means["qp"], "qn": means["qn"]}
+    for net, node in state["slow"].items():
+        presets[net] = node["settled"] + node["share"] * 2 * kick - trim["nets"].get(net, 0.0)
+    common = 0.5 * (means["vtp"] + means["vtn"]) - trim["common"]
+    filter_common = 0.5 * (means[f"xlpf.{zp}"] + means[f"xlpf.{zn}"])
+    tuning = vd_target - trim["vd"]
+    presets.update({"vtp": common + tuning / 2, "vtn": common - tuning / 2,
+                    f"xlpf.{zp}": filter_common + vd_target / 2, f"xlpf.{zn}": filter_common - vd_target / 2})
+    return presets
+
+
+def start_deviations(wave, state, filter_nodes, window=TRIM_WINDOW):
+    """Each trimmed net's mean over WINDOW less its settled mean, and the same for vtp - vtn and the
+    tuning common mode, each against C1 and against the difference they settled at."""
+    t = wave["time"]
+    zp, zn = filter_nodes
+    means = state["means"]
+    vtp, vtn = wave["v(xip.vtp)"], wave["v(xip.vtn)"]
+    cp, cn = wave[f"v(xip.xlpf.{zp})"], wave[f"v(xip.xlpf.{zn})"]
+    settled_vd = (means["vtp"] - means["vtn"]) - (means[f"xlpf.{zp}"] - means[f"xlpf.{zn}"])
+    settled_common = 0.5 * (means["vtp"] + means["vtn"] - means[f"xlpf.{zp}"] - means[f"xlpf.{zn}"])
+    deviations = {"vd": window_mean(t, vtp - vtn - cp + cn, window) - settled_vd,
+                  "common": window_mean(t, 0.5 * (vtp + vtn - cp - cn), window) - settled_common, "nets": {}}
+    for net, node in state["slow"].items():
+        if node["coupled"]:
+            deviations["nets"][net] = window_mean(t, wave[f"v(xip.{net})"], window) - node["settled"]
+    return deviations
+
+
+def add_deviations(trim, deviations):
+    nets = {net: trim["nets"].get(net, 0.0) + value for net, value in deviations["nets"].items()}
+    return {"vd": trim["vd"] + deviations["vd"], "common": trim["common"] + deviations["common"], "nets": nets}
+
+
+def print_deviations(label, deviations):
+    worst = max(deviations["nets"], key=lambda net: abs(deviations["nets"][net]), default=None)
+    text = f"{label}: vtp - vtn {deviations['vd'] * 1e3:+.1f} mV and common mode {deviations['common'] * 1e3:+.1f} mV off"
+    if worst is not None:
+        text += f", worst net {worst} {deviations['nets'][worst] * 1e3:+.1f} mV off"
+    print(text + " their settled state", flush=True)
+
+
+def tank_frequency(name, wave, start, stop):
+    try:
+        return measure.window_frequency(wave["time"], wave["v(xip.ip)"] - wave["v(xip.in)"], start, stop)
+    except ValueError as error:
+        raise sim.SimulationError(f"{name}: no tank frequency over {start * 1e9:.1f} to {stop * 1e9:.1f} ns ({error})") from None
 
 
 def start_wave(name):
@@ -360,47 +503,80 @@ def bench():
     # Characterise the oscillator
     code, vd_lock, kvco = characterise()
 
-    # Tune the whole deck to 4 GHz and measure how far the oscillator's start moves vd
-    # The tank's growing swing shifts the varactors' charge onto vtp and vtn within a few ns, and
-    # that charge then leaks into C1 over tens of ns. Presetting vtp and vtn against the shift, with
-    # C1 at the target, starts the loop at its locked frequency with nothing left to share. The
-    # whole deck also runs off the oscillator runs, whose tuning sources hold vtp and vtn ripple-free
-    # about vdd/2 rather than the pump's common mode, so its own frequency sets the target.
-    kick_time = run_timed("loop_kick", loop_deck("loop_kick", code, vd_lock, vd_lock, None, KICK_STOP), minutes=10)
-    wave = start_wave("loop_kick")
-    frequency, amplitude, _ = tank_figures("loop_kick", wave, divider=False, after=KICK_READ)
-    vd = wave["v(xip.vtp)"] - wave["v(xip.vtn)"]
-    vd_window = measure.time_average(wave["time"], vd, KICK_READ, KICK_STOP)
-    shift = measure.time_average(wave["time"], vd, *SHIFT_WINDOW) - vd_lock
-    vd_target = vd_window - (frequency - TARGET) / kvco
-    vd_node = vd_target - shift
-    print(f"whole deck from the oscillator runs' lock point: {frequency / 1e9:.4f} GHz "
-          f"({(frequency / TARGET - 1) * 1e6:+.0f} ppm) at vd {vd_window * 1e3:+.1f} mV; the start moves vd by "
-          f"{shift * 1e3:+.1f} mV; vtp - vtn preset to {vd_node * 1e3:+.1f} mV, C1 to {vd_target * 1e3:+.1f} mV",
-          flush=True)
+    # Run the whole deck from its operating point, held, until the oscillator has settled
+    # The tanks' running mean and swing pull the varactor gates, the open bank plates and the dividers'
+    # input gates through their coupling capacitors, and these settle through their bias resistors over
+    # 100 ns and more (design review, W10). The run gives the settled means, which nets are slow, and
+    # the whole deck's own frequency near the oscillator runs' lock point.
+    filters = filter_nodes()
+    candidates = settle_candidates()
+    saved = [*TANKS, *(f"xlpf.{node}" for node in filters), *candidates]
+    deck = loop_deck("loop_settle", code, operating_presets(vdd, vd_lock, filters), None, SETTLE_STOP, saved, SETTLE_SAMPLE)
+    settle_time = run_timed("loop_settle", deck, minutes=40)
+    state = settled_state(sim.read_wrdata(sim.folder() / "loop_settle.txt"), candidates, filters, corner["coil_q"])
+    vd_target = state["vd"] - (state["frequency"] - TARGET) / kvco
+    print(f"held start of {SETTLE_STOP * 1e9:.0f} ns: {state['frequency'] / 1e9:.6f} GHz "
+          f"({(state['frequency'] / TARGET - 1) * 1e6:+.0f} ppm) at vd {state['vd'] * 1e3:+.1f} mV, "
+          f"{state['drift_ppm']:+.1f} ppm from the quarter before; target vd {vd_target * 1e3:+.1f} mV", flush=True)
+    for net, node in state["slow"].items():
+        print(f"  slow net {net}: settles at {node['settled']:.4f} V, {node['moved'] * 1e3:+.1f} mV from it over "
+              f"{SETTLE_EARLY[0] * 1e9:.0f} to {SETTLE_EARLY[1] * 1e9:.0f} ns"
+              + (f", {node['share']:+.3f} of the I tank" if node["coupled"] else ""), flush=True)
 
-    # Time the divider in the whole deck, ref held low and the pump on hold
-    # Only a run of this deck gives the 2 GHz period that the preset release catches.
+    # Trim the start's presets on short held runs
+    # Once the tanks run, their swing moves charge onto vtp and vtn and onto the slow nets within a few
+    # ns, and that charge then leaks away over tens of ns. Each round moves vtp - vtn, their common
+    # mode and the slow nets behind the tanks against what they still lack after the start.
+    trim = {"vd": 0.0, "common": 0.0, "nets": {}}
+    trimmed = [net for net, node in state["slow"].items() if node["coupled"]]
+    saved = [*TANKS, *(f"xlpf.{node}" for node in filters), *trimmed]
+    trim_time = 0.0
+    for index in range(TRIM_ROUNDS):
+        name = f"loop_trim{index}"
+        presets = start_presets(state, trim, vd_target, filters)
+        trim_time += run_timed(name, loop_deck(name, code, presets, None, TRIM_STOP, saved), minutes=10)
+        wave = sim.read_wrdata(sim.folder() / f"{name}.txt")
+        deviations = start_deviations(wave, state, filters)
+        frequency = tank_frequency(name, wave, *TRIM_WINDOW)
+        print_deviations(f"{name} at {(frequency / TARGET - 1) * 1e6:+.0f} ppm", deviations)
+        trim = add_deviations(trim, deviations)
+
+    # Time the divider in the whole deck from the trimmed start, ref held low and the pump on hold
+    # Only a run of this deck gives the 2 GHz period that the preset release catches. The tank's
+    # frequency over the reference period before the first fb edge then sets the target once more.
     start_stop = LOOP_RELEASE + 8e-9
-    start_time = run_timed("loop_start", loop_deck("loop_start", code, vd_node, vd_target, None, start_stop), minutes=20)
+    presets = start_presets(state, trim, vd_target, filters)
+    deck = loop_deck("loop_start", code, presets, None, start_stop, [*saved, "half_p", "half_n"])
+    start_time = run_timed("loop_start", deck, minutes=20)
     wave = start_wave("loop_start")
     frequency, amplitude, _ = tank_figures("loop_start", wave)
-    vd_start = measure.time_average(wave["time"], wave["v(xip.vtp)"] - wave["v(xip.vtn)"], start_stop - 2e-9, start_stop)
     try:
         first_fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise", LOOP_RELEASE)[0]
     except ValueError as error:
         raise sim.SimulationError(f"loop_start: no fb edge after the preset ({error})") from None
-    print(f"whole deck: {frequency / 1e9:.4f} GHz ({(frequency / TARGET - 1) * 1e6:+.0f} ppm), "
-          f"tank {amplitude:.3f} V peak differential, vd {vd_start * 1e3:+.1f} mV, "
-          f"first fb edge {(first_fb - LOOP_RELEASE) * 1e9:.3f} ns after preset", flush=True)
+    start_window = (first_fb - 1 / FREF, first_fb)
+    start_frequency = tank_frequency("loop_start", wave, *start_window)
+    deviations = start_deviations(wave, state, filters)
+    print_deviations("loop_start", deviations)
+    trim = add_deviations(trim, deviations)
+    vd_target -= (start_frequency - TARGET) / kvco
+    presets = start_presets(state, trim, vd_target, filters)
+    print(f"whole deck: {(start_frequency / TARGET - 1) * 1e6:+.0f} ppm over the reference period before the first fb "
+          f"edge, tank {amplitude:.3f} V peak differential, first fb edge {(first_fb - LOOP_RELEASE) * 1e9:.3f} ns "
+          f"after preset; vtp - vtn preset to {(presets['vtp'] - presets['vtn']) * 1e3:+.1f} mV, "
+          f"C1 to {vd_target * 1e3:+.1f} mV", flush=True)
 
-    # Run the whole loop
+    # Run the whole loop from the same start
     print(f"closed loop for {LOOP_STOP * 1e6:.2f} us, fb {SKEW0 * 1e12:.0f} ps late", flush=True)
-    elapsed = run_timed("loop", loop_deck("loop", code, vd_node, vd_target, first_fb, LOOP_STOP), minutes=90)
-    result = judge(sim.read_wrdata(sim.folder() / "loop.txt"), first_fb, vdd)
-    print(f"vd preset {vd_target * 1e3:+.1f} mV", flush=True)
+    deck = loop_deck("loop", code, presets, first_fb, LOOP_STOP, ["ip", "in"])
+    elapsed = run_timed("loop", deck, minutes=90)
+    wave = sim.read_wrdata(sim.folder() / "loop.txt")
+    start_ppm = (tank_frequency("loop", wave, *start_window) / TARGET - 1) * 1e6
+    print(f"the closed loop starts {start_ppm:+.1f} ppm from {TARGET / 1e9:.3f} GHz over {start_window[0] * 1e9:.1f} "
+          f"to {start_window[1] * 1e9:.1f} ns, before the pump's first pulse", flush=True)
+    result = judge(wave, first_fb, vdd)
     minutes = (time.time() - started) / 60
-    print(f"closed loop {elapsed / 60:.1f} min, its start {(kick_time + start_time) / 60:.1f} min, "
+    print(f"closed loop {elapsed / 60:.1f} min, its start {(settle_time + trim_time + start_time) / 60:.1f} min, "
           f"whole bench {minutes:.1f} min", flush=True)
     plot(result["time"], result["ref"], result["skews"], result["vd"], corner["name"])
 
@@ -415,6 +591,7 @@ def bench():
     sim.figure("kvco_mhz_per_v", kvco / 1e6)
     sim.figure("loop_minutes", elapsed / 60)
     sim.figure("bench_minutes", minutes)
+    sim.figure("start_ppm", start_ppm)
 
     # Judge the step: static skew, first zero crossing and overshoot, fb after ref positive as in the pump bench
     try:
@@ -430,6 +607,11 @@ def bench():
     sim.figure("step_zero_cross_ns", crossing * 1e9)
     sim.figure("step_zero_cross_cycle", cycles)
     sim.figure("step_overshoot_pct", overshoot)
+
+    # Refuse a loop that did not start from the oscillator's settled state
+    if abs(start_ppm) > START_PPM:
+        raise sim.SimulationError(f"the closed loop started {start_ppm:+.1f} ppm from {TARGET / 1e9:.3f} GHz, "
+                                  f"beyond the {START_PPM} ppm of a start from the settled oscillator")
 
 
 if __name__ == "__main__":

@@ -1644,3 +1644,69 @@ def tail_time_constant(t, y, final, outer, inner, start):
     if leave_inner <= leave_outer:
         raise ValueError("the waveform enters both bands at once, so the tail has no time constant")
     return {"tau": (leave_inner - leave_outer) / np.log(outer / inner), "outer": leave_outer, "inner": leave_inner}
+
+
+def internal_nets(text, cell):
+    """Nets of subcircuit CELL of a SPICE netlist that are not its ports, in the order first used.
+
+    A kit device is written as X<name> <nets> <model> <parameters>, so its nets are the words between
+    its name and the word before the first parameter. A device line with no parameter is refused.
+    """
+    joined = re.sub(r"\n\+", " ", text.replace("\r\n", "\n")) if isinstance(text, str) else None
+    if joined is None:
+        raise ValueError("a netlist text is needed")
+    headers = [line.split() for line in joined.split("\n") if line.lower().startswith(".subckt ")]
+    ports = [words[2:] for words in headers if len(words) > 1 and words[1] == cell]
+    nets = []
+    for words in subckt_instances(text, cell):
+        parameter = next((index for index, word in enumerate(words) if "=" in word), None)
+        if parameter is None or parameter < 3:
+            raise ValueError(f"instance {words[0]} of {cell} names no model and parameters")
+        for net in words[1:parameter - 1]:
+            if net not in ports[0] and net not in nets:
+                nets.append(net)
+    if not nets:
+        raise ValueError(f"subcircuit {cell} has no internal nets")
+    return nets
+
+
+def tank_share(t, y, i_tank, q_tank, start, stop):
+    """Share of the I tank's differential voltage that Y carries, and how well the tanks explain Y.
+
+    The AC parts of Y, I_TANK and Q_TANK between START and STOP are fitted as y = share * i + other * q
+    by least squares. Returns share and fit, the fraction of Y's AC power that the fit explains: near
+    1 for a node behind a capacitor from a tank, low for a node that the tanks drive through a gain
+    stage or do not reach.
+    """
+    time, node = _waveform(t, y)
+    _, i_wave = _waveform(t, i_tank)
+    _, q_wave = _waveform(t, q_tank)
+    start, stop = _number("start", start), _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty or outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise ValueError(f"{np.count_nonzero(inside)} samples between {start:g} and {stop:g} s, at least 8 are needed")
+
+    # Fit the AC parts over the window
+    parts = [wave[inside] - wave[inside].mean() for wave in (node, i_wave, q_wave)]
+    if not np.ptp(i_wave[inside]) > 0:
+        raise ValueError("the I tank does not swing in the window")
+    if not np.ptp(node[inside]) > 0:
+        return {"share": 0.0, "fit": 0.0}
+    basis = np.column_stack(parts[1:])
+    coefficients, *_ = np.linalg.lstsq(basis, parts[0], rcond=None)
+    residual = parts[0] - basis @ coefficients
+    return {"share": float(coefficients[0]), "fit": 1.0 - float(residual @ residual) / float(parts[0] @ parts[0])}
+
+
+def window_frequency(t, v, start, stop):
+    """Mean frequency of V's rising zero crossings between START and STOP; at least three are needed."""
+    start, stop = _number("start", start), _number("stop", stop)
+    if not start < stop:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty")
+    edges = crossings(t, v, 0.0, "rise", start)
+    edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising zero crossings between {start:g} and {stop:g} s, at least three are needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
