@@ -243,3 +243,23 @@ Figures in this section come from schematic runs of the osc bench's wake deck at
 | After a wake from standby the QVCO ran 3166 ppm low at 10 ns and 478 ppm high at 100 ns at tt, 685 and 1424 ppm high at ss, and 7085 and 472 ppm low at ff, against its final frequency (osc bench runs of the wake case), and it settled with a time constant of 50 to 85 ns in its tail. | In standby the tanks sit at about 0.22 V, and they run at a mean of 0.55 to 0.60 V. The step pulls the varactor gates through their coupling caps and the bank plates through the bank's MIMs, and they push that charge into `vgn`, `vgp` and the ladder taps `vcm` and `vpl`, which have little drive. At tt `vgn` rose from 1.605 to 1.80 V, `vgp` from 0.189 to 0.49 V and `vcm` from 0.900 to 1.035 V within 5 ns, and they took hundreds of ns to come back. With `vgn` and `vgp` held by ideal sources the errors were -680 and +30 ppm at tt and +560 and +77 ppm at ss, with a tail of 29 to 43 ns. | Open. The bias cell's references must hold against the wake's load step as well as settle after `en` (the design review, W8 and W10). The osc bench measures the transient at every corner. |
 | Two-exponential fits of the wake's cycle frequencies over 5 to 200 ns and 20 to 300 ns gave final frequencies 22 to 485 ppm off those of 500 and 600 ns runs at tt and ss. | The fits settled on two nearly equal time constants with large opposite amplitudes that cancel, because the rise and fall of the wake are not two clean exponentials. | One exponential over the second half of a 320 ns run, where the earlier settling has died out. |
 | A 160 ns wake run fitted over its second half put the final frequency 91 ppm off the 500 ns run's at ff (-369 ppm at 100 ns against -461), although a fit over the window's first three quarters agreed with it within 2 ppm. | A slower settling barely shows in an 80 ns window. | A 320 ns run, whose final frequency lies within 10 to 46 ppm of the 500 and 600 ns runs' at tt, ss and ff. |
+
+## Loop start
+
+The loop bench started the whole deck from its operating point, so the oscillator's wake transient (the design review, W10) ran through the closed loop's first hundreds of ns. Figures in this section come from the schematic: the loop bench's crossing runs of commit b457107, scratch copies of its held start at tt (band code 9), ss, 1.71 V, -40 °C (ss_cold, code 5) and ff, 1.89 V, -40 °C with high passives (ff_highrc, code 12) on the same cells, and the loop bench runs named in the attempts below.
+
+| symptom | cause | fix |
+|---|---|---|
+| At ss_cold the loop did not lock in 0.45 µs (+245 ppm over the last 16 edges) from a whole deck that started 971 ppm fast, and at ff_highrc `locked` read 0 because `vd` rose from -3.5 to +20.9 mV over the first ten cycles while the skew fell. | The start from the operating point. The tanks' running mean (0.59 to 0.66 V) lies 0.2 to 0.3 V below the `vdd/2` they started at, and their swing pulls the varactor gates, the open bank plates and both dividers' input gates through their coupling capacitors. In a 300 ns held start these were still 20 to 60 mV off at 20 ns and the open plates 100 to 190 mV, settling with time constants of 10 to 50 ns (bank plates at ss_cold still 9 mV off at 240 ns), and the frequency came within 25 ppm of its end only after 100 to 150 ns and within 10 ppm after 150 to 200 ns. The gates' charge also moved `vtp` and `vtn` through the filter. The 12 ns start run read the whole deck's frequency and the start's shift of `vd` while all of this moved, so the presets were wrong by tens of mV. | The bench runs the held start for 200 ns once, takes every net that is still moving after 16 to 24 ns as slow, and starts the loop runs from the settled means (attempt 1 below). |
+| With the slow nets preset at their settled means and the tanks at their running means, the start still ran 3300 to 4700 ppm fast at 4 ns and fell over 30 ns. | The tanks' swing builds within 2 ns and moves charge onto `vtp` and `vtn` through the varactors: `vd` steps by -122, -82 and -149 mV at tt, ss_cold and ff_highrc, and then leaks into C1 with a time constant of 24 to 28 ns. | `vtp - vtn` is preset against the step. |
+| With `vd` held against its step, ss_cold and ff_highrc still ran 2400 and 950 ppm fast at 4 ns with `vd` flat. | At -40 °C the start also lifts the common mode of `vtp` and `vtn` by about 45 mV (the nMOS varactors move more charge than the pMOS), and the CMFB takes it back with a time constant of 17 to 19 ns. At tt the two cancel. | The common mode is preset against its step as well. |
+| A ±50 mV kick on the I tank left the I core's varactor gates 30 to 40 mV off their settled means at 4 to 8 ns. | The operating point under `.ic` charges the coupling capacitors to the kicked tank voltage. The kick also drove about 1.7 times the running current through the coil. | The kick is sized so that the coil carries the tank's running peak current (26 to 32 mV), and each net behind a capacitor from the I tank is preset with its share of the kick, read from the held start by a fit of its swing to the tanks' (shares of 0.80 to 0.91). |
+| Presetting each slow net against its own step, from an exponential fit of its deviation, left the start 150 to 375 ppm off and flat, and moved `vd` 10 to 23 mV off at tt and ff_highrc. | The steps depend on each other and on the presets (a gate preset changes how much charge the varactors move onto `vtn`), and the nets' deviations are not single exponentials, so the extrapolations were wrong. | Fixed-point rounds instead: each 10 ns held run moves every trimmed preset by its net's mean deviation over 6 to 10 ns. After three rounds the deviations were within 5.5 mV for `vd`, 5.3 mV for the common mode and 3.6 mV for the nets, and the start lay within 52 ppm of 4 GHz from 4 ns on at tt and ff_highrc. |
+| After the rounds the start at ss_cold still ran 55 to 120 ppm slow from 8 ns on. | The target `vd` lay 26 mV from the held start's, and the oscillator runs' Kvco did not fit the whole deck over that span. | The frequency over the reference period before the first fb edge in `loop_start` sets the target once more. |
+| With the settled start, ff_highrc still read `locked` 0: the first-ten-cycle check saw `vd` go from +1.1 to +12.5 mV while the skew fell from +199.9 to +116.7 ps, although the loop started 3.1 ppm from 4 GHz and ended at -33.1 ps and +35.3 ppm (attempt 1). | The check reads `vd` at two single instants, the ref edges of cycles 1 and 11, and `vd` carries 95 mV peak to peak of the tanks' feedthrough there. Its samples at the ref edges swing between -60 and +26 mV from cycle to cycle, while its mean over each reference cycle falls from +10.5 to -30.5 mV over the same ten cycles and the tank runs 1230 ppm fast, as the correction of a late fb must. | Open. The check is kept as it is. A check on the mean of `vd` over each reference cycle, or on the C1 nodes as `vcomp` reads them (the design review, W4), would read the loop's correction. |
+
+### Attempts
+
+| attempt | loop bench | figures (schematic, loop bench runs of commit 302fedc) |
+|---|---|---|
+| 1 | A 200 ns held start gives the slow nets and their settled means; three 10 ns trim rounds and `loop_start` set the start's presets; the closed loop refuses a start more than 100 ppm from 4 GHz. | tt: start -27.1 ppm, `locked` 1, final skew -32.7 ps, -56.2 ppm. ss_cold: start -60.1 ppm, `locked` 1, final skew -61.7 ps, +73.0 ppm, first zero crossing 191.1 ns. ff_highrc: start -3.1 ppm, `locked` 0 from the first-ten-cycle check alone (row above), final skew -32.9 ps, +35.3 ppm. The start takes 15.6 to 19.0 minutes a corner against 5.8 to 7.1 before. |
