@@ -266,3 +266,24 @@ Figures in this section come from schematic runs of the osc bench's wake deck at
 | The wake at ff seemed slow in the clean-clone CI run of commit 25ba514. | It is not slower than at tt. The 320 ns wake at ff takes 64168 time points with 2 rejected, 4.07 Newton iterations a point under KLU and 158 s of CPU, and at tt 64126 points with none rejected and 157 s. The 5 ps step is the 50 steps a cycle that frequency needs, and device evaluation takes 70 % of the time. Only the references ring, for about 40 ns (`vgn` 1.70 to 1.91 to 1.59 V and `vpl` 1.06 to 1.29 to 0.91 V at ff), and they are still by 70 ns. | The run was shortened (below). |
 | Looser solver settings did not make the wake cheaper without moving it. | Over 20 ns at tt, `bypass=1` saved 15 % of the time but moved the frequency by -4770 ppm, and reltol 1e-2 with vntol 1e-4 and abstol 1e-9 cut the iterations from 3.9 to 3.2 a point but moved it by -124 ppm. Over 320 ns, reltol 2e-3 saved 6 % and moved the final frequency by 2.4 ppm, and vntol 1e-5 with abstol 1e-10 saved nothing and moved the 10 ns error by 3.9 ppm. The default solver was 10 % slower than KLU. | KLU with the default tolerances stays. |
 | The 320 ns wake took 140 to 167 s of the osc bench's 7.5 to 19.5 minutes a corner (osc bench runs of commit f36855c, two at a time). | The tail is within a few ppm by 150 ns at tt and ss, and at ff by 80 ns, but the run went on to 320 ns. At ss the tail still falls by about 1 ppm between 180 and 240 ns. Read from the 320 ns runs, a 200 ns run would have put the final frequency 2.9 ppm off at ss and the instant it last leaves 10 ppm 7.2 ns early, and a 240 ns run 0.81 ppm and 0.76 ns. | A 240 ns run, with its final frequency over 180 to 240 ns and the same check against 120 to 180 ns (5.7 ppm at ss, 1.6 ppm at tt, against 10 ppm). Every wake figure moved by at most 0.81 ppm and 0.76 ns at tt, ss and ff, and the wake takes 108 to 116 s at tt, ss and ff (osc bench runs of commit 0a2f43e). |
+
+
+## Loop start
+
+The loop bench started the whole deck from its operating point, so the oscillator's wake transient (the design review, W10) ran through the closed loop's first hundreds of ns. Figures in this section come from the schematic: the loop bench's crossing runs of commit b457107, scratch copies of its held start at tt (band code 9), ss, 1.71 V, -40 °C (ss_cold, code 5) and ff, 1.89 V, -40 °C with high passives (ff_highrc, code 12) on the same cells, and the loop bench runs named in the attempts below.
+
+| symptom | cause | fix |
+|---|---|---|
+| At ss_cold the loop did not lock in 0.45 µs (+245 ppm over the last 16 edges) from a whole deck that started 971 ppm fast, and at ff_highrc `locked` read 0 because `vd` rose from -3.5 to +20.9 mV over the first ten cycles while the skew fell. | The start from the operating point. The tanks' running mean (0.59 to 0.66 V) lies 0.2 to 0.3 V below the `vdd/2` they started at, and their swing pulls the varactor gates, the open bank plates and both dividers' input gates through their coupling capacitors. In a 300 ns held start these were still 20 to 60 mV off at 20 ns and the open plates 100 to 190 mV, settling with time constants of 10 to 50 ns (bank plates at ss_cold still 9 mV off at 240 ns), and the frequency came within 25 ppm of its end only after 100 to 150 ns and within 10 ppm after 150 to 200 ns. The gates' charge also moved `vtp` and `vtn` through the filter. The 12 ns start run read the whole deck's frequency and the start's shift of `vd` while all of this moved, so the presets were wrong by tens of mV. | The bench runs the held start for 200 ns once, takes every net that is still moving after 16 to 24 ns as slow, and starts the loop runs from the settled means (attempt 1 below). |
+| With the slow nets preset at their settled means and the tanks at their running means, the start still ran 3300 to 4700 ppm fast at 4 ns and fell over 30 ns. | The tanks' swing builds within 2 ns and moves charge onto `vtp` and `vtn` through the varactors: `vd` steps by -122, -82 and -149 mV at tt, ss_cold and ff_highrc, and then leaks into C1 with a time constant of 24 to 28 ns. | `vtp - vtn` is preset against the step. |
+| With `vd` held against its step, ss_cold and ff_highrc still ran 2400 and 950 ppm fast at 4 ns with `vd` flat. | At -40 °C the start also lifts the common mode of `vtp` and `vtn` by about 45 mV (the nMOS varactors move more charge than the pMOS), and the CMFB takes it back with a time constant of 17 to 19 ns. At tt the two cancel. | The common mode is preset against its step as well. |
+| A ±50 mV kick on the I tank left the I core's varactor gates 30 to 40 mV off their settled means at 4 to 8 ns. | The operating point under `.ic` charges the coupling capacitors to the kicked tank voltage. The kick also drove about 1.7 times the running current through the coil. | The kick is sized so that the coil carries the tank's running peak current (26 to 32 mV), and each net behind a capacitor from the I tank is preset with its share of the kick, read from the held start by a fit of its swing to the tanks' (shares of 0.80 to 0.91). |
+| Presetting each slow net against its own step, from an exponential fit of its deviation, left the start 150 to 375 ppm off and flat, and moved `vd` 10 to 23 mV off at tt and ff_highrc. | The steps depend on each other and on the presets (a gate preset changes how much charge the varactors move onto `vtn`), and the nets' deviations are not single exponentials, so the extrapolations were wrong. | Fixed-point rounds instead: each 10 ns held run moves every trimmed preset by its net's mean deviation over 6 to 10 ns. After three rounds the deviations were within 5.5 mV for `vd`, 5.3 mV for the common mode and 3.6 mV for the nets, and the start lay within 52 ppm of 4 GHz from 4 ns on at tt and ff_highrc. |
+| After the rounds the start at ss_cold still ran 55 to 120 ppm slow from 8 ns on. | The target `vd` lay 26 mV from the held start's, and the oscillator runs' Kvco did not fit the whole deck over that span. | The frequency over the reference period before the first fb edge in `loop_start` sets the target once more. |
+| With the settled start, ff_highrc still read `locked` 0: the first-ten-cycle check saw `vd` go from +1.1 to +12.5 mV while the skew fell from +199.9 to +116.7 ps, although the loop started 3.1 ppm from 4 GHz and ended at -33.1 ps and +35.3 ppm (attempt 1). | The check reads `vd` at two single instants, the ref edges of cycles 1 and 11, and `vd` carries 95 mV peak to peak of the tanks' feedthrough there. Its samples at the ref edges swing between -60 and +26 mV from cycle to cycle, while its mean over each reference cycle falls from +10.5 to -30.5 mV over the same ten cycles and the tank runs 1230 ppm fast, as the correction of a late fb must. | Open. The check is kept as it is. A check on the mean of `vd` over each reference cycle, or on the C1 nodes as `vcomp` reads them (the design review, W4), would read the loop's correction. |
+
+### Attempts
+
+| attempt | loop bench | figures (schematic, loop bench runs of commit 302fedc) |
+|---|---|---|
+| 1 | A 200 ns held start gives the slow nets and their settled means; three 10 ns trim rounds and `loop_start` set the start's presets; the closed loop refuses a start more than 100 ppm from 4 GHz. | tt: start -27.1 ppm, `locked` 1, final skew -32.7 ps, -56.2 ppm. ss_cold: start -60.1 ppm, `locked` 1, final skew -61.7 ps, +73.0 ppm, first zero crossing 191.1 ns. ff_highrc: start -3.1 ppm, `locked` 0 from the first-ten-cycle check alone (row above), final skew -32.9 ps, +35.3 ppm. The start takes 15.6 to 19.0 minutes a corner against 5.8 to 7.1 before. |
