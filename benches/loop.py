@@ -455,7 +455,7 @@ def judge(wave, first_fb, vdd):
     for index, (edge, value) in enumerate(zip(ref, skews)):
         print(f"cycle {index + 1:3d} at {edge * 1e9:8.1f} ns: skew {value * 1e12:+8.1f} ps", flush=True)
     print(f"first ten cycles: skew {correction['skew_start'] * 1e12:+.1f} to {correction['skew_end'] * 1e12:+.1f} ps, "
-          f"vd {correction['vd_start'] * 1e3:+.1f} to {correction['vd_end'] * 1e3:+.1f} mV, "
+          f"vd {correction['vd_start'] * 1e3:+.1f} mV over the first cycle and {correction['vd_end'] * 1e3:+.1f} mV over the tenth, "
           f"{'right' if correction['right_sign'] else 'WRONG'} sign", flush=True)
     print(f"last {LOCK_EDGES} reference edges: worst skew {measure.worst(lock['skews']) * 1e12:+.1f} ps, "
           f"frequency {lock['frequency'] / 1e9:.6f} GHz ({lock['ppm']:+.1f} ppm)", flush=True)

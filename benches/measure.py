@@ -322,8 +322,10 @@ def first_correction(ref_edges, skews, t, vd, cycles=10):
     """Whether the loop's first CYCLES reference cycles correct the initial skew with the right sign.
 
     A late fb (positive skew) needs a higher frequency, so vd = vtp - vtn must fall, and the skew
-    must move towards zero. Both are judged between the first ref edge and the one CYCLES later.
-    Returns right_sign (1 or 0), the skew and vd at both edges.
+    must move towards zero. The skew is judged between the first ref edge and the one CYCLES later,
+    and vd between its means over the first and the last of those cycles, because vd carries the
+    tanks' feedthrough, tens of mV peak to peak, which an instant would sample. Returns right_sign
+    (1 or 0), the skew at both edges and vd's mean over both cycles.
     """
     if isinstance(cycles, (bool, np.bool_)) or not isinstance(cycles, numbers.Integral) or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, not {cycles!r}")
@@ -340,9 +342,10 @@ def first_correction(ref_edges, skews, t, vd, cycles=10):
     if skews[0] == 0:
         raise ValueError("the initial skew is zero, so no correction has a sign")
 
-    # Compare the first edge with the one CYCLES later
+    # Compare the first edge with the one CYCLES later, and vd over the first cycle with vd over the last
     sign = np.sign(skews[0])
-    vd_start, vd_end = np.interp([ref[0], ref[cycles]], time, wave)
+    vd_start = time_average(time, wave, ref[0], ref[1])
+    vd_end = time_average(time, wave, ref[cycles - 1], ref[cycles])
     towards_zero = sign * (skews[0] - skews[cycles]) > 0
     tuned = sign * (vd_end - vd_start) < 0
     return {"right_sign": int(towards_zero and tuned), "skew_start": float(skews[0]),

@@ -132,8 +132,24 @@ def test_first_correction_sign(case, right):
     assert result["right_sign"] == right
     assert result["skew_start"] / PS == pytest.approx(case[0] / PS, rel=1e-9)
     assert result["skew_end"] / PS == pytest.approx(case[1] / PS, rel=1e-9)
-    assert result["vd_start"] == pytest.approx(case[2])
-    assert result["vd_end"] == pytest.approx(case[3])
+    # vd ramps over ten cycles, so its first cycle's mean lies 0.05 of the way and its tenth 0.95
+    assert result["vd_start"] == pytest.approx(case[2] + 0.05 * (case[3] - case[2]), rel=1e-6)
+    assert result["vd_end"] == pytest.approx(case[2] + 0.95 * (case[3] - case[2]), rel=1e-6)
+
+
+def test_first_correction_reads_vd_over_cycles_not_at_edges():
+    print("first_correction: a feedthrough that grows to +50 mV at the ref edges, under a vd falling by 20 mV")
+    ref, skews, t, vd = correction_case(1000 * PS, 600 * PS, 0.10, 0.08)
+    t = np.union1d(np.linspace(0.0, 13 * REF_PERIOD, 13001), ref)
+    ramp = np.interp(t, [ref[0], ref[10]], [0.10, 0.08])
+    growth = np.clip((t - ref[0]) / (ref[10] - ref[0]), 0.0, 1.0)
+    feedthrough = 0.05 * growth * np.cos(2 * np.pi * (t - ref[0]) / REF_PERIOD)
+    result = measure.first_correction(ref, skews, t, ramp + feedthrough)
+    assert np.interp(ref[10], t, ramp + feedthrough) - np.interp(ref[0], t, ramp + feedthrough) == pytest.approx(0.03, rel=1e-6)
+    assert result["right_sign"] == 1
+    assert result["vd_end"] - result["vd_start"] == pytest.approx(-0.018, rel=1e-3)
+    rising = measure.first_correction(ref, skews, t, 0.18 - ramp + feedthrough)
+    assert rising["right_sign"] == 0
 
 
 def test_first_correction_takes_the_tenth_cycle():
