@@ -135,13 +135,13 @@ Random jitter and phase noise are not estimated yet. The closed-loop runs have n
 
 ## Crossings
 
-Each block's shortest bench and the closed loop run once at the crossings of the operating range (`benches/crossings.toml`), outside CI, with `make crossings` or the same `signoff sim` command, with two mismatch samples where a bench has them. ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones. Every figure is from the schematic. The osc, pump, hold, quad and buf figures come from `make crossings` on commit 126607f, before the bias cell and the converters changed. The closed loop ran on commit b457107, which carries both changes, the bias bench on commit d817762 and the div bench on commit 17ac3b4.
+Each block's shortest bench and the closed loop run once at the crossings of the operating range (`benches/crossings.toml`), outside CI, with `make crossings` or the same `signoff sim` command, with two mismatch samples where a bench has them. ss_cold is ss at 1.71 V and -40 °C, ff_hot is ff at 1.71 V and 125 °C, ss_lowrc is ss at 1.71 V and 125 °C with low resistors and capacitors, and ff_highrc is ff at 1.89 V and -40 °C with high ones. Every figure is from the schematic. The osc, pump, hold, quad and buf figures come from `make crossings` on commit 126607f, before the bias cell and the converters changed. The closed loop ran at ss_cold, ff_hot and ss_lowrc on commit 302fedc, which carries both changes and starts the loop from the oscillator's settled state, and at ff_highrc on commit a3e65c3, whose first-cycle check reads `vd` over whole reference cycles. The bias bench ran on commit d817762 and the div bench on commit 17ac3b4.
 
 | bench, figure | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
-| `loop` `locked`, worst skew of the last 16 edges (ps), frequency error (ppm) | **0**, -19.8, **+245.3** | 1, -28.2, -57.7 | 1, -33.4, -54.6 | **0**, -27.5, +33.0 |
-| `loop` step from +195 to +199 ps: first zero crossing (ns), overshoot (%), static skew (ps) | 331.8, 10.2, -7.5 | 123.2, 19.7, -31.5 | 121.5, 22.0, -36.4 | 219.4, 14.0, -26.7 |
-| `loop` band code, `vd` at lock (mV), power (mW), run time (min) | 5, -285, 22.6, 45.0 | 9, -39, 31.5, 42.5 | 4, -162, 26.1, 42.4 | 12, +31, 34.9, 45.2 |
+| `loop` `locked`, worst skew of the last 16 edges (ps), frequency error (ppm) | 1, -61.7, +73.0 | 1, -29.0, -67.6 | 1, -36.0, -68.2 | 1, -32.9, +35.3 |
+| `loop` step from +200 ps: first zero crossing (ns), overshoot (%), static skew (ps); start (ppm) | 191.1, 30.9, -59.1; -60.1 | 123.0, 20.4, -32.8; -20.6 | 116.7, 24.4, -39.9; -36.1 | 210.0, 16.6, -32.0; -3.1 |
+| `loop` band code, `vd` at lock (mV), power (mW), run time (min) | 5, -276, 22.6, 46.9 | 9, -39, 31.5, 44.7 | 4, -162, 26.1, 44.4 | 12, +31, 35.0, 71.6 |
 | `bias` settling (µs), `ib_cml` (µA) | 0.079, **64.7** | 0.060, 149.5 | 0.063, 154.3 | 0.069, **67.9** |
 | `osc` f_low, f_high (GHz), margins below 3.90 and above 4.10 GHz (%) | 3.696, 4.584, 5.2, 11.8 | 3.674, 4.304, 5.8, 5.0 | 3.795, 4.480, 2.7, 9.3 | 3.482, 4.203, 10.7, 2.5 |
 | `osc` smallest steady amplitude (V), start-up gain, coupling lag (°) | 0.64, 2.84, 53.8 | 0.57, 2.43, 49.9 | 0.55, 2.34, 47.7 | 0.78, 3.35, 57.4 |
@@ -152,7 +152,7 @@ Each block's shortest bench and the closed loop run once at the crossings of the
 | `quad` error (°), I leads Q, 2 samples (single coil case of commit 126607f) | 0.91 and **refused**, 1 | 0.29 and 0.67, 1 | 0.75 and 1.12, 1 | 0.28 and 0.52, 1 |
 | `buf` σ (ps), all toggle at 0.15 V, 2 samples | **0.69 and 0.88**, **0** | 0.19 and 0.19, 1 | **0.32 and 0.35**, 1 | 0.16 and 0.16, 1 |
 
-The bias cell no longer drags the oscillator at ss_cold, so the loop there moves steadily towards lock instead of sticking near +162 ps, but it is slow: its step first crosses zero after 332 ns, and at the end of its 0.45 µs the frequency over the last 16 edges is still 245 ppm fast. At ff_highrc the loop ends within 28 ps and 33 ppm, but `locked` reads 0 because `vd` rose by 24 mV over the first ten cycles while the skew fell as it should: the oscillator's start moves `vd` by -132 mV there, and that charge is still moving through the filter when the check reads it. Both stand in `signoff/pending` (`loop_cross_ss_cold`, `loop_cross_ff_highrc`).
+The loop locks at all four crossings. Started from its operating point, as before, it had to chase the oscillator's wake transient (the design review, W10): at ss_cold the whole deck began 971 ppm fast, the loop spent its 0.45 µs integrating that error through C1 and ended 245 ppm fast, and at ff_highrc the start's step in `vd` was still moving when the first-cycle check read it. The bench now runs the whole deck held for 200 ns, presets every net that is still moving there to its settled mean, trims the presets that the tanks' own start disturbs in three 10 ns runs, and refuses a start more than 100 ppm from 4 GHz, so the loop closes on an oscillator in the state that band search and trim leave it in. At ff_highrc `vd` carries 95 mV peak to peak of the tanks' feedthrough, so the first-cycle check now compares `vd`'s means over the first and the tenth reference cycle instead of its values at two edges, which rose while the cycle means fell (+10.5 to -30.5 mV). ss_cold locks with the least margin: -61.7 ps and +73 ppm, with 30.9 % overshoot.
 
 On commit 126607f the div bench failed at ss_cold, because the converters' second stages tripped off the first stages' swing after the dividers' preset and the phase select's latches kept their power-up selects, and its mismatch samples at ff_highrc read the replica ÷2 95.9 ps late. The converters now self-bias their first stages from their own outputs and have lvt second stages (commit 17ac3b4). In that run's pump bench, the second mismatch sample at ss_cold, ff_hot and ss_lowrc refused the trim law, because code 32 gave no more current than code 31 (`pump_trim_carry`). The quad bench refused its second sample at ss_cold, where the coil case's gate spacing moved by 0.050° across its window. Row 1 holds at every crossing, with 2.5 % to spare at worst (ff_highrc, above 4.10 GHz). The buffers' σ at ss_cold is 2.5 to 3 times the 0.28 ps budget, because the standard pMOS of their self-biased stages has little overdrive there, and they swing short of the 0.8 vdd that a toggle needs. The bias gives about 65 µA to the dividers at ss_cold and 68 µA at ff_highrc against 100 µA, and the divider still divides from 50 mV there. Each miss stands in `signoff/pending`.
 
@@ -213,11 +213,11 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 | `pump` | PFD, pump and filter loaded by both cores' varactors, with ref through the loop's 50 Ω source and 50 ps edges and fb from an exact copy of the ÷16's last two stages and fb driver, taken from the netlist under test: the trim sweep, equilibrium at `vd` = -0.8, 0 and +0.8 V, the charge a pulse at trim codes 0, 34 and 63 and the linear loop at each, a dead-zone case, a late fb, and a sweep of the skew from -20 to +20 ps and back in 2.5 ps steps for `lead`, with Kvco and Kcm from the oscillator | `static_phase_ps` (signed figures `static_phase_m08_ps`, `_p00_`, `_p08_`, fb minus ref), `spur_dbc`, `overlap_ps`, `trim_step_max_pct`, `side_mismatch_pct`, `charge_ratio_code0`, `_nominal`, `_code63`, `_min`, `_max`, `bw_*_mhz`, `pm_*_deg`, `fc_*_mhz`, `r_filter_kohm`, `lead_threshold_ps`, `lead_rise_ps`, `lead_fall_ps`, `lead_hysteresis_ps`, `sign_ok`, `deadzone_ok`, `window_ok`, `droop_mv_100us`, `c2_vtp_ff`, `c2_vtn_ff` |
 | `hold` | the pump bench's circuit held for 200 µs with UP and DN off at `vd` = ±0.6 V, the common mode started 0.1 V off `vcm` | `cm_hold_mv`, `hold_drift_mv` |
 | `div` | ÷2 and converters from a differential sine through resistors, its amplitude swept down to 50 mV peak differential and its frequency over 3.0 to 5.0 GHz at 300 mV; the whole chain from two quadrature sines (both ÷2s, four converters, the phase select and the counter) for preset and slip; every +1 step of `phase[2:0]` requested at eight instants 62.5 ps apart, and a second run with the replica ÷2 started in its other state, each refused on a runt or an fb period off by more than the step | `ratio`, `sens_min_mv`, `f_min_ghz`, `f_max_ghz`, `preset_edges_spread`, `slip_step_ps`, `ratio_2p6`, `phase_step_ps` (the step farthest from 62.5 ps), `phase_step_min_ps`, `phase_step_max_ps`, `phase_min_pulse_ps`, `power_*_mw`, `power_budget_mw`, `ib_ua` |
-| `loop` | the whole analog IP with the phase select in the feedback path at phase 0 (the main ÷2's slave output); measures band codes 7 and 8 and the chosen code, tunes the whole deck to 4 GHz in a 12 ns run, then runs it from the chosen band with fb 200 ps late for 0.45 µs | `locked`, `power_mw`, `static_skew_ps`, `step_zero_cross_ns`, `step_zero_cross_cycle`, `step_overshoot_pct`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v` |
+| `loop` | the whole analog IP with the phase select in the feedback path at phase 0 (the main ÷2's slave output); measures band codes 7 and 8 and the chosen code, runs the whole deck held (ref low, pump on hold) for 200 ns to find the nets that settle slowly once the tanks run and their settled means, trims those presets in three 10 ns held runs and a start run that also tunes the whole deck to 4 GHz, then runs it from the chosen band with fb 200 ps late for 0.45 µs, refusing a start more than 100 ppm from 4 GHz | `locked`, `power_mw`, `static_skew_ps`, `step_zero_cross_ns`, `step_zero_cross_cycle`, `step_overshoot_pct`, `skew_initial_ps`, `skew_final_ps`, `lock_ppm`, `band_code`, `vd_lock_mv`, `vd_pp_mv`, `kvco_mhz_per_v`, `start_ppm` |
 | `vdac` | a 9-bit search on transistors against a held `vd` on the filter (loaded by both cores' varactors and the comparator), the comparator deciding each bit once a reference cycle and a register in Icarus (d_cosim) driving the code pins through 1 kΩ with 100 ps edges, twice (the second with `swap` high), at `vd` near -0.78 V, +2.1 mV and +0.78 V; then a second filter started at the far end of the range and 0.2 V above `vcm`, preset from the mean code and read 0.2 µs after `pre_dm` closes; then the DAC's static range, steps and currents | `preset_err_mv`, `sar_code_*`, `quant_err_mv`, `settle_err_mv`, `reach_low_v`, `range_high_v`, `mid_lsb`, `vdac_ua`, `vdac_off_na` |
 | `vcomp` | the comparator with its inputs through the filter's and the DAC's source impedances, bisecting its flip point from both sides at `vd` = 0 and ±0.75 V in both `swap` states, a common-mode shift of 20 mV, an 8-bit search at each point for the kick on the held `vd`, and its current with `en` high and low; 5 mismatch samples a corner | `offset_mv` (left over a search and its swapped repeat), `kick_mv`, `delay_ns`, `vcomp_ua`, `vcomp_off_na` |
 
-The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
+The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction, with `vd`'s mean over the tenth reference cycle on the correcting side of its mean over the first. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
 
 Run times of the sign-off run of commit ceb2088 on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
 

@@ -252,6 +252,7 @@ Figures in this section come from schematic runs of the quad bench at ss, with t
 | signoff starts the closed loop only once the osc, pump and quad runs have all started, so the loop's 27 minutes come on top of their share of the cores. | signoff queues the benches in the order of the rows they serve, and rows 1, 3 and 4 come before row 8. | The benches ahead of the loop were made cheaper. The quad probe and kick runs give a frequency and an order, so they take 5 ps steps (50 a cycle) and only the reverse run that gives the error keeps 1.25 ps (a sample at tt, seed 10: 2.7 to 1.9 minutes on an idle machine, the error unchanged at 3.457°). The counter was taken off the osc and pump decks, since it sits behind the converter and does not load the tank, and it was a third of their devices (osc at tt: 3.9 minutes on an idle machine, every figure unchanged). |
 | A closed-loop step costs about 14 ms, so 0.45 µs takes 24 minutes a corner. | The whole deck holds about 590 transistors, all evaluated at every 5 ps step. Scratch runs of the 12 ns start deck without one block at a time took 20 % less time without the counter and about 10 % less without the PFD or the pump. Device bypass saved 20 % but moved the frequency by 0.9 %, and a 10 ps step moved it by 0.4 %. | The step stays at 5 ps (50 a cycle) and bypass stays off. The run cannot be shorter: at ss the frequency over the last 16 reference edges is still 166 ppm off at 0.375 µs and 73 ppm at 0.40 µs, against the 100 ppm of `locked`. |
 | The osc bench at ff did not finish within signoff's 30 minutes in the clean-clone CI run of commit 25ba514. Its log ended at "running osc_wake", so the wake looked stalled. | The band sweep takes most of the time at ff, not the wake. At ff every one of the 32 band cases drifts by 126 to 205 ppm between the halves of 6 to 12 ns, against 100 ppm, so all 32 run again for 36 ns, and that rerun prints nothing until it ends. In the CI run the rerun took 17.8 minutes and the wake began 27.4 minutes after the bench. With one other run beside it, the bench took 19.5 minutes at ff, of which the rerun took 10.3 and the wake 2.8 (osc bench run of commit f36855c). At tt 4 cases run again and at ss none. | The wake was cut from 320 to 240 ns (Wake, below), which saves 0.5 to 0.9 minutes a corner. That alone does not bring ff within the time-out under CI load, about 1.65 times the lightly loaded times. The band sweep's rerun at ff is open. |
+| In the clean-clone CI run of commit a3e65c3 the osc bench at ff and the div bench at every corner stopped after 20 and 15 minutes. | A bench's `minutes` in the configuration is its time-out itself, not a base that signoff's patience multiplies, so the 20 and 15 minutes given to osc and div to lengthen their time-outs shortened them from the default 30. | osc gets 60 minutes and div 45 (commit 623db97). |
 
 
 ## Wake
@@ -280,10 +281,11 @@ The loop bench started the whole deck from its operating point, so the oscillato
 | A ±50 mV kick on the I tank left the I core's varactor gates 30 to 40 mV off their settled means at 4 to 8 ns. | The operating point under `.ic` charges the coupling capacitors to the kicked tank voltage. The kick also drove about 1.7 times the running current through the coil. | The kick is sized so that the coil carries the tank's running peak current (26 to 32 mV), and each net behind a capacitor from the I tank is preset with its share of the kick, read from the held start by a fit of its swing to the tanks' (shares of 0.80 to 0.91). |
 | Presetting each slow net against its own step, from an exponential fit of its deviation, left the start 150 to 375 ppm off and flat, and moved `vd` 10 to 23 mV off at tt and ff_highrc. | The steps depend on each other and on the presets (a gate preset changes how much charge the varactors move onto `vtn`), and the nets' deviations are not single exponentials, so the extrapolations were wrong. | Fixed-point rounds instead: each 10 ns held run moves every trimmed preset by its net's mean deviation over 6 to 10 ns. After three rounds the deviations were within 5.5 mV for `vd`, 5.3 mV for the common mode and 3.6 mV for the nets, and the start lay within 52 ppm of 4 GHz from 4 ns on at tt and ff_highrc. |
 | After the rounds the start at ss_cold still ran 55 to 120 ppm slow from 8 ns on. | The target `vd` lay 26 mV from the held start's, and the oscillator runs' Kvco did not fit the whole deck over that span. | The frequency over the reference period before the first fb edge in `loop_start` sets the target once more. |
-| With the settled start, ff_highrc still read `locked` 0: the first-ten-cycle check saw `vd` go from +1.1 to +12.5 mV while the skew fell from +199.9 to +116.7 ps, although the loop started 3.1 ppm from 4 GHz and ended at -33.1 ps and +35.3 ppm (attempt 1). | The check reads `vd` at two single instants, the ref edges of cycles 1 and 11, and `vd` carries 95 mV peak to peak of the tanks' feedthrough there. Its samples at the ref edges swing between -60 and +26 mV from cycle to cycle, while its mean over each reference cycle falls from +10.5 to -30.5 mV over the same ten cycles and the tank runs 1230 ppm fast, as the correction of a late fb must. | Open. The check is kept as it is. A check on the mean of `vd` over each reference cycle, or on the C1 nodes as `vcomp` reads them (the design review, W4), would read the loop's correction. |
+| With the settled start, ff_highrc still read `locked` 0: the first-ten-cycle check saw `vd` go from +1.1 to +12.5 mV while the skew fell from +199.9 to +116.7 ps, although the loop started 3.1 ppm from 4 GHz and ended at -33.1 ps and +35.3 ppm (attempt 1). | The check reads `vd` at two single instants, the ref edges of cycles 1 and 11, and `vd` carries 95 mV peak to peak of the tanks' feedthrough there. Its samples at the ref edges swing between -60 and +26 mV from cycle to cycle, while its mean over each reference cycle falls from +10.5 to -30.5 mV over the same ten cycles and the tank runs 1230 ppm fast, as the correction of a late fb must. | The check compares `vd`'s mean over the first reference cycle with its mean over the tenth (commit a3e65c3). Applied to the same waveform it reads +10.2 and -32.2 mV, the right sign. |
 
 ### Attempts
 
 | attempt | loop bench | figures (schematic, loop bench runs of commit 302fedc) |
 |---|---|---|
 | 1 | A 200 ns held start gives the slow nets and their settled means; three 10 ns trim rounds and `loop_start` set the start's presets; the closed loop refuses a start more than 100 ppm from 4 GHz. | tt: start -27.1 ppm, `locked` 1, final skew -32.7 ps, -56.2 ppm. ss_cold: start -60.1 ppm, `locked` 1, final skew -61.7 ps, +73.0 ppm, first zero crossing 191.1 ns. ff_highrc: start -3.1 ppm, `locked` 0 from the first-ten-cycle check alone (row above), final skew -32.9 ps, +35.3 ppm. The start takes 15.6 to 19.0 minutes a corner against 5.8 to 7.1 before. |
+| 2 | The first-ten-cycle check reads `vd`'s means over the first and the tenth reference cycle (commit a3e65c3); ff_highrc run again, and ff_hot and ss_lowrc run on commit 302fedc. | ff_highrc: start -3.1 ppm, `locked` 1, `vd` +10.3 mV over the first cycle and -32.1 mV over the tenth, final skew -32.9 ps, +35.3 ppm, 71.6 minutes beside a sign-off run. ff_hot: `locked` 1, -29.0 ps, -67.6 ppm. ss_lowrc: `locked` 1, -36.0 ps, -68.2 ppm. |
