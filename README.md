@@ -236,6 +236,8 @@ Run times of the sign-off run of commit ceb2088 on eight cores (AMD EPYC), with 
 
 The whole `.ci/run` took 23.6 minutes and about 140 core-minutes (loop 51, quad 22, vdac 22, vcomp 17, pump 15, osc 6, div 5, buf 2, hold and fault under 1), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 70 minutes. The closed loop, at 16 to 18 minutes a corner, sets the end of the run, because signoff starts it only once the osc, pump and quad runs have started. The run before it, of commit 36dbd21, took 31.6 minutes, because the fault run then repeated the whole pump bench at three corners after the rest (5.7 minutes); the 200 µs hold now has a bench of its own, so the fault run simulates only the hold.
 
+The clean-clone run of commit a3e65c3 (`.ci/run`, empty HOME, eight cores, with one crossing loop run beside it) took 85.7 minutes and about 352 core-minutes, far over the 30 minutes and 200 core-minutes that CI must meet. The closed loop's bench took 58.2, 56.6 and 63.1 minutes at tt, ss and ff, of which the held 200 ns start is about 12 to 20 minutes, and signoff starts it last. It locked at tt, ss and ff (-32.7, -33.3 and -42.1 ps worst skew, -56.2, -44.2 and +17.6 ppm, start -27.1, -2.4 and -25.4 ppm), and every row that was met before was met again, except that the osc bench at ff and the div bench at every corner gave no figures: their `minutes` of 20 and 15 had been meant to lengthen the default 30-minute time-out and shortened it instead. With 60 and 45 minutes (commit 623db97) `signoff sim` ran the div bench at tt, ss and ff in 10 to 12.5 minutes and the osc bench at ff in 19 minutes, both beside six other runs, with every row met; that configuration has not had a clean-clone run yet.
+
 ## Plots
 
 - `doc/tuning.png`: frequency against `vd` for every band code (schematic, `osc` bench at typical, sign-off run of commit ceb2088).
