@@ -63,10 +63,6 @@ TRIM_STOP = 10e-9
 TRIM_WINDOW = (6e-9, 10e-9)
 START_PPM = 100
 
-# Coil reactance at 4 GHz and series loss times Q, as in coil_pi
-COIL_REACTANCE = 61.58
-COIL_SERIES = 30.788
-
 # Cells whose nets may settle slowly once the tanks run, by instance in the whole deck. The pump and
 # filter are left out: their nets follow vtp and vtn, which have presets of their own.
 SETTLE_CELLS = {"osc_core": ("xqvco.xcore_i", "xqvco.xcore_q"), "osc_couple": ("xqvco.xcouple_i", "xqvco.xcouple_q"),
@@ -347,7 +343,7 @@ def settled_state(wave, candidates, filter_nodes, coil_q):
     except ValueError as error:
         raise sim.SimulationError(f"loop_settle: the oscillator is not running steadily ({error})") from None
     return {"means": means, "slow": slow, "frequency": frequency, "drift_ppm": 1e6 * (frequency / earlier - 1),
-            "vd": means["vtp"] - means["vtn"], "kick": amplitude * COIL_SERIES / coil_q / COIL_REACTANCE}
+            "vd": means["vtp"] - means["vtn"], "kick": amplitude * sim.COIL_SERIES / coil_q / sim.COIL_REACTANCE}
 
 
 def start_presets(state, trim, vd_target, filter_nodes):

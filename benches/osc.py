@@ -36,8 +36,6 @@ MIN_AMPLITUDE = 0.3
 BAND = (3.9e9, 4.1e9)
 TANK_MEAN = 0.8
 KICK = 0.02
-COIL_REACTANCE = 61.58
-COIL_SERIES = 30.788
 BANK_NODES = [(f"xq.xbank_i.x{bit}{side}", f"xq.xbank_i.b{bit}_b") for bit in range(4) for side in "pn"]
 COUPLE_GATES = ("xq.xcouple_i.glp", "xq.xcouple_i.gln")
 LEVELS = ["spice/coil_pi.spice", "spice/qvco.spice", "spice/th_load.spice"]
@@ -179,7 +177,7 @@ def running_levels(vdd, coil_q):
                                         for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)")]))
     except ValueError as error:
         raise sim.SimulationError(f"code 8 does not oscillate steadily from its first start ({error})") from None
-    levels["kick"] = amplitude * COIL_SERIES / coil_q / COIL_REACTANCE
+    levels["kick"] = amplitude * sim.COIL_SERIES / coil_q / sim.COIL_REACTANCE
     print(f"  tank mean {levels['mean']:.3f} V, amplitude {amplitude:.3f} V, vgn {levels['vgn']:.3f} V, "
           f"vgp {levels['vgp']:.3f} V, kick {levels['kick'] * 1e3:.1f} mV", flush=True)
     return levels

@@ -40,6 +40,9 @@ CONTROL = "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set
 # across the band by the coil model
 COIL_Q_COLD = (-40.0, 12.0)
 COIL_Q_HOT = (125.0, 10.0)
+# Coil reactance at 4 GHz and series loss times Q, as in coil_pi
+COIL_REACTANCE = 61.58
+COIL_SERIES = 30.788
 PROCESSES = ("ss", "tt", "ff")
 CORNER_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
