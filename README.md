@@ -219,22 +219,18 @@ Wire loads are estimated as plain capacitors on every net that leaves a cell, eq
 
 The closed loop starts 200 ps late, not 1 ns as planned, because from 1 ns the loop needs about 1.25 µs to come within 100 ppm, which is 60 to 70 minutes a corner on transistors. `locked` is 1 when each of the last 16 reference edges of the run has an fb edge within ±100 ps, their mean frequency is within 100 ppm of 4.000 GHz, and the first ten cycles correct the skew in the right direction, with `vd`'s mean over the tenth reference cycle on the correcting side of its mean over the first. The reverse start of `quad` holds Q 80° ahead of I rather than 90°, so that a wrong order that is only metastable leaves in a time that does not hang on how closely mismatch balances it. A stable wrong order would still pull the tanks back to it, and the bench checks that the forcing held Q leading I.
 
-Run times of the sign-off run of commit ceb2088 on eight cores (AMD EPYC), with up to eight runs at a time, from the run folders' file times:
+Run times of the clean-clone run of commit a3e65c3 on eight cores, with up to eight runs at a time and one crossing loop run beside them, from the run folders' file times:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 16.7 min | 16.4 min | 17.8 min |
-| `quad`, each of 10 samples | 0.6 to 0.8 min | 0.7 to 0.8 min | 0.7 to 1.0 min |
-| `vdac`, nominal and each of 2 samples | 2.0 to 2.1 min | 1.9 min | 3.2 to 3.5 min |
-| `vcomp`, nominal and each of 5 samples | 0.8 to 1.0 min | 0.9 to 1.0 min | 0.9 to 1.0 min |
-| `pump` | 4.5 min | 4.3 min | 5.8 min |
-| `hold` | 0.1 min | 0.1 min | 0.2 min |
-| `osc` | 1.9 min | 2.1 min | 2.3 min |
-| `div` | 1.6 min | 1.5 min | 1.8 min |
-| `buf`, each of 2 samples | 0.2 to 0.3 min | 0.2 min | 0.2 min |
-| fault `cmfb_sign` (`hold` at three corners) | 13 s in all, three at a time | | |
-
-The whole `.ci/run` took 23.6 minutes and about 140 core-minutes (loop 51, quad 22, vdac 22, vcomp 17, pump 15, osc 6, div 5, buf 2, hold and fault under 1), within the 30 minutes and 200 core-minutes that CI must meet. A machine with two cores of this speed would need about 70 minutes. The closed loop, at 16 to 18 minutes a corner, sets the end of the run, because signoff starts it only once the osc, pump and quad runs have started. The run before it, of commit 36dbd21, took 31.6 minutes, because the fault run then repeated the whole pump bench at three corners after the rest (5.7 minutes); the 200 µs hold now has a bench of its own, so the fault run simulates only the hold.
+| `loop` | 58.2 min | 56.7 min | 63.1 min |
+| `quad`, each of 10 samples | 2.3 to 3.5 min | 2.4 to 3.6 min | 2.7 to 3.0 min |
+| `vdac`, nominal and each of 2 samples | 4.4 to 6.3 min | 4.0 to 6.1 min | 3.8 to 7.0 min |
+| `vcomp`, nominal and each of 5 samples | 1.0 to 1.4 min | 1.0 to 1.5 min | 1.2 to 1.8 min |
+| `pump` | 10.7 min | 10.6 min | 13.4 min |
+| `osc` | 19.0 min | 14.7 min | stopped at its 20-minute time-out (19 min in a `signoff sim` run beside six others) |
+| `div` (stopped at its 15-minute time-out; times from a `signoff sim` run of commit 623db97 beside five others) | 10.8 min | 10.0 min | 12.4 min |
+| `hold`, `bias`, each `buf` sample | under 0.5 min | under 0.5 min | under 0.5 min |
 
 The clean-clone run of commit a3e65c3 (`.ci/run`, empty HOME, eight cores, with one crossing loop run beside it) took 85.7 minutes and about 352 core-minutes, far over the 30 minutes and 200 core-minutes that CI must meet. The closed loop's bench took 58.2, 56.6 and 63.1 minutes at tt, ss and ff, of which the held 200 ns start is about 12 to 20 minutes, and signoff starts it last. It locked at tt, ss and ff (-32.7, -33.3 and -42.1 ps worst skew, -56.2, -44.2 and +17.6 ppm, start -27.1, -2.4 and -25.4 ppm), and every row that was met before was met again, except that the osc bench at ff and the div bench at every corner gave no figures: their `minutes` of 20 and 15 had been meant to lengthen the default 30-minute time-out and shortened it instead. With 60 and 45 minutes (commit 623db97) `signoff sim` ran the div bench at tt, ss and ff in 10 to 12.5 minutes and the osc bench at ff in 19 minutes, both beside six other runs, with every row met; that configuration has not had a clean-clone run yet.
 
